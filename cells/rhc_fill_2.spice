@@ -1,0 +1,3 @@
+* rhc_fill_2: filler, 2 sites
+.subckt rhc_fill_2 VGND VNB VPB VPWR
+.ends rhc_fill_2
