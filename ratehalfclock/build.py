@@ -15,7 +15,9 @@ BUILD = ROOT / "build"
 def build_cell(name, template):
     mag = build(name, template).write(BUILD / "mag" / f"{name}.mag")
     work = BUILD / "magic" / name
-    magic.write_views(mag, BUILD / "gds" / f"{name}.gds", BUILD / "lef" / f"{name}.lef", work)
+    _, lef = magic.write_views(mag, BUILD / "gds" / f"{name}.gds", BUILD / "lef" / f"{name}.lef", work)
+    lef.write_text(f"# {name}: written by Magic from the generator's .mag (python -m ratehalfclock.build)\n"
+                   + lef.read_text())
     return name
 
 

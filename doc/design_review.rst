@@ -1,0 +1,254 @@
+Design review
+=============
+
+ratehalfclock is a 3.3 V thick-oxide standard-cell library for SKY130, drawn
+only with g5v0d10v5 devices, together with the study that picks the dual-edge
+flip-flop and clock gate to ship. The table below lists the faults found in
+the plan of that library and says how each one is handled. DR1 to DR13 come
+from the first review, which read the plan for normal operation, for limits,
+errors and mode changes, and for budgets. DR14 to DR18 come from a second
+review. Like the first, the second review worked on the plan alone. Nothing
+was simulated for it, and the numbers in its failing cases are worked
+examples. Severity is S for serious and m for minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 33 26 18 14
+
+   * - id
+     - sev
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - DR1
+     - S
+     - A .mag file with only rectangles and labels gives a LEF of CLASS
+       BLOCK with no SITE. Implants and hvi grow from diffusion and leave
+       gaps between neighbours (a 0.05 um nsdm gap against 0.38 um,
+       n/psdm.1, and a 0.48 um hvi gap across rhc_fill_1 against 0.7 um,
+       hvi.2). Two more were found while drawing the first cells. A 1-site
+       filler between two nmos cells leaves an hvntm gap under 0.7 um
+       (hvntm.2). Magic grows the hvi of a small MV substrate tap to 0.84 um
+       each way, which with the tap low in the cell reached 0.075 um below it
+       and left a 0.12 um hvi notch between abutting tap cells (hvi.2a).
+     - mag.py writes FIXED_BBOX, LEFclass, LEFsite, LEFsymmetry and
+       MASKHINTS_HVI, MASKHINTS_HVNTM (over the nmos band), MASKHINTS_NSDM
+       and MASKHINTS_PSDM across the whole cell, all from the template. The
+       template places the substrate tap high enough that its grown hvi
+       stays inside the cell.
+     - signoff ``lef`` on every cell and ``abutment`` on every pair of cells
+       in every flip. DRC of the routed block with fill between logic cells.
+     - Covered for the cells. The routed block is not built yet.
+   * - DR2
+     - S
+     - Timing-driven global placement in ORFS calls remove_buffers. The
+       clock rhc_buf_4 and the data buffer pairs of the hand netlist
+       vanish, and ``routed`` passes only by luck.
+     - dont_touch on every netlist instance in PRE_GLOBAL_PLACE_TCL. The
+       build fails when 6_final.odb lacks a row cell.
+     - Block build test: the masters in 6_final.odb equal the row cells of
+       ``[library]``.
+     - Not built yet (proof block and its ORFS platform).
+   * - DR3
+     - S
+     - A single OpenSTA dump carries the clock slews of mode F only. In mode
+       C GCLK rises through the other arc, which moves T_cq, T_su and wire
+       latency by about 7.5 ps for a 50 ps slew difference, well past the
+       2 ps agreement.
+     - Two dumps (every gate in F, every gate in C) with clock arrival, slew
+       and effective Q load per register. A domain depends only on its own
+       gate's mode.
+     - A Liberty file in tests/cases whose gate arcs differ by 100 ps in
+       rise_transition. The checker must agree with OpenSTA's C/C run
+       within 2 ps.
+     - Not built yet (checker and OpenSTA dump scripts).
+   * - DR4
+     - S
+     - CI never characterises the extraction that sign-off uses. A re-sized
+       DETFF keeps stale setup and hold tables, and sign-off does not
+       re-simulate the constraints of a cell with clocked_on_also. Inner
+       nets of any other extraction have no stable names for the benches to
+       probe.
+     - CI runs ``signoff extract`` and characterises that netlist.
+       ``[[rebuilt]]`` compares lib/ and lef/ with build/.
+     - The ``rebuilt`` item of ``signoff run``. A planted fault that widens
+       one DETFF keeper must fail it.
+     - Not built yet (characteriser, Liberty writer, ``[[rebuilt]]`` entry
+       and .ci/run).
+   * - DR5
+     - S
+     - Characterisation as first planned is 36 constraint tables of 49
+       points with 25 runs each, or 88,200 transients over both corners. At
+       0.4 s each that is about 74 min on 8 cores, over the 60 min that CI
+       is allowed.
+     - Constraint tables of 3 x 3 and delay tables of 5 x 5. Bisection to
+       0.5 ps starts from the neighbouring point's bracket and takes at most
+       16 steps. One ngspice process per cell, corner and table.
+     - The characteriser prints its run count per cell and corner, and
+       .ci/run prints stage times. Characterisation stays under 12 min on
+       8 cores.
+     - Not built yet (characteriser and .ci/run).
+   * - DR6
+     - S
+     - The first glitch vector cannot see a forced-low gate. The bad GCLK
+       falls while D still equals Q, and after un-gating both copies capture
+       on the same edge, which counts as 0 captures.
+     - D differs from Q just before gating and toggles at every CLK edge
+       while gated. Any GCLK crossing of VDD/2 while gated counts.
+     - The forced-low patch gives at least one capture when gated high. The
+       clean cell gives 0 in both CLK phases.
+     - Not built yet (rhc_detcg_1, glitch bench and fault patch).
+   * - DR7
+     - S
+     - EN setup and hold of the gates were judged by clock-to-GCLK push-out.
+       When EN falls in time GCLK has no edge at all, every passing probe
+       fails its measurement, and the bisection returns the end of its
+       bracket.
+     - EN rising is judged by push-out of the next GCLK edge, and EN
+       falling by GCLK staying within 10 % of its held level through the
+       next two CLK edges. A bracket whose ends agree fails. DR18 corrects
+       the hold half of this rule.
+     - Unit cases with known pass and fail points, and a bracket with both
+       ends passing that must raise an error.
+     - Not built yet (gate characterisation).
+   * - DR8
+     - S
+     - Neither gate has a reset. signoff ``logic`` starts from an unknown
+       state, the Verilog toggle stays X, and the characteriser cannot tell
+       Δ_RR from Δ_RF.
+     - One power-up state, given as signoff ``start`` on the storage node,
+       as ``initial`` in the Verilog model and as ``.ic`` in the project's
+       benches.
+     - ``signoff run --only logic`` on both gates. A characteriser test of
+       the direction of GCLK after the first CLK rise.
+     - Not built yet (rhc_detcg_1 and rhc_detcgw_1).
+   * - DR9
+     - S
+     - With the first gain rule (more slack on every path at 40 % duty), a
+       cross-gate pair in modes F and C has d(E1, E4) = W minus the Δ
+       spread, which is exactly the tightest run's bound. Its gain can be 0,
+       and the test fails on a correct checker. Without the spread the
+       tightest run is optimistic on such pairs.
+     - The tightest run charges the Δ spread as setup uncertainty. The
+       checker's slack is never below it on any pair and is above it at the
+       50 % and 90 % points of the slack histogram. Same-gate pairs must
+       gain.
+     - A checker unit case with the seed's Δ (182, 114, 142 and 72 ps) at
+       40 % duty gives a cross-gate gain of 0 and a same-gate gain of 40 ps.
+     - Not built yet (checker and tightest-condition run).
+   * - DR10
+     - m
+     - The planned second check of setup (pass at the table value plus
+       10 ps, fail at minus 10 ps) repeats the bisection's own criterion
+       and may not separate pass from fail.
+     - A fixed 2 ps sweep of clock-to-Q against data offset. The 10 %
+       crossing is interpolated and must match the table within one step.
+     - A copy of the table with one edge's setup swapped for the other's
+       fails the check.
+     - Not built yet (sweep test).
+   * - DR11
+     - m
+     - A third corner (ff) and RC extraction add half again to
+       characterisation and to every sign-off run, and a corner added later
+       would change a locked file.
+     - Only tt_025C_3v30 and ss_100C_3v00 are locked, and extraction is C
+       only. The sweep from -40 C to 125 C belongs to the next release.
+     - ``signoff validate`` shows two corners, and the study report lists
+       the corners actually run.
+     - Not built yet (study report).
+   * - DR12
+     - m
+     - The flow SDC cannot carry generated clocks on the gate outputs,
+       because the clock tree builder crashes on a clock at a register's own
+       output.
+     - The flow SDC defines CLK only and the GCLK nets are driven by the
+       netlist's buffers. Generated clocks appear only in the OpenSTA
+       reference runs.
+     - The ORFS run of the block completes, and the OpenSTA reference reads
+       the same odb.
+     - Not built yet (proof block and OpenSTA reference).
+   * - DR13
+     - m
+     - Without an endcap, the n-well rules at row ends (diff/tap.17 and
+       .19) show up only in the routed block.
+     - rhc_tap_1 is also the endcap. Its taps sit 0.33 um inside its sides,
+       so the n-well encloses the well tap where the cell ends a row.
+     - signoff ``drc`` on rhc_tap_1 alone, whose sides stand for row ends,
+       and ``abutment``. DRC of the routed block.
+     - Covered for the cell. The routed block is not built yet.
+   * - DR14
+     - S
+     - Hold of rhc_detffp_1 is judged by clock-to-Q push-out, which misses
+       data racing through the open pulsed latch. Take a pulse open from
+       0.3 ns to 1.1 ns after the CLK edge, a latch D-to-Q of 0.4 ns, Q = 0
+       and D = 1. If D falls at 0.6 ns, Q still rises on time at 0.7 ns and
+       the search accepts a 0.6 ns hold. Q then falls at 1.0 ns and the
+       latch closes on 0.
+     - Judge hold by the captured value as well as by push-out.
+     - A unit case built on this example, where push-out passes and the
+       probe must still fail.
+     - Not built yet (characteriser hold search, sweep test and
+       rhc_detffp_1). Every hold search and the sweep test must also
+       require Q to keep the captured value, within 10 % of its rail, until
+       the next CLK edge.
+   * - DR15
+     - S
+     - The clock energy bench charges a whole rhc_buf_4 to one flip-flop,
+       although the buffer's own energy is spent once per CLK cycle for all
+       the cells it drives. This biases the ranking against the baseline.
+       With 0.6 pJ per cycle in the buffer, 0.5 pJ in the DETFF's clock load
+       and 0.2 pJ in the DFF's, one cell per buffer gives 0.55 pJ per bit
+       for the DETFF and 0.8 for the DFF. With 16 cells on the buffer the
+       figures are 0.27 and 0.24, and the DFF wins.
+     - Share one buffer among 16 copies of the cell under test.
+     - The ranking computed from the example's figures puts the DFF first.
+     - Not built yet (clock energy bench and ranking). One rhc_buf_4 must
+       drive 16 copies of the cell under test, for every DETFF and the
+       baseline alike, and the measured energy is divided by 16 as well as
+       by the bits.
+   * - DR16
+     - S
+     - The glitch rows count only events while gated, so a wait gate that
+       does not wait passes. A plain latch in place of rhc_detcgw_1 lets
+       GCLK fall as soon as it is un-gated in the middle of a CLK = 0 phase.
+     - Keep judging GCLK after un-gating.
+     - A plain-latch variant of rhc_detcgw_1 must fail glitch_detcgw, and
+       the clean gates must still give 0.
+     - Not built yet (glitch bench and both gates). For each gate, counting
+       must continue for two CLK cycles after un-gating. Every GCLK crossing
+       that no CLK edge caused counts as an error, and so does every
+       expected GCLK edge that is missing or extra.
+   * - DR17
+     - S
+     - The pulse margin does not name the CLK edge or the data sense, so a
+       failing pulse can pass. With a 0.90 ns pulse after CLK rise and
+       0.70 ns after CLK fall, and a least width of 0.55 ns for D = 1 and
+       0.60 ns for D = 0, the bench for CLK rise and D = 1 reports 1.64.
+       Writing 0 on CLK fall gives 1.17, below the 1.25 limit.
+     - Take the worst of every CLK edge and D sense.
+     - A unit case with the example's widths reports 1.17 and fails.
+     - Not built yet (pulse margin bench and rhc_detffp_1). width_ratio
+       must be the least of four ratios, each CLK edge's generated pulse
+       over the least width for each D sense, and the test pulse must carry
+       the generated pulse's slews.
+   * - DR18
+     - S
+     - DR7 picks the criterion for EN from the direction in which EN moves.
+       For hold, the tested CLK edge must act on EN's value before the move,
+       so the rule judges the wrong outcome and a GCLK runt at that edge can
+       pass.
+     - Pick the criterion from what the tested CLK edge must do.
+     - Unit cases of a runt at an edge that must hold GCLK, and of a late
+       toggle at an edge that must toggle it. Both must fail.
+     - Not built yet (gate characterisation). The criterion follows EN's
+       required value at the tested CLK edge. If it is 1, push-out of that
+       edge's toggle is checked. If it is 0, GCLK must stay within 10 % of
+       its held level through that edge.
+
+A row is covered when its covering check exists today and passes in
+``signoff run signoff/rhc.toml``, which at present signs off the tap, tie and
+fill cells. Every other row is not built yet and names the part that is
+missing. For DR14 to DR18 the status also gives the rule that part must follow
+when it is built. A row moves to covered when the missing part lands together
+with its covering test.
