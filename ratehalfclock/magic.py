@@ -47,7 +47,10 @@ def run(script, workdir, magic="magic"):
             stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as err:
         raise MagicError(f"Magic did not finish within {TIMEOUT_S} s") from err
-    return between_markers(done.stdout, done.returncode, done.stderr)
+    lines = between_markers(done.stdout, done.returncode, done.stderr)
+    if done.returncode != 0:
+        raise MagicError(f"Magic exited with {done.returncode}: {done.stderr[-800:]}")
+    return lines
 
 
 def between_markers(stdout, returncode=0, stderr=""):
@@ -83,7 +86,10 @@ def parse_drc(lines):
     seen_total = None
     for line in lines:
         if line.startswith("total\t"):
-            seen_total = int(line.split("\t", 1)[1])
+            count = line.split("\t", 1)[1].strip()
+            if not count.isdigit():
+                raise MagicError(f"unreadable DRC total: {line!r}")
+            seen_total = int(count)
             continue
         if "\t" not in line:
             continue
@@ -133,3 +139,53 @@ def scratch(prefix):
     base = ROOT / "build" / "magic"
     base.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix=prefix, dir=base))
+
+
+def read_back(mag, workdir):
+    """Loads a .mag in Magic and returns its LEF properties and port labels as Magic sees them."""
+    keys = ("FIXED_BBOX", "LEFclass", "LEFsite", "LEFsymmetry")
+    limit = 10000
+    script = load_lines(mag) + (
+        f"foreach key {{{' '.join(keys)}}} {{\n"
+        '    puts "property\\t$key\\t[property $key]"\n'
+        "}\n"
+        "set index [port first]\n"
+        "set count 0\n"
+        f'while {{$index ne "" && $index >= 0 && $count < {limit}}} {{\n'
+        '    puts "port\\t$index\\t[port $index name]\\t[port $index class]\\t[port $index use]"\n'
+        "    set index [port $index next]\n"
+        "    incr count\n"
+        "}\n"
+        'puts "ports\\t$count"\n')
+    lines = run(script, workdir)
+
+    # every line between the markers is ours
+    properties = {}
+    ports = []
+    count = None
+    for line in lines:
+        fields = line.split("\t")
+        if fields[0] == "property" and len(fields) == 3 and fields[1] in keys:
+            if fields[1] in properties:
+                raise MagicError(f"{mag}: property {fields[1]} read twice")
+            properties[fields[1]] = fields[2]
+        elif fields[0] == "port" and len(fields) == 5 and fields[1].isdigit() and all(fields[2:]):
+            ports.append((int(fields[1]), fields[2], fields[3], fields[4]))
+        elif fields[0] == "ports" and len(fields) == 2 and fields[1].isdigit() and count is None:
+            count = int(fields[1])
+        else:
+            raise MagicError(f"{mag}: unreadable read-back line {line!r}")
+
+    for key in keys:
+        if not properties.get(key):
+            raise MagicError(f"{mag}: Magic finds no {key} property")
+    if count is None:
+        raise MagicError(f"{mag}: read-back has no port count")
+    if count >= limit:
+        raise MagicError(f"{mag}: port list did not end within {limit} ports")
+    if count != len(ports):
+        raise MagicError(f"{mag}: read-back lists {len(ports)} ports, count says {count}")
+    indices = [port[0] for port in ports]
+    if len(set(indices)) != len(indices):
+        raise MagicError(f"{mag}: port index given twice in {indices}")
+    return {"properties": properties, "ports": sorted(ports)}

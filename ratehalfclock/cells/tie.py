@@ -45,7 +45,6 @@ def tie(t, high):
     devices.contact_li(cell, pmos, 0, high=t.height)
 
     # the diode-connected drain joins the gate pad; the other drain is the pin
-    right = cell.width - devices.CONTACT // 2 - 170 // 2
     if high:
         devices.contact_li(cell, nmos, 1, high=pad[3])
         cell.rect("locali", pad[0], pad[1], nmos.contacts[1] + devices.CONTACT, pad[3])
@@ -60,5 +59,4 @@ def tie(t, high):
         box = (pin[0], pin[1], pin[0] + PIN_WIDTH, pin[3])
         cell.rect("locali", *box)
         cell.port("LO", "locali", *box, direction="output")
-    del right
     return cell

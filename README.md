@@ -36,12 +36,17 @@ continuous from one cell to the next.
 | rhc_fill_1 | filler: rails, wells and implants | 1 | 0.48 | none |
 | rhc_fill_2 | filler: rails, wells and implants | 2 | 0.96 | none |
 
-The widths are the `CELL.area_um2` figures of `signoff run signoff/rhc.toml` divided by the
-4.07 um height, from the run on the commit that added this table.
+The widths are the `CELL.area_um2` figures of `signoff run signoff/rhc.toml` on commit e729df9
+(for example 5.8608 um2 for rhc_tiehi_1), divided by the 4.07 um height. The tap cell has no VPB
+or VNB pin, because its wells are VPWR and VGND.
 
 ## Using it
 
-Two commands do the work:
+Set up a Python 3.11 environment once:
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+
+Then two commands do the work:
 
     make all     # generate every cell and write build/mag, build/gds and build/lef
     make test    # the project's own tests (pytest)
