@@ -59,7 +59,8 @@ class Template:
     ptap_top: int
     ntap_bottom: int
     ntap_top: int
-    tap_inset: int
+    ptap_inset: int
+    ntap_inset: int
     ndiff_bottom: int
     ndiff_top: int
     pdiff_bottom: int
@@ -103,6 +104,8 @@ class Template:
             floor = ceiling
         if not self.ndiff_top < self.nwell_bottom < self.pdiff_bottom:
             raise TemplateError("the n-well edge must lie between the nmos and pmos bands")
+        if not (self.ptap_top < self.hvntm_bottom < self.ndiff_bottom and self.ndiff_top < self.hvntm_top):
+            raise TemplateError("the HVNTM band must lie between the substrate tap and the nmos band's ends")
         if self.hvi_top < self.nwell_top:
             raise TemplateError("the thick-oxide marker must cover the n-well overhang")
         return self
@@ -118,7 +121,7 @@ SECTIONS = {
     "implant": ["ptap_band_top", "nsdm_psdm_edge", "ntap_band_bottom"],
     "hvi": ["bottom", "top"],
     "hvntm": ["bottom", "top"],
-    "taps": ["ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top", "side_inset"],
+    "taps": ["ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_inset"],
     "devices": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "side_margin"],
 }
 TEXT_KEYS = {("site", "name"), ("site", "class"), ("site", "symmetry"),
@@ -180,7 +183,8 @@ def parse(table):
         ptap_top=values["taps.ptap_top"],
         ntap_bottom=values["taps.ntap_bottom"],
         ntap_top=values["taps.ntap_top"],
-        tap_inset=values["taps.side_inset"],
+        ptap_inset=values["taps.ptap_inset"],
+        ntap_inset=values["taps.ntap_inset"],
         ndiff_bottom=values["devices.ndiff_bottom"],
         ndiff_top=values["devices.ndiff_top"],
         pdiff_bottom=values["devices.pdiff_bottom"],

@@ -66,7 +66,7 @@ def test_missing_file_is_refused(tmp_path):
 
 def test_missing_section_is_refused(tmp_path):
     with pytest.raises(TemplateError, match=r"no \[hvntm\] table"):
-        load(variant(tmp_path, "[hvntm]\nbottom = 0.82\ntop = 1.745\n", ""))
+        load(variant(tmp_path, "[hvntm]\nbottom = 0.75\ntop = 1.745\n", ""))
 
 
 def test_missing_key_is_refused(tmp_path):
@@ -76,9 +76,9 @@ def test_missing_key_is_refused(tmp_path):
 
 # band order
 @pytest.mark.parametrize("old, new, band", [
-    ("ndiff_bottom = 0.885", "ndiff_bottom = 1.60", "ndiff"),
+    ("ndiff_bottom = 0.935", "ndiff_bottom = 1.60", "ndiff"),
     ("pdiff_top = 3.27", "pdiff_top = 3.40", "pdiff"),
-    ("ptap_top = 0.635", "ptap_top = 0.765", "ptap"),
+    ("ptap_top = 0.565", "ptap_top = 0.695", "ptap"),
 ])
 def test_band_out_of_order_is_refused(tmp_path, old, new, band):
     with pytest.raises(TemplateError, match=f"{band} band .* out of order"):
@@ -87,3 +87,18 @@ def test_band_out_of_order_is_refused(tmp_path, old, new, band):
 
 def test_band_reaching_its_ceiling_passes(tmp_path):
     assert load(variant(tmp_path, "pdiff_top = 3.27", "pdiff_top = 3.395")).pdiff_top == 3395
+
+
+# HVNTM band between the substrate tap and the nmos band
+@pytest.mark.parametrize("old, new", [
+    ("[hvntm]\nbottom = 0.75", "[hvntm]\nbottom = 0.565"),
+    ("[hvntm]\nbottom = 0.75", "[hvntm]\nbottom = 0.935"),
+    ("top = 1.745", "top = 1.56"),
+])
+def test_hvntm_band_off_the_devices_is_refused(tmp_path, old, new):
+    with pytest.raises(TemplateError, match="HVNTM band"):
+        load(variant(tmp_path, old, new))
+
+
+def test_hvntm_band_just_inside_passes(tmp_path):
+    assert load(variant(tmp_path, "[hvntm]\nbottom = 0.75", "[hvntm]\nbottom = 0.57")).hvntm_bottom == 570

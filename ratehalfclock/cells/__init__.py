@@ -1,6 +1,6 @@
 """Cell generators, one module per family."""
 
-from ratehalfclock.cells import fill, tap, tie
+from ratehalfclock.cells import fill, inverter, tap, tie
 
 GENERATORS = {
     "rhc_tap_1": tap.tap,
@@ -8,6 +8,10 @@ GENERATORS = {
     "rhc_fill_2": lambda t: fill.fill(t, 2),
     "rhc_tiehi_1": lambda t: tie.tie(t, high=True),
     "rhc_tielo_1": lambda t: tie.tie(t, high=False),
+    "rhc_inv_1": lambda t: inverter.inverter(t, 1),
+    "rhc_inv_4": lambda t: inverter.inverter(t, 4),
+    "rhc_buf_1": lambda t: inverter.buffer(t, 1),
+    "rhc_buf_4": lambda t: inverter.buffer(t, 4),
 }
 
 CELLS = list(GENERATORS)

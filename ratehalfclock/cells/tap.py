@@ -6,20 +6,18 @@ LI_ENCLOSURE = 80
 
 def tap(t):
     cell = frame(t, "rhc_tap_1", TAP_SITES, "CORE WELLTAP", body_pins=False)
-    left = t.tap_inset
-    right = cell.width - t.tap_inset
     middle = cell.width // 2
     half = CONTACT // 2
 
     # substrate tap to VGND
     cy = (t.ptap_bottom + t.ptap_top) // 2
-    cell.rect("mvpsubdiff", left, t.ptap_bottom, right, t.ptap_top)
+    cell.rect("mvpsubdiff", t.ptap_inset, t.ptap_bottom, cell.width - t.ptap_inset, t.ptap_top)
     cell.rect("mvpsubdiffcont", middle - half, cy - half, middle + half, cy + half)
     cell.rect("locali", middle - half, 0, middle + half, cy + half + LI_ENCLOSURE)
 
     # well tap to VPWR
     cy = (t.ntap_bottom + t.ntap_top) // 2
-    cell.rect("mvnsubdiff", left, t.ntap_bottom, right, t.ntap_top)
+    cell.rect("mvnsubdiff", t.ntap_inset, t.ntap_bottom, cell.width - t.ntap_inset, t.ntap_top)
     cell.rect("mvnsubdiffcont", middle - half, cy - half, middle + half, cy + half)
     cell.rect("locali", middle - half, cy - half - LI_ENCLOSURE, middle + half, t.height)
     return cell
