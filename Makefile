@@ -4,9 +4,9 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 JOBS ?= $(shell nproc)
 CONFIG = signoff/rhc.toml
 
-.PHONY: all cells lef extract test signoff pending clean
+.PHONY: all cells lef extract char lib verilog views test signoff pending clean
 
-all: cells
+all: cells extract char lib verilog
 
 cells:
 	$(PYTHON) -m ratehalfclock.build -j $(JOBS)
@@ -18,10 +18,25 @@ lef: cells
 extract: cells
 	signoff extract $(CONFIG)
 
+# characterise the netlists that signoff extract wrote
+char:
+	$(PYTHON) -m ratehalfclock.char -j $(JOBS)
+
+lib:
+	$(PYTHON) -m ratehalfclock.liberty
+
+verilog:
+	$(PYTHON) -m ratehalfclock.verilog
+
+# refresh every committed view from a fresh build
+views: lef
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff:
 	signoff run $(CONFIG)
 
 pending:

@@ -13,6 +13,9 @@ module rhc_buf_1 (
 );
     assign X = A;
     // specify: written by ratehalfclock/verilog.py from the Liberty file
+    specify
+        (A => X) = (0.312293, 0.323762);
+    endspecify
     // end of written specify
 endmodule
 `endcelldefine

@@ -13,6 +13,9 @@ module rhc_buf_4 (
 );
     assign X = A;
     // specify: written by ratehalfclock/verilog.py from the Liberty file
+    specify
+        (A => X) = (0.313994, 0.370334);
+    endspecify
     // end of written specify
 endmodule
 `endcelldefine

@@ -13,6 +13,9 @@ module rhc_inv_1 (
 );
     assign Y = ~A;
     // specify: written by ratehalfclock/verilog.py from the Liberty file
+    specify
+        (A => Y) = (0.299371, 0.219982);
+    endspecify
     // end of written specify
 endmodule
 `endcelldefine

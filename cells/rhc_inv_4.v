@@ -13,6 +13,9 @@ module rhc_inv_4 (
 );
     assign Y = ~A;
     // specify: written by ratehalfclock/verilog.py from the Liberty file
+    specify
+        (A => Y) = (0.175425, 0.111042);
+    endspecify
     // end of written specify
 endmodule
 `endcelldefine

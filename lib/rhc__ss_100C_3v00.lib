@@ -1,0 +1,614 @@
+/* Written by ratehalfclock/liberty.py from build/char; do not edit. */
+library (rhc__ss_100C_3v00) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 3;
+  nom_temperature : 100;
+  operating_conditions (ss_100C_3v00) {
+    process : 1;
+    voltage : 3;
+    temperature : 100;
+  }
+  default_operating_conditions : ss_100C_3v00;
+  voltage_map (VPWR, 3);
+  voltage_map (VGND, 0);
+  voltage_map (VPB, 3);
+  voltage_map (VNB, 0);
+  default_max_transition : 3;
+
+  lu_table_template (delay_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+
+  power_lut_template (power_1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+
+  lu_table_template (delay_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+  }
+
+  power_lut_template (power_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+  }
+
+  cell (rhc_tap_1) {
+    area : 3.9072;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+  }
+
+  cell (rhc_fill_1) {
+    area : 1.9536;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+
+  cell (rhc_fill_2) {
+    area : 3.9072;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+
+  cell (rhc_tiehi_1) {
+    /* build/extracted/rhc_tiehi_1.spice, 1 simulator runs */
+    area : 5.8608;
+    cell_leakage_power : 0.0000000156125;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "1";
+    }
+  }
+
+  cell (rhc_tielo_1) {
+    /* build/extracted/rhc_tielo_1.spice, 1 simulator runs */
+    area : 5.8608;
+    cell_leakage_power : 0.0000000780627;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "0";
+    }
+  }
+
+  cell (rhc_inv_1) {
+    /* build/extracted/rhc_inv_1.spice, 54 simulator runs */
+    area : 5.8608;
+    cell_leakage_power : 0.0793201;
+    leakage_power () {
+      when : "!A";
+      value : 0.147386;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0112542;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00311939;
+      rise_capacitance : 0.0031194;
+      fall_capacitance : 0.00311938;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "!A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.063519, 0.127778, 0.28034, 0.657265, 1.56002", \
+            "0.0868055, 0.149107, 0.302343, 0.680232, 1.58353", \
+            "0.131027, 0.217745, 0.371187, 0.748113, 1.65153", \
+            "0.232612, 0.36615, 0.598796, 1.00035, 1.89694", \
+            "0.441825, 0.650077, 0.997161, 1.60894, 2.63186");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0502446, 0.0953521, 0.203276, 0.470742, 1.11174", \
+            "0.0672723, 0.114703, 0.223237, 0.491198, 1.13245", \
+            "0.0843727, 0.160711, 0.283487, 0.550932, 1.19211", \
+            "0.0866103, 0.212935, 0.420677, 0.766563, 1.40575", \
+            "0.0106233, 0.21029, 0.540947, 1.09405, 1.99684");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0530405, 0.140928, 0.360637, 0.909895, 2.22811", \
+            "0.0601549, 0.140928, 0.360636, 0.909895, 2.22811", \
+            "0.100465, 0.173816, 0.364425, 0.909895, 2.22811", \
+            "0.185864, 0.297669, 0.500641, 0.951774, 2.22811", \
+            "0.380335, 0.544904, 0.82828, 1.36217, 2.42271");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0343313, 0.0919957, 0.236202, 0.596731, 1.46201", \
+            "0.045956, 0.0935855, 0.236202, 0.596731, 1.46201", \
+            "0.0843155, 0.139618, 0.251867, 0.596731, 1.46201", \
+            "0.182268, 0.270067, 0.417888, 0.692627, 1.46723", \
+            "0.393752, 0.54617, 0.775791, 1.1635, 1.83767");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0227664, 0.0240357, 0.0246914, 0.0249683, 0.0250628", \
+            "0.0223626, 0.0231237, 0.0240479, 0.0246533, 0.0249398", \
+            "0.0250155, 0.0242763, 0.0241159, 0.0244552, 0.0247989", \
+            "0.0387455, 0.0354449, 0.0317332, 0.0285322, 0.0266649", \
+            "0.082689, 0.0760274, 0.0664405, 0.0547399, 0.0433749");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("-0.00508615, -0.00409191, -0.00363675, -0.003456, -0.00336716", \
+            "-0.00579944, -0.00485245, -0.00407785, -0.00366313, -0.00347757", \
+            "-0.00375839, -0.00417139, -0.00401482, -0.00371025, -0.00351549", \
+            "0.00968797, 0.00609698, 0.00250572, -0.000145015, -0.00172835", \
+            "0.0536538, 0.0465101, 0.0358312, 0.0235934, 0.0130938");
+        }
+      }
+    }
+  }
+
+  cell (rhc_inv_4) {
+    /* build/extracted/rhc_inv_4.spice, 54 simulator runs */
+    area : 15.6288;
+    cell_leakage_power : 0.315486;
+    leakage_power () {
+      when : "!A";
+      value : 0.586194;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0447777;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0124566;
+      rise_capacitance : 0.0124567;
+      fall_capacitance : 0.0124566;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "!A";
+      max_capacitance : 0.4;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0572601, 0.122263, 0.275053, 0.652032, 1.5548", \
+            "0.0807529, 0.143542, 0.296976, 0.674966, 1.5783", \
+            "0.120633, 0.211177, 0.365805, 0.742796, 1.64627", \
+            "0.216293, 0.355598, 0.59154, 0.995047, 1.89163", \
+            "0.416044, 0.633739, 0.986199, 1.6012, 2.62659");
+        }
+        cell_fall (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0456092, 0.091275, 0.199334, 0.466828, 1.10784", \
+            "0.0611629, 0.110567, 0.219256, 0.48727, 1.12854", \
+            "0.0745487, 0.154593, 0.279499, 0.546984, 1.18819", \
+            "0.0703177, 0.202687, 0.413952, 0.762291, 1.40182", \
+            "-0.0147995, 0.194005, 0.530182, 1.08688, 1.99211");
+        }
+        rise_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0446313, 0.13253, 0.352239, 0.901497, 2.21971", \
+            "0.0537645, 0.13253, 0.352239, 0.901498, 2.21971", \
+            "0.0908142, 0.167461, 0.356485, 0.901498, 2.21971", \
+            "0.172368, 0.288081, 0.494305, 0.944283, 2.21971", \
+            "0.3589, 0.531529, 0.81854, 1.35516, 2.41552");
+        }
+        fall_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.028817, 0.0864875, 0.230697, 0.591228, 1.45651", \
+            "0.0425668, 0.0885375, 0.230697, 0.591228, 1.45651", \
+            "0.0777259, 0.135309, 0.247176, 0.591228, 1.45651", \
+            "0.171013, 0.263409, 0.413173, 0.688365, 1.46191", \
+            "0.373975, 0.534927, 0.768856, 1.15851, 1.83369");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0831329, 0.0891741, 0.0920833, 0.0932611, 0.0936516", \
+            "0.0822527, 0.0854334, 0.0893983, 0.0919531, 0.0931416", \
+            "0.0937452, 0.0903605, 0.0896412, 0.091089, 0.0925417", \
+            "0.149983, 0.13579, 0.120424, 0.107406, 0.0999519", \
+            "0.327177, 0.299259, 0.259944, 0.212567, 0.166852");
+        }
+        fall_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("-0.0283914, -0.0234338, -0.0213826, -0.020612, -0.0202554", \
+            "-0.0308335, -0.0266053, -0.0232139, -0.0214595, -0.0206917", \
+            "-0.0215076, -0.0236417, -0.0229961, -0.0216857, -0.0208599", \
+            "0.0339522, 0.0184333, 0.00339871, -0.00739995, -0.0137379", \
+            "0.211304, 0.181443, 0.137623, 0.0879115, 0.0456218");
+        }
+      }
+    }
+  }
+
+  cell (rhc_buf_1) {
+    /* build/extracted/rhc_buf_1.spice, 54 simulator runs */
+    area : 9.768;
+    cell_leakage_power : 0.158641;
+    leakage_power () {
+      when : "!A";
+      value : 0.158641;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.158641;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00334018;
+      rise_capacitance : 0.0033402;
+      fall_capacitance : 0.00334017;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : A;
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.149013, 0.216316, 0.370213, 0.747611, 1.6505", \
+            "0.167694, 0.234432, 0.388553, 0.766315, 1.66938", \
+            "0.209373, 0.276912, 0.430755, 0.809091, 1.71265", \
+            "0.26061, 0.333909, 0.488497, 0.868041, 1.77165", \
+            "0.265768, 0.355282, 0.523137, 0.910282, 1.81661");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.165019, 0.220467, 0.33323, 0.60179, 1.24313", \
+            "0.18634, 0.24154, 0.354424, 0.623119, 1.26453", \
+            "0.250127, 0.306531, 0.419978, 0.688999, 1.33062", \
+            "0.387901, 0.450525, 0.569762, 0.842452, 1.4841", \
+            "0.65755, 0.734786, 0.869513, 1.15103, 1.79665");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0619276, 0.145911, 0.364242, 0.913416, 2.23163", \
+            "0.0620896, 0.145989, 0.364246, 0.913416, 2.23163", \
+            "0.0687966, 0.149207, 0.364537, 0.913416, 2.23163", \
+            "0.0877902, 0.163135, 0.370411, 0.916129, 2.23185", \
+            "0.122503, 0.204808, 0.401302, 0.933738, 2.23891");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0519394, 0.106644, 0.245035, 0.602688, 1.46771", \
+            "0.0520913, 0.106773, 0.245059, 0.602689, 1.46771", \
+            "0.0577587, 0.110225, 0.245928, 0.602748, 1.46771", \
+            "0.0751617, 0.127202, 0.257748, 0.608338, 1.4685", \
+            "0.114706, 0.168802, 0.291945, 0.627132, 1.47845");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.018206, 0.0195705, 0.0204811, 0.0208486, 0.0209933", \
+            "0.0171698, 0.0183423, 0.0193353, 0.0198225, 0.0200093", \
+            "0.018592, 0.0191885, 0.0201018, 0.0208125, 0.0211644", \
+            "0.0320743, 0.0317085, 0.0319222, 0.0325093, 0.0330174", \
+            "0.0787919, 0.076972, 0.0757559, 0.0753338, 0.0754912");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0474721, 0.0486117, 0.0493279, 0.0496318, 0.0497278", \
+            "0.0464623, 0.0474981, 0.0482772, 0.0486477, 0.0487918", \
+            "0.0483189, 0.048926, 0.0497268, 0.0502602, 0.0505099", \
+            "0.0619519, 0.0615993, 0.0619126, 0.0624319, 0.0627923", \
+            "0.108405, 0.106206, 0.105141, 0.104917, 0.105084");
+        }
+      }
+    }
+  }
+
+  cell (rhc_buf_4) {
+    /* build/extracted/rhc_buf_4.spice, 54 simulator runs */
+    area : 19.536;
+    cell_leakage_power : 0.394805;
+    leakage_power () {
+      when : "!A";
+      value : 0.192164;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.597447;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00334031;
+      rise_capacitance : 0.00334033;
+      fall_capacitance : 0.0033403;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "A";
+      max_capacitance : 0.4;
+      timing () {
+        related_pin : A;
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.253154, 0.335881, 0.49795, 0.877535, 1.78136", \
+            "0.272668, 0.355325, 0.517337, 0.896965, 1.80083", \
+            "0.333018, 0.414821, 0.576079, 0.955694, 1.85983", \
+            "0.467161, 0.555935, 0.72114, 1.0989, 2.00172", \
+            "0.600362, 0.702562, 0.886843, 1.26698, 2.16617");
+        }
+        cell_fall (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.309208, 0.385388, 0.521174, 0.801133, 1.44449", \
+            "0.330615, 0.40669, 0.542465, 0.822449, 1.46583", \
+            "0.400187, 0.475893, 0.611459, 0.891539, 1.53504", \
+            "0.618825, 0.698655, 0.838562, 1.11953, 1.76214", \
+            "1.00542, 1.09946, 1.25614, 1.55037, 2.1943");
+        }
+        rise_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0816843, 0.165697, 0.371536, 0.914086, 2.23169", \
+            "0.0816856, 0.165721, 0.371549, 0.914086, 2.23169", \
+            "0.0820789, 0.166363, 0.371837, 0.914107, 2.23169", \
+            "0.107512, 0.191385, 0.385394, 0.916551, 2.2317", \
+            "0.161297, 0.246797, 0.433622, 0.934913, 2.23657");
+        }
+        fall_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0869674, 0.147963, 0.281708, 0.622783, 1.47877", \
+            "0.0869694, 0.147985, 0.281722, 0.622785, 1.47877", \
+            "0.0870245, 0.148247, 0.281924, 0.622827, 1.47877", \
+            "0.112136, 0.170029, 0.297022, 0.627585, 1.47913", \
+            "0.167285, 0.227904, 0.35001, 0.660373, 1.49036");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0833042, 0.0829617, 0.0857829, 0.0883794, 0.0897794", \
+            "0.0826469, 0.0822234, 0.0849759, 0.0876353, 0.0890595", \
+            "0.0840646, 0.0825361, 0.0842587, 0.0869902, 0.0887896", \
+            "0.106235, 0.0983661, 0.0949833, 0.0950478, 0.0964401", \
+            "0.177156, 0.157311, 0.144986, 0.137559, 0.13499");
+        }
+        fall_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.120033, 0.114841, 0.115561, 0.116839, 0.117537", \
+            "0.11918, 0.113906, 0.114614, 0.115931, 0.116666", \
+            "0.119486, 0.113684, 0.114108, 0.11566, 0.11665", \
+            "0.142329, 0.129835, 0.125325, 0.124816, 0.125415", \
+            "0.212168, 0.188599, 0.17343, 0.166251, 0.163816");
+        }
+      }
+    }
+  }
+}

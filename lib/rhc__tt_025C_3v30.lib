@@ -1,0 +1,614 @@
+/* Written by ratehalfclock/liberty.py from build/char; do not edit. */
+library (rhc__tt_025C_3v30) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 3.3;
+  nom_temperature : 25;
+  operating_conditions (tt_025C_3v30) {
+    process : 1;
+    voltage : 3.3;
+    temperature : 25;
+  }
+  default_operating_conditions : tt_025C_3v30;
+  voltage_map (VPWR, 3.3);
+  voltage_map (VGND, 0);
+  voltage_map (VPB, 3.3);
+  voltage_map (VNB, 0);
+  default_max_transition : 3;
+
+  lu_table_template (delay_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+
+  power_lut_template (power_1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+
+  lu_table_template (delay_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+  }
+
+  power_lut_template (power_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+  }
+
+  cell (rhc_tap_1) {
+    area : 3.9072;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+  }
+
+  cell (rhc_fill_1) {
+    area : 1.9536;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+
+  cell (rhc_fill_2) {
+    area : 3.9072;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+
+  cell (rhc_tiehi_1) {
+    /* build/extracted/rhc_tiehi_1.spice, 1 simulator runs */
+    area : 5.8608;
+    cell_leakage_power : 0.000000263331;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "1";
+    }
+  }
+
+  cell (rhc_tielo_1) {
+    /* build/extracted/rhc_tielo_1.spice, 1 simulator runs */
+    area : 5.8608;
+    cell_leakage_power : 0.00000021181;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "0";
+    }
+  }
+
+  cell (rhc_inv_1) {
+    /* build/extracted/rhc_inv_1.spice, 54 simulator runs */
+    area : 5.8608;
+    cell_leakage_power : 0.0165836;
+    leakage_power () {
+      when : "!A";
+      value : 0.0222507;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0109164;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00318209;
+      rise_capacitance : 0.00318209;
+      fall_capacitance : 0.00318209;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "!A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0478155, 0.0952095, 0.207995, 0.485689, 1.15012", \
+            "0.0702146, 0.117215, 0.229509, 0.507782, 1.1727", \
+            "0.111523, 0.180341, 0.299371, 0.574767, 1.23876", \
+            "0.219649, 0.325031, 0.505807, 0.82947, 1.48235", \
+            "0.461416, 0.628137, 0.902566, 1.37584, 2.20815");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0374095, 0.0702403, 0.148644, 0.34258, 0.807159", \
+            "0.0483922, 0.0880891, 0.166541, 0.360751, 0.8255", \
+            "0.0527536, 0.115661, 0.219982, 0.414685, 0.878774", \
+            "0.0237224, 0.126689, 0.297015, 0.586483, 1.07272", \
+            "-0.122294, 0.0382656, 0.306148, 0.758879, 1.50609");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.037719, 0.10169, 0.261599, 0.661358, 1.62077", \
+            "0.0500444, 0.103319, 0.261599, 0.661357, 1.62077", \
+            "0.0805575, 0.14349, 0.274234, 0.661358, 1.62077", \
+            "0.160258, 0.245278, 0.408412, 0.73476, 1.62227", \
+            "0.340258, 0.473276, 0.691478, 1.11039, 1.90353");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0236459, 0.0642362, 0.165741, 0.419516, 1.02858", \
+            "0.0391564, 0.07065, 0.16574, 0.419516, 1.02858", \
+            "0.0732908, 0.117703, 0.196967, 0.421696, 1.02858", \
+            "0.163698, 0.237586, 0.354854, 0.566654, 1.06472", \
+            "0.362534, 0.49217, 0.68569, 0.99451, 1.53605");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0270134, 0.0286278, 0.0297059, 0.0302212, 0.0304158", \
+            "0.0276949, 0.0279674, 0.0288726, 0.0297262, 0.0302013", \
+            "0.034349, 0.0324033, 0.0308529, 0.0302839, 0.0303201", \
+            "0.063216, 0.0576437, 0.050579, 0.0429955, 0.0371181", \
+            "0.1512, 0.141521, 0.126077, 0.105266, 0.0817868");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("-0.00705427, -0.00574467, -0.00505209, -0.00475667, -0.00461578", \
+            "-0.00706872, -0.00636715, -0.00553492, -0.00500761, -0.00475356", \
+            "-0.00123, -0.00303832, -0.0040094, -0.00435804, -0.00447745", \
+            "0.0272537, 0.0208528, 0.0130909, 0.00622293, 0.00136523", \
+            "0.115079, 0.104216, 0.0863655, 0.0625318, 0.0395148");
+        }
+      }
+    }
+  }
+
+  cell (rhc_inv_4) {
+    /* build/extracted/rhc_inv_4.spice, 54 simulator runs */
+    area : 15.6288;
+    cell_leakage_power : 0.0663336;
+    leakage_power () {
+      when : "!A";
+      value : 0.089002;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0436653;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0127075;
+      rise_capacitance : 0.0127075;
+      fall_capacitance : 0.0127074;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "!A";
+      max_capacitance : 0.4;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0437405, 0.0915028, 0.204471, 0.482218, 1.14666", \
+            "0.0651983, 0.113559, 0.225927, 0.504277, 1.16923", \
+            "0.104268, 0.175425, 0.295833, 0.571227, 1.23526", \
+            "0.207796, 0.317583, 0.500542, 0.825923, 1.47882", \
+            "0.442691, 0.616304, 0.894774, 1.37033, 2.20426");
+        }
+        cell_fall (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0343898, 0.0675507, 0.146058, 0.340018, 0.804603", \
+            "0.0436759, 0.0854038, 0.163929, 0.358177, 0.822939", \
+            "0.0454093, 0.111042, 0.21703, 0.412102, 0.876205", \
+            "0.0117555, 0.119086, 0.291996, 0.583127, 1.07016", \
+            "-0.140712, 0.0263667, 0.29819, 0.753528, 1.50242");
+        }
+        rise_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0321684, 0.0961455, 0.256054, 0.655814, 1.61523", \
+            "0.0463438, 0.098193, 0.256054, 0.655814, 1.61523", \
+            "0.0737656, 0.138907, 0.269304, 0.655814, 1.61523", \
+            "0.150432, 0.238731, 0.4034, 0.730075, 1.6168", \
+            "0.324608, 0.46349, 0.684838, 1.10512, 1.89899");
+        }
+        fall_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0201162, 0.0607088, 0.162217, 0.415995, 1.02506", \
+            "0.0358983, 0.0677922, 0.162218, 0.415994, 1.02506", \
+            "0.0684328, 0.114485, 0.194312, 0.418318, 1.02506", \
+            "0.154946, 0.232609, 0.351439, 0.564244, 1.06157", \
+            "0.347443, 0.483457, 0.680459, 0.99096, 1.53341");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0996294, 0.106894, 0.111589, 0.113764, 0.114575", \
+            "0.103387, 0.10432, 0.108124, 0.111704, 0.113684", \
+            "0.131057, 0.122598, 0.116123, 0.113856, 0.114113", \
+            "0.248097, 0.224561, 0.195554, 0.164844, 0.141239", \
+            "0.601487, 0.561432, 0.498491, 0.414449, 0.320098");
+        }
+        fall_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("-0.0371427, -0.0309182, -0.0278457, -0.0265927, -0.0260239", \
+            "-0.0363537, -0.0334431, -0.0298527, -0.0276256, -0.0265718", \
+            "-0.0114066, -0.0195891, -0.0237011, -0.0250618, -0.0254901", \
+            "0.104457, 0.0774332, 0.045325, 0.0173976, -0.00212744", \
+            "0.457399, 0.412463, 0.339748, 0.243306, 0.150671");
+        }
+      }
+    }
+  }
+
+  cell (rhc_buf_1) {
+    /* build/extracted/rhc_buf_1.spice, 54 simulator runs */
+    area : 9.768;
+    cell_leakage_power : 0.0331671;
+    leakage_power () {
+      when : "!A";
+      value : 0.0331673;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.033167;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00340288;
+      rise_capacitance : 0.00340288;
+      fall_capacitance : 0.00340288;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : A;
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.10753, 0.156683, 0.270164, 0.548083, 1.21255", \
+            "0.124402, 0.172702, 0.286221, 0.564573, 1.22931", \
+            "0.149856, 0.198835, 0.312293, 0.590737, 1.25582", \
+            "0.164123, 0.218933, 0.332905, 0.611348, 1.27685", \
+            "0.0911575, 0.156991, 0.282853, 0.572464, 1.24532");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.118966, 0.159052, 0.240708, 0.435334, 0.900126", \
+            "0.141492, 0.181289, 0.263067, 0.457855, 0.922739", \
+            "0.198772, 0.240626, 0.323762, 0.518631, 0.983592", \
+            "0.335307, 0.382276, 0.469428, 0.66622, 1.13224", \
+            "0.62206, 0.682173, 0.785559, 0.996481, 1.46865");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0434954, 0.10481, 0.263963, 0.663694, 1.62311", \
+            "0.0439444, 0.104953, 0.263969, 0.663694, 1.62311", \
+            "0.0506681, 0.108634, 0.265101, 0.6637, 1.62311", \
+            "0.0666992, 0.122429, 0.271203, 0.666761, 1.62417", \
+            "0.0962973, 0.157422, 0.302226, 0.69262, 1.63744");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0360679, 0.0744562, 0.171771, 0.423572, 1.03249", \
+            "0.0363254, 0.0746577, 0.171813, 0.423574, 1.03249", \
+            "0.0427859, 0.0802648, 0.174036, 0.423719, 1.03249", \
+            "0.0593299, 0.0950242, 0.183727, 0.428984, 1.03438", \
+            "0.0958371, 0.135955, 0.222043, 0.456122, 1.04651");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0209593, 0.0225989, 0.0238578, 0.0244164, 0.0246471", \
+            "0.0203427, 0.0215142, 0.022822, 0.0236178, 0.023964", \
+            "0.0256336, 0.0259085, 0.026811, 0.0277626, 0.0283299", \
+            "0.0553171, 0.0541591, 0.0537195, 0.0540437, 0.0546242", \
+            "0.149678, 0.14612, 0.143325, 0.141546, 0.140992");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.057078, 0.0583475, 0.0592124, 0.0595947, 0.0597179", \
+            "0.05662, 0.0576878, 0.058653, 0.0591684, 0.0593806", \
+            "0.0627596, 0.0630332, 0.0638033, 0.0644381, 0.0647668", \
+            "0.0925483, 0.0912023, 0.0909471, 0.0912697, 0.0916337", \
+            "0.187146, 0.182598, 0.179754, 0.17837, 0.177988");
+        }
+      }
+    }
+  }
+
+  cell (rhc_buf_4) {
+    /* build/extracted/rhc_buf_4.spice, 54 simulator runs */
+    area : 19.536;
+    cell_leakage_power : 0.0829163;
+    leakage_power () {
+      when : "!A";
+      value : 0.0659149;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0999177;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00340304;
+      rise_capacitance : 0.00340306;
+      fall_capacitance : 0.00340303;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "A";
+      max_capacitance : 0.4;
+      timing () {
+        related_pin : A;
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.185592, 0.243834, 0.361343, 0.640352, 1.30546", \
+            "0.203292, 0.26146, 0.378842, 0.65788, 1.32306", \
+            "0.256566, 0.313994, 0.430116, 0.708526, 1.37376", \
+            "0.339234, 0.40241, 0.522324, 0.798264, 1.46144", \
+            "0.373547, 0.447103, 0.582885, 0.863504, 1.52371");
+        }
+        cell_fall (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.224287, 0.278712, 0.376519, 0.578924, 1.04491", \
+            "0.245632, 0.299909, 0.397656, 0.600077, 1.06609", \
+            "0.316633, 0.370334, 0.467706, 0.670111, 1.13619", \
+            "0.51403, 0.573351, 0.676205, 0.881222, 1.34593", \
+            "0.899312, 0.970114, 1.08808, 1.3049, 1.7702");
+        }
+        rise_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0570254, 0.117894, 0.268153, 0.663911, 1.62305", \
+            "0.0570318, 0.117921, 0.268173, 0.663912, 1.62305", \
+            "0.0603067, 0.120096, 0.268867, 0.663955, 1.62305", \
+            "0.0834712, 0.143062, 0.282577, 0.667168, 1.62349", \
+            "0.132773, 0.190686, 0.328708, 0.690119, 1.63097");
+        }
+        fall_transition (delay_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.0627948, 0.105103, 0.198522, 0.437878, 1.04027", \
+            "0.0627962, 0.105138, 0.198549, 0.437883, 1.04027", \
+            "0.0632387, 0.105835, 0.199044, 0.438013, 1.04028", \
+            "0.0900779, 0.130669, 0.218126, 0.446129, 1.04121", \
+            "0.139385, 0.184334, 0.268416, 0.477738, 1.05233");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.103069, 0.101221, 0.103966, 0.107256, 0.109162", \
+            "0.102402, 0.100397, 0.102887, 0.106269, 0.108304", \
+            "0.110408, 0.105467, 0.104986, 0.107421, 0.109756", \
+            "0.157538, 0.142312, 0.133531, 0.129904, 0.130084", \
+            "0.299735, 0.26494, 0.241589, 0.224277, 0.21496");
+        }
+        fall_power (power_2) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
+          values ("0.152582, 0.142842, 0.142114, 0.142931, 0.143463", \
+            "0.151628, 0.141682, 0.140878, 0.141774, 0.142396", \
+            "0.155893, 0.144635, 0.142759, 0.143692, 0.144634", \
+            "0.205946, 0.183192, 0.171925, 0.167907, 0.167093", \
+            "0.343216, 0.306573, 0.275879, 0.258884, 0.250795");
+        }
+      }
+    }
+  }
+}

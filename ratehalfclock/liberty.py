@@ -1,0 +1,610 @@
+"""Writes the Liberty library of each corner from the characteriser's JSON: python -m ratehalfclock.liberty."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from ratehalfclock import ROOT, library
+
+CHAR = ROOT / "build" / "char"
+LIB = ROOT / "build" / "lib"
+LEF_FOLDERS = (ROOT / "build" / "lef", ROOT / "lef")
+TYPICAL = "tt_025C_3v30"
+
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+BIAS_OF = {"VPWR": "VPB", "VGND": "VNB"}
+PG_ORDER = ["VPWR", "VGND", "VPB", "VNB"]
+SENSES = {"positive_unate", "negative_unate", "non_unate"}
+DELAY_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+ENERGY_TABLES = ["rise_energy", "fall_energy"]
+NO_JSON_KINDS = {"tap", "fill"}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def library_name(corner):
+    return f"rhc__{corner}"
+
+
+def number(value):
+    """Six significant digits in plain decimal notation, so that a rebuild gives the same text."""
+    text = f"{value:.6g}"
+    if "e" in text:
+        text = format(Decimal(text), "f")
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# JSON reading
+class Reader:
+    """Pulls typed fields out of one JSON file and names that file in every error."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+
+    def fail(self, where, message):
+        raise LibertyError(f"{shown(self.path)}: {where}: {message}")
+
+    def field(self, data, key, kind, where):
+        if not isinstance(data, dict):
+            self.fail(where, f"expected an object, got {type(data).__name__}")
+        if key not in data:
+            self.fail(where, f"missing {key!r}")
+        value = data[key]
+        if kind is float:
+            return self.real(value, f"{where}.{key}")
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+            self.fail(f"{where}.{key}", f"expected a whole number, got {value!r}")
+        if kind is not int and not isinstance(value, kind):
+            self.fail(f"{where}.{key}", f"expected {kind.__name__}, got {value!r}")
+        return value
+
+    def real(self, value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(where, f"expected a number, got {value!r}")
+        return float(value)
+
+    def vector(self, data, key, where):
+        values = self.field(data, key, list, where)
+        if len(values) < 2:
+            self.fail(f"{where}.{key}", f"needs at least 2 values, got {len(values)}")
+        return [self.real(v, f"{where}.{key}[{i}]") for i, v in enumerate(values)]
+
+    def table(self, data, key, rows, columns, where):
+        values = self.field(data, key, list, where)
+        if len(values) != rows:
+            self.fail(f"{where}.{key}", f"has {len(values)} rows, the slew index has {rows}")
+        table = []
+        for i, row in enumerate(values):
+            if not isinstance(row, list) or len(row) != columns:
+                size = len(row) if isinstance(row, list) else "no"
+                self.fail(f"{where}.{key}[{i}]", f"has {size} columns, the load index has {columns}")
+            table.append([self.real(v, f"{where}.{key}[{i}][{j}]") for j, v in enumerate(row)])
+        return table
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{shown(path)}: no such file")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise LibertyError(f"{shown(path)}: not valid JSON: {err}") from err
+
+
+WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'*+]))")
+
+
+def when_pins(text, reader, where):
+    pins, position = set(), 0
+    text = text.rstrip()
+    while position < len(text):
+        match = WHEN_TOKEN.match(text, position)
+        if not match:
+            reader.fail(where, f"cannot read the condition {text!r}")
+        if match.group(1):
+            pins.add(match.group(1))
+        position = match.end()
+    return pins
+
+
+def load_cell(path, info, corner):
+    """Reads and checks one characterised cell; returns the JSON with numbers as floats."""
+    reader = Reader(path)
+    data = read_json(path)
+    if not isinstance(data, dict):
+        reader.fail("top", "expected an object")
+
+    # corner and provenance
+    if reader.field(data, "cell", str, "top") != info.name:
+        reader.fail("cell", f"names {data['cell']!r}, expected {info.name!r}")
+    if reader.field(data, "corner", str, "top") != corner:
+        reader.fail("corner", f"names {data['corner']!r}, expected {corner!r}")
+    expected = library.CORNERS[corner]
+    if reader.field(data, "process", str, "top") != expected["process"]:
+        reader.fail("process", f"is {data['process']!r}, the corner is {expected['process']!r}")
+    for key in ("vdd", "temp"):
+        if abs(reader.field(data, key, float, "top") - expected[key]) > 1e-9:
+            reader.fail(key, f"is {data[key]}, the corner has {expected[key]}")
+    reader.field(data, "netlist", str, "top")
+    if reader.field(data, "runs", int, "top") < 1:
+        reader.fail("runs", f"is {data['runs']}")
+
+    # pins against the cell table
+    pins = reader.field(data, "pins", dict, "top")
+    wanted = {name: "input" for name in info.inputs} | {name: "output" for name in info.outputs}
+    if set(pins) != set(wanted):
+        reader.fail("pins", f"has {sorted(pins)}, the cell table has {sorted(wanted)}")
+    cell = {"pins": {}, "arcs": [], "input_energy": {}, "leakage": [],
+            "netlist": data["netlist"], "runs": data["runs"]}
+    for name, direction in wanted.items():
+        pin = pins[name]
+        where = f"pins.{name}"
+        if reader.field(pin, "direction", str, where) != direction:
+            reader.fail(where, f"direction {pin['direction']!r}, the cell table says {direction!r}")
+        entry = {"direction": direction}
+        if direction == "input":
+            for key in ("rise_capacitance", "fall_capacitance"):
+                entry[key] = reader.field(pin, key, float, where)
+                if entry[key] <= 0:
+                    reader.fail(f"{where}.{key}", f"must be above 0, got {entry[key]}")
+        else:
+            function = reader.field(pin, "function", str, where)
+            if function.replace(" ", "") != info.outputs[name].replace(" ", ""):
+                reader.fail(where, f"function {function!r}, the cell table says {info.outputs[name]!r}")
+            entry["function"] = info.outputs[name]
+        cell["pins"][name] = entry
+
+    # arcs
+    seen = set()
+    for k, arc in enumerate(reader.field(data, "arcs", list, "top")):
+        where = f"arcs[{k}]"
+        pin = reader.field(arc, "pin", str, where)
+        related = reader.field(arc, "related_pin", str, where)
+        if pin not in info.outputs:
+            reader.fail(where, f"pin {pin!r} is not an output of {info.name}")
+        if related not in info.inputs:
+            reader.fail(where, f"related_pin {related!r} is not an input of {info.name}")
+        if (pin, related) in seen:
+            reader.fail(where, f"second arc from {related} to {pin}")
+        seen.add((pin, related))
+        sense = reader.field(arc, "sense", str, where)
+        if sense not in SENSES:
+            reader.fail(where, f"sense {sense!r} is not one of {sorted(SENSES)}")
+        slews = reader.vector(arc, "index_slew", where)
+        loads = reader.vector(arc, "index_load", where)
+        if slews[0] <= 0 or loads[0] < 0:
+            reader.fail(where, "index values must be above 0 (slew) or at least 0 (load)")
+        for key, values in (("index_slew", slews), ("index_load", loads)):
+            if any(b <= a for a, b in zip(values, values[1:])):
+                reader.fail(f"{where}.{key}", "must rise strictly")
+        entry = {"pin": pin, "related_pin": related, "sense": sense,
+                 "index_slew": slews, "index_load": loads}
+        for key in DELAY_TABLES + ENERGY_TABLES:
+            entry[key] = reader.table(arc, key, len(slews), len(loads), where)
+        for key in ("rise_transition", "fall_transition"):
+            if min(min(row) for row in entry[key]) <= 0:
+                reader.fail(f"{where}.{key}", "holds a slew at or below 0")
+        cell["arcs"].append(entry)
+
+    # input energy
+    energy = data.get("input_energy", {})
+    if not isinstance(energy, dict):
+        reader.fail("input_energy", f"expected an object, got {energy!r}")
+    for name, value in energy.items():
+        if name not in info.inputs:
+            reader.fail("input_energy", f"{name!r} is not an input of {info.name}")
+        cell["input_energy"][name] = {edge: reader.field(value, edge, float, f"input_energy.{name}")
+                                      for edge in ("rise", "fall")}
+
+    # leakage states
+    states = reader.field(data, "leakage", list, "top")
+    if not states:
+        reader.fail("leakage", "is empty")
+    conditions = set()
+    for k, state in enumerate(states):
+        where = f"leakage[{k}]"
+        power = reader.field(state, "power", float, where)
+        when = state.get("when", "")
+        if not isinstance(when, str):
+            reader.fail(where, f"when must be a string, got {when!r}")
+        if power < 0:
+            reader.fail(where, f"power {power} is below 0")
+        if not when.strip():
+            if info.inputs or len(states) != 1:
+                reader.fail(where, "needs a when condition")
+        else:
+            unknown = when_pins(when, reader, where) - set(wanted)
+            if unknown:
+                reader.fail(where, f"condition names {sorted(unknown)}, not pins of {info.name}")
+        if when.replace(" ", "") in conditions:
+            reader.fail(where, f"state {when!r} is listed twice")
+        conditions.add(when.replace(" ", ""))
+        cell["leakage"].append({"when": when.strip(), "power": power})
+
+    # static output levels of tie cells: only their form is checked here
+    levels = data.get("outputs_static", {})
+    if not isinstance(levels, dict):
+        reader.fail("outputs_static", f"expected an object, got {levels!r}")
+    for name, level in levels.items():
+        if name not in info.outputs:
+            reader.fail("outputs_static", f"{name!r} is not an output of {info.name}")
+        reader.real(level, f"outputs_static.{name}")
+    return cell
+
+
+# LEF
+def lef_path(name, folders=LEF_FOLDERS):
+    for folder in folders:
+        path = Path(folder) / f"{name}.lef"
+        if path.is_file():
+            return path
+    raise LibertyError(f"no LEF for {name} in {', '.join(shown(f) for f in folders)}")
+
+
+def read_lef(path, name):
+    """Returns the area in um2 (exact, from SIZE) and the supply pins of macro NAME."""
+    size, supplies, pin, inside = None, [], None, False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", name]:
+            inside = True
+        elif not inside or not words:
+            continue
+        elif words[:2] == ["END", name]:
+            break
+        elif words[0] == "SIZE":
+            try:
+                size = Decimal(words[1]) * Decimal(words[3])
+            except (IndexError, InvalidOperation) as err:
+                raise LibertyError(f"{shown(path)}: cannot read {line.strip()!r}") from err
+        elif words[0] == "PIN" and len(words) > 1:
+            pin = words[1]
+        elif words[0] == "USE" and pin and len(words) > 1 and words[1] in ("POWER", "GROUND"):
+            if pin not in PG_TYPES:
+                raise LibertyError(f"{shown(path)}: supply pin {pin} has no pg_type here")
+            supplies.append(pin)
+        elif words[:2] == ["END", pin]:
+            pin = None
+    if not inside:
+        raise LibertyError(f"{shown(path)}: no MACRO {name}")
+    if size is None:
+        raise LibertyError(f"{shown(path)}: MACRO {name} has no SIZE")
+    for needed in ("VPWR", "VGND"):
+        if needed not in supplies:
+            raise LibertyError(f"{shown(path)}: MACRO {name} has no {needed} pin")
+    return format(size.normalize(), "f"), [p for p in PG_ORDER if p in supplies]
+
+
+# text
+class Text:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def add(self, line):
+        self.lines.append("  " * self.depth + line if line else "")
+
+    def open(self, head):
+        self.add(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.add("}")
+
+    def table(self, kind, template, slews, loads, values):
+        self.open(f"{kind} ({template})")
+        self.add(f'index_1 ("{", ".join(number(v) for v in slews)}");')
+        self.add(f'index_2 ("{", ".join(number(v) for v in loads)}");')
+        rows = ['"' + ", ".join(number(v) for v in row) + '"' for row in values]
+        self.add("values (" + rows[0] + (", \\" if len(rows) > 1 else ");"))
+        for i, row in enumerate(rows[1:], start=2):
+            self.add("  " + row + (", \\" if i < len(rows) else ");"))
+        self.close()
+
+
+def write_cell(out, info, cell, area, supplies, templates):
+    out.add("")
+    out.open(f"cell ({info.name})")
+    if cell is not None:
+        out.add(f"/* {cell['netlist']}, {cell['runs']} simulator runs */")
+    out.add(f"area : {area};")
+
+    # leakage; tap and fill cells are not measured, so they carry none
+    if cell is not None:
+        states = cell["leakage"]
+        mean = sum(s["power"] for s in states) / len(states)
+        out.add(f"cell_leakage_power : {number(mean)};")
+        for state in states:
+            if state["when"]:
+                out.open("leakage_power ()")
+                out.add(f'when : "{state["when"]}";')
+                out.add(f"value : {number(state['power'])};")
+                out.close()
+
+    # supplies
+    for name in supplies:
+        out.open(f"pg_pin ({name})")
+        out.add(f"pg_type : {PG_TYPES[name]};")
+        out.add(f"voltage_name : {name};")
+        if BIAS_OF.get(name) in supplies:
+            out.add(f"related_bias_pin : {BIAS_OF[name]};")
+        out.close()
+    if cell is None:
+        out.close()
+        return
+
+    # signal pins
+    for name, pin in cell["pins"].items():
+        out.open(f"pin ({name})")
+        out.add(f"direction : {pin['direction']};")
+        out.add("related_power_pin : VPWR;")
+        out.add("related_ground_pin : VGND;")
+        if pin["direction"] == "input":
+            rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
+            out.add(f"capacitance : {number((rise + fall) / 2)};")
+            out.add(f"rise_capacitance : {number(rise)};")
+            out.add(f"fall_capacitance : {number(fall)};")
+            if name in cell["input_energy"]:
+                energy = cell["input_energy"][name]
+                out.open("internal_power ()")
+                for edge in ("rise", "fall"):
+                    out.open(f"{edge}_power (scalar)")
+                    out.add(f'values ("{number(energy[edge])}");')
+                    out.close()
+                out.close()
+            out.close()
+            continue
+        out.add(f'function : "{pin["function"]}";')
+        arcs = [arc for arc in cell["arcs"] if arc["pin"] == name]
+        if arcs:
+            out.add(f"max_capacitance : {number(max(arc['index_load'][-1] for arc in arcs))};")
+        for arc in arcs:
+            delay = templates[(tuple(arc["index_slew"]), tuple(arc["index_load"]))][0]
+            out.open("timing ()")
+            out.add(f"related_pin : {arc['related_pin']};")
+            out.add(f"timing_sense : {arc['sense']};")
+            out.add("timing_type : combinational;")
+            for kind in DELAY_TABLES:
+                out.table(kind, delay, arc["index_slew"], arc["index_load"], arc[kind])
+            out.close()
+        for arc in arcs:
+            power = templates[(tuple(arc["index_slew"]), tuple(arc["index_load"]))][1]
+            out.open("internal_power ()")
+            out.add(f"related_pin : {arc['related_pin']};")
+            for edge in ("rise", "fall"):
+                out.table(f"{edge}_power", power, arc["index_slew"], arc["index_load"], arc[f"{edge}_energy"])
+            out.close()
+        out.close()
+    out.close()
+
+
+def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
+    """The whole library of one corner, for the cells of the table (default: all of library.LIBRARY)."""
+    if corner not in library.CORNERS:
+        raise LibertyError(f"unknown corner {corner!r}")
+    infos = list((cells or library.LIBRARY).values())
+    folder = Path(char) / corner
+
+    # inputs, all read before anything is written
+    loaded = {}
+    for info in infos:
+        path = folder / f"{info.name}.json"
+        if info.kind in NO_JSON_KINDS:
+            if path.exists():
+                raise LibertyError(f"{shown(path)}: {info.kind} cells are not characterised")
+            loaded[info.name] = None
+        else:
+            loaded[info.name] = load_cell(path, info, corner)
+    views = {info.name: read_lef(lef_path(info.name, lef_folders), info.name) for info in infos}
+
+    # one template pair for each distinct index pair, numbered in cell order
+    templates = {}
+    for cell in loaded.values():
+        for arc in (cell or {}).get("arcs", []):
+            key = (tuple(arc["index_slew"]), tuple(arc["index_load"]))
+            if key not in templates:
+                n = len(templates) + 1
+                templates[key] = (f"delay_{n}", f"power_{n}")
+    if not templates:
+        raise LibertyError(f"{shown(folder)}: no cell has an arc, so there is no slew index "
+                           "for default_max_transition")
+
+    conditions = library.CORNERS[corner]
+    vdd = number(conditions["vdd"])
+    out = Text()
+    out.add(f"/* Written by ratehalfclock/liberty.py from {shown(Path(char))}; do not edit. */")
+    out.open(f"library ({library_name(corner)})")
+    out.add("technology (cmos);")
+    out.add("delay_model : table_lookup;")
+
+    # units and thresholds
+    out.add('time_unit : "1ns";')
+    out.add('voltage_unit : "1V";')
+    out.add('current_unit : "1mA";')
+    out.add('pulling_resistance_unit : "1kohm";')
+    out.add('leakage_power_unit : "1nW";')
+    out.add("capacitive_load_unit (1, pf);")
+    for edge in ("rise", "fall"):
+        out.add(f"input_threshold_pct_{edge} : 50;")
+        out.add(f"output_threshold_pct_{edge} : 50;")
+        out.add(f"slew_lower_threshold_pct_{edge} : 20;")
+        out.add(f"slew_upper_threshold_pct_{edge} : 80;")
+    out.add("slew_derate_from_library : 1;")
+
+    # operating point
+    out.add("nom_process : 1;")
+    out.add(f"nom_voltage : {vdd};")
+    out.add(f"nom_temperature : {number(conditions['temp'])};")
+    out.open(f"operating_conditions ({corner})")
+    out.add("process : 1;")
+    out.add(f"voltage : {vdd};")
+    out.add(f"temperature : {number(conditions['temp'])};")
+    out.close()
+    out.add(f"default_operating_conditions : {corner};")
+    for name in PG_ORDER:
+        out.add(f"voltage_map ({name}, {vdd if PG_TYPES[name] in ('primary_power', 'nwell') else 0});")
+    slews = max(key[0][-1] for key in templates)
+    out.add(f"default_max_transition : {number(slews)};")
+
+    # table templates
+    for (slews, loads), (delay, power) in templates.items():
+        for name, group, variable in ((delay, "lu_table_template", "input_net_transition"),
+                                      (power, "power_lut_template", "input_transition_time")):
+            out.add("")
+            out.open(f"{group} ({name})")
+            out.add(f"variable_1 : {variable};")
+            out.add("variable_2 : total_output_net_capacitance;")
+            out.add(f'index_1 ("{", ".join(number(v) for v in slews)}");')
+            out.add(f'index_2 ("{", ".join(number(v) for v in loads)}");')
+            out.close()
+
+    for info in infos:
+        area, supplies = views[info.name]
+        write_cell(out, info, loaded[info.name], area, supplies, templates)
+    out.close()
+    return "\n".join(out.lines) + "\n"
+
+
+def write(corner, char=CHAR, lef_folders=LEF_FOLDERS, folder=LIB, cells=None):
+    text = liberty_text(corner, char, lef_folders, cells)
+    path = Path(folder) / f"{library_name(corner)}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# reading back
+TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[(){}:;,]|[^\s(){}:;,"\\]+|\s+', re.S)
+
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args = kind, args
+        self.attributes = {}
+        self.complex = {}
+        self.groups = []
+
+    def label(self):
+        return f"{self.kind} ({', '.join(self.args)})"
+
+    def named(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
+
+    def one(self, kind, name=None):
+        found = self.named(kind, name)
+        if len(found) != 1:
+            raise LibertyError(f"{self.label()}: {len(found)} groups {kind} {name or ''}".rstrip())
+        return found[0]
+
+
+def tokens_of(text, source):
+    tokens, line, read = [], 1, 0
+    for match in TOKEN.finditer(text):
+        if match.start() != read:
+            raise LibertyError(f"{source} line {line}: unreadable text")
+        token, read = match.group(), match.end()
+        if not (token.isspace() or token.startswith("/*") or token == "\\\n"):
+            tokens.append((token[1:-1] if token.startswith('"') else token, line))
+        line += token.count("\n")
+    if read != len(text):
+        raise LibertyError(f"{source} line {line}: unreadable text")
+    return tokens
+
+
+def parse(text, source="<liberty>"):
+    """Reads Liberty text into Groups, enough for the files written here; returns the library group."""
+    tokens = tokens_of(text, source) + [(None, -1)]
+    position = 0
+
+    def peek():
+        return tokens[position][0]
+
+    def take(expected=None):
+        nonlocal position
+        token, line = tokens[position]
+        if token is None:
+            raise LibertyError(f"{source}: ends inside a statement")
+        if expected is not None and token != expected:
+            raise LibertyError(f"{source} line {line}: expected {expected!r}, got {token!r}")
+        position += 1
+        return token
+
+    def body(group):
+        while peek() not in ("}", None):
+            name = take()
+            if peek() == ":":
+                take(":")
+                group.attributes[name] = take()
+                take(";")
+                continue
+            take("(")
+            args = []
+            while peek() != ")":
+                args.append(take())
+                if peek() == ",":
+                    take(",")
+            take(")")
+            if peek() == "{":
+                take("{")
+                child = Group(name, args)
+                body(child)
+                take("}")
+                group.groups.append(child)
+            else:
+                take(";")
+                group.complex.setdefault(name, []).append(args)
+
+    top = Group("file", [])
+    body(top)
+    if peek() is not None:
+        raise LibertyError(f"{source} line {tokens[position][1]}: unexpected {peek()!r}")
+    return top.one("library")
+
+
+def table_values(group):
+    """index_1, index_2 and values of a table group, as floats."""
+    try:
+        slews = [float(v) for v in group.complex["index_1"][0][0].split(",")]
+        loads = [float(v) for v in group.complex["index_2"][0][0].split(",")]
+        rows = [[float(v) for v in row.split(",")] for row in group.complex["values"][0]]
+    except (KeyError, IndexError, ValueError) as err:
+        raise LibertyError(f"{group.label()}: unreadable table") from err
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{group.label()}: values do not fit the indices")
+    return slews, loads, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", help=f"corners (default: {' '.join(library.CORNERS)})")
+    args = parser.parse_args(argv)
+    for corner in args.corners or library.CORNERS:
+        try:
+            path = write(corner)
+        except LibertyError as err:
+            print(f"liberty: {err}", file=sys.stderr)
+            return 1
+        print(f"wrote {shown(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

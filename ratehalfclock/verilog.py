@@ -1,0 +1,124 @@
+"""Writes build/verilog/NAME.v: the model in cells/ with its specify block from the typical Liberty."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from ratehalfclock import ROOT, library
+from ratehalfclock.liberty import LIB, TYPICAL, LibertyError, library_name, number, parse, shown, table_values
+
+CELLS = ROOT / "cells"
+OUT = ROOT / "build" / "verilog"
+BEGIN = "// specify: written by ratehalfclock/verilog.py from the Liberty file"
+END = "// end of written specify"
+SPECIFY_LOAD = 0.021  # pF, the load of the specification's workload
+
+
+class VerilogError(ValueError):
+    pass
+
+
+def nearest(indices, target):
+    """Position of the index value nearest to target; a tie goes to the lighter load."""
+    if not indices:
+        raise VerilogError("empty index")
+    return min(range(len(indices)), key=lambda i: (abs(indices[i] - target), i))
+
+
+def middle(indices):
+    return (len(indices) - 1) // 2
+
+
+def check_within(value, rows, where):
+    low = min(min(row) for row in rows)
+    high = max(max(row) for row in rows)
+    if not low <= value <= high:
+        raise VerilogError(f"{where}: {value} ns lies outside its table ({low} to {high} ns)")
+    return value
+
+
+def arc_delays(timing, where):
+    """(rise, fall) of one timing group at the middle slew and the load nearest SPECIFY_LOAD."""
+    delays = []
+    for kind in ("cell_rise", "cell_fall"):
+        tables = timing.named(kind)
+        if len(tables) != 1:
+            raise VerilogError(f"{where}: {len(tables)} {kind} tables")
+        slews, loads, rows = table_values(tables[0])
+        value = rows[middle(slews)][nearest(loads, SPECIFY_LOAD)]
+        delays.append(check_within(float(number(value)), rows, f"{where} {kind}"))
+    return tuple(delays)
+
+
+def specify_lines(cell):
+    """The specify statements of one Liberty cell group; none for a cell without arcs."""
+    lines = []
+    for pin in cell.named("pin"):
+        for timing in pin.named("timing"):
+            related = timing.attributes.get("related_pin")
+            if not related:
+                raise VerilogError(f"{cell.label()} pin {pin.args[0]}: timing group without related_pin")
+            if timing.attributes.get("timing_type", "combinational") != "combinational":
+                raise VerilogError(f"{cell.label()} pin {pin.args[0]}: only combinational arcs are written")
+            rise, fall = arc_delays(timing, f"{cell.args[0]} {related} to {pin.args[0]}")
+            lines.append(f"({related} => {pin.args[0]}) = ({number(rise)}, {number(fall)});")
+    return lines
+
+
+def with_specify(text, lines, source):
+    """The model text with the part between the markers replaced by a specify block of lines."""
+    rows = text.splitlines(keepends=True)
+    begins = [i for i, row in enumerate(rows) if row.strip() == BEGIN]
+    ends = [i for i, row in enumerate(rows) if row.strip() == END]
+    if not begins and not ends:
+        if lines:
+            raise VerilogError(f"{source}: the cell has arcs but no specify markers")
+        return text
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise VerilogError(f"{source}: needs exactly one {BEGIN!r} line followed by one {END!r} line")
+    first, last = begins[0], ends[0]
+    indent = rows[first][: len(rows[first]) - len(rows[first].lstrip())]
+    block = []
+    if lines:
+        block = [f"{indent}specify\n"] + [f"{indent}    {line}\n" for line in lines] + [f"{indent}endspecify\n"]
+    return "".join(rows[: first + 1] + block + rows[last:])
+
+
+def write_all(liberty_path, cells_folder=CELLS, out=OUT, cells=None):
+    liberty_path = Path(liberty_path)
+    if not liberty_path.is_file():
+        raise VerilogError(f"{shown(liberty_path)}: no such file")
+    lib = parse(liberty_path.read_text(), shown(liberty_path))
+    written = []
+    for name in cells or library.LIBRARY:
+        model = Path(cells_folder) / f"{name}.v"
+        if not model.is_file():
+            raise VerilogError(f"{shown(model)}: no such file")
+        try:
+            cell = lib.one("cell", name)
+        except LibertyError as err:
+            raise VerilogError(f"{shown(liberty_path)}: {err}") from err
+        text = with_specify(model.read_text(), specify_lines(cell), shown(model))
+        path = Path(out) / f"{name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--liberty", type=Path, default=LIB / f"{library_name(TYPICAL)}.lib")
+    args = parser.parse_args(argv)
+    try:
+        paths = write_all(args.liberty)
+    except (VerilogError, LibertyError) as err:
+        print(f"verilog: {err}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {shown(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+import json
+import shutil
+import subprocess
+
+import pytest
+
+from ratehalfclock import ROOT, library
+from ratehalfclock.liberty import LibertyError, lef_path, number, parse, read_lef, table_values, write
+
+CASES = ROOT / "tests" / "cases" / "liberty"
+CORNER = "tt_025C_3v30"
+SMALL = {name: library.LIBRARY[name] for name in
+         ["rhc_tap_1", "rhc_fill_1", "rhc_tiehi_1", "rhc_inv_1", "rhc_buf_1"]}
+LEF_FOLDERS = [CASES / "lef", ROOT / "lef"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, so the Liberty cannot be checked with it"
+    return path
+
+
+@pytest.fixture
+def char(tmp_path):
+    """A private copy of the test cases, free to edit."""
+    folder = tmp_path / "char"
+    shutil.copytree(CASES / CORNER, folder / CORNER)
+    return folder
+
+
+def edit(char, cell, change):
+    path = char / CORNER / f"{cell}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def build(char, tmp_path, cells=SMALL):
+    return write(CORNER, char, LEF_FOLDERS, tmp_path / "lib", cells)
+
+
+# reading by the tools
+def test_opensta_reads_the_library_without_warning(char, tmp_path):
+    lib = build(char, tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells rhc__{CORNER}/*]]\"\n")
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "Warning" not in log and "Error" not in log, log
+    assert f"cells {len(SMALL)}" in log, log
+
+
+def test_yosys_reads_the_library(char, tmp_path):
+    lib = build(char, tmp_path)
+    done = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {lib}"],
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "ERROR" not in log and "Warning" not in log, log
+    assert f"Imported {len(SMALL)} cell types" in log, log
+
+
+# content
+def test_library_holds_what_the_json_and_lef_say(char, tmp_path):
+    lib = parse(build(char, tmp_path).read_text())
+    assert lib.args == [f"rhc__{CORNER}"]
+    assert lib.attributes["nom_voltage"] == "3.3"
+    assert lib.attributes["default_max_transition"] == "2.5"
+    assert [m for m in lib.complex["voltage_map"]] == [["VPWR", "3.3"], ["VGND", "0"], ["VPB", "3.3"], ["VNB", "0"]]
+
+    inv = lib.one("cell", "rhc_inv_1")
+    assert inv.attributes["area"] == "5.8608"
+    assert inv.attributes["cell_leakage_power"] == "0.275"
+    assert [g.args[0] for g in inv.named("pg_pin")] == ["VPWR", "VGND", "VPB", "VNB"]
+    assert inv.one("pin", "A").attributes["capacitance"] == "0.00395"
+    output = inv.one("pin", "Y")
+    assert output.attributes["max_capacitance"] == "0.15"
+    slews, loads, rows = table_values(output.one("timing").one("cell_rise"))
+    source = json.loads((CASES / CORNER / "rhc_inv_1.json").read_text())["arcs"][0]
+    assert (slews, loads, rows) == (source["index_slew"], source["index_load"], source["cell_rise"])
+
+    tap = lib.one("cell", "rhc_tap_1")
+    assert [g.args[0] for g in tap.named("pg_pin")] == ["VPWR", "VGND"]
+    assert "cell_leakage_power" not in tap.attributes and not tap.named("pin")
+    assert lib.one("cell", "rhc_tiehi_1").one("pin", "HI").attributes["function"] == "1"
+
+
+def test_rebuild_gives_the_same_text(char, tmp_path):
+    first = build(char, tmp_path).read_text()
+    assert build(char, tmp_path).read_text() == first
+    assert first.startswith("/* Written by ratehalfclock/liberty.py from ")
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.0041, "0.0041"), (1.2e-5, "0.000012"), (1234567.0, "1234570"), (-0.0, "0"), (3.3, "3.3"), (25, "25"),
+    (0.123456789, "0.123457")])
+def test_number_format(value, text):
+    assert number(value) == text
+
+
+def test_build_lef_is_taken_before_the_committed_one(tmp_path):
+    build_lef = tmp_path / "build"
+    build_lef.mkdir()
+    shutil.copy(ROOT / "lef" / "rhc_tiehi_1.lef", build_lef)
+    assert lef_path("rhc_tiehi_1", [build_lef, ROOT / "lef"]) == build_lef / "rhc_tiehi_1.lef"
+    assert lef_path("rhc_tap_1", [build_lef, ROOT / "lef"]) == ROOT / "lef" / "rhc_tap_1.lef"
+
+
+def test_lef_without_size_fails(tmp_path):
+    path = tmp_path / "rhc_inv_1.lef"
+    path.write_text((CASES / "lef" / "rhc_inv_1.lef").read_text().replace("SIZE 1.440 BY 4.070 ;\n", ""))
+    with pytest.raises(LibertyError, match="rhc_inv_1.lef: MACRO rhc_inv_1 has no SIZE"):
+        read_lef(path, "rhc_inv_1")
+
+
+# inputs that must fail, each naming its file
+def test_cell_without_json_fails(char, tmp_path):
+    cells = SMALL | {"rhc_tielo_1": library.LIBRARY["rhc_tielo_1"]}
+    with pytest.raises(LibertyError, match="rhc_tielo_1.json: no such file"):
+        build(char, tmp_path, cells)
+
+
+def test_garbled_json_fails(char, tmp_path):
+    (char / CORNER / "rhc_inv_1.json").write_text('{"cell": "rhc_inv_1", "arcs": [')
+    with pytest.raises(LibertyError, match="rhc_inv_1.json: not valid JSON"):
+        build(char, tmp_path)
+
+
+def test_json_that_is_not_an_object_fails(char, tmp_path):
+    (char / CORNER / "rhc_inv_1.json").write_text("[]")
+    with pytest.raises(LibertyError, match="rhc_inv_1.json: top: expected an object"):
+        build(char, tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("leakage"), "missing 'leakage'"),
+    (lambda d: d["arcs"][0].pop("fall_energy"), r"arcs\[0\]: missing 'fall_energy'"),
+    (lambda d: d["pins"]["A"].pop("rise_capacitance"), "pins.A: missing 'rise_capacitance'"),
+    (lambda d: d["pins"]["A"].update(fall_capacitance="0.0038"), "expected a number"),
+    (lambda d: d["pins"]["A"].update(fall_capacitance=0), "must be above 0"),
+    (lambda d: d["pins"].pop("Y"), "the cell table has"),
+    (lambda d: d["pins"]["Y"].update(function="A"), "the cell table says '!A'"),
+    (lambda d: d["arcs"][0].update(sense="negative"), "sense 'negative'"),
+    (lambda d: d["arcs"][0].update(related_pin="B"), "not an input"),
+    (lambda d: d["input_energy"].update(B={"rise": 0.001, "fall": 0.001}), "'B' is not an input"),
+    (lambda d: d["arcs"].append(d["arcs"][0]), "second arc from A to Y"),
+    (lambda d: d["arcs"][0]["index_load"].reverse(), "must rise strictly"),
+    (lambda d: d["leakage"].append({"when": "A & B", "power": 0.3}), r"names \['B'\]"),
+    (lambda d: d["leakage"].append({"when": "A", "power": 0.3}), "listed twice"),
+    (lambda d: d.update(vdd=3.0), "vdd: is 3.0, the corner has 3.3"),
+    (lambda d: d.update(corner="ss_100C_3v00"), "expected 'tt_025C_3v30'"),
+    (lambda d: d.update(runs=0), "runs: is 0"),
+])
+def test_missing_or_malformed_field_fails(char, tmp_path, change, message):
+    edit(char, "rhc_inv_1", change)
+    with pytest.raises(LibertyError, match=f"rhc_inv_1.json: .*{message}"):
+        build(char, tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["arcs"][0]["cell_rise"].pop(), "has 4 rows, the slew index has 5"),
+    (lambda d: d["arcs"][0]["rise_transition"][3].pop(), r"rise_transition\[3\]: has 4 columns, the load index has 5"),
+    (lambda d: d["arcs"][0]["fall_energy"][0].append(0.01), r"fall_energy\[0\]: has 6 columns"),
+    (lambda d: d["arcs"][0].update(cell_fall=[0.1] * 5), r"cell_fall\[0\]: has no columns"),
+])
+def test_table_of_the_wrong_shape_fails(char, tmp_path, change, message):
+    edit(char, "rhc_inv_1", change)
+    with pytest.raises(LibertyError, match=f"rhc_inv_1.json: .*{message}"):
+        build(char, tmp_path)
+
+
+def test_json_for_a_tap_cell_fails(char, tmp_path):
+    (char / CORNER / "rhc_tap_1.json").write_text("{}")
+    with pytest.raises(LibertyError, match="rhc_tap_1.json: tap cells are not characterised"):
+        build(char, tmp_path)
+
+
+def test_tie_leakage_without_condition_is_read(char, tmp_path):
+    tie = parse(build(char, tmp_path).read_text()).one("cell", "rhc_tiehi_1")
+    assert tie.attributes["cell_leakage_power"] == "0.08"
+    assert not tie.named("leakage_power")
+
+
+def test_inverter_leakage_without_condition_fails(char, tmp_path):
+    edit(char, "rhc_inv_1", lambda d: d["leakage"][0].pop("when"))
+    with pytest.raises(LibertyError, match=r"rhc_inv_1.json: leakage\[0\]: needs a when condition"):
+        build(char, tmp_path)
+
+
+def test_liberty_reader_refuses_a_cut_file(char, tmp_path):
+    lines = build(char, tmp_path).read_text().splitlines(keepends=True)
+    with pytest.raises(LibertyError, match="ends inside"):
+        parse("".join(lines[: len(lines) // 2]))
+    with pytest.raises(LibertyError, match="unreadable text"):
+        parse("".join(lines) + 'note : "0.1, 0.2;\n')

@@ -1,0 +1,153 @@
+import stat
+
+import pytest
+
+from ratehalfclock import spice
+from ratehalfclock.spice import DONE, Job, Point, SpiceError, parse
+
+
+def two_points():
+    return Job("rhc_inv_1", "tt_025C_3v30", "A_Y_rise", ["* nothing"], [
+        Point("p0", "A fall, slew 0.03 ns, load 0.001 pF", {}, "op", [], {"delay": "p0_delay"}),
+        Point("p1", "A fall, slew 0.1 ns, load 0.001 pF", {}, "op", [], {"delay": "p1_delay"}),
+    ])
+
+
+GOOD = ["POINT p0", "RESULT p0 delay = 4.78155E-11", "POINT p1", "RESULT p1 delay = 9.52095E-11",
+        f"{DONE} 2"]
+
+
+# log parsing
+def test_log_parses():
+    assert parse(two_points(), "\n".join(GOOD)) == {"p0": {"delay": 4.78155e-11},
+                                                    "p1": {"delay": 9.52095e-11}}
+
+
+@pytest.mark.parametrize("line", [
+    "RESULT p1 delay = ",
+    "RESULT p1 delay 9.5E-11",
+    "RESULT p1 delay = 9.5E-11 extra",
+    "RESULTp1 delay = 9.5E-11",
+])
+def test_garbled_result_line_fails(line):
+    lines = [line if text.startswith("RESULT p1") else text for text in GOOD]
+    with pytest.raises(SpiceError, match="point p1 .*unreadable line"):
+        parse(two_points(), "\n".join(lines))
+
+
+@pytest.mark.parametrize("value", ["9.5E-11s", "nan", "inf", "--"])
+def test_result_that_is_no_finite_number_fails(value):
+    lines = [f"RESULT p1 delay = {value}" if text.startswith("RESULT p1") else text for text in GOOD]
+    with pytest.raises(SpiceError, match="point p1"):
+        parse(two_points(), "\n".join(lines))
+
+
+def test_failed_measurement_fails():
+    lines = GOOD[:3] + [" meas tran p1_delay trig v(a) val=1.65 fall=1 targ v(y) val=1.65 rise=1 failed!",
+                        "RESULT p1 delay = 1.0E-10", GOOD[4]]
+    with pytest.raises(SpiceError, match=r"rhc_inv_1 tt_025C_3v30 A_Y_rise, point p1 \(A fall, slew 0.1"):
+        parse(two_points(), "\n".join(lines))
+
+
+@pytest.mark.parametrize("line", ["Error: measure  p1_delay  trig(TARG) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+                                  "Warning: singular matrix:  check node y"])
+def test_ngspice_complaint_fails(line):
+    with pytest.raises(SpiceError, match="point p1"):
+        parse(two_points(), "\n".join(GOOD[:3] + [line] + GOOD[3:]))
+
+
+def test_missing_result_fails():
+    with pytest.raises(SpiceError, match="point p1 .*no result for delay"):
+        parse(two_points(), "\n".join(GOOD[:3] + GOOD[4:]))
+
+
+def test_repeated_result_fails():
+    with pytest.raises(SpiceError, match="printed twice"):
+        parse(two_points(), "\n".join(GOOD[:4] + GOOD[3:]))
+
+
+@pytest.mark.parametrize("done", [[], [f"{DONE} 1"]])
+def test_log_that_stops_early_fails(done):
+    with pytest.raises(SpiceError, match="stopped before the end"):
+        parse(two_points(), "\n".join(GOOD[:4] + done))
+
+
+def test_repeated_point_names_fail():
+    job = two_points()
+    job.points[1].name = "p0"
+    with pytest.raises(SpiceError, match="repeat"):
+        spice.render(job)
+
+
+# the process
+def fake_ngspice(tmp_path, body):
+    path = tmp_path / "fake-ngspice"
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(path)
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(SpiceError, match="not on PATH"):
+        spice.run(two_points(), tmp_path, ngspice="no-such-ngspice")
+
+
+def test_missing_output_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="A_Y_rise: ngspice wrote no run.log"):
+        spice.run(two_points(), tmp_path / "run", ngspice=fake_ngspice(tmp_path, "exit 0"))
+
+
+def test_non_zero_exit_fails(tmp_path):
+    body = 'echo "POINT p1" > run.log; exit 3'
+    with pytest.raises(SpiceError, match="point p1 .*exited with 3"):
+        spice.run(two_points(), tmp_path / "run", ngspice=fake_ngspice(tmp_path, body))
+
+
+def test_timeout_fails(tmp_path):
+    with pytest.raises(SpiceError, match="did not finish"):
+        spice.run(two_points(), tmp_path / "run", ngspice=fake_ngspice(tmp_path, "sleep 5"), timeout=1)
+
+
+def test_models_without_pdk_root_fail(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        spice.models("tt")
+
+
+# ngspice itself, on a deck without device models
+RC = ["V1 a 0 PWL(0 0 {ch_t0} 0 {ch_t0+0.1n} 1)", "R1 a b 1k", "C1 b 0 1p", ".param ch_t0=0.1n"]
+
+
+def rc_job(stop_ns, table="rc"):
+    points = []
+    for number, start in enumerate((0.1, 0.5)):
+        name = f"p{number}"
+        points.append(Point(name, f"step at {start} ns", {"ch_t0": start * 1e-9},
+                            f"tran 1p {stop_ns}n 0 2p",
+                            [f"meas tran {name}_half WHEN v(b)=0.5 RISE=1"],
+                            {"half": f"{name}_half"}))
+    return Job("case_rc", "tt_025C_3v30", table, RC, points)
+
+
+def test_ngspice_runs_every_point(tmp_path):
+    found = spice.run(rc_job(5), tmp_path)
+    # 50 % of an RC step: t0 + ramp / 2 + RC ln 2, within a step or so
+    for name, start in (("p0", 0.1e-9), ("p1", 0.5e-9)):
+        assert found[name]["half"] == pytest.approx(start + 0.05e-9 + 1e-9 * 0.6931, abs=3e-12)
+    assert (tmp_path / "case_rc_tt_025C_3v30_rc" / spice.DECK).is_file()
+    assert "set num_threads=1" in (tmp_path / "case_rc_tt_025C_3v30_rc" / ".spiceinit").read_text()
+
+
+def test_ngspice_failed_measurement_names_the_point(tmp_path):
+    # The second point's crossing lies 0.05 ns past the end of its run.
+    stop = 0.5 + 0.05 + 0.6931 - 0.05
+    with pytest.raises(SpiceError, match=r"case_rc tt_025C_3v30 rc, point p1 \(step at 0.5 ns\)"):
+        spice.run(rc_job(round(stop, 4)), tmp_path)
+
+
+def test_pool_returns_every_job_and_fails_on_one(tmp_path):
+    found = spice.run_all([rc_job(5, "a"), rc_job(5, "b")], workers=2, run_root=tmp_path)
+    assert set(found) == {"case_rc_tt_025C_3v30_a", "case_rc_tt_025C_3v30_b"}
+    with pytest.raises(SpiceError, match="point p1"):
+        spice.run_all([rc_job(5, "a"), rc_job(1.0, "b")], workers=2, run_root=tmp_path)
