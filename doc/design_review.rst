@@ -74,8 +74,10 @@ examples. Severity is S for serious and m for minor.
        ``[[rebuilt]]`` compares lib/ and lef/ with build/.
      - The ``rebuilt`` item of ``signoff run``. A planted fault that widens
        one DETFF keeper must fail it.
-     - Not built yet (characteriser, Liberty writer, ``[[rebuilt]]`` entry
-       and .ci/run).
+     - Covered for the combinational and tie cells: CI extracts with
+       ``signoff extract``, characterises that netlist, and ``rebuilt``
+       holds lib/, lef/ and the models' specify blocks equal to the rebuilt
+       ones. The keeper fault waits for rhc_detff_1.
    * - DR5
      - S
      - Characterisation as first planned is 36 constraint tables of 49
@@ -88,7 +90,9 @@ examples. Severity is S for serious and m for minor.
      - The characteriser prints its run count per cell and corner, and
        .ci/run prints stage times. Characterisation stays under 12 min on
        8 cores.
-     - Not built yet (characteriser and .ci/run).
+     - Covered for the combinational cells, whose 5 x 5 tables take 436
+       runs over both corners. The constraint tables of the sequential
+       cells are not built yet.
    * - DR6
      - S
      - The first glitch vector cannot see a forced-low gate. The bad GCLK
@@ -246,9 +250,9 @@ examples. Severity is S for serious and m for minor.
        edge's toggle is checked. If it is 0, GCLK must stay within 10 % of
        its held level through that edge.
 
-A row is covered when its covering check exists today and passes in
-``signoff run signoff/rhc.toml``, which at present signs off the tap, tie and
-fill cells. Every other row is not built yet and names the part that is
+A row is covered when its covering check exists today and passes in CI, in
+``signoff run signoff/rhc.toml`` or in ``make test``. At present these judge the
+tap, tie, fill, inverter and buffer cells. Every other row is not built yet and names the part that is
 missing. For DR14 to DR18 the status also gives the rule that part must follow
 when it is built. A row moves to covered when the missing part lands together
 with its covering test.

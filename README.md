@@ -28,17 +28,46 @@ continuous from one cell to the next.
 
 ## Cells
 
-| cell | function | sites | width (um) | devices |
+| cell | function | sites | width (um) | devices (W/L in um) |
 |---|---|---|---|---|
 | rhc_tap_1 | n-well tap to VPWR and substrate tap to VGND, also the row endcap | 2 | 0.96 | none |
-| rhc_tiehi_1 | HI = 1 through a pmos, gated by a diode-connected nmos | 3 | 1.44 | 2 |
-| rhc_tielo_1 | LO = 0 through an nmos, gated by a diode-connected pmos | 3 | 1.44 | 2 |
+| rhc_tiehi_1 | HI = 1 through a pmos, gated by a diode-connected nmos | 3 | 1.44 | n 0.42/0.5, p 0.84/0.5 |
+| rhc_tielo_1 | LO = 0 through an nmos, gated by a diode-connected pmos | 3 | 1.44 | n 0.42/0.5, p 0.84/0.5 |
 | rhc_fill_1 | filler: rails, wells and implants | 1 | 0.48 | none |
 | rhc_fill_2 | filler: rails, wells and implants | 2 | 0.96 | none |
+| rhc_inv_1 | Y = !A | 3 | 1.44 | n 0.62/0.5, p 1.0/0.5 |
+| rhc_inv_4 | Y = !A, four fingers | 8 | 3.84 | 4 x (n 0.62/0.5, p 1.0/0.5) |
+| rhc_buf_1 | X = A, two stages of rhc_inv_1 size | 5 | 2.40 | 2 x (n 0.62/0.5, p 1.0/0.5) |
+| rhc_buf_4 | X = A, one-finger input stage, four-finger output stage | 10 | 4.80 | 5 x (n 0.62/0.5, p 1.0/0.5) |
 
-The widths are the `CELL.area_um2` figures of `signoff run signoff/rhc.toml` on commit e729df9
-(for example 5.8608 um2 for rhc_tiehi_1), divided by the 4.07 um height. The tap cell has no VPB
+The widths are the `CELL.area_um2` figures of `signoff run signoff/rhc.toml` on commit f58b03a
+(for example 5.8608 um2 for rhc_inv_1), divided by the 4.07 um height. The tap cell has no VPB
 or VNB pin, because its wells are VPWR and VGND.
+
+## Characterisation and Liberty
+
+Every cell is characterised on exactly the netlist that `signoff extract` writes
+(`build/extracted/NAME.spice`), at both corners of the specification.
+
+| corner | process | VDD | temperature |
+|---|---|---|---|
+| tt_025C_3v30 | tt | 3.3 V | 25 C |
+| ss_100C_3v00 | ss | 3.0 V | 100 C |
+
+Delays are taken at 50 % of VDD and slews from 20 % to 80 %, with a straight input ramp whose
+20-80 % time is the table's slew. Each arc has 5 x 5 tables over input slews of 0.03 to 3 ns and
+loads of 1 to 100 fF times the drive, so the 21 fF workload load lies inside every table. Pin
+capacitance is the charge into the pin over the swing. Internal energy is the energy drawn from
+VPWR over an output edge, less leakage and less the load's C V^2 on the rising edge. Leakage is
+given for each input state. Each worker keeps one ngspice process per cell, corner and table and
+loops over the points with `alterparam` and `reset`, with one thread per ngspice.
+
+`make char` on commit f58b03a ran 436 simulations (54 per inverter or buffer and corner, 1 per tie
+cell and corner) in 93 s with 8 workers, and the char stage of `.ci/run` on a clean clone of the
+same commit took 91 s. The Liberty files are `lib/rhc__tt_025C_3v30.lib` and
+`lib/rhc__ss_100C_3v00.lib`, and the specify delays of the Verilog models in `cells/` are taken
+from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
+holds the committed copies equal to the rebuilt ones.
 
 ## Using it
 
@@ -48,13 +77,15 @@ Set up a Python 3.11 environment once:
 
 Then two commands do the work:
 
-    make all     # generate every cell and write build/mag, build/gds and build/lef
+    make all     # build every cell, characterise it and write LEF, Liberty and Verilog to build/
     make test    # the project's own tests (pytest)
 
-`make lef` refreshes the committed LEF in `lef/` from the build, `make extract` writes the
-extracted netlists that characterisation will read, and `make signoff` runs the sign-off.
+`make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
+`make char`, `make lib` and `make verilog`. `make views` then copies the rebuilt LEF, Liberty and
+Verilog models over the committed ones, and `make signoff` runs the sign-off.
 
-The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, Python 3.11, and
+The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys,
+Icarus Verilog, Python 3.11, and
 `signoff`, the sign-off command. `signoff run signoff/rhc.toml` judges the whole library, and
 only a last line of SIGNOFF PASS is signed off. Items not met yet are listed, each with its
 reason, in `signoff/pending`, which CI prints. PDK_ROOT must name the folder that holds sky130A.
