@@ -4,9 +4,9 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 JOBS ?= $(shell nproc)
 CONFIG = signoff/rhc.toml
 
-.PHONY: all cells lef extract char lib verilog views test signoff pending clean
+.PHONY: all cells lef extract char lib verilog views block test signoff pending clean
 
-all: cells extract char lib verilog
+all: cells extract char lib verilog block
 
 cells:
 	$(PYTHON) -m ratehalfclock.build -j $(JOBS)
@@ -32,6 +32,14 @@ verilog:
 views: lef
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
+
+# the proof block: netlist, ORFS, the every-cell check and a picture
+FINAL = build/block/results/rhc/rhc_block/base/6_final
+block:
+	$(PYTHON) -m ratehalfclock.block.shiftreg --liberty build/lib/rhc__tt_025C_3v30.lib --out build/block/rhc_block.v
+	$(PYTHON) -m ratehalfclock.block.flow -j $(JOBS)
+	$(PYTHON) -m ratehalfclock.block.masters $(FINAL).odb
+	klayout -zz -rd gds=$(FINAL).gds -rd png=build/block/rhc_block.png -r ratehalfclock/block/picture.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,1 @@
+"""The proof block: its netlist for the flow, and the check that the routed block holds every row cell."""

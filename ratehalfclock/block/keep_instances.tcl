@@ -1,0 +1,2 @@
+# keep every netlist instance as written
+set_dont_touch [get_cells *]

@@ -1,0 +1,269 @@
+"""Structural Verilog of the proof block for the flow: python -m ratehalfclock.block.shiftreg."""
+
+import argparse
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from itertools import cycle, islice
+from pathlib import Path
+
+from ratehalfclock import ROOT, library
+from ratehalfclock.liberty import LibertyError, parse, shown
+
+COMMAND = "python -m ratehalfclock.block.shiftreg"
+MODULE = "rhc_block"
+LOGIC_KINDS = ("tie", "combinational")
+DATA_WIDTH = 4
+CLOCK_LOADS = 3
+LIBERTY = ROOT / "lib" / "rhc__tt_025C_3v30.lib"
+OUT = ROOT / "build" / "block" / "rhc_block.v"
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    width: int = 0
+
+    def bits(self):
+        if not self.width:
+            return [self.name]
+        return [f"{self.name}[{i}]" for i in range(self.width)]
+
+    def declaration(self):
+        bus = f"[{self.width - 1}:0] " if self.width else ""
+        return f"{self.direction} {bus}{self.name};"
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: tuple
+
+
+@dataclass
+class Block:
+    name: str
+    ports: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def port(self, name, direction, width=0):
+        if any(port.name == name for port in self.ports):
+            raise BlockError(f"port {name} is declared twice")
+        self.ports.append(Port(name, direction, width))
+
+    def add(self, name, cell, **nets):
+        if cell not in library.LIBRARY:
+            raise BlockError(f"unknown cell {cell!r}: it is not in the library")
+        if any(instance.name == name for instance in self.instances):
+            raise BlockError(f"instance {name} is placed twice")
+        info = library.LIBRARY[cell]
+        pins = list(info.inputs) + list(info.outputs)
+        if sorted(nets) != sorted(pins):
+            raise BlockError(f"{name}: {cell} has pins {' '.join(pins)}, "
+                             f"the connections name {' '.join(sorted(nets)) or 'none'}")
+        instance = Instance(name, cell, tuple((pin, nets[pin]) for pin in pins))
+        self.instances.append(instance)
+        return instance
+
+    def cells(self):
+        return sorted({instance.cell for instance in self.instances})
+
+    def wires(self):
+        bits = {bit for port in self.ports for bit in port.bits()}
+        nets = (net for instance in self.instances for _, net in instance.pins)
+        return [net for net in dict.fromkeys(nets) if net not in bits]
+
+    def check(self):
+        """Every net has exactly one driver and at least one load."""
+        drivers, loads = Counter(), Counter()
+        for port in self.ports:
+            for bit in port.bits():
+                (drivers if port.direction == "input" else loads)[bit] += 1
+        for instance in self.instances:
+            outputs = library.LIBRARY[instance.cell].outputs
+            for pin, net in instance.pins:
+                (drivers if pin in outputs else loads)[net] += 1
+        for net in sorted(set(drivers) | set(loads)):
+            if drivers[net] != 1:
+                raise BlockError(f"net {net} has {drivers[net]} drivers")
+            if not loads[net]:
+                raise BlockError(f"net {net} drives nothing")
+
+
+# cell choice
+def logic_cells():
+    """Every row cell that the netlist places: the tie and combinational cells."""
+    return [name for name, info in library.LIBRARY.items() if info.kind in LOGIC_KINDS]
+
+
+def requested(cells):
+    names = list(dict.fromkeys(cells))
+    if not names:
+        raise BlockError("no cells requested")
+    for name in names:
+        if name not in library.LIBRARY:
+            raise BlockError(f"unknown cell {name!r}: it is not in the library")
+        kind = library.LIBRARY[name].kind
+        if kind not in LOGIC_KINDS:
+            raise BlockError(f"{name} is a {kind} cell, which the flow places, not the netlist")
+    return [name for name in library.LIBRARY if name in names]
+
+
+def stage_pins(cell):
+    """(input, output, inverting) of a one-input, one-output cell."""
+    info = library.LIBRARY[cell]
+    if len(info.inputs) != 1 or len(info.outputs) != 1:
+        raise BlockError(f"{cell} cannot be a chain stage: it needs one input and one output")
+    (source,), ((sink, function),) = info.inputs, info.outputs.items()
+    if function not in (source, f"!{source}"):
+        raise BlockError(f"{cell} cannot be a chain stage: {sink} = {function}")
+    return source, sink, function != source
+
+
+def chain_units(gates):
+    """Buffers alone and inverters in pairs, so every unit is non-inverting."""
+    buffers = [cell for cell in gates if not stage_pins(cell)[2]]
+    inverters = [cell for cell in gates if stage_pins(cell)[2]]
+    if len(inverters) % 2:
+        inverters.append(inverters[-1])
+    pairs = [tuple(inverters[i:i + 2]) for i in range(0, len(inverters), 2)]
+    return pairs + [(cell,) for cell in buffers]
+
+
+# sections
+def add_ties(block, ties):
+    for cell in ties:
+        (pin,) = library.LIBRARY[cell].outputs
+        block.port(pin, "output")
+        block.add(f"tie_{pin.lower()}", cell, **{pin: pin})
+
+
+def add_stage(block, name, cell, net_in, net_out=None):
+    source, sink, _ = stage_pins(cell)
+    net_out = net_out or f"{name}_{sink}"
+    block.add(name, cell, **{source: net_in, sink: net_out})
+    return net_out
+
+
+def add_clock(block, gates):
+    """CLK through the strongest buffer to CLK_OUT, loaded by a few inverters."""
+    buffers = [cell for cell in gates if not stage_pins(cell)[2]]
+    inverters = [cell for cell in gates if stage_pins(cell)[2]]
+    block.port("CLK", "input")
+    clock = "CLK"
+    if buffers:
+        # The last buffer in library order is the strongest one.
+        block.port("CLK_OUT", "output")
+        clock = add_stage(block, "clock_driver", buffers[-1], clock, "CLK_OUT")
+    if inverters:
+        block.port("CLK_N", "output", CLOCK_LOADS)
+        for i in range(CLOCK_LOADS):
+            add_stage(block, f"clock_load{i}", inverters[0], clock, f"CLK_N[{i}]")
+
+
+def add_chains(block, gates):
+    """Chain k takes the first k + 1 units, so the chains grow strictly in length."""
+    units = chain_units(gates)
+    width = max(DATA_WIDTH, len(units))
+    block.port("D", "input", width)
+    block.port("Q", "output", width)
+    for k in range(width):
+        stages = [cell for unit in islice(cycle(units), k + 1) for cell in unit]
+        net = f"D[{k}]"
+        for s, cell in enumerate(stages):
+            last = s == len(stages) - 1
+            net = add_stage(block, f"chain{k}_stage{s}", cell, net, f"Q[{k}]" if last else None)
+
+
+def build(cells=None):
+    names = requested(logic_cells() if cells is None else cells)
+    ties = [name for name in names if library.LIBRARY[name].kind == "tie"]
+    gates = [name for name in names if library.LIBRARY[name].kind == "combinational"]
+    block = Block(MODULE)
+    if gates:
+        add_clock(block, gates)
+        add_chains(block, gates)
+    add_ties(block, ties)
+    block.check()
+    missing = sorted(set(names) - set(block.cells()))
+    if missing:
+        raise BlockError(f"the block does not place {' '.join(missing)}")
+    return block
+
+
+# Liberty
+def check_liberty(block, liberty):
+    """Every placed cell, and every pin it connects, has its group in the Liberty file."""
+    path = Path(liberty)
+    if not path.is_file():
+        raise BlockError(f"{shown(path)}: no such Liberty file")
+    try:
+        lib = parse(path.read_text(), shown(path))
+    except (OSError, UnicodeDecodeError, LibertyError) as err:
+        raise BlockError(f"{shown(path)}: unreadable Liberty file: {err}") from err
+    for cell in block.cells():
+        groups = lib.named("cell", cell)
+        if len(groups) != 1:
+            raise BlockError(f"{shown(path)} has {len(groups)} cell ({cell}) groups, not one")
+        pins = {pin for instance in block.instances if instance.cell == cell for pin, _ in instance.pins}
+        for pin in sorted(pins):
+            if len(groups[0].named("pin", pin)) != 1:
+                raise BlockError(f"{shown(path)}: cell ({cell}) has no single pin ({pin}) group")
+
+
+# writer
+def verilog(block, header):
+    ports = ([port for port in block.ports if port.direction == "input"]
+             + [port for port in block.ports if port.direction == "output"])
+    lines = [f"// {header}", f"module {block.name} ("]
+    lines += [f"    {port.name}," for port in ports[:-1]] + [f"    {ports[-1].name}", ");"]
+    lines += [f"    {port.declaration()}" for port in ports]
+    lines += [f"    wire {net};" for net in block.wires()]
+    lines.append("")
+    for instance in block.instances:
+        connections = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
+        lines.append(f"    {instance.cell} {instance.name} ({connections});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def command_line(liberty, out, cells=None):
+    words = [COMMAND, "--liberty", shown(liberty), "--out", shown(out)]
+    if cells is not None:
+        words += ["--cells", *cells]
+    return " ".join(words)
+
+
+def write(out=OUT, liberty=LIBERTY, cells=None):
+    block = build(cells)
+    check_liberty(block, liberty)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(verilog(block, f"Written by {command_line(liberty, out, cells)}; do not edit."))
+    return block
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Writes the proof block's structural Verilog.")
+    parser.add_argument("--liberty", type=Path, default=LIBERTY, help=f"default: {shown(LIBERTY)}")
+    parser.add_argument("--out", type=Path, default=OUT, help=f"default: {shown(OUT)}")
+    parser.add_argument("--cells", nargs="+",
+                        help="cells to place (default: every tie and combinational cell)")
+    args = parser.parse_args(argv)
+    try:
+        block = write(args.out, args.liberty, args.cells)
+    except BlockError as err:
+        print(f"shiftreg: {err}", file=sys.stderr)
+        return 1
+    print(f"wrote {shown(args.out)}: {len(block.instances)} instances of {' '.join(block.cells())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

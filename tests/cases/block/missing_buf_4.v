@@ -1,0 +1,20 @@
+// The complete case with both rhc_buf_4 instances left out.
+module rhc_case (A, Y, HI, LO);
+    input A;
+    output Y;
+    output HI;
+    output LO;
+    wire n1;
+    wire n2;
+
+    rhc_tap_1 tap_left ();
+    rhc_inv_1 u1 (.A(A), .Y(n1));
+    rhc_inv_4 u2 (.A(n1), .Y(n2));
+    rhc_buf_1 u3 (.A(n2),
+        .X(Y));
+    rhc_fill_1 fill_a ();
+    rhc_tiehi_1 tie_hi (.HI(HI));
+    rhc_tielo_1 tie_lo (.LO(LO));
+    rhc_fill_2 fill_b ();
+    rhc_tap_1 tap_right ();
+endmodule

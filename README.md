@@ -69,6 +69,31 @@ same commit took 91 s. The Liberty files are `lib/rhc__tt_025C_3v30.lib` and
 from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
 holds the committed copies equal to the rebuilt ones.
 
+## The routed block
+
+OpenROAD-flow-scripts places and routes a block of the library's own cells, with a project
+platform (`ratehalfclock/block/platform`) on `rhc_site`. It takes the routing layers, vias, parasitics
+and KLayout set-up of the kit's sky130hd platform where they lie, and brings its own site, cells,
+tracks (met1 on the template's 0.37 um tracks, li1 and met2 on the 0.48 um site columns), power grid
+on the met1 rails, taps every 14 um with `rhc_tap_1` as the endcap, and fill with `rhc_fill_1` and
+`rhc_fill_2`. The netlist (`build/block/rhc_block.v`) is written by `ratehalfclock/block/shiftreg.py`
+with no synthesis: CLK through `rhc_buf_4` to a clock-like net, four inverter and buffer chains of
+different lengths from `D[k]` to `Q[k]`, and the two tie cells on constant outputs. Every netlist
+instance is kept through placement, and `make block` fails when the routed database lacks any row
+cell of the library. Sign-off's `routed` check judges DRC and LVS of its GDS.
+
+| figure | value |
+|---|---|
+| instances | 47 (21 logic cells and 26 taps), and 213 fill cells |
+| core area | 34.56 um x 32.56 um = 1125 um2 (8 rows) |
+| utilisation | 29.0 % (logic and taps over the core) |
+| flow time | about 1 min on 8 cores, from netlist to `6_final.gds` |
+
+The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of `make block` on commit
+FLOWCOMMIT, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
+Until the block holds registers, the flow's SDC times CLK as a virtual clock, because OpenROAD's
+clock tree builder crashes on a clock tree that ends only at ports (listed in `signoff/pending`).
+
 ## Using it
 
 Set up a Python 3.11 environment once:
@@ -81,7 +106,7 @@ Then two commands do the work:
     make test    # the project's own tests (pytest)
 
 `make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
-`make char`, `make lib` and `make verilog`. `make views` then copies the rebuilt LEF, Liberty and
+`make char`, `make lib`, `make verilog` and `make block`. `make views` then copies the rebuilt LEF, Liberty and
 Verilog models over the committed ones, and `make signoff` runs the sign-off.
 
 The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys,
