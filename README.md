@@ -90,7 +90,7 @@ cell of the library. Sign-off's `routed` check judges DRC and LVS of its GDS.
 | flow time | about 1 min on 8 cores, from netlist to `6_final.gds` |
 
 The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of `make block` on commit
-FLOWCOMMIT, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
+30b5fc6, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
 Until the block holds registers, the flow's SDC times CLK as a virtual clock, because OpenROAD's
 clock tree builder crashes on a clock tree that ends only at ports (listed in `signoff/pending`).
 
