@@ -39,7 +39,8 @@ examples. Severity is S for serious and m for minor.
        stays inside the cell.
      - signoff ``lef`` on every cell and ``abutment`` on every pair of cells
        in every flip. DRC of the routed block with fill between logic cells.
-     - Covered for the cells. The routed block is not built yet.
+     - Covered. The routed block has fill between its logic cells and
+       passes DRC in ``routed``.
    * - DR2
      - S
      - Timing-driven global placement in ORFS calls remove_buffers. The
@@ -49,7 +50,10 @@ examples. Severity is S for serious and m for minor.
        build fails when 6_final.odb lacks a row cell.
      - Block build test: the masters in 6_final.odb equal the row cells of
        ``[library]``.
-     - Not built yet (proof block and its ORFS platform).
+     - Covered: ``make block`` sets dont_touch in PRE_GLOBAL_PLACE_TCL and
+       fails when 6_final.odb lacks a row cell (ratehalfclock/block/masters.py,
+       with its own tests). The floorplan's dead-logic removal runs before
+       that, so every netlist output reaches a port.
    * - DR3
      - S
      - A single OpenSTA dump carries the clock slews of mode F only. In mode
@@ -171,7 +175,10 @@ examples. Severity is S for serious and m for minor.
        reference runs.
      - The ORFS run of the block completes, and the OpenSTA reference reads
        the same odb.
-     - Not built yet (proof block and OpenSTA reference).
+     - Partly covered: the flow SDC defines CLK alone and the block routes.
+       Until the block holds registers CLK is a virtual clock, because
+       OpenROAD's clock tree builder crashes on a tree that ends only at
+       ports. The OpenSTA reference is not built yet.
    * - DR13
      - m
      - Without an endcap, the n-well rules at row ends (diff/tap.17 and
@@ -180,7 +187,8 @@ examples. Severity is S for serious and m for minor.
        so the n-well encloses the well tap where the cell ends a row.
      - signoff ``drc`` on rhc_tap_1 alone, whose sides stand for row ends,
        and ``abutment``. DRC of the routed block.
-     - Covered for the cell. The routed block is not built yet.
+     - Covered: rhc_tap_1 ends every row of the routed block, whose DRC
+       passes in ``routed``.
    * - DR14
      - S
      - Hold of rhc_detffp_1 is judged by clock-to-Q push-out, which misses
@@ -251,8 +259,8 @@ examples. Severity is S for serious and m for minor.
        its held level through that edge.
 
 A row is covered when its covering check exists today and passes in CI, in
-``signoff run signoff/rhc.toml`` or in ``make test``. At present these judge the
-tap, tie, fill, inverter and buffer cells. Every other row is not built yet and names the part that is
-missing. For DR14 to DR18 the status also gives the rule that part must follow
+``signoff run signoff/rhc.toml``, ``make block`` or ``make test``. At present
+these judge the tap, tie, fill, inverter and buffer cells and the first routed
+block. Every other row is not built yet and names the part that is missing. For DR14 to DR18 the status also gives the rule that part must follow
 when it is built. A row moves to covered when the missing part lands together
 with its covering test.
