@@ -20,7 +20,7 @@ All numbers live in `template/template.toml`, and every generator reads them fro
 | signal pins | li1, over the site centres (x = 0.24 + 0.48 k um) |
 | rails | met1 over li1, 0.48 um wide, centred on the cell edge (VGND bottom, VPWR top) |
 | n-well | from 1.90 um up to 0.20 um past the top edge, where it merges with the flipped row |
-| wells | tied only by `rhc_tap_1`; every other row cell has the body pins VPB and VNB |
+| wells | tied only by `rhc_tap_1`, so every other row cell has the body pins VPB and VNB |
 
 The `.mag` files carry FIXED_BBOX, the LEF class, site and symmetry, and mask hints for HVI,
 HVNTM, NSDM and PSDM across the whole cell, so that implants and the thick-oxide marker are
@@ -102,15 +102,15 @@ Set up a Python 3.11 environment once:
 
 Then two commands do the work:
 
-    make all     # build every cell, characterise it and write LEF, Liberty and Verilog to build/
+    make all     # build and characterise every cell, write its views, route the block
     make test    # the project's own tests (pytest)
 
 `make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
-`make char`, `make lib`, `make verilog` and `make block`. `make views` then copies the rebuilt LEF, Liberty and
-Verilog models over the committed ones, and `make signoff` runs the sign-off.
+`make char`, `make lib`, `make verilog` and `make block`. `make views` then copies the rebuilt
+LEF, Liberty and Verilog models over the committed ones, and `make signoff` runs the sign-off.
 
-The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys,
-Icarus Verilog, Python 3.11, and
-`signoff`, the sign-off command. `signoff run signoff/rhc.toml` judges the whole library, and
+The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`),
+OpenROAD, Yosys, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command. PDK_ROOT must
+name the folder that holds sky130A, and FLOW_HOME the flow folder of OpenROAD-flow-scripts. `signoff run signoff/rhc.toml` judges the whole library, and
 only a last line of SIGNOFF PASS is signed off. Items not met yet are listed, each with its
-reason, in `signoff/pending`, which CI prints. PDK_ROOT must name the folder that holds sky130A.
+reason, in `signoff/pending`, which CI prints.
