@@ -111,6 +111,8 @@ LEF, Liberty and Verilog models over the committed ones, and `make signoff` runs
 
 The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`),
 OpenROAD, Yosys, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command. PDK_ROOT must
-name the folder that holds sky130A, and FLOW_HOME the flow folder of OpenROAD-flow-scripts. `signoff run signoff/rhc.toml` judges the whole library, and
-only a last line of SIGNOFF PASS is signed off. Items not met yet are listed, each with its
+name the folder that holds sky130A, and FLOW_HOME the flow folder of OpenROAD-flow-scripts.
+
+`signoff run signoff/rhc.toml` judges the whole library, and only a last line of SIGNOFF PASS is
+signed off. Items not met yet are listed, each with its
 reason, in `signoff/pending`, which CI prints.
