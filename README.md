@@ -114,5 +114,5 @@ OpenROAD, Yosys, Icarus Verilog, Python 3.11, and `signoff`, the sign-off comman
 name the folder that holds sky130A, and FLOW_HOME the flow folder of OpenROAD-flow-scripts.
 
 `signoff run signoff/rhc.toml` judges the whole library, and only a last line of SIGNOFF PASS is
-signed off. Items not met yet are listed, each with its
-reason, in `signoff/pending`, which CI prints.
+signed off. Items not met yet are listed, each with its reason, in `signoff/pending`, which CI
+prints.
