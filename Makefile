@@ -1,14 +1,31 @@
 # ratehalfclock: one target per step
 
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+BASE_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG = signoff/rhc.toml
 
-.PHONY: all cells lef extract char lib verilog views block test signoff pending clean
+.PHONY: all cells lef extract char lib verilog datasheet views block test signoff pending clean
 
-all: cells extract char lib verilog block
+# tools, kit and flow first, so that a missing one stops the run in one line
+ifneq ($(filter-out pending clean,$(or $(MAKECMDGOALS),all)),)
+PREFLIGHT := $(shell $(BASE_PYTHON) ratehalfclock/preflight.py 2>&1)
+ifneq ($(PREFLIGHT),ready)
+$(error $(PREFLIGHT))
+endif
+endif
 
-cells:
+all: cells extract char lib verilog datasheet block
+
+# the venv, made once from pyproject.toml
+$(INSTALLED): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+cells: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.build -j $(JOBS)
 
 # refresh the committed LEF from a fresh build
@@ -19,29 +36,33 @@ extract: cells
 	signoff extract $(CONFIG)
 
 # characterise the netlists that signoff extract wrote
-char:
+char: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.char -j $(JOBS)
 
-lib:
+lib: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.liberty
 
-verilog:
+verilog: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.verilog
+
+datasheet: $(INSTALLED)
+	$(PYTHON) -m ratehalfclock.datasheet
 
 # refresh every committed view from a fresh build
 views: lef
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
+	cp build/doc/datasheet.md doc/
 
 # the proof block: netlist, ORFS, the every-cell check and a picture
 FINAL = build/block/results/rhc/rhc_block/base/6_final
-block:
+block: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.block.shiftreg --liberty build/lib/rhc__tt_025C_3v30.lib --out build/block/rhc_block.v
 	$(PYTHON) -m ratehalfclock.block.flow -j $(JOBS)
 	$(PYTHON) -m ratehalfclock.block.masters $(FINAL).odb
 	klayout -zz -rd gds=$(FINAL).gds -rd png=build/block/rhc_block.png -r ratehalfclock/block/picture.py
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

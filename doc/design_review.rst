@@ -76,12 +76,12 @@ examples. Severity is S for serious and m for minor.
        probe.
      - CI runs ``signoff extract`` and characterises that netlist.
        ``[[rebuilt]]`` compares lib/ and lef/ with build/.
-     - The ``rebuilt`` item of ``signoff run``. A planted fault that widens
-       one DETFF keeper must fail it.
+     - The ``rebuilt`` item of ``signoff run`` in CI. No planted fault is
+       aimed at it, because such a fault would test sign-off's own check.
      - Covered for the combinational and tie cells: CI extracts with
        ``signoff extract``, characterises that netlist, and ``rebuilt``
-       holds lib/, lef/ and the models' specify blocks equal to the rebuilt
-       ones. The keeper fault waits for rhc_detff_1.
+       holds lib/, lef/, the models' specify blocks and the datasheet equal
+       to the rebuilt ones.
    * - DR5
      - S
      - Characterisation as first planned is 36 constraint tables of 49

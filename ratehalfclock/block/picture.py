@@ -5,6 +5,9 @@ view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
+
+# The port labels along the die edge sit closer than their text is wide, so no text is drawn
+view.set_config("text-visible", "false")
 view.zoom_fit()
 view.save_image(png, 1600, 1600)
 print(f"wrote {png}")

@@ -1,0 +1,188 @@
+"""Writes build/doc/datasheet.md from the Liberty files: python -m ratehalfclock.datasheet."""
+
+import argparse
+import sys
+from bisect import bisect_right
+from pathlib import Path
+
+from ratehalfclock import ROOT, library
+from ratehalfclock.liberty import LIB, LibertyError, library_name, parse, shown, table_values
+
+OUT = ROOT / "build" / "doc" / "datasheet.md"
+COMMAND = "python -m ratehalfclock.datasheet"
+
+# Every delay is read at this input slew and load
+SLEW_NS = 0.3
+LOAD_PF = 0.021
+
+# Leakage under this is the simulator's noise floor (tie cells), and is shown as a bound
+LEAKAGE_FLOOR_NW = 0.001
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def figure(value):
+    """Three significant digits, so that a rebuild within the Liberty's own tolerance reads the same."""
+    if value == 0:
+        return "0"
+    text = f"{value:#.3g}"
+    if "e" in text:
+        text = f"{value:.2e}"
+    return text.rstrip(".")
+
+
+def bracket(index, value, where):
+    if not index[0] <= value <= index[-1]:
+        raise DatasheetError(f"{where}: {value} lies outside the index {index[0]} to {index[-1]}")
+    upper = min(bisect_right(index, value), len(index) - 1)
+    lower = upper - 1
+    share = (value - index[lower]) / (index[upper] - index[lower])
+    return lower, upper, share
+
+
+def lookup(slews, loads, rows, slew, load, where):
+    """Bilinear interpolation inside the table; a point outside it is an error."""
+    r0, r1, a = bracket(slews, slew, f"{where} slew")
+    c0, c1, b = bracket(loads, load, f"{where} load")
+    low = rows[r0][c0] + (rows[r0][c1] - rows[r0][c0]) * b
+    high = rows[r1][c0] + (rows[r1][c1] - rows[r1][c0]) * b
+    return low + (high - low) * a
+
+
+def attribute(group, key, where):
+    if key not in group.attributes:
+        raise DatasheetError(f"{where}: no {key}")
+    try:
+        return float(group.attributes[key])
+    except ValueError:
+        raise DatasheetError(f"{where}: {key} is {group.attributes[key]!r}, not a number") from None
+
+
+def arc_label(timing, pin):
+    kind = timing.attributes.get("timing_type", "combinational")
+    edge = {"rising_edge": " rise", "falling_edge": " fall"}.get(kind, "")
+    return f"{timing.attributes['related_pin']}{edge} to {pin}"
+
+
+def cell_rows(group):
+    """One row for each timing arc of a cell, or a single row for a cell without one."""
+    name = group.args[0]
+    attribute(group, "area", name)
+    area = group.attributes["area"]
+    leakage = attribute(group, "cell_leakage_power", name) if "cell_leakage_power" in group.attributes else None
+    caps, arcs, functions = [], [], []
+    for pin in group.named("pin"):
+        where = f"{name} pin {pin.args[0]}"
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            caps.append(f"{pin.args[0]} {figure(attribute(pin, 'capacitance', where) * 1000)}")
+        elif direction == "output":
+            if "function" in pin.attributes:
+                functions.append(f"{pin.args[0]} = {pin.attributes['function']}")
+            for timing in pin.named("timing"):
+                if "related_pin" not in timing.attributes:
+                    raise DatasheetError(f"{where}: timing group without related_pin")
+                delays = []
+                for kind in ("cell_rise", "cell_fall"):
+                    tables = timing.named(kind)
+                    if len(tables) != 1:
+                        raise DatasheetError(f"{where}: {len(tables)} {kind} tables")
+                    slews, loads, values = table_values(tables[0])
+                    delays.append(lookup(slews, loads, values, SLEW_NS, LOAD_PF, f"{where} {kind}"))
+                arcs.append((arc_label(timing, pin.args[0]), delays))
+        else:
+            raise DatasheetError(f"{where}: direction {direction!r}")
+    base = [name, ", ".join(functions) or "-", area, ", ".join(caps) or "-"]
+    if leakage is None:
+        tail = ["-"]
+    elif leakage < LEAKAGE_FLOOR_NW:
+        tail = [f"< {LEAKAGE_FLOOR_NW:g}"]
+    else:
+        tail = [figure(leakage)]
+    if not arcs:
+        return [base + ["-", "-", "-"] + tail]
+    return [base + [label, figure(rise * 1000), figure(fall * 1000)] + tail for label, (rise, fall) in arcs]
+
+
+def corner_table(path, corner, cells=None):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: no such file")
+    try:
+        lib = parse(path.read_text(), shown(path))
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    if lib.args[:1] != [library_name(corner)]:
+        raise DatasheetError(f"{shown(path)}: library {lib.args[:1]}, expected {library_name(corner)}")
+    groups = {group.args[0]: group for group in lib.named("cell")}
+    names = list(cells or library.LIBRARY)
+    missing = [name for name in names if name not in groups]
+    if missing:
+        raise DatasheetError(f"{shown(path)}: no cell {', '.join(missing)}")
+    rows = []
+    for name in names:
+        try:
+            rows += cell_rows(groups[name])
+        except LibertyError as error:
+            raise DatasheetError(f"{shown(path)}: {error}") from None
+    return rows
+
+
+HEADER = ["cell", "function", "area (um2)", "input capacitance (fF)", "arc",
+          "rise delay (ps)", "fall delay (ps)", "leakage (nW)"]
+
+
+def text(lib_folder=LIB, cells=None, corners=None):
+    lines = [
+        f"<!-- Generated by {COMMAND} from the Liberty files in build/lib; do not edit. -->",
+        "",
+        "# ratehalfclock datasheet",
+        "",
+        "ratehalfclock is a 3.3 V standard-cell library for SKY130 built only from the thick-oxide "
+        "devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Every cell is 4.07 um "
+        "high on the 0.48 um rhc_site, and every figure below is read from the Liberty file of its "
+        "corner, which `make char lib` writes from the netlists of `signoff extract`.",
+        "",
+        f"Delays are taken from 50 % of the input to 50 % of the output, with a {SLEW_NS * 1000:g} ps "
+        f"input slew (20 % to 80 %) and a {LOAD_PF * 1000:g} fF load, interpolated in the "
+        "Liberty tables where that load lies between two of their points. The input capacitance is "
+        "the mean of the rise and fall figures, and the leakage is the mean over the input states. "
+        f"Leakage under {LEAKAGE_FLOOR_NW:g} nW is below what the simulator resolves and is shown "
+        "as that bound. Tap and fill cells are not characterised, so they carry no leakage.",
+    ]
+    for corner in corners or library.CORNERS:
+        setting = library.CORNERS[corner]
+        rows = corner_table(Path(lib_folder) / f"{library_name(corner)}.lib", corner, cells)
+        lines += [
+            "",
+            f"## {corner}",
+            "",
+            f"Process {setting['process']}, {setting['vdd']:g} V, {setting['temp']:g} C.",
+            "",
+            "| " + " | ".join(HEADER) + " |",
+            "|" + "|".join("---" for _ in HEADER) + "|",
+        ]
+        lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lib", type=Path, default=LIB, help="folder of the Liberty files")
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+    try:
+        body = text(args.lib)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(body)
+    print(f"wrote {shown(args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

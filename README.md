@@ -94,25 +94,57 @@ The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of `ma
 Until the block holds registers, the flow's SDC times CLK as a virtual clock, because OpenROAD's
 clock tree builder crashes on a clock tree that ends only at ports (listed in `signoff/pending`).
 
+## Before you start
+
+The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`),
+OpenROAD, Yosys, Icarus Verilog (`iverilog`), Python 3.11 as `python3`, and `signoff`, the
+sign-off command. Two folders must be named in the environment:
+
+| variable | what it names | a standard install |
+|---|---|---|
+| PDK_ROOT | the folder that holds sky130A | /opt/pdk |
+| FLOW_HOME | the flow folder of OpenROAD-flow-scripts | /opt/orfs/flow |
+
+Every make target checks these first and stops with one line naming what is missing. Where
+`python3` is not 3.11, give the right one as `make BASE_PYTHON=python3.11`. The first target
+also makes the venv (.venv, from pyproject.toml), so nothing else is set up by hand. Simulations
+and the flow use `nproc` workers; `JOBS=N` sets another count.
+
 ## Using it
 
-Set up a Python 3.11 environment once:
-
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
-
-Then two commands do the work:
+Two commands do the work:
 
     make all     # build and characterise every cell, write its views, route the block
     make test    # the project's own tests (pytest)
 
 `make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
-`make char`, `make lib`, `make verilog` and `make block`. `make views` then copies the rebuilt
-LEF, Liberty and Verilog models over the committed ones, and `make signoff` runs the sign-off.
+`make char`, `make lib`, `make verilog`, `make datasheet` and `make block`. On a fresh clone of
+commit COMMIT_ALL with an empty HOME and 8 cores it took TIME_ALL, and `make test` then took
+TIME_TEST. `make views` copies the rebuilt LEF, Liberty, Verilog models and datasheet over the
+committed ones, and `make signoff` runs the sign-off.
 
-The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`),
-OpenROAD, Yosys, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command. PDK_ROOT must
-name the folder that holds sky130A, and FLOW_HOME the flow folder of OpenROAD-flow-scripts.
+## Results
+
+| view | where |
+|---|---|
+| Liberty, one file for each corner | lib/rhc__tt_025C_3v30.lib, lib/rhc__ss_100C_3v00.lib |
+| LEF, one file for each cell, and the site | lef/NAME.lef, lef/rhc_site.lef |
+| Verilog models with specify delays | cells/NAME.v (supply ports only under `USE_POWER_PINS`) |
+| SPICE schematics, the LVS reference | cells/NAME.spice |
+| datasheet (area, pin capacitance, delay and leakage at both corners) | doc/datasheet.md |
+| GDS of each cell | build/gds/NAME.gds (not committed) |
+| picture of the routed block | build/block/rhc_block.png (not committed) |
+
+The committed views in lib/, lef/, cells/ and doc/datasheet.md are rebuilt in CI, and sign-off
+holds them equal to the fresh ones.
+
+## Sign-off today
 
 `signoff run signoff/rhc.toml` judges the whole library, and only a last line of SIGNOFF PASS is
-signed off. Items not met yet are listed, each with its reason, in `signoff/pending`, which CI
-prints.
+signed off. Today it ends SIGNOFF OPEN, which exits 0: every check that fails is listed in
+`signoff/pending` with its reason, and `make pending` prints that list. What is open is the
+specification's rows for the cells not drawn yet (the dual-edge flip-flops, the baseline
+flip-flop and the two clock gates), with their benches and planted faults, and what the next
+release adds. In a clone that has no ../shared folder beside it, the `lock` item is N/A, because
+there is no locked copy to compare with. CI runs from such a clone, and the lock was compared in
+the working tree where ../shared lies.
