@@ -119,8 +119,8 @@ Two commands do the work:
 
 `make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
 `make char`, `make lib`, `make verilog`, `make datasheet` and `make block`. On a fresh clone of
-commit COMMIT_ALL with an empty HOME and 8 cores it took TIME_ALL, and `make test` then took
-TIME_TEST. `make views` copies the rebuilt LEF, Liberty, Verilog models and datasheet over the
+commit a7768f3 with an empty HOME and 8 cores it took 157 s, venv included, and `make test` then took
+35 s. `make views` copies the rebuilt LEF, Liberty, Verilog models and datasheet over the
 committed ones, and `make signoff` runs the sign-off.
 
 ## Results
