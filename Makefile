@@ -7,7 +7,7 @@ INSTALLED = $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG = signoff/rhc.toml
 
-.PHONY: all cells lef extract char lib verilog datasheet views block test signoff pending clean
+.PHONY: all cells lef extract char lib verilog datasheet constraints views block test signoff pending clean
 
 # tools, kit and flow first, so that a missing one stops the run in one line
 ifneq ($(filter-out pending clean,$(or $(MAKECMDGOALS),all)),)
@@ -47,6 +47,10 @@ verilog: $(INSTALLED)
 
 datasheet: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.datasheet
+
+# setup and hold of the dual-edge cells by a 2 ps sweep, against their Liberty tables
+constraints: $(INSTALLED)
+	$(PYTHON) -m ratehalfclock.char.constraints -j $(JOBS)
 
 # refresh every committed view from a fresh build
 views: lef

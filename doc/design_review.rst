@@ -7,9 +7,11 @@ flip-flop and clock gate to ship. The table below lists the faults found in
 the plan of that library and says how each one is handled. DR1 to DR13 come
 from the first review, which read the plan for normal operation, for limits,
 errors and mode changes, and for budgets. DR14 to DR18 come from a second
-review. Like the first, the second review worked on the plan alone. Nothing
-was simulated for it, and the numbers in its failing cases are worked
-examples. Severity is S for serious and m for minor.
+review, and DR19 to DR25 from a third, which worked cases through the plans of
+the sequential cells, the gate, the checker and the proof. Like the first,
+these reviews worked on the plan alone. Nothing was simulated for them, and
+the numbers in their failing cases are worked examples. Severity is S for
+serious and m for minor.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +52,12 @@ examples. Severity is S for serious and m for minor.
        build fails when 6_final.odb lacks a row cell.
      - Block build test: the masters in 6_final.odb equal the row cells of
        ``[library]``.
-     - Covered: ``make block`` sets dont_touch in PRE_GLOBAL_PLACE_TCL and
-       fails when 6_final.odb lacks a row cell (ratehalfclock/block/masters.py,
-       with its own tests). The floorplan's dead-logic removal runs before
-       that, so every netlist output reaches a port.
+     - Covered: ``make block`` sets dont_touch on every netlist instance but
+       the registers in PRE_GLOBAL_PLACE_TCL (the clock tree builder must
+       reconnect their clock pins) and fails when 6_final.odb lacks a row
+       cell (ratehalfclock/block/masters.py, with its own tests). The
+       floorplan's dead-logic removal runs before that, so every netlist
+       output reaches a port.
    * - DR3
      - S
      - A single OpenSTA dump carries the clock slews of mode F only. In mode
@@ -78,8 +82,8 @@ examples. Severity is S for serious and m for minor.
        ``[[rebuilt]]`` compares lib/ and lef/ with build/.
      - The ``rebuilt`` item of ``signoff run`` in CI. No planted fault is
        aimed at it, because such a fault would test sign-off's own check.
-     - Covered for the combinational and tie cells: CI extracts with
-       ``signoff extract``, characterises that netlist, and ``rebuilt``
+     - Covered: CI extracts with ``signoff extract``, characterises that
+       netlist, including rhc_detff_1's setup and hold, and ``rebuilt``
        holds lib/, lef/, the models' specify blocks and the datasheet equal
        to the rebuilt ones.
    * - DR5
@@ -94,9 +98,10 @@ examples. Severity is S for serious and m for minor.
      - The characteriser prints its run count per cell and corner, and
        .ci/run prints stage times. Characterisation stays under 12 min on
        8 cores.
-     - Covered for the combinational cells, whose 5 x 5 tables take 436
-       runs over both corners. The constraint tables of the sequential
-       cells are not built yet.
+     - Covered for the cells drawn so far. Constraint tables are 3 x 3 and
+       the bisection stops at 0.5 ps or 16 probes. The characteriser prints
+       its runs per cell and corner (1076 for rhc_detff_1 at each corner),
+       and .ci/run prints the stage times.
    * - DR6
      - S
      - The first glitch vector cannot see a forced-low gate. The bad GCLK
@@ -154,7 +159,11 @@ examples. Severity is S for serious and m for minor.
        crossing is interpolated and must match the table within one step.
      - A copy of the table with one edge's setup swapped for the other's
        fails the check.
-     - Not built yet (sweep test).
+     - Covered for rhc_detff_1: ``make constraints`` sweeps in 2 ps steps at
+       the middle point of each table, and its tests fail on Liberty copies
+       with the two edges' setup swapped, a table removed, or the
+       falling-edge setup labelled rising. The planted fault
+       ``setup_edge_relabel`` fails it in sign-off.
    * - DR11
      - m
      - A third corner (ff) and RC extraction add half again to
@@ -175,10 +184,9 @@ examples. Severity is S for serious and m for minor.
        reference runs.
      - The ORFS run of the block completes, and the OpenSTA reference reads
        the same odb.
-     - Partly covered: the flow SDC defines CLK alone and the block routes.
-       Until the block holds registers CLK is a virtual clock, because
-       OpenROAD's clock tree builder crashes on a tree that ends only at
-       ports. The OpenSTA reference is not built yet.
+     - Partly covered: the flow SDC defines CLK alone, on its port, and the
+       clock tree builder builds the tree of the block's DETFF shift
+       register. The OpenSTA reference is not built yet.
    * - DR13
      - m
      - Without an endcap, the n-well rules at row ends (diff/tap.17 and
@@ -200,10 +208,11 @@ examples. Severity is S for serious and m for minor.
      - Judge hold by the captured value as well as by push-out.
      - A unit case built on this example, where push-out passes and the
        probe must still fail.
-     - Not built yet (characteriser hold search, sweep test and
-       rhc_detffp_1). Every hold search and the sweep test must also
-       require Q to keep the captured value, within 10 % of its rail, until
-       the next CLK edge.
+     - Covered by the probe rule: every setup and hold probe, in the
+       characteriser and in ``make constraints``, also needs Q to keep the
+       captured value within 10 % of its rail until the next CLK edge, and a
+       unit case with Q rising on time and then falling must fail.
+       rhc_detffp_1, where the race is widest, will use the same probe.
    * - DR15
      - S
      - The clock energy bench charges a whole rhc_buf_4 to one flip-flop,
@@ -258,9 +267,90 @@ examples. Severity is S for serious and m for minor.
        edge's toggle is checked. If it is 0, GCLK must stay within 10 % of
        its held level through that edge.
 
+   * - DR19
+     - S
+     - The planted ``mux_select_cut`` fault ties the mux select to a rail
+       and leaves a latch open while CLK is high. With D changing in the
+       middle of each phase and Q compared 2 ns after each edge, the latch
+       shows the right value at every sample, so the count is 0 and the
+       fault escapes. Sampled just before the next edge it gives 4 errors
+       in 16 bits.
+     - An error is a Q that is wrong at the capturing edge plus the largest
+       T_cq or just before the next capturing edge, and every Q crossing
+       outside the window from an edge to that edge plus T_cq. The same
+       rule holds for the DFF's bench.
+     - ``mux_select_cut`` fails spec:detff_workload, and the bench's counter
+       counts errors on a latch's waveform.
+     - Covered: the workload bench counts by this rule, its tests count 16
+       errors on a latch's waveform, and the planted ``mux_select_cut``
+       fails spec:detff_workload at both corners in sign-off.
+   * - DR20
+     - S
+     - EN of the DET gate reaches its latch through the xor's non-inverting
+       branch while GCLK is low and through the inverting one while it is
+       high, about 70 ps apart at tt and 110 ps at ss by hand estimate.
+       Probes that all start from the power-up state never measure the mode
+       C setup, so a table of 250 ps stands where 360 ps is needed.
+     - Every EN probe runs from both internal states and the larger value
+       is kept. The constraint check probes both as well.
+     - A gate copy with an extra inverter pair in one xor branch must move
+       its EN table.
+     - Not built yet (rhc_detcg_1 and its characterisation).
+   * - DR21
+     - S
+     - The 2 ps constraint check has no output edge to measure for the
+       gate's must-hold constraints (setup with EN falling, hold with EN
+       rising), so it cannot run, or it skips 4 of the 8 tables at each
+       corner.
+     - For a must-hold constraint the check finds the offset where GCLK's
+       largest excursion from its held level reaches 10 % of VDD.
+     - A Liberty copy with a must-hold value swapped for a must-toggle one
+       fails the check.
+     - Not built yet (rhc_detcg_1 and its constraint check).
+   * - DR22
+     - S
+     - With additive edge delays (190, 160, 170 and 140 ps, spread 50 ps),
+       the same-gate bound at 40 % duty is W minus 50 ps, equal to the
+       tightest run's, and the data DETFF's asymmetry lines up with it. The
+       gain is 0, so a rule that same-gate pairs must gain fails a correct
+       checker, while at 60 % the gain is 80 ps.
+     - The test predicts each pair's gain from the Liberty figures at 40 %
+       and 60 %, matches it within 2 ps, never lets it fall below -2 ps, and
+       needs a gain above 2 ps on same-gate pairs at one duty other than
+       50 %. Hold is compared with a hold view.
+     - Checker unit cases with additive and non-additive edge delays, and
+       ``make proof`` at 40 % and 60 %.
+     - Not built yet (checker and proof).
+   * - DR23
+     - m
+     - A hand check within a factor of 1.5 passes a clock energy halved by a
+       bug when the short-circuit energy puts the clean ratio near 1.4.
+     - A window of 1.4, with the short-circuit energy in the hand figure, or
+       the sum of C V^2 over the extracted clock nodes.
+     - The study's clock energy cross-check.
+     - Not built yet (clock energy bench).
+   * - DR24
+     - m
+     - A must-hold EN probe judged through the tested edge and the next one
+       fails at every offset when EN rises after the edge, because GCLK
+       rightly toggles at the next edge. The bracket ends agree and the
+       search stops.
+     - The held level is judged from the tested edge until just before the
+       next CLK edge.
+     - An EN hold unit case with EN rising after the edge.
+     - Not built yet (gate characterisation).
+   * - DR25
+     - m
+     - The OpenSTA dumps carry no D pin slew, but the constraint tables are
+       indexed by data slew, so the checker cannot reproduce OpenSTA's T_su
+       within 2 ps.
+     - The dumps give the D pin's slew for each sense and launching edge.
+     - Agreement of the proof within 2 ps.
+     - Not built yet (OpenSTA dumps and checker).
+
 A row is covered when its covering check exists today and passes in CI, in
 ``signoff run signoff/rhc.toml``, ``make block`` or ``make test``. At present
-these judge the tap, tie, fill, inverter and buffer cells and the first routed
-block. Every other row is not built yet and names the part that is missing. For DR14 to DR18 the status also gives the rule that part must follow
+these judge the tap, tie, fill, inverter and buffer cells, rhc_detff_1 and the
+routed block with its DETFF shift register. Every other row is not built yet and names the part that is missing. For DR14 to DR18 the status also gives the rule that part must follow
 when it is built. A row moves to covered when the missing part lands together
 with its covering test.

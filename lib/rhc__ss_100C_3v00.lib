@@ -60,6 +60,13 @@ library (rhc__ss_100C_3v00) {
     index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
   }
 
+  lu_table_template (constraint_1) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.03, 0.3, 1");
+    index_2 ("0.03, 0.3, 1");
+  }
+
   cell (rhc_tap_1) {
     area : 3.9072;
     pg_pin (VPWR) {
@@ -607,6 +614,302 @@ library (rhc__ss_100C_3v00) {
             "0.119486, 0.113684, 0.114108, 0.11566, 0.11665", \
             "0.142329, 0.129835, 0.125325, 0.124816, 0.125415", \
             "0.212168, 0.188599, 0.17343, 0.166251, 0.163816");
+        }
+      }
+    }
+  }
+
+  cell (rhc_detff_1) {
+    /* build/extracted/rhc_detff_1.spice, 1076 simulator runs */
+    area : 46.8864;
+    cell_leakage_power : 0.529357;
+    leakage_power () {
+      when : "!D & !CLK & !Q";
+      value : 0.496083;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q";
+      value : 0.767394;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q";
+      value : 0.496083;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q";
+      value : 0.767388;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q";
+      value : 0.470751;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q";
+      value : 0.383232;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q";
+      value : 0.470697;
+    }
+    leakage_power () {
+      when : "D & CLK & Q";
+      value : 0.383232;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0102955;
+      rise_capacitance : 0.0115352;
+      fall_capacitance : 0.00905587;
+      internal_power () {
+        when : "!CLK";
+        rise_power (scalar) {
+          values ("-0.0111239");
+        }
+        fall_power (scalar) {
+          values ("0.0736374");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) {
+          values ("-0.014017");
+        }
+        fall_power (scalar) {
+          values ("0.0750447");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.116406, -0.191602, -0.334782", \
+            "0.00113607, -0.0729655, -0.213932", \
+            "0.381816, 0.32084, 0.214183");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0334961, -0.0250488, -0.115658", \
+            "0.129691, 0.0686849, -0.0130697", \
+            "0.413268, 0.348434, 0.299883");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0950195, 0.0359375, -0.0825033", \
+            "0.204834, 0.134814, 0.0147135", \
+            "0.570052, 0.492376, 0.376979");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.214551, -0.310156, -0.531885", \
+            "-0.124954, -0.220833, -0.438965", \
+            "0.186146, 0.0946419, -0.118232");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.241992, 0.315576, 0.466178", \
+            "0.142546, 0.21613, 0.360368", \
+            "-0.203809, -0.146904, -0.0463835");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0251953, 0.089917, 0.174032", \
+            "-0.0627035, -0.0061849, 0.0674154", \
+            "-0.294328, -0.254762, -0.254486");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.0138672, 0.0489746, 0.157829", \
+            "-0.107108, -0.0445394, 0.0571208", \
+            "-0.443257, -0.385884, -0.307466");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.352344, 0.439624, 0.658569", \
+            "0.268709, 0.35599, 0.569678", \
+            "0.0878011, 0.168245, 0.338216");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      capacitance : 0.00273097;
+      rise_capacitance : 0.00273152;
+      fall_capacitance : 0.00273042;
+      internal_power () {
+        when : "!D";
+        rise_power (scalar) {
+          values ("0.0983537");
+        }
+        fall_power (scalar) {
+          values ("0.115448");
+        }
+      }
+      internal_power () {
+        when : "D";
+        rise_power (scalar) {
+          values ("0.0894872");
+        }
+        fall_power (scalar) {
+          values ("0.122384");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "IQ";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.828287, 0.920484, 1.09848, 1.4867, 2.3924", \
+            "0.84714, 0.939331, 1.11733, 1.50555, 2.41125", \
+            "0.905403, 0.997584, 1.1756, 1.56382, 2.46951", \
+            "1.0834, 1.17553, 1.35364, 1.74186, 2.64746", \
+            "1.33559, 1.42686, 1.60438, 1.99237, 2.89776");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.707554, 0.791864, 0.947193, 1.25393, 1.90906", \
+            "0.726491, 0.81079, 0.966119, 1.27285, 1.92799", \
+            "0.783921, 0.868199, 1.02349, 1.3302, 1.98534", \
+            "0.961645, 1.04575, 1.20072, 1.50744, 2.16269", \
+            "1.21888, 1.30463, 1.46156, 1.7715, 2.42837");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.115084, 0.206434, 0.410279, 0.935258, 2.24288", \
+            "0.115057, 0.206427, 0.410287, 0.935261, 2.24288", \
+            "0.115063, 0.206406, 0.410295, 0.935268, 2.24288", \
+            "0.114555, 0.206141, 0.410153, 0.93525, 2.24288", \
+            "0.113425, 0.204518, 0.409232, 0.935023, 2.24281");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.108585, 0.176439, 0.322517, 0.661977, 1.49479", \
+            "0.108535, 0.176415, 0.322507, 0.661975, 1.4948", \
+            "0.108451, 0.176409, 0.322467, 0.661961, 1.4948", \
+            "0.109927, 0.177425, 0.322993, 0.662198, 1.49487", \
+            "0.119946, 0.186289, 0.330884, 0.668459, 1.49738");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.737777, 0.831385, 1.01278, 1.40394, 2.30966", \
+            "0.759853, 0.853448, 1.03485, 1.426, 2.33173", \
+            "0.827809, 0.921405, 1.10279, 1.49394, 2.39968", \
+            "1.05866, 1.15213, 1.33333, 1.72433, 2.63019", \
+            "1.49566, 1.59095, 1.77449, 2.16727, 3.07369");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.807255, 0.892561, 1.04854, 1.35488, 2.00999", \
+            "0.829186, 0.914459, 1.07044, 1.37679, 2.03189", \
+            "0.897665, 0.982983, 1.13897, 1.44531, 2.10041", \
+            "1.12266, 1.20789, 1.36371, 1.66987, 2.32494", \
+            "1.53998, 1.62376, 1.77787, 2.08255, 2.73703");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.113652, 0.206962, 0.412316, 0.937466, 2.24363", \
+            "0.113747, 0.206993, 0.412281, 0.937474, 2.24363", \
+            "0.113695, 0.207021, 0.412292, 0.937481, 2.24363", \
+            "0.114432, 0.207582, 0.412812, 0.937635, 2.24366", \
+            "0.123085, 0.216345, 0.420659, 0.942065, 2.24477");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.115219, 0.183, 0.326612, 0.662093, 1.49429", \
+            "0.115257, 0.182949, 0.326654, 0.662117, 1.49429", \
+            "0.115172, 0.182936, 0.326629, 0.662117, 1.49429", \
+            "0.114755, 0.182521, 0.326224, 0.661908, 1.49423", \
+            "0.113519, 0.180465, 0.323854, 0.660093, 1.49346");
+        }
+      }
+      internal_power () {
+        related_pin : CLK;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.158151, 0.157137, 0.156832, 0.157127, 0.157431", \
+            "0.157575, 0.156562, 0.156257, 0.156553, 0.156862", \
+            "0.157292, 0.156278, 0.155974, 0.156269, 0.15658", \
+            "0.164815, 0.163775, 0.163424, 0.163687, 0.164006", \
+            "0.200731, 0.199466, 0.198857, 0.198927, 0.1992");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.231015, 0.229414, 0.228965, 0.229074, 0.229233", \
+            "0.230434, 0.228833, 0.228379, 0.228492, 0.228657", \
+            "0.230163, 0.228558, 0.228109, 0.228218, 0.228388", \
+            "0.239061, 0.237399, 0.236886, 0.236988, 0.237181", \
+            "0.278214, 0.276247, 0.275445, 0.275414, 0.275604");
         }
       }
     }

@@ -60,6 +60,13 @@ library (rhc__tt_025C_3v30) {
     index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
   }
 
+  lu_table_template (constraint_1) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.03, 0.3, 1");
+    index_2 ("0.03, 0.3, 1");
+  }
+
   cell (rhc_tap_1) {
     area : 3.9072;
     pg_pin (VPWR) {
@@ -607,6 +614,302 @@ library (rhc__tt_025C_3v30) {
             "0.155893, 0.144635, 0.142759, 0.143692, 0.144634", \
             "0.205946, 0.183192, 0.171925, 0.167907, 0.167093", \
             "0.343216, 0.306573, 0.275879, 0.258884, 0.250795");
+        }
+      }
+    }
+  }
+
+  cell (rhc_detff_1) {
+    /* build/extracted/rhc_detff_1.spice, 1076 simulator runs */
+    area : 46.8864;
+    cell_leakage_power : 0.182514;
+    leakage_power () {
+      when : "!D & !CLK & !Q";
+      value : 0.198818;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q";
+      value : 0.222651;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q";
+      value : 0.198818;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q";
+      value : 0.222644;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q";
+      value : 0.16015;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q";
+      value : 0.148453;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q";
+      value : 0.160123;
+    }
+    leakage_power () {
+      when : "D & CLK & Q";
+      value : 0.148453;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0105235;
+      rise_capacitance : 0.0119896;
+      fall_capacitance : 0.00905742;
+      internal_power () {
+        when : "!CLK";
+        rise_power (scalar) {
+          values ("-0.0128952");
+        }
+        fall_power (scalar) {
+          values ("0.0888915");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) {
+          values ("-0.0159949");
+        }
+        fall_power (scalar) {
+          values ("0.0908369");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.0695312, -0.131836, -0.218734", \
+            "0.0607275, 0.00471191, -0.0772054", \
+            "0.410174, 0.377674, 0.359673");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0129883, -0.0342773, -0.0837565", \
+            "0.11188, 0.0665283, 0.0319906", \
+            "0.354019, 0.30894, 0.322824");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0544922, -0.00539551, -0.128475", \
+            "0.169795, 0.10061, -0.0199788", \
+            "0.493883, 0.422511, 0.325441");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.153027, -0.249438, -0.451994", \
+            "-0.0598861, -0.155477, -0.356925", \
+            "0.227712, 0.136496, -0.0563753");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.160449, 0.225977, 0.322461", \
+            "0.0383854, 0.103092, 0.195703", \
+            "-0.297145, -0.272633, -0.245046");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0217773, 0.0728027, 0.118571", \
+            "-0.0715609, -0.0317464, -0.00147298", \
+            "-0.267931, -0.254093, -0.303231");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0115234, 0.0786621, 0.196175", \
+            "-0.0871891, -0.0260661, 0.0820394", \
+            "-0.370457, -0.331756, -0.274839");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.247852, 0.335937, 0.538802", \
+            "0.167852, 0.257031, 0.449105", \
+            "0.0364225, 0.108376, 0.247048");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      capacitance : 0.00278078;
+      rise_capacitance : 0.00278542;
+      fall_capacitance : 0.00277613;
+      internal_power () {
+        when : "!D";
+        rise_power (scalar) {
+          values ("0.118016");
+        }
+        fall_power (scalar) {
+          values ("0.140721");
+        }
+      }
+      internal_power () {
+        when : "D";
+        rise_power (scalar) {
+          values ("0.107593");
+        }
+        fall_power (scalar) {
+          values ("0.149228");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "IQ";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.571607, 0.634992, 0.761363, 1.04418, 1.71013", \
+            "0.588521, 0.651893, 0.778258, 1.06108, 1.72702", \
+            "0.641312, 0.704709, 0.831096, 1.11391, 1.77984", \
+            "0.764219, 0.82737, 0.953655, 1.23643, 1.90227", \
+            "0.894267, 0.957091, 1.08243, 1.36481, 2.03045");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.485263, 0.544191, 0.653734, 0.873076, 1.34625", \
+            "0.502139, 0.561063, 0.670596, 0.889932, 1.3631", \
+            "0.553994, 0.612858, 0.722311, 0.941618, 1.41479", \
+            "0.679031, 0.738, 0.847523, 1.0673, 1.54067", \
+            "0.816784, 0.877525, 0.988754, 1.21148, 1.68642");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0767225, 0.142369, 0.291282, 0.676219, 1.6302", \
+            "0.076757, 0.142413, 0.291297, 0.676227, 1.6302", \
+            "0.0768989, 0.14231, 0.291337, 0.676233, 1.63019", \
+            "0.0763203, 0.141828, 0.29101, 0.67617, 1.63019", \
+            "0.0759577, 0.140923, 0.289845, 0.675788, 1.63011");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0743328, 0.120825, 0.222881, 0.461986, 1.04961", \
+            "0.0743789, 0.120876, 0.222866, 0.461997, 1.04961", \
+            "0.0743391, 0.121023, 0.222883, 0.46199, 1.04959", \
+            "0.0768678, 0.123053, 0.224424, 0.462999, 1.04988", \
+            "0.0866376, 0.131788, 0.231988, 0.469202, 1.05237");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.50962, 0.573912, 0.702757, 0.987793, 1.65376", \
+            "0.531222, 0.595524, 0.72437, 1.0094, 1.67537", \
+            "0.599735, 0.664037, 0.792859, 1.07788, 1.74387", \
+            "0.816543, 0.880974, 1.00994, 1.29486, 1.96088", \
+            "1.24033, 1.30595, 1.43614, 1.72223, 2.38838");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.549924, 0.610084, 0.720576, 0.940011, 1.41326", \
+            "0.571461, 0.631653, 0.742169, 0.961611, 1.43486", \
+            "0.640667, 0.700883, 0.811416, 1.03085, 1.50409", \
+            "0.849926, 0.909634, 1.01957, 1.23856, 1.7117", \
+            "1.25651, 1.31485, 1.42305, 1.64042, 2.11291");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.075909, 0.142648, 0.292764, 0.677712, 1.63062", \
+            "0.0758074, 0.142574, 0.292803, 0.67771, 1.63062", \
+            "0.0759875, 0.142613, 0.292801, 0.677705, 1.63062", \
+            "0.0779781, 0.144484, 0.294362, 0.678273, 1.63069", \
+            "0.0857984, 0.151622, 0.300698, 0.682285, 1.63171");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0799989, 0.126732, 0.226798, 0.462748, 1.04947", \
+            "0.0797481, 0.126787, 0.226855, 0.462716, 1.04948", \
+            "0.079586, 0.126749, 0.22677, 0.462718, 1.04947", \
+            "0.0793688, 0.125675, 0.225869, 0.462198, 1.04932", \
+            "0.0790921, 0.12441, 0.223841, 0.460305, 1.04858");
+        }
+      }
+      internal_power () {
+        related_pin : CLK;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.194049, 0.192695, 0.192213, 0.192576, 0.193138", \
+            "0.193379, 0.192032, 0.191547, 0.191912, 0.192479", \
+            "0.194771, 0.19342, 0.192939, 0.193299, 0.19387", \
+            "0.21617, 0.214692, 0.214056, 0.2143, 0.214859", \
+            "0.296007, 0.294157, 0.29306, 0.29291, 0.293314");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.281898, 0.279502, 0.278639, 0.278531, 0.278526", \
+            "0.281231, 0.278836, 0.277971, 0.277863, 0.277863", \
+            "0.282826, 0.280436, 0.279563, 0.279466, 0.279474", \
+            "0.306481, 0.303936, 0.302903, 0.30276, 0.302793", \
+            "0.391566, 0.388493, 0.38694, 0.386498, 0.386468");
         }
       }
     }

@@ -23,10 +23,19 @@ class DatasheetError(ValueError):
     pass
 
 
+def picoseconds(value_ns):
+    """Whole picoseconds."""
+    text = f"{value_ns * 1000:.0f}"
+    return "0" if text == "-0" else text
+
+
 def figure(value):
     """Three significant digits, so that a rebuild within the Liberty's own tolerance reads the same."""
     if value == 0:
         return "0"
+    rounded = float(f"{value:.3g}")
+    if abs(rounded) >= 1000:
+        return f"{rounded:.0f}"
     text = f"{value:#.3g}"
     if "e" in text:
         text = f"{value:.2e}"
@@ -66,6 +75,18 @@ def arc_label(timing, pin):
     return f"{timing.attributes['related_pin']}{edge} to {pin}"
 
 
+def storage(group):
+    """What a flip-flop's state names read, e.g. {"IQ": "D, loaded on CLK and !CLK"}."""
+    found = group.named("ff")
+    if not found:
+        return {}
+    ff = found[0]
+    if len(ff.args) != 2 or "next_state" not in ff.attributes or "clocked_on" not in ff.attributes:
+        raise DatasheetError(f"{group.args[0]}: ff group without its state names, next_state or clocked_on")
+    edges = " and ".join(ff.attributes[key] for key in ("clocked_on", "clocked_on_also") if key in ff.attributes)
+    return {ff.args[0]: f"{ff.attributes['next_state']}, loaded on {edges}"}
+
+
 def cell_rows(group):
     """One row for each timing arc of a cell, or a single row for a cell without one."""
     name = group.args[0]
@@ -73,6 +94,7 @@ def cell_rows(group):
     area = group.attributes["area"]
     leakage = attribute(group, "cell_leakage_power", name) if "cell_leakage_power" in group.attributes else None
     caps, arcs, functions = [], [], []
+    loaded = storage(group)
     for pin in group.named("pin"):
         where = f"{name} pin {pin.args[0]}"
         direction = pin.attributes.get("direction")
@@ -80,7 +102,10 @@ def cell_rows(group):
             caps.append(f"{pin.args[0]} {figure(attribute(pin, 'capacitance', where) * 1000)}")
         elif direction == "output":
             if "function" in pin.attributes:
-                functions.append(f"{pin.args[0]} = {pin.attributes['function']}")
+                function = pin.attributes["function"]
+                if loaded and function in loaded:
+                    function = loaded[function]
+                functions.append(f"{pin.args[0]} = {function}")
             for timing in pin.named("timing"):
                 if "related_pin" not in timing.attributes:
                     raise DatasheetError(f"{where}: timing group without related_pin")
@@ -103,7 +128,7 @@ def cell_rows(group):
         tail = [figure(leakage)]
     if not arcs:
         return [base + ["-", "-", "-"] + tail]
-    return [base + [label, figure(rise * 1000), figure(fall * 1000)] + tail for label, (rise, fall) in arcs]
+    return [base + [label, picoseconds(rise), picoseconds(fall)] + tail for label, (rise, fall) in arcs]
 
 
 def corner_table(path, corner, cells=None):
@@ -121,14 +146,67 @@ def corner_table(path, corner, cells=None):
     missing = [name for name in names if name not in groups]
     if missing:
         raise DatasheetError(f"{shown(path)}: no cell {', '.join(missing)}")
-    rows = []
+    rows, clocked = [], []
     for name in names:
         try:
             rows += cell_rows(groups[name])
+            clocked += clocked_rows(groups[name])
         except LibertyError as error:
             raise DatasheetError(f"{shown(path)}: {error}") from None
+    return rows, clocked
+
+
+EDGE_TYPES = {"rise": ("rising_edge", "setup_rising", "hold_rising"),
+              "fall": ("falling_edge", "setup_falling", "hold_falling")}
+
+
+def one_table(group, kind, where):
+    tables = group.named(kind)
+    if len(tables) != 1:
+        raise DatasheetError(f"{where}: {len(tables)} {kind} tables")
+    return table_values(tables[0])
+
+
+def clocked_rows(group):
+    """Clock-to-Q, setup and hold of a flip-flop for each CLK edge, or nothing for other cells."""
+    if not group.named("ff"):
+        return []
+    name = group.args[0]
+    pins = {pin.args[0]: pin for pin in group.named("pin")}
+    outputs = [pin for pin in pins.values() if pin.attributes.get("direction") == "output"]
+    data = [pin for pin in pins.values()
+            if pin.attributes.get("direction") == "input" and pin.attributes.get("clock") != "true"]
+    if len(outputs) != 1 or len(data) != 1:
+        raise DatasheetError(f"{name}: a flip-flop row needs one data pin and one output")
+    output, data = outputs[0], data[0]
+    rows = []
+    for edge, (arc_type, setup_type, hold_type) in EDGE_TYPES.items():
+        arcs = [t for t in output.named("timing") if t.attributes.get("timing_type") == arc_type]
+        if not arcs:
+            continue
+        if len(arcs) != 1:
+            raise DatasheetError(f"{name}: {len(arcs)} {arc_type} arcs")
+        clock = arcs[0].attributes["related_pin"]
+        row = [name, f"{clock} {edge}"]
+        for kind in ("cell_rise", "cell_fall"):
+            slews, loads, values = one_table(arcs[0], kind, f"{name} {arc_type}")
+            row.append(picoseconds(lookup(slews, loads, values, SLEW_NS, LOAD_PF, f"{name} {arc_type} {kind}")))
+        for check in (setup_type, hold_type):
+            found = [t for t in data.named("timing") if t.attributes.get("timing_type") == check]
+            if len(found) != 1:
+                raise DatasheetError(f"{name} pin {data.args[0]}: {len(found)} {check} groups")
+            for kind in ("rise_constraint", "fall_constraint"):
+                data_slews, clock_slews, values = one_table(found[0], kind, f"{name} {check}")
+                value = lookup(data_slews, clock_slews, values, SLEW_NS, SLEW_NS, f"{name} {check} {kind}")
+                row.append(picoseconds(value))
+        rows.append(row)
+    if not rows:
+        raise DatasheetError(f"{name}: a flip-flop without a clocked arc")
     return rows
 
+
+CLOCKED_HEADER = ["cell", "edge", "clock-to-Q, Q rise (ps)", "clock-to-Q, Q fall (ps)",
+                  "setup, D rise (ps)", "setup, D fall (ps)", "hold, D rise (ps)", "hold, D fall (ps)"]
 
 HEADER = ["cell", "function", "area (um2)", "input capacitance (fF)", "arc",
           "rise delay (ps)", "fall delay (ps)", "leakage (nW)"]
@@ -151,10 +229,15 @@ def text(lib_folder=LIB, cells=None, corners=None):
         "the mean of the rise and fall figures, and the leakage is the mean over the input states. "
         f"Leakage under {LEAKAGE_FLOOR_NW:g} nW is below what the simulator resolves and is shown "
         "as that bound. Tap and fill cells are not characterised, so they carry no leakage.",
+        "",
+        "For a flip-flop, a second table gives clock-to-Q with the same input slew on CLK and the "
+        f"same load, and setup and hold with {SLEW_NS * 1000:g} ps slews on both the data pin and CLK. "
+        "Setup and hold are taken from the data pin's 50 % crossing to CLK's, and a negative figure "
+        "means the data may change after (setup) or before (hold) the edge.",
     ]
     for corner in corners or library.CORNERS:
         setting = library.CORNERS[corner]
-        rows = corner_table(Path(lib_folder) / f"{library_name(corner)}.lib", corner, cells)
+        rows, clocked = corner_table(Path(lib_folder) / f"{library_name(corner)}.lib", corner, cells)
         lines += [
             "",
             f"## {corner}",
@@ -165,6 +248,10 @@ def text(lib_folder=LIB, cells=None, corners=None):
             "|" + "|".join("---" for _ in HEADER) + "|",
         ]
         lines += ["| " + " | ".join(row) + " |" for row in rows]
+        if clocked:
+            lines += ["", "| " + " | ".join(CLOCKED_HEADER) + " |",
+                      "|" + "|".join("---" for _ in CLOCKED_HEADER) + "|"]
+            lines += ["| " + " | ".join(row) + " |" for row in clocked]
     return "\n".join(lines) + "\n"
 
 

@@ -21,7 +21,12 @@ PG_ORDER = ["VPWR", "VGND", "VPB", "VNB"]
 SENSES = {"positive_unate", "negative_unate", "non_unate"}
 DELAY_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 ENERGY_TABLES = ["rise_energy", "fall_energy"]
+CONSTRAINT_TABLES = ["rise_constraint", "fall_constraint"]
 NO_JSON_KINDS = {"tap", "fill"}
+
+# Clocked arcs and constraint groups of each capturing edge
+EDGE_TYPES = {"rise": "rising_edge", "fall": "falling_edge"}
+CONSTRAINT_TYPES = {"rise": ("setup_rising", "hold_rising"), "fall": ("setup_falling", "hold_falling")}
 
 
 class LibertyError(ValueError):
@@ -85,15 +90,25 @@ class Reader:
             self.fail(f"{where}.{key}", f"needs at least 2 values, got {len(values)}")
         return [self.real(v, f"{where}.{key}[{i}]") for i, v in enumerate(values)]
 
-    def table(self, data, key, rows, columns, where):
+    def index(self, data, key, where, least=0.0, above=True):
+        """A vector that rises strictly, every value above (or at least) least."""
+        values = self.vector(data, key, where)
+        if values[0] < least or (above and values[0] == least):
+            self.fail(f"{where}.{key}", f"values must be {'above' if above else 'at least'} {least:g}")
+        if any(b <= a for a, b in zip(values, values[1:])):
+            self.fail(f"{where}.{key}", "must rise strictly")
+        return values
+
+    def table(self, data, key, rows, columns, where, row_index="slew", column_index="load"):
         values = self.field(data, key, list, where)
         if len(values) != rows:
-            self.fail(f"{where}.{key}", f"has {len(values)} rows, the slew index has {rows}")
+            self.fail(f"{where}.{key}", f"has {len(values)} rows, the {row_index} index has {rows}")
         table = []
         for i, row in enumerate(values):
             if not isinstance(row, list) or len(row) != columns:
                 size = len(row) if isinstance(row, list) else "no"
-                self.fail(f"{where}.{key}[{i}]", f"has {size} columns, the load index has {columns}")
+                self.fail(f"{where}.{key}[{i}]",
+                          f"has {size} columns, the {column_index} index has {columns}")
             table.append([self.real(v, f"{where}.{key}[{i}][{j}]") for j, v in enumerate(row)])
         return table
 
@@ -146,12 +161,21 @@ def load_cell(path, info, corner):
     if reader.field(data, "runs", int, "top") < 1:
         reader.fail("runs", f"is {data['runs']}")
 
+    # the stored bit against the cell table
+    storage = info.storage
+    if storage is not None:
+        found = reader.field(data, "storage", dict, "top")
+        wanted_storage = {"clock": storage.clock, "edges": list(storage.edges),
+                          "next_state": storage.next_state}
+        if found != wanted_storage:
+            reader.fail("storage", f"is {found}, the cell table has {wanted_storage}")
+
     # pins against the cell table
     pins = reader.field(data, "pins", dict, "top")
     wanted = {name: "input" for name in info.inputs} | {name: "output" for name in info.outputs}
     if set(pins) != set(wanted):
         reader.fail("pins", f"has {sorted(pins)}, the cell table has {sorted(wanted)}")
-    cell = {"pins": {}, "arcs": [], "input_energy": {}, "leakage": [],
+    cell = {"pins": {}, "arcs": [], "constraints": [], "input_energy": {}, "leakage": [],
             "netlist": data["netlist"], "runs": data["runs"]}
     for name, direction in wanted.items():
         pin = pins[name]
@@ -164,6 +188,11 @@ def load_cell(path, info, corner):
                 entry[key] = reader.field(pin, key, float, where)
                 if entry[key] <= 0:
                     reader.fail(f"{where}.{key}", f"must be above 0, got {entry[key]}")
+            is_clock = storage is not None and name == storage.clock
+            if pin.get("clock", False) is not is_clock:
+                reader.fail(where, f"clock is {pin.get('clock', False)!r}, but {name} "
+                                   f"{'is' if is_clock else 'is not'} the clock of {info.name}")
+            entry["clock"] = is_clock
         else:
             function = reader.field(pin, "function", str, where)
             if function.replace(" ", "") != info.outputs[name].replace(" ", ""):
@@ -181,21 +210,27 @@ def load_cell(path, info, corner):
             reader.fail(where, f"pin {pin!r} is not an output of {info.name}")
         if related not in info.inputs:
             reader.fail(where, f"related_pin {related!r} is not an input of {info.name}")
-        if (pin, related) in seen:
-            reader.fail(where, f"second arc from {related} to {pin}")
-        seen.add((pin, related))
-        sense = reader.field(arc, "sense", str, where)
-        if sense not in SENSES:
-            reader.fail(where, f"sense {sense!r} is not one of {sorted(SENSES)}")
-        slews = reader.vector(arc, "index_slew", where)
-        loads = reader.vector(arc, "index_load", where)
-        if slews[0] <= 0 or loads[0] < 0:
-            reader.fail(where, "index values must be above 0 (slew) or at least 0 (load)")
-        for key, values in (("index_slew", slews), ("index_load", loads)):
-            if any(b <= a for a, b in zip(values, values[1:])):
-                reader.fail(f"{where}.{key}", "must rise strictly")
-        entry = {"pin": pin, "related_pin": related, "sense": sense,
-                 "index_slew": slews, "index_load": loads}
+        if storage is None:
+            kind = reader.field(arc, "sense", str, where)
+            if kind not in SENSES:
+                reader.fail(where, f"sense {kind!r} is not one of {sorted(SENSES)}")
+            entry = {"pin": pin, "related_pin": related, "sense": kind}
+        else:
+            kind = reader.field(arc, "timing_type", str, where)
+            allowed = [EDGE_TYPES[edge] for edge in storage.edges]
+            if kind not in allowed:
+                reader.fail(where, f"timing_type {kind!r} is not one of {allowed}")
+            if related != storage.clock:
+                reader.fail(where, f"related_pin {related!r} is not the clock {storage.clock}")
+            entry = {"pin": pin, "related_pin": related, "timing_type": kind}
+        key = (pin, related) if storage is None else (pin, related, kind)
+        if key in seen:
+            word = "" if storage is None else f"{kind} "
+            reader.fail(where, f"second {word}arc from {related} to {pin}")
+        seen.add(key)
+        slews = reader.index(arc, "index_slew", where)
+        loads = reader.index(arc, "index_load", where, above=False)
+        entry |= {"index_slew": slews, "index_load": loads}
         for key in DELAY_TABLES + ENERGY_TABLES:
             entry[key] = reader.table(arc, key, len(slews), len(loads), where)
         for key in ("rise_transition", "fall_transition"):
@@ -203,15 +238,36 @@ def load_cell(path, info, corner):
                 reader.fail(f"{where}.{key}", "holds a slew at or below 0")
         cell["arcs"].append(entry)
 
-    # input energy
+    if storage is not None:
+        for edge in storage.edges:
+            for name in info.outputs:
+                if (name, storage.clock, EDGE_TYPES[edge]) not in seen:
+                    reader.fail("arcs", f"has no {EDGE_TYPES[edge]} arc from {storage.clock} to {name}")
+        cell["constraints"] = load_constraints(reader, data, info)
+
+    # input energy, either one figure for each edge or one for each state of the other inputs
     energy = data.get("input_energy", {})
     if not isinstance(energy, dict):
         reader.fail("input_energy", f"expected an object, got {energy!r}")
     for name, value in energy.items():
+        where = f"input_energy.{name}"
         if name not in info.inputs:
             reader.fail("input_energy", f"{name!r} is not an input of {info.name}")
-        cell["input_energy"][name] = {edge: reader.field(value, edge, float, f"input_energy.{name}")
-                                      for edge in ("rise", "fall")}
+        if isinstance(value, list):
+            states = []
+            for k, state in enumerate(value):
+                when = reader.field(state, "when", str, f"{where}[{k}]")
+                unknown = when_pins(when, reader, f"{where}[{k}]") - set(wanted)
+                if unknown or not when.strip():
+                    reader.fail(f"{where}[{k}]", f"condition {when!r} does not name pins of {info.name}")
+                states.append({"when": when.strip()} | {
+                    edge: reader.field(state, edge, float, f"{where}[{k}]") for edge in ("rise", "fall")})
+            if not states:
+                reader.fail(where, "is empty")
+            cell["input_energy"][name] = states
+        else:
+            cell["input_energy"][name] = {edge: reader.field(value, edge, float, where)
+                                          for edge in ("rise", "fall")}
 
     # leakage states
     states = reader.field(data, "leakage", list, "top")
@@ -247,6 +303,38 @@ def load_cell(path, info, corner):
             reader.fail("outputs_static", f"{name!r} is not an output of {info.name}")
         reader.real(level, f"outputs_static.{name}")
     return cell
+
+
+def load_constraints(reader, data, info):
+    """Setup and hold groups of a flip-flop: one for each data pin, test and capturing edge."""
+    storage = info.storage
+    expected = {(pin, kind) for pin in storage.data for edge in storage.edges
+                for kind in CONSTRAINT_TYPES[edge]}
+    found = []
+    seen = set()
+    for k, group in enumerate(reader.field(data, "constraints", list, "top")):
+        where = f"constraints[{k}]"
+        pin = reader.field(group, "pin", str, where)
+        related = reader.field(group, "related_pin", str, where)
+        kind = reader.field(group, "timing_type", str, where)
+        if (pin, kind) not in expected:
+            reader.fail(where, f"{kind} on {pin!r} is not a constraint of {info.name}")
+        if related != storage.clock:
+            reader.fail(where, f"related_pin {related!r} is not the clock {storage.clock}")
+        if (pin, kind) in seen:
+            reader.fail(where, f"second {kind} group on {pin}")
+        seen.add((pin, kind))
+        data_slews = reader.index(group, "index_data_slew", where)
+        clock_slews = reader.index(group, "index_clock_slew", where)
+        entry = {"pin": pin, "related_pin": related, "timing_type": kind,
+                 "index_data_slew": data_slews, "index_clock_slew": clock_slews}
+        for key in CONSTRAINT_TABLES:
+            entry[key] = reader.table(group, key, len(data_slews), len(clock_slews), where,
+                                      "data slew", "clock slew")
+        found.append(entry)
+    for pin, kind in sorted(expected - seen):
+        reader.fail("constraints", f"has no {kind} group on {pin}")
+    return found
 
 
 # LEF
@@ -339,6 +427,17 @@ def write_cell(out, info, cell, area, supplies, templates):
                 out.add(f"value : {number(state['power'])};")
                 out.close()
 
+    # the stored bit
+    storage = info.storage
+    if cell is not None and storage is not None:
+        clocked_on, also = storage.clocked_on()
+        out.open(f"ff ({library.STATE}, {library.STATE_INVERTED})")
+        out.add(f'clocked_on : "{clocked_on}";')
+        if also:
+            out.add(f'clocked_on_also : "{also}";')
+        out.add(f'next_state : "{storage.next_state}";')
+        out.close()
+
     # supplies
     for name in supplies:
         out.open(f"pg_pin ({name})")
@@ -358,17 +457,33 @@ def write_cell(out, info, cell, area, supplies, templates):
         out.add("related_power_pin : VPWR;")
         out.add("related_ground_pin : VGND;")
         if pin["direction"] == "input":
+            if pin.get("clock"):
+                out.add("clock : true;")
             rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
             out.add(f"capacitance : {number((rise + fall) / 2)};")
             out.add(f"rise_capacitance : {number(rise)};")
             out.add(f"fall_capacitance : {number(fall)};")
-            if name in cell["input_energy"]:
-                energy = cell["input_energy"][name]
+            energy = cell["input_energy"].get(name, [])
+            for state in energy if isinstance(energy, list) else [energy]:
                 out.open("internal_power ()")
+                if state.get("when"):
+                    out.add(f'when : "{state["when"]}";')
                 for edge in ("rise", "fall"):
                     out.open(f"{edge}_power (scalar)")
-                    out.add(f'values ("{number(energy[edge])}");')
+                    out.add(f'values ("{number(state[edge])}");')
                     out.close()
+                out.close()
+            for group in cell["constraints"]:
+                if group["pin"] != name:
+                    continue
+                template = templates[("constraint", tuple(group["index_data_slew"]),
+                                      tuple(group["index_clock_slew"]))]
+                out.open("timing ()")
+                out.add(f"related_pin : {group['related_pin']};")
+                out.add(f"timing_type : {group['timing_type']};")
+                for kind in CONSTRAINT_TABLES:
+                    out.table(kind, template, group["index_data_slew"], group["index_clock_slew"],
+                              group[kind])
                 out.close()
             out.close()
             continue
@@ -380,27 +495,50 @@ def write_cell(out, info, cell, area, supplies, templates):
             delay = templates[(tuple(arc["index_slew"]), tuple(arc["index_load"]))][0]
             out.open("timing ()")
             out.add(f"related_pin : {arc['related_pin']};")
-            out.add(f"timing_sense : {arc['sense']};")
-            out.add("timing_type : combinational;")
+            out.add(f"timing_sense : {arc.get('sense', 'non_unate')};")
+            out.add(f"timing_type : {arc.get('timing_type', 'combinational')};")
             for kind in DELAY_TABLES:
                 out.table(kind, delay, arc["index_slew"], arc["index_load"], arc[kind])
             out.close()
-        for arc in arcs:
-            power = templates[(tuple(arc["index_slew"]), tuple(arc["index_load"]))][1]
+        for related, group in power_groups(arcs, info.name):
+            power = templates[(tuple(group["index_slew"]), tuple(group["index_load"]))][1]
             out.open("internal_power ()")
-            out.add(f"related_pin : {arc['related_pin']};")
+            out.add(f"related_pin : {related};")
             for edge in ("rise", "fall"):
-                out.table(f"{edge}_power", power, arc["index_slew"], arc["index_load"], arc[f"{edge}_energy"])
+                out.table(f"{edge}_power", power, group["index_slew"], group["index_load"],
+                          group[f"{edge}_energy"])
             out.close()
         out.close()
     out.close()
 
 
+def power_groups(arcs, cell):
+    """One internal_power group for each related pin. Liberty has no internal power for each
+    CLK edge of a clocked output, so a dual-edge cell's group takes the mean of its two arcs."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault(arc["related_pin"], []).append(arc)
+    merged = []
+    for related, members in groups.items():
+        first = members[0]
+        for other in members[1:]:
+            if (other["index_slew"], other["index_load"]) != (first["index_slew"], first["index_load"]):
+                raise LibertyError(f"{cell}: the arcs from {related} to {first['pin']} have "
+                                   "different indices, so their energy cannot share one table")
+        group = {"index_slew": first["index_slew"], "index_load": first["index_load"]}
+        for key in ENERGY_TABLES:
+            group[key] = [[sum(arc[key][i][j] for arc in members) / len(members)
+                           for j in range(len(first["index_load"]))]
+                          for i in range(len(first["index_slew"]))]
+        merged.append((related, group))
+    return merged
+
+
 def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
-    """The whole library of one corner, for the cells of the table (default: all of library.LIBRARY)."""
+    """The whole library of one corner, for the cells given (default: every drawn cell of the table)."""
     if corner not in library.CORNERS:
         raise LibertyError(f"unknown corner {corner!r}")
-    infos = list((cells or library.LIBRARY).values())
+    infos = list((cells or library.drawn()).values())
     folder = Path(char) / corner
 
     # inputs, all read before anything is written
@@ -415,14 +553,20 @@ def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
             loaded[info.name] = load_cell(path, info, corner)
     views = {info.name: read_lef(lef_path(info.name, lef_folders), info.name) for info in infos}
 
-    # one template pair for each distinct index pair, numbered in cell order
+    # one template pair for each distinct index pair, numbered in cell order, and one
+    # constraint template for each distinct pair of data and clock slew indices
     templates = {}
+    constraints = {}
     for cell in loaded.values():
         for arc in (cell or {}).get("arcs", []):
             key = (tuple(arc["index_slew"]), tuple(arc["index_load"]))
             if key not in templates:
                 n = len(templates) + 1
                 templates[key] = (f"delay_{n}", f"power_{n}")
+        for group in (cell or {}).get("constraints", []):
+            key = ("constraint", tuple(group["index_data_slew"]), tuple(group["index_clock_slew"]))
+            if key not in constraints:
+                constraints[key] = f"constraint_{len(constraints) + 1}"
     if not templates:
         raise LibertyError(f"{shown(folder)}: no cell has an arc, so there is no slew index "
                            "for default_max_transition")
@@ -475,10 +619,18 @@ def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
             out.add(f'index_1 ("{", ".join(number(v) for v in slews)}");')
             out.add(f'index_2 ("{", ".join(number(v) for v in loads)}");')
             out.close()
+    for (_, data_slews, clock_slews), name in constraints.items():
+        out.add("")
+        out.open(f"lu_table_template ({name})")
+        out.add("variable_1 : constrained_pin_transition;")
+        out.add("variable_2 : related_pin_transition;")
+        out.add(f'index_1 ("{", ".join(number(v) for v in data_slews)}");')
+        out.add(f'index_2 ("{", ".join(number(v) for v in clock_slews)}");')
+        out.close()
 
     for info in infos:
         area, supplies = views[info.name]
-        write_cell(out, info, loaded[info.name], area, supplies, templates)
+        write_cell(out, info, loaded[info.name], area, supplies, templates | constraints)
     out.close()
     return "\n".join(out.lines) + "\n"
 

@@ -1,13 +1,15 @@
-"""ngspice in batch: one deck per cell, corner and table, looping over the table's points."""
+"""ngspice: one process per cell, corner and table, looping over the table's points."""
 
 import math
 import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable, Optional
 
 from ratehalfclock import ROOT
 
@@ -25,6 +27,8 @@ TIMEOUT_BASE_S = 300
 TIMEOUT_PER_POINT_S = 30
 
 RESULT = re.compile(r"^RESULT (\S+) (\S+) = (\S+)$")
+SYNC = "SYNC"
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 POINT = re.compile(r"^POINT (\S+)$", re.MULTILINE)
 TROUBLE = re.compile(r"error|failed|fatal|abort|warning|too small|singular|no such", re.IGNORECASE)
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -36,11 +40,13 @@ class SpiceError(RuntimeError):
 
 @dataclass
 class Point:
-    """One simulation in a deck: parameter values, the analysis and what to print from it."""
+    """One simulation in a deck: parameter values, the analysis and what to print from it.
+
+    A point without an analysis only measures again on the last one (steered jobs only)."""
     name: str
     about: str
     params: dict
-    analysis: str
+    analysis: Optional[str]
     commands: list = field(default_factory=list)
     results: dict = field(default_factory=dict)
     context: dict = field(default_factory=dict)
@@ -48,11 +54,14 @@ class Point:
 
 @dataclass
 class Job:
+    """A deck and its points. A steered job has no fixed points: steer(session) runs them one by
+    one and returns what the job found."""
     cell: str
     corner: str
     table: str
     body: list
     points: list
+    steer: Optional[Callable] = None
 
     @property
     def key(self):
@@ -106,6 +115,25 @@ def render(job):
     return "\n".join(lines)
 
 
+def read_result(job, current, line, expected, values):
+    """Files one RESULT line into values[point][name], or raises naming the point."""
+    found = RESULT.match(line)
+    if not found:
+        raise SpiceError(f"{job.where(current)}: unreadable line {line!r}")
+    point, name, value = found.groups()
+    try:
+        value = float(value)
+    except ValueError:
+        raise SpiceError(f"{job.where(point)}: {name} is not a number: {line!r}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{job.where(point)}: {name} is {value}")
+    if point not in expected or name not in expected[point].results:
+        raise SpiceError(f"{job.where(current)}: unexpected result {line!r}")
+    if name in values.setdefault(point, {}):
+        raise SpiceError(f"{job.where(point)}: {name} printed twice")
+    values[point][name] = value
+
+
 def parse(job, text):
     """Reads the RESULT lines of a log into {point: {name: value}}, or raises naming the point."""
     current = None
@@ -121,21 +149,7 @@ def parse(job, text):
         if TROUBLE.search(line):
             raise SpiceError(f"{job.where(current)}: ngspice says {line!r}")
         if line.startswith("RESULT"):
-            found = RESULT.match(line)
-            if not found:
-                raise SpiceError(f"{job.where(current)}: unreadable line {line!r}")
-            point, name, value = found.groups()
-            try:
-                value = float(value)
-            except ValueError:
-                raise SpiceError(f"{job.where(point)}: {name} is not a number: {line!r}") from None
-            if not math.isfinite(value):
-                raise SpiceError(f"{job.where(point)}: {name} is {value}")
-            if point not in expected or name not in expected[point].results:
-                raise SpiceError(f"{job.where(current)}: unexpected result {line!r}")
-            if name in values.setdefault(point, {}):
-                raise SpiceError(f"{job.where(point)}: {name} printed twice")
-            values[point][name] = value
+            read_result(job, current, line, expected, values)
         elif line.startswith(DONE):
             done = line
 
@@ -148,7 +162,7 @@ def parse(job, text):
     return values
 
 
-def run(job, run_root=RUN_ROOT, ngspice="ngspice", timeout=None):
+def run_folder(job, run_root, ngspice):
     exe = shutil.which(ngspice)
     if exe is None:
         raise SpiceError(f"{job.label}: ngspice ({ngspice}) is not on PATH")
@@ -157,10 +171,17 @@ def run(job, run_root=RUN_ROOT, ngspice="ngspice", timeout=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / DECK).write_text(render(job))
-
     # HOME is the run folder, so that no other .spiceinit is read.
     env = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
+    return exe, folder, env
+
+
+def run(job, run_root=RUN_ROOT, ngspice="ngspice", timeout=None):
+    if job.steer is not None:
+        with Session(job, run_root, ngspice, timeout) as session:
+            return job.steer(session)
+    exe, folder, env = run_folder(job, run_root, ngspice)
+    (folder / DECK).write_text(render(job))
     limit = timeout or TIMEOUT_BASE_S + TIMEOUT_PER_POINT_S * len(job.points)
     log = folder / LOG
     try:
@@ -188,6 +209,132 @@ def last_point(log):
         return None
     found = POINT.findall(log.read_text(errors="replace"))
     return found[-1] if found else None
+
+
+class Session:
+    """One ngspice in pipe mode, given one point at a time, so that the next point can depend on
+    the results of the last. The points run are added to job.points as they go."""
+
+    def __init__(self, job, run_root=RUN_ROOT, ngspice="ngspice", timeout=None, per_point=None):
+        self.job = job
+        self.run_root = run_root
+        self.ngspice = ngspice
+        self.timeout = timeout
+        self.per_point = per_point or TIMEOUT_PER_POINT_S
+        self.runs = 0
+        self.syncs = 0
+        self.process = None
+        self.log = None
+        self.timer = None
+        self.expired = False
+
+    def __enter__(self):
+        exe, folder, env = run_folder(self.job, self.run_root, self.ngspice)
+        self.job.points = []
+        (folder / DECK).write_text("\n".join([f"* {self.job.label}", *self.job.body, ".end", ""]))
+        self.log = (folder / LOG).open("w")
+        # A dumb, wide terminal, so that ngspice echoes each command on one clean line.
+        env |= {"TERM": "dumb", "COLUMNS": "4000"}
+        self.process = subprocess.Popen([exe, "-p", DECK], cwd=folder, env=env, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        try:
+            self.arm(self.timeout or TIMEOUT_BASE_S)
+            for line in self.exchange(list(SETTINGS), None):
+                if TROUBLE.search(line):
+                    raise SpiceError(f"{self.job.where(None)}: ngspice says {line!r}")
+        except BaseException:
+            self.__exit__(None, None, None)
+            raise
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if self.timer:
+            self.timer.cancel()
+        if self.process and self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        if self.log:
+            self.log.close()
+        return False
+
+    def arm(self, seconds):
+        """A guard against a hung process only; the work is bounded by the caller's step counts."""
+        if self.timer:
+            self.timer.cancel()
+        self.timer = threading.Timer(seconds, self.expire)
+        self.timer.daemon = True
+        self.timer.start()
+
+    def expire(self):
+        self.expired = True
+        try:
+            self.process.kill()
+        except OSError:
+            pass
+
+    def exchange(self, commands, current):
+        """Sends commands and returns the lines that ngspice printed for them."""
+        self.syncs += 1
+        marker = f"{SYNC} {self.syncs}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f'echo "{marker}"']) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            self.process.wait()
+            raise SpiceError(f"{self.job.where(current)}: ngspice stopped "
+                             f"(exit {self.process.returncode})") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.process.wait()
+                if self.expired:
+                    raise SpiceError(f"{self.job.where(current)}: ngspice did not answer within "
+                                     "its guard time")
+                raise SpiceError(f"{self.job.where(current)}: ngspice stopped "
+                                 f"(exit {self.process.returncode})")
+            self.log.write(line)
+            line = line.strip()
+            if line == marker:
+                return lines
+            if not PROMPT.match(line):
+                lines.append(line)
+
+    def point(self, point):
+        """Runs one point and returns its results {name: value}."""
+        if not NAME.match(point.name):
+            raise SpiceError(f"{self.job.label}: bad point name {point.name!r}")
+        if any(known.name == point.name for known in self.job.points):
+            raise SpiceError(f"{self.job.label}: point names repeat ({point.name})")
+        self.job.points.append(point)
+        commands = []
+        if point.analysis is not None:
+            commands += [f"alterparam {key}={number(value)}" for key, value in point.params.items()]
+            commands += ["reset", point.analysis]
+            self.runs += 1
+        elif point.params:
+            raise SpiceError(f"{self.job.where(point.name)}: parameters without an analysis")
+        commands += point.commands
+        commands += [f'echo "RESULT {point.name} {short} = $&{vector}"'
+                     for short, vector in point.results.items()]
+        self.arm(self.per_point)
+        values = {}
+        expected = {point.name: point}
+        for line in self.exchange(commands, point.name):
+            if TROUBLE.search(line):
+                raise SpiceError(f"{self.job.where(point.name)}: ngspice says {line!r}")
+            if line.startswith("RESULT"):
+                read_result(self.job, point.name, line, expected, values)
+        missing = [name for name in point.results if name not in values.get(point.name, {})]
+        if missing:
+            raise SpiceError(f"{self.job.where(point.name)}: no result for {', '.join(missing)}")
+        return values.get(point.name, {})
 
 
 def run_all(jobs, workers=None, run_root=RUN_ROOT, ngspice="ngspice"):

@@ -1,6 +1,7 @@
 """Writes build/verilog/NAME.v: the model in cells/ with its specify block from the typical Liberty."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,11 @@ OUT = ROOT / "build" / "verilog"
 BEGIN = "// specify: written by ratehalfclock/verilog.py from the Liberty file"
 END = "// end of written specify"
 SPECIFY_LOAD = 0.021  # pF, the load of the specification's workload
+
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CHECKS = {"setup_rising": ("$setup", "posedge"), "setup_falling": ("$setup", "negedge"),
+          "hold_rising": ("$hold", "posedge"), "hold_falling": ("$hold", "negedge")}
+IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class VerilogError(ValueError):
@@ -50,19 +56,69 @@ def arc_delays(timing, where):
     return tuple(delays)
 
 
+def check_limit(timing, where):
+    """A setup or hold value at the middle data slew and middle clock slew, the larger of the D
+    rising and D falling tables, since one Verilog check covers both."""
+    values = []
+    for kind in ("rise_constraint", "fall_constraint"):
+        tables = timing.named(kind)
+        if len(tables) != 1:
+            raise VerilogError(f"{where}: {len(tables)} {kind} tables")
+        data_slews, clock_slews, rows = table_values(tables[0])
+        value = rows[middle(data_slews)][middle(clock_slews)]
+        values.append(check_within(float(number(value)), rows, f"{where} {kind}"))
+    return larger(values)
+
+
+def larger(values):
+    if not values:
+        raise VerilogError("no value to take the larger of")
+    chosen = values[0]
+    for value in values[1:]:
+        if value > chosen:
+            chosen = value
+    return chosen
+
+
+def data_source(cell):
+    """The data of an edge-sensitive path: the flip-flop's next_state, where it is one pin."""
+    found = cell.named("ff")
+    if len(found) != 1:
+        raise VerilogError(f"{cell.label()}: clocked arcs need exactly one ff group, found {len(found)}")
+    state = found[0].attributes.get("next_state", "").strip()
+    if not IDENTIFIER.match(state):
+        raise VerilogError(f"{cell.label()}: next_state {state!r} is not one pin, so no edge path is written")
+    return state
+
+
 def specify_lines(cell):
     """The specify statements of one Liberty cell group; none for a cell without arcs."""
-    lines = []
+    lines, checks = [], []
     for pin in cell.named("pin"):
+        name = pin.args[0]
         for timing in pin.named("timing"):
             related = timing.attributes.get("related_pin")
             if not related:
-                raise VerilogError(f"{cell.label()} pin {pin.args[0]}: timing group without related_pin")
-            if timing.attributes.get("timing_type", "combinational") != "combinational":
-                raise VerilogError(f"{cell.label()} pin {pin.args[0]}: only combinational arcs are written")
-            rise, fall = arc_delays(timing, f"{cell.args[0]} {related} to {pin.args[0]}")
-            lines.append(f"({related} => {pin.args[0]}) = ({number(rise)}, {number(fall)});")
-    return lines
+                raise VerilogError(f"{cell.label()} pin {name}: timing group without related_pin")
+            kind = timing.attributes.get("timing_type", "combinational")
+            where = f"{cell.args[0]} {related} to {name}"
+            if kind == "combinational":
+                rise, fall = arc_delays(timing, where)
+                lines.append(f"({related} => {name}) = ({number(rise)}, {number(fall)});")
+            elif kind in EDGES:
+                rise, fall = arc_delays(timing, f"{where} {kind}")
+                lines.append(f"({EDGES[kind]} {related} => ({name} +: {data_source(cell)})) = "
+                             f"({number(rise)}, {number(fall)});")
+            elif kind in CHECKS:
+                task, edge = CHECKS[kind]
+                limit = number(check_limit(timing, f"{cell.args[0]} {kind} {name}"))
+                if task == "$setup":
+                    checks.append(f"$setup({name}, {edge} {related}, {limit});")
+                else:
+                    checks.append(f"$hold({edge} {related}, {name}, {limit});")
+            else:
+                raise VerilogError(f"{cell.label()} pin {name}: no specify form for timing_type {kind}")
+    return lines + checks
 
 
 def with_specify(text, lines, source):
@@ -90,7 +146,7 @@ def write_all(liberty_path, cells_folder=CELLS, out=OUT, cells=None):
         raise VerilogError(f"{shown(liberty_path)}: no such file")
     lib = parse(liberty_path.read_text(), shown(liberty_path))
     written = []
-    for name in cells or library.LIBRARY:
+    for name in cells or library.drawn():
         model = Path(cells_folder) / f"{name}.v"
         if not model.is_file():
             raise VerilogError(f"{shown(model)}: no such file")

@@ -67,7 +67,7 @@ def test_liberty_lacking_a_placed_cell_is_refused(tmp_path, cells, fails):
 
 def test_liberty_lacking_a_connected_pin_is_refused(tmp_path):
     with pytest.raises(BlockError, match=r"cell \(rhc_inv_4\) has no single pin \(Y\)"):
-        write(tmp_path / "rhc_block.v", CASES / "wrong_pin.lib")
+        write(tmp_path / "rhc_block.v", CASES / "wrong_pin.lib", LOGIC)
 
 
 # netlist: contents
@@ -77,7 +77,7 @@ def test_netlist_places_every_requested_cell(tmp_path, cells):
     out = tmp_path / "rhc_block.v"
     write(out, LIBERTY, cells)
     found, _ = masters_of(out)
-    assert found == sorted(cells or LOGIC)
+    assert found == sorted(cells or shiftreg.logic_cells())
     assert out.read_text().startswith("// Written by python -m ratehalfclock.block.shiftreg --liberty ")
 
 
@@ -103,6 +103,41 @@ def test_chains_are_non_inverting_and_differ_in_length():
         assert inversions % 2 == 0, f"chain {k} inverts"
         lengths.append(stages)
     assert len(set(lengths)) == len(lengths), lengths
+
+
+def test_shift_register_links_are_non_inverting_and_differ_in_length():
+    block = build(["rhc_inv_1", "rhc_inv_4", "rhc_buf_1", "rhc_buf_4", "rhc_detff_1"])
+    driver = {net: instance for instance in block.instances for pin, net in instance.pins
+              if pin in library.LIBRARY[instance.cell].outputs}
+    net, links, stages, inversions = "DETFF_OUT", [], 0, 0
+    while net != "DETFF_IN":
+        instance = driver[net]
+        pins = dict(instance.pins)
+        if instance.cell == "rhc_detff_1":
+            assert pins["CLK"] == "clk_tree", instance.name
+            if stages:
+                assert inversions % 2 == 0, f"the link into {instance.name} inverts"
+                links.append(stages)
+            net, stages, inversions = pins["D"], 0, 0
+            continue
+        source, _, inverting = stage_pins(instance.cell)
+        net, stages, inversions = pins[source], stages + 1, inversions + inverting
+    assert len(links) == shiftreg.REGISTER_BITS - 1
+    assert all(a != b for a, b in zip(links, links[1:])), links
+
+
+def test_shift_register_without_gates_links_registers_directly():
+    block = build(["rhc_detff_1"])
+    registers = [dict(i.pins) for i in block.instances if i.cell == "rhc_detff_1"]
+    assert [r["D"] for r in registers[1:]] == [r["Q"] for r in registers[:-1]]
+
+
+@pytest.mark.parametrize("cell", ["rhc_inv_1", "rhc_tiehi_1"])
+def test_shift_register_of_a_cell_without_storage_is_refused(cell):
+    block = shiftreg.Block("rhc_case")
+    block.port("CLK", "input")
+    with pytest.raises(BlockError, match="cannot be a shift register bit"):
+        shiftreg.add_shift_register(block, cell, [], "CLK")
 
 
 @pytest.mark.parametrize("extra, message", [

@@ -5,7 +5,8 @@ import subprocess
 import pytest
 
 from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import LibertyError, lef_path, number, parse, read_lef, table_values, write
+from ratehalfclock.liberty import (LibertyError, lef_path, number, parse, power_groups, read_lef, table_values,
+                                  write)
 
 CASES = ROOT / "tests" / "cases" / "liberty"
 CORNER = "tt_025C_3v30"
@@ -196,3 +197,140 @@ def test_liberty_reader_refuses_a_cut_file(char, tmp_path):
         parse("".join(lines[: len(lines) // 2]))
     with pytest.raises(LibertyError, match="unreadable text"):
         parse("".join(lines) + 'note : "0.1, 0.2;\n')
+
+
+# a dual-edge flip-flop
+SEQUENTIAL = SMALL | {"rhc_detff_1": library.LIBRARY["rhc_detff_1"]}
+
+
+def detff(char, tmp_path):
+    return parse(build(char, tmp_path, SEQUENTIAL).read_text()).one("cell", "rhc_detff_1")
+
+
+def test_tools_read_the_flip_flop_without_warning(char, tmp_path):
+    lib = build(char, tmp_path, SEQUENTIAL)
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (input d, input clk, output q);\n"
+                       "    rhc_detff_1 r (.D(d), .CLK(clk), .Q(q));\nendmodule\n")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nread_verilog {netlist}\nlink_design top\n"
+                      "puts \"registers [llength [all_registers -edge_triggered]]\"\n")
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "Warning" not in log and "Error" not in log, log
+    assert "registers 1" in log, log
+    done = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {lib}"],
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "ERROR" not in log and "Warning" not in log, log
+    assert f"Imported {len(SEQUENTIAL)} cell types" in log, log
+
+
+def test_flip_flop_loads_on_both_clock_edges(char, tmp_path):
+    cell = detff(char, tmp_path)
+    state = cell.one("ff", "IQ")
+    assert state.args == ["IQ", "IQN"]
+    assert state.attributes == {"clocked_on": "CLK", "clocked_on_also": "!CLK", "next_state": "D"}
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    assert "clock" not in cell.one("pin", "D").attributes
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+
+
+def test_flip_flop_has_both_clocked_arcs_and_all_four_constraint_groups(char, tmp_path):
+    cell = detff(char, tmp_path)
+    source = json.loads((CASES / CORNER / "rhc_detff_1.json").read_text())
+    arcs = cell.one("pin", "Q").named("timing")
+    assert [(t.attributes["related_pin"], t.attributes["timing_type"], t.attributes["timing_sense"])
+            for t in arcs] == [("CLK", "rising_edge", "non_unate"), ("CLK", "falling_edge", "non_unate")]
+    for timing, arc in zip(arcs, source["arcs"]):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert table_values(timing.one(kind)) == (arc["index_slew"], arc["index_load"], arc[kind])
+    groups = cell.one("pin", "D").named("timing")
+    assert [(t.attributes["related_pin"], t.attributes["timing_type"]) for t in groups] == [
+        ("CLK", "setup_rising"), ("CLK", "setup_falling"), ("CLK", "hold_rising"), ("CLK", "hold_falling")]
+    for timing, group in zip(groups, source["constraints"]):
+        for kind in ("rise_constraint", "fall_constraint"):
+            table = timing.one(kind)
+            assert table.args == ["constraint_1"]
+            assert table_values(table) == (group["index_data_slew"], group["index_clock_slew"], group[kind])
+
+
+def test_constraint_template_names_its_variables(char, tmp_path):
+    lib = parse(build(char, tmp_path, SEQUENTIAL).read_text())
+    template = lib.one("lu_table_template", "constraint_1")
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    assert template.attributes["variable_2"] == "related_pin_transition"
+
+
+def test_clock_power_is_given_for_each_data_state(char, tmp_path):
+    cell = detff(char, tmp_path)
+    source = json.loads((CASES / CORNER / "rhc_detff_1.json").read_text())["input_energy"]["CLK"]
+    groups = cell.one("pin", "CLK").named("internal_power")
+    assert [g.attributes["when"] for g in groups] == ["!D", "D"]
+    for group, state in zip(groups, source):
+        for edge in ("rise", "fall"):
+            assert float(group.one(f"{edge}_power").complex["values"][0][0]) == state[edge]
+
+
+def test_output_power_is_the_mean_of_the_two_edges(char, tmp_path):
+    cell = detff(char, tmp_path)
+    source = json.loads((CASES / CORNER / "rhc_detff_1.json").read_text())["arcs"]
+    (group,) = cell.one("pin", "Q").named("internal_power")
+    assert group.attributes["related_pin"] == "CLK"
+    _, _, rows = table_values(group.one("rise_power"))
+    mean = (source[0]["rise_energy"][2][3] + source[1]["rise_energy"][2][3]) / 2
+    assert rows[2][3] == float(number(mean))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_power_groups_take_the_mean_whatever_the_order(order):
+    arcs = [{"pin": "Q", "related_pin": "CLK", "index_slew": [0.1, 0.3], "index_load": [0.01, 0.02],
+             "rise_energy": [[r, r], [r, r]], "fall_energy": [[f, f], [f, f]]}
+            for r, f in ((0.08, 0.12), (0.10, 0.16))]
+    (related, group), = power_groups([arcs[k] for k in order], "case")
+    assert related == "CLK"
+    assert group["rise_energy"][1][1] == pytest.approx(0.09)
+    assert group["fall_energy"][0][0] == pytest.approx(0.14)
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "setup_falling", "hold_rising", "hold_falling"])
+def test_json_without_a_constraint_group_fails(char, tmp_path, kind):
+    edit(char, "rhc_detff_1", lambda d: d.update(
+        constraints=[g for g in d["constraints"] if g["timing_type"] != kind]))
+    with pytest.raises(LibertyError, match=f"rhc_detff_1.json: constraints: has no {kind} group on D"):
+        build(char, tmp_path, SEQUENTIAL)
+
+
+@pytest.mark.parametrize("kind", ["rising_edge", "falling_edge"])
+def test_json_without_a_clocked_arc_fails(char, tmp_path, kind):
+    edit(char, "rhc_detff_1", lambda d: d.update(arcs=[a for a in d["arcs"] if a["timing_type"] != kind]))
+    with pytest.raises(LibertyError, match=f"rhc_detff_1.json: arcs: has no {kind} arc from CLK to Q"):
+        build(char, tmp_path, SEQUENTIAL)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["constraints"][1].update(timing_type="setup_rising"), "second setup_rising group on D"),
+    (lambda d: d["constraints"][0].update(timing_type="recovery_rising"), "recovery_rising on 'D'"),
+    (lambda d: d["constraints"][0].update(related_pin="D"), "is not the clock CLK"),
+    (lambda d: d["constraints"][0]["rise_constraint"].pop(), "has 2 rows, the data slew index has 3"),
+    (lambda d: d["constraints"][0]["fall_constraint"][1].pop(), "has 2 columns, the clock slew index has 3"),
+    (lambda d: d["constraints"][2]["index_clock_slew"].reverse(), "must rise strictly"),
+    (lambda d: d["arcs"][0].update(timing_type="combinational"), "timing_type 'combinational'"),
+    (lambda d: d["arcs"][1].update(timing_type="rising_edge"), "second rising_edge arc from CLK to Q"),
+    (lambda d: d["pins"]["CLK"].pop("clock"), "but CLK is the clock"),
+    (lambda d: d["pins"]["D"].update(clock=True), "but D is not the clock"),
+    (lambda d: d["storage"].update(edges=["rise"]), "storage: is"),
+    (lambda d: d.pop("storage"), "missing 'storage'"),
+    (lambda d: d["input_energy"]["CLK"][0].update(when="!EN"), "does not name pins"),
+])
+def test_malformed_flip_flop_json_fails(char, tmp_path, change, message):
+    edit(char, "rhc_detff_1", change)
+    with pytest.raises(LibertyError, match=f"rhc_detff_1.json: .*{message}"):
+        build(char, tmp_path, SEQUENTIAL)
+
+
+def test_only_drawn_cells_are_written_by_default():
+    drawn = library.drawn()
+    assert list(drawn) == [name for name in library.LIBRARY if name in drawn]
+    assert "rhc_inv_1" in drawn

@@ -1,3 +1,4 @@
+import math
 import stat
 
 import pytest
@@ -151,3 +152,79 @@ def test_pool_returns_every_job_and_fails_on_one(tmp_path):
     assert set(found) == {"case_rc_tt_025C_3v30_a", "case_rc_tt_025C_3v30_b"}
     with pytest.raises(SpiceError, match="point p1"):
         spice.run_all([rc_job(5, "a"), rc_job(1.0, "b")], workers=2, run_root=tmp_path)
+
+
+# one ngspice driven point by point
+def rc_session_job(table="steered"):
+    return Job("case_rc", "tt_025C_3v30", table, RC, [])
+
+
+def step_point(name, start_ns, stop_ns=5):
+    return Point(name, f"step at {start_ns} ns", {"ch_t0": start_ns * 1e-9}, f"tran 1p {stop_ns}n 0 2p",
+                 [f"meas tran {name}_half WHEN v(b)=0.5 RISE=1"], {"half": f"{name}_half"})
+
+
+def test_session_feeds_each_result_into_the_next_point(tmp_path):
+    # Each step starts where the last one crossed 50 %, so every crossing is one RC ln 2 plus
+    # half the ramp later than the one before.
+    with spice.Session(rc_session_job(), tmp_path) as session:
+        start, crossings = 0.1, []
+        for number in range(3):
+            found = session.point(step_point(f"p{number}", start))["half"] * 1e9
+            crossings.append(found)
+            start = found
+        assert session.runs == 3
+    gaps = [b - a for a, b in zip(crossings, crossings[1:])]
+    assert gaps == pytest.approx([0.05 + 0.6931] * 2, abs=0.003)
+
+
+def test_point_without_analysis_measures_the_last_one(tmp_path):
+    with spice.Session(rc_session_job(), tmp_path) as session:
+        first = session.point(step_point("p0", 0.5))["half"]
+        again = session.point(Point("p0_again", "", {}, None, ["meas tran p0_again_v FIND v(b) AT=3n"],
+                                    {"v": "p0_again_v"}))
+        assert session.runs == 1
+    assert first == pytest.approx(0.5e-9 + 0.05e-9 + 0.6931e-9, abs=3e-12)
+    assert again["v"] == pytest.approx(1 - math.exp(-(3 - 0.55) / 1.0), abs=0.01)
+
+
+def test_steered_job_runs_through_the_pool(tmp_path):
+    jobs = [Job("case_rc", "tt_025C_3v30", name, RC, [],
+                lambda session, start=start: session.point(step_point("p0", start))["half"])
+            for name, start in (("a", 0.1), ("b", 0.5))]
+    found = spice.run_all(jobs, workers=2, run_root=tmp_path)
+    assert found["case_rc_tt_025C_3v30_b"] - found["case_rc_tt_025C_3v30_a"] == pytest.approx(0.4e-9, abs=2e-12)
+    assert [point.name for point in jobs[0].points] == ["p0"]
+
+
+def test_session_failed_measurement_names_the_point(tmp_path):
+    with spice.Session(rc_session_job(), tmp_path) as session:
+        session.point(step_point("p0", 0.1))
+        with pytest.raises(SpiceError, match=r"case_rc tt_025C_3v30 steered, point p1 \(step at 4.5 ns\)"):
+            session.point(step_point("p1", 4.5))
+
+
+def test_session_refuses_parameters_without_an_analysis(tmp_path):
+    with spice.Session(rc_session_job(), tmp_path) as session:
+        with pytest.raises(SpiceError, match="parameters without an analysis"):
+            session.point(Point("p0", "", {"ch_t0": 1e-9}, None, [], {}))
+
+
+def test_session_refuses_a_repeated_point_name(tmp_path):
+    with spice.Session(rc_session_job(), tmp_path) as session:
+        session.point(step_point("p0", 0.1))
+        with pytest.raises(SpiceError, match="repeat"):
+            session.point(step_point("p0", 0.2))
+
+
+def test_session_whose_ngspice_stops_fails(tmp_path):
+    with pytest.raises(SpiceError, match="ngspice stopped"):
+        with spice.Session(rc_session_job(), tmp_path / "run", ngspice=fake_ngspice(tmp_path, "exit 0")):
+            pass
+
+
+def test_session_whose_ngspice_hangs_fails(tmp_path):
+    with pytest.raises(SpiceError, match="did not answer"):
+        with spice.Session(rc_session_job(), tmp_path / "run",
+                           ngspice=fake_ngspice(tmp_path, "exec sleep 30"), timeout=1):
+            pass

@@ -7,8 +7,8 @@ import pytest
 
 from ratehalfclock import ROOT, library
 from ratehalfclock.liberty import parse, table_values, write
-from ratehalfclock.verilog import (BEGIN, END, SPECIFY_LOAD, VerilogError, check_within, nearest,
-                                   with_specify, write_all)
+from ratehalfclock.verilog import (BEGIN, END, SPECIFY_LOAD, VerilogError, check_within, larger, nearest,
+                                   specify_lines, with_specify, write_all)
 
 CASES = ROOT / "tests" / "cases" / "liberty"
 CORNER = "tt_025C_3v30"
@@ -130,3 +130,95 @@ def test_icarus_compiles_every_written_model(models, tmp_path, defines):
         done = subprocess.run([iverilog, "-g2012", "-gspecify", *defines, "-o", str(tmp_path / "a.out"), str(path)],
                               capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
         assert done.returncode == 0 and not done.stderr, f"{path.name}: {done.stdout}{done.stderr}"
+
+
+# the dual-edge flip-flop
+EDGE_PATH = re.compile(r"\((posedge|negedge) CLK => \(Q \+: D\)\) = \(([-\d.]+), ([-\d.]+)\);")
+CHECK = re.compile(r"\$(setup|hold)\((?:D, )?(posedge|negedge) CLK(?:, D)?, ([-\d.]+)\);")
+TIMING_CHECK_WARNING = "warning: Timing checks are not supported."
+
+
+@pytest.fixture
+def flip_flop(tmp_path):
+    cells = {name: library.LIBRARY[name] for name in WITH_ARCS + ["rhc_detff_1"]}
+    lib = write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells)
+    (model,) = write_all(lib, ROOT / "cells", tmp_path / "verilog", ["rhc_detff_1"])
+    return lib, model
+
+
+def test_edge_paths_are_the_liberty_entries(flip_flop):
+    lib, model = flip_flop
+    pin = parse(lib.read_text()).one("cell", "rhc_detff_1").one("pin", "Q")
+    paths = EDGE_PATH.findall(model.read_text())
+    assert [edge for edge, _, _ in paths] == ["posedge", "negedge"]
+    for (edge, rise, fall), timing in zip(paths, pin.named("timing")):
+        assert timing.attributes["timing_type"] == {"posedge": "rising_edge", "negedge": "falling_edge"}[edge]
+        for text, kind in ((rise, "cell_rise"), (fall, "cell_fall")):
+            slews, loads, rows = table_values(timing.one(kind))
+            assert float(text) == rows[(len(slews) - 1) // 2][nearest(loads, SPECIFY_LOAD)]
+
+
+def test_setup_and_hold_take_the_larger_sense_at_the_middle_point(flip_flop):
+    lib, model = flip_flop
+    pin = parse(lib.read_text()).one("cell", "rhc_detff_1").one("pin", "D")
+    checks = CHECK.findall(model.read_text())
+    assert [(task, edge) for task, edge, _ in checks] == [
+        ("setup", "posedge"), ("setup", "negedge"), ("hold", "posedge"), ("hold", "negedge")]
+    kinds = {("setup", "posedge"): "setup_rising", ("setup", "negedge"): "setup_falling",
+             ("hold", "posedge"): "hold_rising", ("hold", "negedge"): "hold_falling"}
+    for task, edge, value in checks:
+        (timing,) = [t for t in pin.named("timing") if t.attributes["timing_type"] == kinds[(task, edge)]]
+        middles = []
+        for kind in ("rise_constraint", "fall_constraint"):
+            data_slews, clock_slews, rows = table_values(timing.one(kind))
+            middles.append(rows[(len(data_slews) - 1) // 2][(len(clock_slews) - 1) // 2])
+        assert float(value) == max(middles)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_larger_of_two_senses_whatever_the_order(order):
+    values = [-0.061, 0.012]
+    assert larger([values[k] for k in order]) == 0.012
+
+
+def test_larger_of_nothing_fails():
+    with pytest.raises(VerilogError):
+        larger([])
+
+
+def test_edge_path_needs_a_next_state_that_is_one_pin(flip_flop):
+    lib, _ = flip_flop
+    text = lib.read_text().replace('next_state : "D";', 'next_state : "(D ^ IQ)";')
+    with pytest.raises(VerilogError, match="is not one pin"):
+        specify_lines(parse(text).one("cell", "rhc_detff_1"))
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_icarus_runs_the_flip_flop_on_both_edges(flip_flop, tmp_path, defines):
+    _, model = flip_flop
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+    reg D = 0, CLK = 0;
+    wire Q;
+    rhc_detff_1 dut (.D(D), .CLK(CLK), .Q(Q));
+    initial begin
+        #5 D = 1; #5 CLK = 1; #2 $display("rise %b", Q);
+        #3 D = 0; #5 CLK = 0; #2 $display("fall %b", Q);
+        #3 D = 1; #2 $display("held %b", Q);
+        $finish;
+    end
+endmodule
+""")
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH, so the model cannot be compiled"
+    done = subprocess.run([iverilog, "-g2012", "-gspecify", *defines, "-o", str(tmp_path / "a.out"),
+                           str(model), str(bench)], capture_output=True, text=True, timeout=120,
+                          stdin=subprocess.DEVNULL)
+    # Icarus parses the timing checks and says it does not run them; nothing else may be said.
+    others = [line for line in done.stderr.splitlines() if not line.endswith(TIMING_CHECK_WARNING)]
+    assert done.returncode == 0 and not others and not done.stdout, done.stdout + done.stderr
+    ran = subprocess.run([shutil.which("vvp"), str(tmp_path / "a.out")], capture_output=True, text=True,
+                         timeout=120, stdin=subprocess.DEVNULL)
+    assert [line for line in ran.stdout.splitlines() if line[:4] in ("rise", "fall", "held")] == [
+        "rise 1", "fall 0", "held 0"]

@@ -12,9 +12,9 @@ from ratehalfclock.liberty import LibertyError, parse, shown
 
 COMMAND = "python -m ratehalfclock.block.shiftreg"
 MODULE = "rhc_block"
-LOGIC_KINDS = ("tie", "combinational")
+LOGIC_KINDS = ("tie", "combinational", "flipflop")
 DATA_WIDTH = 4
-CLOCK_LOADS = 3
+REGISTER_BITS = 12
 LIBERTY = ROOT / "lib" / "rhc__tt_025C_3v30.lib"
 OUT = ROOT / "build" / "block" / "rhc_block.v"
 
@@ -98,7 +98,7 @@ class Block:
 
 # cell choice
 def logic_cells():
-    """Every row cell that the netlist places: the tie and combinational cells."""
+    """Every row cell that the netlist places: the tie, combinational and flip-flop cells."""
     return [name for name, info in library.LIBRARY.items() if info.kind in LOGIC_KINDS]
 
 
@@ -151,20 +151,22 @@ def add_stage(block, name, cell, net_in, net_out=None):
     return net_out
 
 
-def add_clock(block, gates):
-    """CLK through the strongest buffer to CLK_OUT, loaded by a few inverters."""
+def add_clock(block, gates, registers):
+    """CLK through the strongest buffer to the registers' clock net, or to CLK_OUT without them.
+
+    Nothing but register clock pins hangs on the buffered net: the clock tree builder follows a
+    netlist buffer to its loads and crashes on a port or a plain gate there.
+    """
     buffers = [cell for cell in gates if not stage_pins(cell)[2]]
-    inverters = [cell for cell in gates if stage_pins(cell)[2]]
+    if not buffers and not registers:
+        return None
     block.port("CLK", "input")
-    clock = "CLK"
-    if buffers:
-        # The last buffer in library order is the strongest one.
-        block.port("CLK_OUT", "output")
-        clock = add_stage(block, "clock_driver", buffers[-1], clock, "CLK_OUT")
-    if inverters:
-        block.port("CLK_N", "output", CLOCK_LOADS)
-        for i in range(CLOCK_LOADS):
-            add_stage(block, f"clock_load{i}", inverters[0], clock, f"CLK_N[{i}]")
+    if not buffers:
+        return "CLK"
+    if registers:
+        return add_stage(block, "clock_driver", buffers[-1], "CLK", "clk_tree")
+    block.port("CLK_OUT", "output")
+    return add_stage(block, "clock_driver", buffers[-1], "CLK", "CLK_OUT")
 
 
 def add_chains(block, gates):
@@ -181,14 +183,40 @@ def add_chains(block, gates):
             net = add_stage(block, f"chain{k}_stage{s}", cell, net, f"Q[{k}]" if last else None)
 
 
+def add_shift_register(block, cell, gates, clock, bits=REGISTER_BITS):
+    """bits registers of cell on CLK, with links of the first 1, 2 and 3 chain units in turn."""
+    storage = library.LIBRARY[cell].storage
+    if storage is None or len(storage.data) != 1 or len(library.LIBRARY[cell].outputs) != 1:
+        raise BlockError(f"{cell} cannot be a shift register bit: it needs one data pin and one output")
+    (data,), (output,) = storage.data, library.LIBRARY[cell].outputs
+    prefix = cell.removeprefix("rhc_").rsplit("_", 1)[0]
+    units = chain_units(gates) if gates else []
+    block.port(f"{prefix.upper()}_IN", "input")
+    block.port(f"{prefix.upper()}_OUT", "output")
+    net = f"{prefix.upper()}_IN"
+    for k in range(bits):
+        last = k == bits - 1
+        q = f"{prefix.upper()}_OUT" if last else f"{prefix}_q{k}"
+        block.add(f"{prefix}_bit{k}", cell, **{data: net, storage.clock: clock, output: q})
+        net = q
+        if last or not units:
+            continue
+        stages = [stage for unit in islice(cycle(units), 1 + k % 3) for stage in unit]
+        for s, stage in enumerate(stages):
+            net = add_stage(block, f"{prefix}_link{k}_stage{s}", stage, net)
+
+
 def build(cells=None):
     names = requested(logic_cells() if cells is None else cells)
     ties = [name for name in names if library.LIBRARY[name].kind == "tie"]
     gates = [name for name in names if library.LIBRARY[name].kind == "combinational"]
+    registers = [name for name in names if library.LIBRARY[name].kind == "flipflop"]
     block = Block(MODULE)
+    clock = add_clock(block, gates, registers)
     if gates:
-        add_clock(block, gates)
         add_chains(block, gates)
+    for cell in registers:
+        add_shift_register(block, cell, gates, clock)
     add_ties(block, ties)
     block.check()
     missing = sorted(set(names) - set(block.cells()))
@@ -254,7 +282,7 @@ def main(argv=None):
     parser.add_argument("--liberty", type=Path, default=LIBERTY, help=f"default: {shown(LIBERTY)}")
     parser.add_argument("--out", type=Path, default=OUT, help=f"default: {shown(OUT)}")
     parser.add_argument("--cells", nargs="+",
-                        help="cells to place (default: every tie and combinational cell)")
+                        help="cells to place (default: every tie, combinational and flip-flop cell)")
     args = parser.parse_args(argv)
     try:
         block = write(args.out, args.liberty, args.cells)

@@ -1,4 +1,4 @@
-"""Characterisation of combinational and tie cells into build/char/CORNER/NAME.json."""
+"""Characterisation of combinational, tie and clocked cells into build/char/CORNER/NAME.json."""
 
 import json
 import os
@@ -6,13 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ratehalfclock import ROOT, spice
-from ratehalfclock.char import logic, tables
+from ratehalfclock.char import logic, sequential, tables
 from ratehalfclock.char.bench import NOMINAL_LOAD, NOMINAL_SLEW, Bench, grid
 from ratehalfclock.library import CORNERS
 
 CHAR_ROOT = ROOT / "build" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
-KINDS = ("combinational", "tie")
+KINDS = ("combinational", "tie", "flipflop")
 NO_LOGIC = ("tap", "fill")
 
 
@@ -34,7 +34,8 @@ class Plan:
 
     @property
     def runs(self):
-        return sum(len(job.points) for job in self.jobs)
+        """Transients and operating points; a steered job knows its count once it has run."""
+        return sum(sequential.runs(job) for job in self.jobs)
 
     def job(self, table):
         return next(job for job in self.jobs if job.table == table)
@@ -43,6 +44,9 @@ class Plan:
 def plan(info, corner, netlist):
     if info.kind not in KINDS:
         raise tables.CharError(f"{info.name}: no characterisation for kind {info.kind!r}")
+    if info.kind == "flipflop":
+        bench, jobs = sequential.plan_jobs(info, corner, netlist)
+        return Plan(info, corner, bench, jobs)
     setting = CORNERS[corner]
     bench = Bench(info.name, corner, setting["process"], setting["vdd"], setting["temp"],
                   netlist, tuple(info.inputs), dict(info.outputs))
@@ -102,9 +106,11 @@ def assemble(plan, results):
     record = {
         "cell": info.name, "corner": plan.corner, "process": setting["process"],
         "vdd": setting["vdd"], "temp": setting["temp"], "netlist": display(bench.netlist),
-        "runs": plan.runs, "pins": {}, "arcs": [], "input_energy": {}, "leakage": [],
-        "outputs_static": {},
+        "runs": plan.runs,
     }
+    if info.kind == "flipflop":
+        return sequential.assemble(plan, results, record)
+    record |= {"pins": {}, "arcs": [], "input_energy": {}, "leakage": [], "outputs_static": {}}
 
     def values(job, point):
         return results[job.key][point.name]
@@ -200,7 +206,8 @@ def characterise(cells, corners, workers=None, run_root=spice.RUN_ROOT, out_root
             stale.unlink(missing_ok=True)
             plans.append(plan(info, corner, netlist))
 
-    jobs = [job for item in plans for job in item.jobs]
+    # Searches first: they are the longest jobs, so the pool ends with short ones
+    jobs = sorted((job for item in plans for job in item.jobs), key=lambda job: job.steer is None)
     results = spice.run_all(jobs, workers=workers or os.cpu_count(), run_root=run_root)
 
     counts = {}

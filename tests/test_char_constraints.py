@@ -1,0 +1,129 @@
+import shutil
+
+import pytest
+
+from ratehalfclock import ROOT
+from ratehalfclock.char import constraints
+from ratehalfclock.char.constraints import CheckError, Sample, agrees, check, crossing, main, read_entries
+
+CASES = ROOT / "tests" / "cases" / "constraints"
+SCHEMATIC = ROOT / "cells" / "rhc_detff_1.spice"
+TT = "tt_025C_3v30"
+LIMIT = 0.55
+WORKERS = 4
+
+
+def library_folder(tmp_path, case):
+    """A folder holding the case as the typical corner's library."""
+    folder = tmp_path / case
+    folder.mkdir()
+    shutil.copy(CASES / f"{case}.lib", folder / "rhc__tt_025C_3v30.lib")
+    return folder
+
+
+# crossing of the push-out limit
+def test_crossing_is_interpolated_between_the_last_pass_and_the_first_fail():
+    # clock-to-Q 0.53 ns at 0.100 ns and 0.57 ns at 0.098 ns: the limit is crossed halfway
+    samples = [Sample(0.102, True, 0.52), Sample(0.100, True, 0.53), Sample(0.098, False, 0.57),
+               Sample(0.096, False, None)]
+    assert crossing(samples, LIMIT, "case") == pytest.approx(0.099)
+
+
+@pytest.mark.parametrize("delay", [None, 0.54])
+def test_crossing_is_halfway_where_the_failing_probe_has_no_late_edge(delay):
+    # None: Q never got there; 0.54 ns: on time but Q fell back
+    samples = [Sample(0.100, True, 0.53), Sample(0.098, False, delay)]
+    assert crossing(samples, LIMIT, "case") == pytest.approx(0.099)
+
+
+def test_sweep_that_never_crosses_fails():
+    samples = [Sample(0.100 - 0.002 * k, True, 0.50) for k in range(13)]
+    with pytest.raises(CheckError, match="never crosses"):
+        crossing(samples, LIMIT, "case")
+
+
+def test_sweep_that_fails_at_its_start_fails():
+    with pytest.raises(CheckError, match="fails already at its start"):
+        crossing([Sample(0.100, False, None), Sample(0.098, False, None)], LIMIT, "case")
+
+
+def test_sweep_that_passes_again_fails():
+    samples = [Sample(0.100, True, 0.5), Sample(0.098, False, None), Sample(0.096, True, 0.5)]
+    with pytest.raises(CheckError, match="passes again at 96.00 ps"):
+        crossing(samples, LIMIT, "case")
+
+
+@pytest.mark.parametrize("difference, ok", [(0.00199, True), (-0.00199, True), (0.00201, False),
+                                            (-0.00201, False)])
+def test_agreement_within_one_step(difference, ok):
+    assert agrees(0.1 + difference, 0.1) is ok
+
+
+def test_sweep_runs_through_the_table_value():
+    points = constraints.offsets(0.1)
+    assert len(points) == 2 * constraints.SPAN_STEPS + 1
+    assert points[constraints.SPAN_STEPS] == pytest.approx(0.1)
+    assert points[0] > points[-1]
+
+
+# reading the Liberty by its labels
+def test_every_table_is_read_at_the_middle_point():
+    entries, problems = read_entries(CASES / "clean.lib", "rhc_detff_1")
+    assert problems == []
+    assert [(entry.group, entry.table) for entry in entries] == [
+        (group, table) for group in constraints.GROUPS for table in constraints.SENSES]
+    assert {(entry.data_slew, entry.clock_slew) for entry in entries} == {(0.3, 0.3)}
+
+
+def test_removed_group_is_a_problem():
+    entries, problems = read_entries(CASES / "removed.lib", "rhc_detff_1")
+    assert problems == ["0 hold_falling groups on pin D, expected exactly one"]
+    assert len(entries) == 6
+
+
+def test_removed_group_fails_the_check(tmp_path):
+    failures = check(["rhc_detff_1"], [TT], library_folder(tmp_path, "removed"), {"rhc_detff_1": SCHEMATIC},
+                     groups=["hold_falling"], workers=WORKERS, run_root=tmp_path / "run")
+    assert failures == ["rhc_detff_1 tt_025C_3v30: 0 hold_falling groups on pin D, expected exactly one"]
+
+
+def test_relabelled_group_is_a_problem():
+    _, problems = read_entries(CASES / "relabelled.lib", "rhc_detff_1")
+    assert problems == ["2 setup_rising groups on pin D, expected exactly one",
+                        "0 setup_falling groups on pin D, expected exactly one"]
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "unreadable text|ends inside|expected"),
+                                           ("missing", "no such file")])
+def test_missing_or_garbled_liberty_fails(case, message):
+    with pytest.raises(CheckError, match=message):
+        read_entries(CASES / f"{case}.lib", "rhc_detff_1")
+
+
+def test_missing_liberty_exits_non_zero(tmp_path, capsys):
+    assert main(["--liberty", str(tmp_path), "--corners", TT, "--netlist", str(SCHEMATIC), "-j", "1"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+# the sweeps through ngspice, on the schematic the case library was made from
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    folder = library_folder(tmp_path_factory.mktemp("lib"), "clean")
+    lines = []
+    failures = check(["rhc_detff_1"], [TT], folder, {"rhc_detff_1": SCHEMATIC}, workers=WORKERS,
+                     run_root=tmp_path_factory.mktemp("run"), report=lines.append)
+    return failures, lines
+
+
+def test_clean_library_agrees_with_its_sweeps(clean):
+    failures, lines = clean
+    assert failures == []
+    assert len(lines) == 8 and all(line.endswith("ok") for line in lines)
+
+
+def test_library_with_one_edge_setup_swapped_for_the_other_fails(tmp_path):
+    failures = check(["rhc_detff_1"], [TT], library_folder(tmp_path, "swapped"), {"rhc_detff_1": SCHEMATIC},
+                     groups=["setup_rising", "setup_falling"], workers=WORKERS, run_root=tmp_path / "run")
+    assert failures
+    assert all("setup_" in line for line in failures)
+    assert any("fall_constraint" in line for line in failures)

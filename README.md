@@ -39,9 +39,11 @@ continuous from one cell to the next.
 | rhc_inv_4 | Y = !A, four fingers | 8 | 3.84 | 4 x (n 0.62/0.5, p 1.0/0.5) |
 | rhc_buf_1 | X = A, two stages of rhc_inv_1 size | 5 | 2.40 | 2 x (n 0.62/0.5, p 1.0/0.5) |
 | rhc_buf_4 | X = A, one-finger input stage, four-finger output stage | 10 | 4.80 | 5 x (n 0.62/0.5, p 1.0/0.5) |
+| rhc_detff_1 | Q takes D at every CLK edge (parallel-latch dual-edge flip-flop) | 24 | 11.52 | 22, below |
 
 The widths are the `CELL.area_um2` figures of `signoff run signoff/rhc.toml` on commit f58b03a
-(for example 5.8608 um2 for rhc_inv_1), divided by the 4.07 um height. The tap cell has no VPB
+(for example 5.8608 um2 for rhc_inv_1), and on commit COMMIT9 for rhc_detff_1 (46.886 um2),
+divided by the 4.07 um height. The tap cell has no VPB
 or VNB pin, because its wells are VPWR and VGND.
 
 ## Characterisation and Liberty
@@ -69,6 +71,79 @@ same commit took 91 s. The Liberty files are `lib/rhc__tt_025C_3v30.lib` and
 from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
 holds the committed copies equal to the rebuilt ones.
 
+## The dual-edge flip-flop rhc_detff_1
+
+rhc_detff_1 is the parallel-latch DETFF of the 180 nm paper (section 2.2), re-sized for the
+g5v0d10v5 devices. D feeds two transmission-gate latches in parallel: one is open while CLK is
+high (store_hi), the other while CLK is low (store_lo). A transmission-gate mux passes the latch
+that is closed, so at every CLK edge the latch that has just closed drives Q through the output
+inverter. Two local inverters make clkn and clkp, so CLK loads one small gate pair. Each latch
+holds its value with a weak keeper (0.42/1.0 um devices), which the 0.42/0.84 um transmission gate
+overwrites at ss_100C_3v00.
+
+| port | direction | function |
+|---|---|---|
+| D | input | data |
+| CLK | input, clock | both edges capture |
+| Q | output | D at the last CLK edge |
+| VPWR, VGND, VPB, VNB | supply | rails and bodies |
+
+| devices (W/L in um) | n | p |
+|---|---|---|
+| clock inverters (2) | 0.42/0.5 | 0.84/0.5 |
+| latch transmission gates and forward inverters (2 each) | 0.42/0.5 | 0.84/0.5 |
+| keepers (2) | 0.42/1.0 | 0.42/1.0 |
+| mux transmission gates (2) | 0.42/0.5 | 0.84/0.5 |
+| output inverter | 0.62/0.5 | 1.0/0.5 |
+
+The paper's mux is one nmos and one pmos on the inverted clock. Each passes one level poorly,
+so the mux output sits a threshold away from the rail while Q holds, the output inverter stays
+partly on, and Q switches late. We compared both muxes on the schematic with the workload
+stimulus (`python -m ratehalfclock.study.mux_choice --corners ss_100C_3v00 tt_025C_3v30` on
+commit COMMIT9) and kept the transmission gate:
+
+| corner | mux | static current before an edge (uA) | T_cq, CLK rise (ns) | T_cq, CLK fall (ns) |
+|---|---|---|---|---|
+| ss_100C_3v00 | pass (paper) | 10.2 | 2.27 | 1.12 |
+| ss_100C_3v00 | transmission gate | 0.0003 | 0.751 | 0.707 |
+| tt_025C_3v30 | pass (paper) | 20.0 | 1.77 | 0.676 |
+| tt_025C_3v30 | transmission gate | 0.0001 | 0.532 | 0.503 |
+
+The layout is 24 sites wide, one site under the 25-site target. It is drawn by the sequential
+generator (`ratehalfclock/cells/sequential.py`), which places strips of shared diffusion, cuts
+the poly of each transmission gate between its nmos and pmos halves, and carries the two clock
+nets and the mux net on four met1 tracks that the LEF covers with OBS. After extraction the
+cell is slower than its schematic (T_cq 0.78 against 0.51 ns at tt), mostly from the 19.5 fF of
+wiring that `signoff extract` adds, of which 10.3 fF lies on clkn and clkp.
+
+The figures below are read from the Liberty that `make char` wrote on commit COMMIT9 (the same
+as doc/datasheet.md), with a 300 ps input slew, a 21 fF load, and 300 ps slews on D and CLK for
+setup and hold. A negative setup or hold means that D may change after (setup) or before (hold)
+the CLK edge.
+
+| corner | CLK edge | T_cq, Q rise (ps) | T_cq, Q fall (ps) | T_su, D rise (ps) | T_su, D fall (ps) | T_hd, D rise (ps) | T_hd, D fall (ps) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_3v30 | rise | 899 | 775 | 5 | 67 | 103 | -32 |
+| tt_025C_3v30 | fall | 861 | 864 | 101 | -155 | -26 | 257 |
+| ss_100C_3v00 | rise | 1269 | 1097 | -73 | 69 | 216 | -6 |
+| ss_100C_3v00 | fall | 1197 | 1212 | 135 | -221 | -45 | 356 |
+
+The CLK pin capacitance is 2.78 fF at tt_025C_3v30 and 2.73 fF at ss_100C_3v00. The hold for
+D falling at the CLK fall is the largest constraint: when CLK falls, clkn rises before clkp
+falls, so the nmos of the latch that is closing stays on for one inverter delay and still passes
+a falling D.
+
+Sign-off does not simulate the setup and hold of a cell with clocked_on_also, so
+`make constraints` checks them: at the 300 ps point of each table it sweeps D's offset in 2 ps
+steps, finds where clock-to-Q is pushed out by 10 %, and compares that with the Liberty value
+within one step. A probe passes only if Q also keeps the captured value until the next CLK
+edge. The workload bench (`benches/workload_detff.sp`, the specification's detff_workload row)
+runs the pattern 1111010110010000 twice at 100 Mbit/s with CLK at 50 MHz and counts every bit
+that Q gets wrong at the edge plus the largest T_cq or just before the next edge, and every Q
+crossing outside those windows. Two planted faults guard this: `mux_select_cut` turns the cell
+into a latch open while CLK is high and must fail detff_workload, and `setup_edge_relabel`
+labels the falling-edge setup table as rising and must fail `make constraints`.
+
 ## The routed block
 
 OpenROAD-flow-scripts places and routes a block of the library's own cells, with a project
@@ -77,22 +152,28 @@ and KLayout set-up of the kit's sky130hd platform where they lie, and brings its
 tracks (met1 on the template's 0.37 um tracks, li1 and met2 on the 0.48 um site columns), power grid
 on the met1 rails, taps every 14 um with `rhc_tap_1` as the endcap, and fill with `rhc_fill_1` and
 `rhc_fill_2`. The netlist (`build/block/rhc_block.v`) is written by `ratehalfclock/block/shiftreg.py`
-with no synthesis: CLK through `rhc_buf_4` to a clock-like net, four inverter and buffer chains of
-different lengths from `D[k]` to `Q[k]`, and the two tie cells on constant outputs. Every netlist
-instance is kept through placement, and `make block` fails when the routed database lacks any row
-cell of the library. Sign-off's `routed` check judges DRC and LVS of its GDS.
+with no synthesis: CLK through `rhc_buf_4` to the net clk_tree, a 12-bit `rhc_detff_1` shift
+register on clk_tree from DETFF_IN to DETFF_OUT with links of 2, 3 and 4 inverter and buffer
+stages in turn between its bits, four inverter and buffer chains of different lengths from
+`D[k]` to `Q[k]`, and the two tie cells on constant outputs. Every netlist instance but the
+registers is kept through placement, because the clock tree builder must reconnect the
+registers' clock pins to the buffers it inserts. `make block` fails when the routed database
+lacks any row cell of the library. Sign-off's `routed` check judges DRC and LVS of its GDS.
+
+The flow's SDC defines CLK on its port at 50 MHz, and OpenROAD's clock tree builder inserts
+`rhc_buf_4` buffers below the netlist's own. The builder follows a netlist buffer to its loads, and
+it crashed (signal 11) where that net also reached an output port, so nothing but register clock
+pins hangs on clk_tree. The buffered clock net is not called clk either, because netgen matched it with the
+CLK port in the routed block's LVS. The platform's DONT_USE_CELLS lists `rhc_detff_1`, because
+Yosys reads clocked_on_also as a rising-edge flop and would map ordinary flip-flops onto it. The
+flow's fmax figure is not quoted: OpenSTA's report_clock_min_period ignores half-cycle paths.
 
 | figure | value |
 |---|---|
-| instances | 47 (21 logic cells and 26 taps), and 213 fill cells |
-| core area | 34.56 um x 32.56 um = 1125 um2 (8 rows) |
-| utilisation | 29.0 % (logic and taps over the core) |
-| flow time | about 1 min on 8 cores, from netlist to `6_final.gds` |
+BLOCK_ROWS
 
 The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of `make block` on commit
-30b5fc6, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
-Until the block holds registers, the flow's SDC times CLK as a virtual clock, because OpenROAD's
-clock tree builder crashes on a clock tree that ends only at ports (listed in `signoff/pending`).
+COMMIT9, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
 
 ## Before you start
 

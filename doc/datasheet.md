@@ -6,6 +6,8 @@ ratehalfclock is a 3.3 V standard-cell library for SKY130 built only from the th
 
 Delays are taken from 50 % of the input to 50 % of the output, with a 300 ps input slew (20 % to 80 %) and a 21 fF load, interpolated in the Liberty tables where that load lies between two of their points. The input capacitance is the mean of the rise and fall figures, and the leakage is the mean over the input states. Leakage under 0.001 nW is below what the simulator resolves and is shown as that bound. Tap and fill cells are not characterised, so they carry no leakage.
 
+For a flip-flop, a second table gives clock-to-Q with the same input slew on CLK and the same load, and setup and hold with 300 ps slews on both the data pin and CLK. Setup and hold are taken from the data pin's 50 % crossing to CLK's, and a negative figure means the data may change after (setup) or before (hold) the edge.
+
 ## tt_025C_3v30
 
 Process tt, 3.3 V, 25 C.
@@ -21,6 +23,13 @@ Process tt, 3.3 V, 25 C.
 | rhc_inv_4 | Y = !A | 15.6288 | A 12.7 | A to Y | 178 | 114 | 0.0663 |
 | rhc_buf_1 | X = A | 9.768 | A 3.40 | A to X | 379 | 371 | 0.0332 |
 | rhc_buf_4 | X = A | 19.536 | A 3.40 | A to X | 317 | 373 | 0.0829 |
+| rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK rise to Q | 899 | 775 | 0.183 |
+| rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK fall to Q | 861 | 864 | 0.183 |
+
+| cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
+|---|---|---|---|---|---|---|---|
+| rhc_detff_1 | CLK rise | 899 | 775 | 5 | 67 | 103 | -32 |
+| rhc_detff_1 | CLK fall | 861 | 864 | 101 | -155 | -26 | 257 |
 
 ## ss_100C_3v00
 
@@ -37,3 +46,10 @@ Process ss, 3 V, 100 C.
 | rhc_inv_4 | Y = !A | 15.6288 | A 12.5 | A to Y | 215 | 158 | 0.315 |
 | rhc_buf_1 | X = A | 9.768 | A 3.34 | A to X | 522 | 485 | 0.159 |
 | rhc_buf_4 | X = A | 19.536 | A 3.34 | A to X | 419 | 479 | 0.395 |
+| rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK rise to Q | 1269 | 1097 | 0.529 |
+| rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK fall to Q | 1197 | 1212 | 0.529 |
+
+| cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
+|---|---|---|---|---|---|---|---|
+| rhc_detff_1 | CLK rise | 1269 | 1097 | -73 | 69 | 216 | -6 |
+| rhc_detff_1 | CLK fall | 1197 | 1212 | 135 | -221 | -45 | 356 |
