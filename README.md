@@ -42,7 +42,7 @@ continuous from one cell to the next.
 | rhc_detff_1 | Q takes D at every CLK edge (parallel-latch dual-edge flip-flop) | 24 | 11.52 | 22, below |
 
 The widths are the `CELL.area_um2` figures of `signoff run signoff/rhc.toml` on commit f58b03a
-(for example 5.8608 um2 for rhc_inv_1), and on commit COMMIT9 for rhc_detff_1 (46.886 um2),
+(for example 5.8608 um2 for rhc_inv_1), and on commit 9d770c0 for rhc_detff_1 (46.886 um2),
 divided by the 4.07 um height. The tap cell has no VPB
 or VNB pin, because its wells are VPWR and VGND.
 
@@ -64,9 +64,16 @@ VPWR over an output edge, less leakage and less the load's C V^2 on the rising e
 given for each input state. Each worker keeps one ngspice process per cell, corner and table and
 loops over the points with `alterparam` and `reset`, with one thread per ngspice.
 
-`make char` on commit f58b03a ran 436 simulations (54 per inverter or buffer and corner, 1 per tie
-cell and corner) in 93 s with 8 workers, and the char stage of `.ci/run` on a clean clone of the
-same commit took 91 s. The Liberty files are `lib/rhc__tt_025C_3v30.lib` and
+A flip-flop gets clock-to-Q tables for each CLK edge over CLK slew and Q load, and 3 x 3 setup
+and hold tables for each CLK edge and D sense over D slew and CLK slew (0.03, 0.3 and 1 ns). Setup
+and hold are found by bisection on a 10 % push-out of clock-to-Q, to 0.5 ps or at most 16 probes,
+and a probe passes only if Q also keeps the captured value until the next CLK edge. Its CLK pin
+carries the energy of each CLK edge with D held at 0 and at 1. These searches drive one ngspice
+process per table step by step through a pipe.
+
+The char stage of `.ci/run` on a clean clone of commit 9d770c0 ran 2588 simulations (54 per
+inverter or buffer and corner, 1 per tie cell and corner, 1076 for rhc_detff_1 at each corner) in
+198 s with 8 workers. The Liberty files are `lib/rhc__tt_025C_3v30.lib` and
 `lib/rhc__ss_100C_3v00.lib`, and the specify delays of the Verilog models in `cells/` are taken
 from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
 holds the committed copies equal to the rebuilt ones.
@@ -100,14 +107,14 @@ The paper's mux is one nmos and one pmos on the inverted clock. Each passes one 
 so the mux output sits a threshold away from the rail while Q holds, the output inverter stays
 partly on, and Q switches late. We compared both muxes on the schematic with the workload
 stimulus (`python -m ratehalfclock.study.mux_choice --corners ss_100C_3v00 tt_025C_3v30` on
-commit COMMIT9) and kept the transmission gate:
+commit 9d770c0) and kept the transmission gate:
 
 | corner | mux | static current before an edge (uA) | T_cq, CLK rise (ns) | T_cq, CLK fall (ns) |
 |---|---|---|---|---|
 | ss_100C_3v00 | pass (paper) | 10.2 | 2.27 | 1.12 |
-| ss_100C_3v00 | transmission gate | 0.0003 | 0.751 | 0.707 |
+| ss_100C_3v00 | transmission gate | 0.00027 | 0.751 | 0.707 |
 | tt_025C_3v30 | pass (paper) | 20.0 | 1.77 | 0.676 |
-| tt_025C_3v30 | transmission gate | 0.0001 | 0.532 | 0.503 |
+| tt_025C_3v30 | transmission gate | 0.00008 | 0.532 | 0.503 |
 
 The layout is 24 sites wide, one site under the 25-site target. It is drawn by the sequential
 generator (`ratehalfclock/cells/sequential.py`), which places strips of shared diffusion, cuts
@@ -116,7 +123,7 @@ nets and the mux net on four met1 tracks that the LEF covers with OBS. After ext
 cell is slower than its schematic (T_cq 0.78 against 0.51 ns at tt), mostly from the 19.5 fF of
 wiring that `signoff extract` adds, of which 10.3 fF lies on clkn and clkp.
 
-The figures below are read from the Liberty that `make char` wrote on commit COMMIT9 (the same
+The figures below are read from the Liberty that `make char` wrote on commit 9d770c0 (the same
 as doc/datasheet.md), with a 300 ps input slew, a 21 fF load, and 300 ps slews on D and CLK for
 setup and hold. A negative setup or hold means that D may change after (setup) or before (hold)
 the CLK edge.
@@ -170,10 +177,14 @@ flow's fmax figure is not quoted: OpenSTA's report_clock_min_period ignores half
 
 | figure | value |
 |---|---|
-BLOCK_ROWS
+| instances | 116 (62 of the netlist, 48 taps, and 6 buffers that clock tree synthesis and timing repair inserted), and 313 fill cells |
+| core area | 57.60 um x 44.77 um = 2579 um2 (11 rows) |
+| utilisation | 55 % (cells and taps over the core) |
+| clock skew | 125 ps |
+| flow time | 58 s on 8 cores, from netlist to `6_final.gds` |
 
-The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of `make block` on commit
-COMMIT9, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
+The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of the block stage of
+`.ci/run` on a clean clone of commit 9d770c0, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
 
 ## Before you start
 
@@ -224,8 +235,14 @@ holds them equal to the fresh ones.
 `signoff run signoff/rhc.toml` judges the whole library, and only a last line of SIGNOFF PASS is
 signed off. Today it ends SIGNOFF OPEN, which exits 0: every check that fails is listed in
 `signoff/pending` with its reason, and `make pending` prints that list. What is open is the
-specification's rows for the cells not drawn yet (the dual-edge flip-flops, the baseline
-flip-flop and the two clock gates), with their benches and planted faults, and what the next
-release adds. In a clone that has no ../shared folder beside it, the `lock` item is N/A, because
-there is no locked copy to compare with. CI runs from such a clone, and the lock was compared in
-the working tree where ../shared lies.
+specification's rows for the cells not drawn yet (the single-edge baseline, the pulsed DETFF and
+the two clock gates), with their benches and planted faults, the study, the checker, and what the
+next release adds. In a clone that has no ../shared folder beside it, the `lock` item is N/A,
+because there is no locked copy to compare with. CI runs from such a clone, and the lock was
+compared in the working tree where ../shared lies.
+
+Sign-off passes rhc_detff_1 in every check it runs, but it reads no state from `function : "IQ"`,
+so for this cell it compares the transistors with the Verilog model alone, checks no senses or
+missing arcs, and simulates no setup or hold. The project's own checks stand in for those:
+`make constraints` for setup and hold, the Liberty writer's tests for the arcs and groups, and
+the workload bench for the function.
