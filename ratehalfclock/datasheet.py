@@ -111,10 +111,7 @@ def cell_rows(group):
                     raise DatasheetError(f"{where}: timing group without related_pin")
                 delays = []
                 for kind in ("cell_rise", "cell_fall"):
-                    tables = timing.named(kind)
-                    if len(tables) != 1:
-                        raise DatasheetError(f"{where}: {len(tables)} {kind} tables")
-                    slews, loads, values = table_values(tables[0])
+                    slews, loads, values = one_table(timing, kind, where)
                     delays.append(lookup(slews, loads, values, SLEW_NS, LOAD_PF, f"{where} {kind}"))
                 arcs.append((arc_label(timing, pin.args[0]), delays))
         else:

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ratehalfclock import ROOT, liberty
+from ratehalfclock.liberty import shown
 
 PATTERN = "1111010110010000"
 DATA = "workload.txt"
@@ -24,14 +25,6 @@ RAIL_SHARE = 0.1
 
 class WorkloadError(ValueError):
     pass
-
-
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 @dataclass(frozen=True)
