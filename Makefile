@@ -7,7 +7,7 @@ INSTALLED = $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG = signoff/rhc.toml
 
-.PHONY: all cells lef extract char lib verilog datasheet constraints views block test signoff pending clean
+.PHONY: all cells lef extract char lib verilog datasheet constraints study views block test signoff pending clean
 
 # tools, kit and flow first, so that a missing one stops the run in one line
 ifneq ($(filter-out pending clean,$(or $(MAKECMDGOALS),all)),)
@@ -51,6 +51,10 @@ datasheet: $(INSTALLED)
 # setup and hold of the dual-edge cells by a 2 ps sweep, against their Liberty tables
 constraints: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.char.constraints -j $(JOBS)
+
+# the flip-flop study: benches on the extracted netlists, build/study/study.md and its chart
+study: $(INSTALLED)
+	$(PYTHON) -m ratehalfclock.study -j $(JOBS)
 
 # refresh every committed view from a fresh build
 views: lef

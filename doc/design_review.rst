@@ -224,10 +224,10 @@ serious and m for minor.
        figures are 0.27 and 0.24, and the DFF wins.
      - Share one buffer among 16 copies of the cell under test.
      - The ranking computed from the example's figures puts the DFF first.
-     - Not built yet (clock energy bench and ranking). One rhc_buf_4 must
-       drive 16 copies of the cell under test, for every DETFF and the
-       baseline alike, and the measured energy is divided by 16 as well as
-       by the bits.
+     - Covered: ``make study`` runs 16 copies of each flip-flop on one
+       rhc_buf_4 and divides by the copies and the bits, for rhc_detff_1 and
+       rhc_dff_1 alike. Its test orders two cells the same way in either
+       order.
    * - DR16
      - S
      - The glitch rows count only events while gated, so a wait gate that
@@ -281,9 +281,12 @@ serious and m for minor.
        rule holds for the DFF's bench.
      - ``mux_select_cut`` fails spec:detff_workload, and the bench's counter
        counts errors on a latch's waveform.
-     - Covered: the workload bench counts by this rule, its tests count 16
-       errors on a latch's waveform, and the planted ``mux_select_cut``
-       fails spec:detff_workload at both corners in sign-off.
+     - Covered: both workload benches count by this rule, the counter's tests
+       count 16 errors on a latch's waveform, and the planted
+       ``mux_select_cut`` fails spec:detff_workload at both corners in
+       sign-off. In the DFF's bench D changes in the middle of the CLK-high
+       phase, because in the middle of the bit it moves with the CLK fall,
+       where a latch open while CLK is high showed 0 errors.
    * - DR20
      - S
      - EN of the DET gate reaches its latch through the xor's non-inverting
@@ -328,7 +331,10 @@ serious and m for minor.
      - A window of 1.4, with the short-circuit energy in the hand figure, or
        the sum of C V^2 over the extracted clock nodes.
      - The study's clock energy cross-check.
-     - Not built yet (clock energy bench).
+     - Covered: ``make study`` compares each cell's clock energy per bit with
+       the sum of C V^2 over the nets that switch (wiring from the extracted
+       netlist plus gate and junction capacitance) within 1.4, and the test
+       fails a ratio just past 1.4 either way.
    * - DR24
      - m
      - A must-hold EN probe judged through the tested edge and the next one

@@ -914,4 +914,222 @@ library (rhc__ss_100C_3v00) {
       }
     }
   }
+
+  cell (rhc_dff_1) {
+    /* build/extracted/rhc_dff_1.spice, 546 simulator runs */
+    area : 41.0256;
+    cell_leakage_power : 0.458349;
+    leakage_power () {
+      when : "!D & !CLK & !Q";
+      value : 0.356136;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q";
+      value : 0.714144;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q";
+      value : 0.355956;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q";
+      value : 0.611958;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q";
+      value : 0.339876;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q";
+      value : 0.458559;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q";
+      value : 0.346878;
+    }
+    leakage_power () {
+      when : "D & CLK & Q";
+      value : 0.483282;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00969441;
+      rise_capacitance : 0.0109681;
+      fall_capacitance : 0.00842073;
+      internal_power () {
+        when : "!CLK";
+        rise_power (scalar) {
+          values ("-0.00837319");
+        }
+        fall_power (scalar) {
+          values ("0.0715231");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) {
+          values ("-0.00561004");
+        }
+        fall_power (scalar) {
+          values ("0.00562134");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.00361328, -0.065918, -0.174772", \
+            "0.115697, 0.0539388, -0.0485514", \
+            "0.491738, 0.433262, 0.366742");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0525391, 0.0090332, -0.0398275", \
+            "0.150457, 0.100936, 0.0592692", \
+            "0.426922, 0.374393, 0.362609");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.147266, 0.219238, 0.319124", \
+            "0.0403141, 0.110099, 0.204451", \
+            "-0.30202, -0.258485, -0.215044");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.00664062, 0.0579346, 0.106177", \
+            "-0.0810335, -0.0354818, 0.00224609", \
+            "-0.286372, -0.269531, -0.310384");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      capacitance : 0.00274018;
+      rise_capacitance : 0.00274026;
+      fall_capacitance : 0.0027401;
+      internal_power () {
+        when : "!D";
+        rise_power (scalar) {
+          values ("0.0613545");
+        }
+        fall_power (scalar) {
+          values ("0.0810543");
+        }
+      }
+      internal_power () {
+        when : "D";
+        rise_power (scalar) {
+          values ("0.0607053");
+        }
+        fall_power (scalar) {
+          values ("0.0807287");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "IQ";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.739892, 0.849911, 1.03908, 1.42198, 2.32414", \
+            "0.758351, 0.86837, 1.05754, 1.44044, 2.3426", \
+            "0.816414, 0.92645, 1.11564, 1.49854, 2.40069", \
+            "0.964292, 1.07437, 1.26362, 1.64644, 2.54855", \
+            "1.15711, 1.26702, 1.45619, 1.83887, 2.74091");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("1.24849, 1.38459, 1.57196, 1.87152, 2.50636", \
+            "1.26706, 1.40315, 1.59053, 1.89008, 2.52493", \
+            "1.3252, 1.46128, 1.64865, 1.94821, 2.58306", \
+            "1.48895, 1.62504, 1.81243, 2.11203, 2.74689", \
+            "1.74313, 1.87921, 2.06655, 2.36598, 3.00062");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.146369, 0.241754, 0.423877, 0.92736, 2.23495", \
+            "0.146369, 0.241755, 0.423874, 0.927361, 2.23495", \
+            "0.146347, 0.241758, 0.423882, 0.927367, 2.23495", \
+            "0.1465, 0.241777, 0.423986, 0.927384, 2.23494", \
+            "0.146147, 0.241883, 0.424168, 0.927537, 2.235");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.321789, 0.374092, 0.441686, 0.686354, 1.48566", \
+            "0.321789, 0.374094, 0.441681, 0.686354, 1.48566", \
+            "0.321774, 0.374093, 0.441645, 0.686347, 1.48566", \
+            "0.32169, 0.374043, 0.441729, 0.686413, 1.48567", \
+            "0.322053, 0.374712, 0.442923, 0.68705, 1.4858");
+        }
+      }
+      internal_power () {
+        related_pin : CLK;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.174354, 0.17156, 0.169754, 0.168951, 0.168477", \
+            "0.173569, 0.170775, 0.16897, 0.168164, 0.16782", \
+            "0.173496, 0.170704, 0.168902, 0.168095, 0.167785", \
+            "0.182617, 0.179822, 0.178011, 0.177176, 0.176867", \
+            "0.219649, 0.216846, 0.214992, 0.214088, 0.21375");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.298727, 0.288887, 0.279136, 0.270887, 0.265355", \
+            "0.297991, 0.288148, 0.278395, 0.270146, 0.264743", \
+            "0.297916, 0.288069, 0.27832, 0.270071, 0.264705", \
+            "0.309333, 0.299489, 0.289733, 0.281477, 0.276128", \
+            "0.3561, 0.346258, 0.336427, 0.328009, 0.322538");
+        }
+      }
+    }
+  }
 }

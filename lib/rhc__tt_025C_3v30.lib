@@ -914,4 +914,222 @@ library (rhc__tt_025C_3v30) {
       }
     }
   }
+
+  cell (rhc_dff_1) {
+    /* build/extracted/rhc_dff_1.spice, 546 simulator runs */
+    area : 41.0256;
+    cell_leakage_power : 0.144349;
+    leakage_power () {
+      when : "!D & !CLK & !Q";
+      value : 0.144075;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q";
+      value : 0.178438;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q";
+      value : 0.144075;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q";
+      value : 0.167244;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q";
+      value : 0.116285;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q";
+      value : 0.126967;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q";
+      value : 0.133187;
+    }
+    leakage_power () {
+      when : "D & CLK & Q";
+      value : 0.144521;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00992101;
+      rise_capacitance : 0.0114292;
+      fall_capacitance : 0.00841282;
+      internal_power () {
+        when : "!CLK";
+        rise_power (scalar) {
+          values ("-0.0093068");
+        }
+        fall_power (scalar) {
+          values ("0.0857735");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) {
+          values ("-0.00652638");
+        }
+        fall_power (scalar) {
+          values ("0.00657037");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0046875, -0.0431152, -0.0987793", \
+            "0.130688, 0.0897217, 0.0465088", \
+            "0.469621, 0.438224, 0.456991");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0305664, 0.000488281, -0.0159017", \
+            "0.131463, 0.0981038, 0.0955485", \
+            "0.365871, 0.334425, 0.373927");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0969727, 0.155249, 0.204419", \
+            "-0.0291927, 0.0214274, 0.0642334", \
+            "-0.3539, -0.349217, -0.375308");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.00615234, 0.0416016, 0.061084", \
+            "-0.0853125, -0.0602539, -0.056543", \
+            "-0.261582, -0.271797, -0.347773");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      capacitance : 0.00279017;
+      rise_capacitance : 0.00279464;
+      fall_capacitance : 0.0027857;
+      internal_power () {
+        when : "!D";
+        rise_power (scalar) {
+          values ("0.0734216");
+        }
+        fall_power (scalar) {
+          values ("0.0985723");
+        }
+      }
+      internal_power () {
+        when : "D";
+        rise_power (scalar) {
+          values ("0.0720246");
+        }
+        fall_power (scalar) {
+          values ("0.098042");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "IQ";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.508037, 0.582302, 0.714738, 0.993693, 1.65727", \
+            "0.524814, 0.599103, 0.73153, 1.01048, 1.67407", \
+            "0.575131, 0.649372, 0.781833, 1.06078, 1.72435", \
+            "0.667474, 0.741807, 0.87427, 1.15313, 1.81665", \
+            "0.748243, 0.822303, 0.954619, 1.23327, 1.8967");
+        }
+        cell_fall (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.906352, 1.00083, 1.13127, 1.34155, 1.7974", \
+            "0.923165, 1.01765, 1.1481, 1.35837, 1.81422", \
+            "0.974577, 1.06895, 1.19943, 1.40974, 1.86559", \
+            "1.08725, 1.1816, 1.31208, 1.52237, 1.97815", \
+            "1.2385, 1.33283, 1.46316, 1.6731, 2.12829");
+        }
+        rise_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.0970903, 0.164209, 0.299025, 0.670975, 1.62506", \
+            "0.0970164, 0.16416, 0.298974, 0.670975, 1.62507", \
+            "0.097061, 0.164217, 0.299059, 0.670964, 1.62507", \
+            "0.0970193, 0.164293, 0.299083, 0.670983, 1.62507", \
+            "0.0964047, 0.164137, 0.299135, 0.670988, 1.62512");
+        }
+        fall_transition (delay_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.235368, 0.27141, 0.314604, 0.481202, 1.04385", \
+            "0.235366, 0.271368, 0.314573, 0.481198, 1.04385", \
+            "0.235389, 0.271465, 0.314588, 0.481156, 1.04386", \
+            "0.235167, 0.271466, 0.314871, 0.481345, 1.04388", \
+            "0.236217, 0.272633, 0.316529, 0.482273, 1.044");
+        }
+      }
+      internal_power () {
+        related_pin : CLK;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.211938, 0.208311, 0.205895, 0.204704, 0.203973", \
+            "0.211123, 0.207503, 0.20509, 0.2039, 0.203324", \
+            "0.213566, 0.209943, 0.207535, 0.206339, 0.205799", \
+            "0.236009, 0.232378, 0.229956, 0.22871, 0.228163", \
+            "0.31513, 0.311499, 0.309019, 0.307675, 0.307071");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ("0.400499, 0.387066, 0.373029, 0.360374, 0.351337", \
+            "0.399719, 0.386291, 0.372251, 0.359594, 0.350715", \
+            "0.402444, 0.389015, 0.374979, 0.362323, 0.35349", \
+            "0.430689, 0.417258, 0.403206, 0.390494, 0.381621", \
+            "0.531639, 0.518164, 0.503957, 0.490819, 0.481523");
+        }
+      }
+    }
+  }
 }

@@ -71,6 +71,7 @@ LIBRARY = {info.name: info for info in [
     _cell("rhc_buf_1", "combinational", ["A"], X="A"),
     _cell("rhc_buf_4", "combinational", ["A"], X="A"),
     flipflop("rhc_detff_1", ["D"], "CLK", EDGES, "D", Q=STATE),
+    flipflop("rhc_dff_1", ["D"], "CLK", ("rise",), "D", Q=STATE),
 ]}
 
 

@@ -122,13 +122,15 @@ def test_shift_register_links_are_non_inverting_and_differ_in_length():
             continue
         source, _, inverting = stage_pins(instance.cell)
         net, stages, inversions = pins[source], stages + 1, inversions + inverting
-    assert len(links) == shiftreg.REGISTER_BITS - 1
+    assert len(links) == shiftreg.REGISTER_BITS["dual"] - 1
     assert all(a != b for a, b in zip(links, links[1:])), links
 
 
-def test_shift_register_without_gates_links_registers_directly():
-    block = build(["rhc_detff_1"])
-    registers = [dict(i.pins) for i in block.instances if i.cell == "rhc_detff_1"]
+@pytest.mark.parametrize("cell, bits", [("rhc_detff_1", 12), ("rhc_dff_1", 4)])
+def test_shift_register_without_gates_links_registers_directly(cell, bits):
+    block = build([cell])
+    registers = [dict(i.pins) for i in block.instances if i.cell == cell]
+    assert len(registers) == bits
     assert [r["D"] for r in registers[1:]] == [r["Q"] for r in registers[:-1]]
 
 

@@ -87,6 +87,30 @@ def test_removed_group_fails_the_check(tmp_path):
     assert failures == ["rhc_detff_1 tt_025C_3v30: 0 hold_falling groups on pin D, expected exactly one"]
 
 
+def single_edge_case(tmp_path, keep_falling):
+    """The clean case library with its cell renamed to the single-edge rhc_dff_1."""
+    text = (CASES / "clean.lib").read_text().replace("rhc_detff_1", "rhc_dff_1")
+    if not keep_falling:
+        for group in ("setup_falling", "hold_falling"):
+            text = text.replace(f"timing_type : {group};", "timing_type : none;")
+    path = tmp_path / "single.lib"
+    path.write_text(text)
+    return path
+
+
+def test_single_edge_cell_needs_only_its_rising_groups(tmp_path):
+    entries, problems = read_entries(single_edge_case(tmp_path, False), "rhc_dff_1")
+    assert problems == []
+    assert sorted({entry.group for entry in entries}) == ["hold_rising", "setup_rising"]
+
+
+def test_single_edge_cell_with_a_falling_group_is_a_problem(tmp_path):
+    _, problems = read_entries(single_edge_case(tmp_path, True), "rhc_dff_1")
+    assert problems == [
+        "a setup_falling group on pin D, whose cell does not capture on that edge",
+        "a hold_falling group on pin D, whose cell does not capture on that edge"]
+
+
 def test_relabelled_group_is_a_problem():
     _, problems = read_entries(CASES / "relabelled.lib", "rhc_detff_1")
     assert problems == ["2 setup_rising groups on pin D, expected exactly one",
@@ -101,7 +125,8 @@ def test_missing_or_garbled_liberty_fails(case, message):
 
 
 def test_missing_liberty_exits_non_zero(tmp_path, capsys):
-    assert main(["--liberty", str(tmp_path), "--corners", TT, "--netlist", str(SCHEMATIC), "-j", "1"]) == 1
+    assert main(["--cells", "rhc_detff_1", "--liberty", str(tmp_path), "--corners", TT,
+                 "--netlist", str(SCHEMATIC), "-j", "1"]) == 1
     assert "no such file" in capsys.readouterr().err
 
 

@@ -1,11 +1,10 @@
 import pytest
 
 from ratehalfclock.cells import build
+from ratehalfclock.cells import dff as single_edge
 from ratehalfclock.cells.sequential import SOURCE, Bus, Contact, Gap, Pair, Pin, Strip, Track, draw
 from ratehalfclock.draw.wiring import Wiring, WiringError
 from ratehalfclock.mag import GRID_NM, MagCell
-
-SPLIT = ("M3", "M6", "M9", "M10")
 
 
 def boxes(cell, layer):
@@ -216,50 +215,92 @@ def test_strip_out_of_order_is_refused(template, items, message):
         draw(template, "rhc_order_test", 3, (Strip(items),), (), ())
 
 
-# the flip-flop
-@pytest.fixture(scope="module")
-def detff(template):
-    return build("rhc_detff_1", template)
+# the flip-flops: sites, split gates and met1 bars of each
+FLOPS = {
+    "rhc_detff_1": (24, ("M3", "M6", "M9", "M10"), 4),
+    "rhc_dff_1": (21, ("M3", "M6"), 4),
+}
 
 
-def test_detff_width_in_sites(detff, template):
-    assert detff.width == 24 * template.site_width
-    assert detff.layout.end + template.side_margin <= detff.width
+@pytest.fixture(scope="module", params=list(FLOPS))
+def flop(request, template):
+    return build(request.param, template)
 
 
-def test_detff_devices_stay_in_their_bands(detff, template):
+def test_flop_width_in_sites(flop, template):
+    assert flop.width == FLOPS[flop.name][0] * template.site_width
+    assert flop.layout.end + template.side_margin <= flop.width
+
+
+def test_flop_devices_stay_in_their_bands(flop, template):
     for layer, low, high in (("mvndiff", template.ndiff_bottom, template.ndiff_top),
                              ("mvpdiff", template.pdiff_bottom, template.pdiff_top)):
-        for x0, y0, x1, y1 in boxes(detff, layer):
+        for x0, y0, x1, y1 in boxes(flop, layer):
             assert low <= y0 < y1 <= high
-            assert template.side_margin <= x0 < x1 <= detff.width - template.side_margin
+            assert template.side_margin <= x0 < x1 <= flop.width - template.side_margin
 
 
-def test_detff_split_gates_have_two_contacts(detff):
-    contacts = boxes(detff, "polycont")
-    for name in SPLIT:
-        gate = detff.layout.gates[name]
-        assert gate.pair.split
+def test_flop_split_gates_have_two_contacts(flop):
+    contacts = boxes(flop, "polycont")
+    split = FLOPS[flop.name][1]
+    assert sorted(name for name, gate in flop.layout.gates.items() if gate.pair.split) == sorted(split)
+    for name in split:
+        gate = flop.layout.gates[name]
         mine = [box for box in contacts if gate.x0 <= box[0] and box[2] <= gate.x1]
         assert len(mine) == 2, name
         assert min(box[3] for box in mine) < gate.spans["n"][0] < gate.spans["p"][1] < max(box[1] for box in mine)
 
 
-def test_detff_met1_lies_on_inner_tracks(detff, template):
+def test_flop_met1_lies_on_inner_tracks(flop, template):
     tracks = template.tracks()[1:-1]
-    rails = {(0, -240, detff.width, 240), (0, template.height - 240, detff.width, template.height + 240)}
-    bars = [box for box in boxes(detff, "metal1") if box not in rails]
-    assert len(bars) == 4
+    rails = {(0, -240, flop.width, 240), (0, template.height - 240, flop.width, template.height + 240)}
+    bars = [box for box in boxes(flop, "metal1") if box not in rails]
+    assert len(bars) == FLOPS[flop.name][2]
     for x0, y0, x1, y1 in bars:
         assert (y0 + y1) // 2 in tracks
-        assert 0 < x0 and x1 < detff.width
+        assert 0 < x0 and x1 < flop.width
 
 
-def test_detff_pins_cover_site_centres(detff, template):
-    centres = template.columns(detff.width)
-    signals = [port for port in detff.ordered_ports() if port.use in ("signal", "clock")]
-    assert [port.name for port in signals] == ["D", "CLK", "Q"]
+def test_flop_pins_cover_site_centres(flop, template):
+    centres = template.columns(flop.width)
+    signals = [port for port in flop.ordered_ports() if port.use in ("signal", "clock")]
+    assert [(port.name, port.use) for port in signals] == [("D", "signal"), ("CLK", "clock"), ("Q", "signal")]
     for port in signals:
         assert port.layer == "locali"
         x0, x1 = port.box[0] * GRID_NM, port.box[2] * GRID_NM
         assert any(x0 <= c - 85 and c + 85 <= x1 for c in centres), port.name
+
+
+# the single-edge flip-flop
+@pytest.fixture(scope="module")
+def dff(template):
+    return build("rhc_dff_1", template)
+
+
+def test_dff_does_not_fit_one_site_less(template):
+    with pytest.raises(WiringError, match="do not fit 20 sites"):
+        draw(template, "rhc_dff_1", single_edge.SITES - 1, single_edge.STRIPS, single_edge.ROUTES,
+             single_edge.PINS)
+
+
+def test_dff_data_and_output_pins_take_the_cell_edges(dff, template):
+    ports = {port.name: [v * GRID_NM for v in port.box] for port in dff.ports}
+    centres = template.columns(dff.width)
+    assert ports["D"][0] <= centres[0] - 85 and centres[0] + 85 <= ports["D"][2]
+    assert ports["Q"][0] <= centres[-1] - 85 and centres[-1] + 85 <= ports["Q"][2]
+    assert ports["D"][0] >= 85 and ports["Q"][2] <= dff.width - 85
+
+
+def test_dff_store_s_keeps_a_track_clear_of_the_clocks(dff, template):
+    metal = [shape for shape in dff.layout.wiring.shapes
+             if shape.layer == "metal1" and shape.net not in ("VGND", "VPWR")]
+    tracks = {}
+    for shape in metal:
+        middle = (shape.box[1] + shape.box[3]) // 2
+        tracks.setdefault(shape.net, set()).add((middle - template.track_offset) // template.track_pitch)
+    assert tracks == {"clkn": {4, 6}, "clkp": {5}, "store_s": {8}}
+
+    (store,) = [shape.box for shape in metal if shape.net == "store_s"]
+    for shape in metal:
+        if shape.net in ("clkn", "clkp") and shape.box[0] < store[2] and store[0] < shape.box[2]:
+            assert store[1] - shape.box[3] >= template.track_pitch

@@ -42,6 +42,24 @@ def test_clean_dff_on_rising_edges_has_no_errors():
     assert result.tcq["rise"] == pytest.approx(0.70e-9, abs=1e-13)
 
 
+def test_clean_dff_with_d_in_the_clk_high_phase_has_no_errors():
+    assert judged("dff_high_clean.txt", DFF).errors == 0
+
+
+# DR19 for the DFF: a latch open while CLK is high, 0.6 ns from CLK or D to Q
+def test_latch_escapes_when_d_moves_with_the_clk_fall():
+    assert judged("dff_latch_mid.txt", DFF).errors == 0
+
+
+def test_latch_counts_errors_when_d_moves_in_the_clk_high_phase():
+    result = judged("dff_latch.txt", DFF)
+    # D changes 8 times in each pattern, and each change is a stray Q crossing 3.1 ns after a rise
+    # and a bit that Q does not keep until the next rise
+    assert [round(t * 1e9, 1) for t in result.stray[:3]] == [43.1, 53.1, 63.1]
+    assert result.wrong_bits[:3] == [3, 4, 5]
+    assert (len(result.stray), len(result.wrong_bits), result.errors) == (16, 16, 32)
+
+
 def test_dff_judged_on_both_edges_fails():
     with pytest.raises(WorkloadError, match="65 capturing CLK edges, the workload needs 33"):
         judged("dff_clean.txt", DETFF)
@@ -302,3 +320,24 @@ def test_post_with_a_garbled_supply_fails(monkeypatch, capsys, tmp_path):
                           "--liberty", str(LIB)])
     assert code == 1
     assert "not a number" in capsys.readouterr().err
+
+
+# the benches
+def deck(name):
+    lines = [line for line in (ROOT / "benches" / name).read_text().splitlines()
+             if line.strip() and not line.startswith("*")]
+    return {line.split()[0]: line for line in lines}
+
+
+def test_dff_bench_runs_the_detff_workload_at_twice_the_clock():
+    detff, dff = deck("workload_detff.sp"), deck("workload_dff.sp")
+    assert detff["vclk"].endswith("PULSE(0 {vdd} 9.95n 0.1n 0.1n 9.9n 20n)")
+    assert dff["vclk"].endswith("PULSE(0 {vdd} 9.95n 0.1n 0.1n 4.9n 10n)")
+    for key in ("vsupply", "vdut", "xclkbuf", "vdata", "xdbuf", "cload", "tran", "wrdata"):
+        assert dff[key] == detff[key], key
+    # the same data source, moved from the middle of the bit to the middle of the CLK-high phase
+    assert detff["+"].endswith(" td=4.95n")
+    assert dff["+"] == detff["+"].replace(" td=4.95n", " td=2.45n")
+    assert dff["xdut"] == "xdut d clk q 0 0 vpwr_dut vpwr_dut rhc_dff_1"
+    # the slave latch, opaque while CLK is low, holds 1, so Q starts low as in the DETFF's bench
+    assert dff[".ic"] == ".ic v(xdut.store_s)={vdd}"

@@ -9,8 +9,8 @@ export SDC_FILE = $(RHC_ROOT)/ratehalfclock/block/constraint.sdc
 
 # The core's corner sits on the site and met1 track grids (0.48 um by 0.37 um),
 # so every row's tracks line up with the template's.
-export DIE_AREA = 0 0 69.12 61.05
-export CORE_AREA = 5.76 8.14 63.36 52.91
+export DIE_AREA = 0 0 69.12 69.19
+export CORE_AREA = 5.76 8.14 63.36 61.05
 
 # Timing-driven global placement removes buffers, so every netlist instance is
 # kept from then on. Earlier, the floorplan removes logic that drives nothing and

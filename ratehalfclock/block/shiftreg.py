@@ -14,7 +14,8 @@ COMMAND = "python -m ratehalfclock.block.shiftreg"
 MODULE = "rhc_block"
 LOGIC_KINDS = ("tie", "combinational", "flipflop")
 DATA_WIDTH = 4
-REGISTER_BITS = 12
+# bits of each shift register: the dual-edge data path, and a few single-edge registers
+REGISTER_BITS = {"dual": 12, "single": 4}
 LIBERTY = ROOT / "lib" / "rhc__tt_025C_3v30.lib"
 OUT = ROOT / "build" / "block" / "rhc_block.v"
 
@@ -183,11 +184,12 @@ def add_chains(block, gates):
             net = add_stage(block, f"chain{k}_stage{s}", cell, net, f"Q[{k}]" if last else None)
 
 
-def add_shift_register(block, cell, gates, clock, bits=REGISTER_BITS):
-    """bits registers of cell on CLK, with links of the first 1, 2 and 3 chain units in turn."""
+def add_shift_register(block, cell, gates, clock, bits=None):
+    """Registers of cell on the clock net, with links of the first 1, 2 and 3 chain units in turn."""
     storage = library.LIBRARY[cell].storage
     if storage is None or len(storage.data) != 1 or len(library.LIBRARY[cell].outputs) != 1:
         raise BlockError(f"{cell} cannot be a shift register bit: it needs one data pin and one output")
+    bits = bits or REGISTER_BITS["dual" if storage.dual_edge else "single"]
     (data,), (output,) = storage.data, library.LIBRARY[cell].outputs
     prefix = cell.removeprefix("rhc_").rsplit("_", 1)[0]
     units = chain_units(gates) if gates else []

@@ -1,6 +1,6 @@
 """Cell generators, one module per family."""
 
-from ratehalfclock.cells import detff, fill, inverter, tap, tie
+from ratehalfclock.cells import detff, dff, fill, inverter, tap, tie
 
 GENERATORS = {
     "rhc_tap_1": tap.tap,
@@ -13,6 +13,7 @@ GENERATORS = {
     "rhc_buf_1": lambda t: inverter.buffer(t, 1),
     "rhc_buf_4": lambda t: inverter.buffer(t, 4),
     "rhc_detff_1": detff.detff,
+    "rhc_dff_1": dff.dff,
 }
 
 CELLS = list(GENERATORS)

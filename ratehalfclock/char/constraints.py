@@ -53,7 +53,9 @@ def middle(values):
 def read_entries(path, cell, groups=GROUPS):
     """The value of each constraint table of cell at the middle point, found by its labels.
 
-    Returns (entries, problems): a group or table that is missing or doubled is a problem."""
+    Only the groups of the cell's capturing edges are read. Returns (entries, problems): a group or
+    table that is missing or doubled is a problem, and so is a group of an edge that captures
+    nothing."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{shown(path)}: no such file")
@@ -68,7 +70,12 @@ def read_entries(path, cell, groups=GROUPS):
     if len(pins) != 1:
         raise CheckError(f"{shown(path)}: cell {cell} has {len(pins)} pins {storage.data[0]}")
     timings = pins[0].named("timing")
-    for group in groups:
+    for group in GROUPS:
+        if GROUPS[group][1] not in storage.edges and any(
+                t.attributes.get("timing_type") == group for t in timings):
+            problems.append(f"a {group} group on pin {storage.data[0]}, whose cell does not capture "
+                            "on that edge")
+    for group in (group for group in groups if GROUPS[group][1] in storage.edges):
         labelled = [t for t in timings if t.attributes.get("timing_type") == group]
         if len(labelled) != 1:
             problems.append(f"{len(labelled)} {group} groups on pin {storage.data[0]}, "

@@ -1,1 +1,5 @@
-"""Study measurements on the library's flip-flops: workload errors and the mux choice."""
+"""Study measurements on the library's flip-flops: workload errors, the mux choice, clock energy and timing."""
+
+
+class StudyError(ValueError):
+    pass

@@ -91,6 +91,26 @@ def latch_q():
     return ramps(0, changes)
 
 
+def high_phase_data(edges):
+    """D of the DFF bench: bit k is held from a quarter bit after edge k - 1 to a quarter bit after edge k."""
+    bit_time = edges[1] - edges[0]
+    return ramps(0, [(t - 0.75 * bit_time, bit(k)) for k, t in enumerate(edges)])
+
+
+def high_latch_q(rises, data_points):
+    """A latch open while CLK is high (5 ns after each rise), 0.6 ns from CLK or D to Q. A D change
+    that comes with the CLK fall no longer passes."""
+    delay = 0.6 * NS
+    changes = []
+    for k, t in enumerate(rises[:-1]):
+        changes.append((t + delay, int(value(data_points, t) > VDD / 2)))
+        for (t0, v0), (t1, v1) in zip(data_points, data_points[1:]):
+            middle = (t0 + t1) / 2
+            if v0 != v1 and t < middle < t + 5 * NS - RAMP:
+                changes.append((middle + delay, int(v1 > VDD / 2)))
+    return ramps(0, changes)
+
+
 def late(edge, by_ns):
     return lambda k: WINDOW_NS + by_ns if k == edge else rising(k)
 
@@ -118,6 +138,10 @@ def cases():
         "garbled.txt": "".join(lines[:60] + [lines[60].replace("e-", "x-", 1)] + lines[61:]),
         "short_line.txt": "".join(lines[:60] + [" " + " ".join(lines[60].split()[:-1]) + "\n"] + lines[61:]),
         "dff_clean.txt": table(dff_clock, data(DFF_RISES), flipflop_q(DFF_RISES, lambda k: 0.70)),
+        "dff_high_clean.txt": table(dff_clock, high_phase_data(DFF_RISES), flipflop_q(DFF_RISES, lambda k: 0.70)),
+        "dff_latch_mid.txt": table(dff_clock, data(DFF_RISES), high_latch_q(DFF_RISES, data(DFF_RISES))),
+        "dff_latch.txt": table(dff_clock, high_phase_data(DFF_RISES),
+                               high_latch_q(DFF_RISES, high_phase_data(DFF_RISES))),
     }
 
 

@@ -1,0 +1,234 @@
+"""The study's ranked table, its report in Markdown and a bar chart of clock energy per bit in SVG."""
+
+from dataclasses import dataclass
+from html import escape
+
+from ratehalfclock.library import CORNERS, info
+from ratehalfclock.study.bench import COPIES, LOAD_FF, WINDOW_BITS
+from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT
+from ratehalfclock.study.lookup import SENSES
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One flip-flop at one corner: clock energy per bit (J, mean of both D levels), area (um2),
+    the largest clock-to-Q and the largest D-to-Q (ns)."""
+    cell: str
+    clock_energy: float
+    area: float
+    clock_to_q: float
+    data_to_output: float
+
+
+def femto(joules):
+    """Three significant digits, as the report prints energies and capacitances."""
+    return f"{joules * 1e15:.3g}"
+
+
+def pico(seconds_ns):
+    text = f"{seconds_ns * 1000:.0f}"
+    return "0" if text == "-0" else text
+
+
+def rank(entries):
+    """Clock energy per bit as printed, then area, clock-to-Q, D-to-Q and the name, so that two cells
+    whose energies read the same are ordered by area."""
+    return sorted(entries, key=lambda entry: (float(femto(entry.clock_energy)), entry.area, entry.clock_to_q,
+                                             entry.data_to_output, entry.cell))
+
+
+def savings(entries):
+    """How much less clock energy per bit each dual-edge cell needs than each single-edge cell."""
+    words = []
+    for dual in entries:
+        if not info(dual.cell).storage.dual_edge:
+            continue
+        for single in entries:
+            if info(single.cell).storage.dual_edge:
+                continue
+            share = 1 - dual.clock_energy / single.clock_energy
+            words.append(f"{dual.cell} needs {abs(share) * 100:.0f} % {'less' if share >= 0 else 'more'} "
+                         f"clock energy per bit than {single.cell}")
+    return words
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def ratio(check):
+    return f"{check.ratio:.3f}"
+
+
+def both(checks, name):
+    return f"{ratio(checks[f'{name}_0'])} / {ratio(checks[f'{name}_1'])}"
+
+
+def mean(by_level):
+    return (by_level[0] + by_level[1]) / 2
+
+
+def markdown(results, command, commit, dirty, schematic):
+    """results: {(cell, corner): figures}, as __main__ assembles them."""
+    cells = list(dict.fromkeys(cell for cell, _ in results))
+    corners = list(dict.fromkeys(corner for _, corner in results))
+    netlists = ("the schematics (cells/NAME.spice)" if schematic
+                else "the extracted netlists (build/extracted/NAME.spice)")
+    tree = " The tree had uncommitted changes." if dirty else ""
+    lines = [
+        "# Flip-flop study",
+        "",
+        f"Every flip-flop below was simulated with ngspice on {netlists} at equal throughput, "
+        f"100 Mbit/s, with {COPIES} copies on one rhc_buf_4 driven from an ideal clock source and Q of "
+        f"each copy into {LOAD_FF:g} fF. A dual-edge cell runs at a 50 MHz clock and a single-edge cell at "
+        f"100 MHz. The report was written by `{command}` on commit {commit}.{tree}",
+        "",
+        "Corners run: " + ", ".join(f"{corner} ({CORNERS[corner]['process']}, {CORNERS[corner]['vdd']:g} V, "
+                                   f"{CORNERS[corner]['temp']:g} C)" for corner in corners) + ".",
+        "",
+        "## Ranking",
+        "",
+        "The flip-flops are ranked by clock energy per bit, then by area, clock-to-Q and D-to-Q. "
+        "D-to-Q is the largest setup plus clock-to-Q over the capturing edges and the two senses of D, "
+        "and clock-to-Q is the largest of its edges and senses.",
+    ]
+    for corner in corners:
+        entries = rank([results[(cell, corner)]["entry"] for cell in cells if (cell, corner) in results])
+        rows = [[str(place), entry.cell, femto(entry.clock_energy), f"{entry.area:.2f}", pico(entry.clock_to_q),
+                 pico(entry.data_to_output)] for place, entry in enumerate(entries, start=1)]
+        lines += ["", f"{corner}:", ""]
+        lines += table(["rank", "cell", "clock energy per bit (fJ)", "area (um2)", "clock-to-Q (ps)",
+                        "D-to-Q (ps)"], rows)
+        saving = savings(entries)
+        if saving:
+            lines += ["", f"At {corner}, " + ", and ".join(saving) + "."]
+
+    lines += [
+        "",
+        "## Clock energy and clock-pin capacitance",
+        "",
+        f"D of every copy is held by one source. The clock energy is what the buffer's supply and the "
+        f"cells' supply give over {WINDOW_BITS} bit times after two bits of start-up, divided by "
+        f"{COPIES} copies and {WINDOW_BITS} bits. The D source and the ideal clock source are not counted. "
+        "The hand figure is C V^2 for each rise of every net of one copy and of the buffer that switches "
+        "in the run, with wiring from the netlist (a coupling capacitor counts in full on each of its "
+        "nets) and the devices' gate and junction capacitance. The buffer's share is checked alike "
+        "against its own nets and the CLK pin nets that it charges. The clock-pin capacitance is the charge "
+        "into the CLK pin of one copy over each edge divided by VDD, against the Liberty's figure, which "
+        "is the larger of the two D states at a 300 ps ramp. The ratios must lie within "
+        f"{ENERGY_LIMIT:g} (energy) and {PIN_LIMIT:g} (capacitance) either way.",
+        "",
+    ]
+    rows = []
+    for (cell, corner), found in results.items():
+        energy, checks = found["clock_energy"], found["checks"]
+        rows.append([cell, corner, femto(energy[0]), femto(energy[1]), femto(mean(energy)),
+                     femto(mean(found["hand"])), both(checks, "clock_energy"), femto(mean(found["buffer_share"])),
+                     femto(mean(found["buffer_hand"])), both(checks, "buffer")])
+    lines += table(["cell", "corner", "D = 0 (fJ)", "D = 1 (fJ)", "mean (fJ)", "C V^2 (fJ)", "ratio, D = 0 / D = 1",
+                    "of which buffer (fJ)", "buffer C V^2 (fJ)", "ratio, D = 0 / D = 1"], rows)
+    lines.append("")
+    rows = []
+    for (cell, corner), found in results.items():
+        pin = found["pin_capacitance"]
+        row = [cell, corner]
+        for sense in SENSES:
+            row += [femto(pin[0][sense]), femto(pin[1][sense]), femto(found["liberty_capacitance"][sense]),
+                    ratio(found["checks"][f"pin_{sense}"])]
+        row.append(femto(sum(pin[level][sense] for level in (0, 1) for sense in SENSES) / 4))
+        rows.append(row)
+    lines += table(["cell", "corner", "rise, D = 0 (fF)", "rise, D = 1 (fF)", "rise, Liberty (fF)", "ratio",
+                    "fall, D = 0 (fF)", "fall, D = 1 (fF)", "fall, Liberty (fF)", "ratio", "mean (fF)"], rows)
+
+    lines += [
+        "",
+        "## Total energy",
+        "",
+        "The same bench runs the pattern 1111010110010000, D of each copy through its own rhc_buf_1. "
+        "Those drivers have a supply of their own, which is not counted. The energy of one whole "
+        "pattern, less the C V^2 of the Q loads at each rise, is divided by the copies and the bits. "
+        "The second figure adds up the Liberty's energies for the same edges: the Q arc where Q moves, "
+        "the CLK pin's otherwise, the D pin's at each D edge, the CLK pin's C V^2, a share of the clock "
+        "buffer's energy and leakage.",
+        "",
+    ]
+    rows = [[cell, corner, femto(found["total_energy"]), femto(found["load_share"]), femto(found["liberty_total"]),
+             ratio(found["checks"]["total_energy"])] for (cell, corner), found in results.items()]
+    lines += table(["cell", "corner", "energy per bit (fJ)", "load C V^2 removed (fJ)", "from the Liberty (fJ)",
+                    "ratio"], rows)
+
+    lines += [
+        "",
+        "## Timing",
+        "",
+        "Clock-to-Q, setup and hold are read from the Liberty of each corner and interpolated at a "
+        f"{LOAD_FF:g} fF load and at the slews measured on the pattern: CLK at the pin of one of the "
+        f"{COPIES} copies that rhc_buf_4 drives, and D from rhc_buf_1 into one D pin. A rising slew runs "
+        "from the last 20 % crossing before the 50 % crossing to the first 80 % crossing after it, and a "
+        f"falling one the other way round. The CLK slew must lie within {SLEW_LIMIT:g} of the Liberty's "
+        f"transition of rhc_buf_4 into {COPIES} CLK pins either way. The D slew has no second figure, "
+        "because the load that D meets changes while it moves (a latch opens or a keeper is overwritten). "
+        "A sense names the edge of D and of Q alike. The simulated clock-to-Q is the mean over the edges "
+        f"of the pattern that move Q of that copy, and it must lie within {TIMING_LIMIT:g} of the "
+        "Liberty's either way. Setup and hold are not simulated again here.",
+        "",
+    ]
+    rows = []
+    for (cell, corner), found in results.items():
+        for edge, figures in found["timing"].items():
+            row = [cell, corner, edge, pico(found["clock_slew"][edge]), pico(found["liberty_slew"][edge]),
+                   f"{pico(found['data_slew']['rise'])} / {pico(found['data_slew']['fall'])}"]
+            for sense in SENSES:
+                row += [pico(figures["tcq"][sense]), pico(found["measured_tcq"][(edge, sense)])]
+            for kind in ("setup", "hold"):
+                row += [pico(figures[kind]["rise"]), pico(figures[kind]["fall"])]
+            rows.append(row)
+    lines += table(["cell", "corner", "CLK edge", "CLK slew (ps)", "rhc_buf_4 Liberty (ps)",
+                    "D slew, rise / fall (ps)",
+                    "clock-to-Q, rise (ps)", "simulated", "clock-to-Q, fall (ps)", "simulated",
+                    "setup, rise (ps)", "setup, fall (ps)", "hold, rise (ps)", "hold, fall (ps)"], rows)
+    return "\n".join(lines) + "\n"
+
+
+CHART_COLOURS = ("#3b6ea5", "#c8553d", "#6a994e", "#8d6a9f")
+
+
+def chart(results):
+    """Grouped bars of clock energy per bit, one group per cell and one bar per corner."""
+    cells = list(dict.fromkeys(cell for cell, _ in results))
+    corners = list(dict.fromkeys(corner for _, corner in results))
+    values = {key: found["entry"].clock_energy * 1e15 for key, found in results.items()}
+    top = max(values.values())
+    left, bottom, height, bar, gap = 40, 60, 240, 36, 60
+    group = bar * len(corners) + gap
+    width = max(left + group * len(cells) + 20, left + 150 * len(corners) + 20, 360)
+    total = bottom + height + 70
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{total}" '
+             f'font-family="sans-serif" font-size="12">',
+             f'<rect width="{width}" height="{total}" fill="white"/>',
+             f'<text x="{left}" y="24" font-size="14">Clock energy per captured bit (fJ)</text>',
+             f'<line x1="{left}" y1="{bottom + height}" x2="{width - 10}" y2="{bottom + height}" stroke="black"/>']
+    for n, cell in enumerate(cells):
+        x0 = left + gap / 2 + n * group
+        for m, corner in enumerate(corners):
+            if (cell, corner) not in values:
+                continue
+            value = values[(cell, corner)]
+            size = height * value / top
+            x = x0 + m * bar
+            y = bottom + height - size
+            parts.append(f'<rect x="{x:.1f}" y="{y:.1f}" width="{bar - 4}" height="{size:.1f}" '
+                         f'fill="{CHART_COLOURS[m % len(CHART_COLOURS)]}"/>')
+            parts.append(f'<text x="{x + (bar - 4) / 2:.1f}" y="{y - 4:.1f}" '
+                         f'text-anchor="middle">{value:.3g}</text>')
+        parts.append(f'<text x="{x0 + bar * len(corners) / 2:.1f}" y="{bottom + height + 18}" '
+                     f'text-anchor="middle">{escape(cell)}</text>')
+    for m, corner in enumerate(corners):
+        x, y = left + m * 150, bottom + height + 40
+        colour = CHART_COLOURS[m % len(CHART_COLOURS)]
+        parts.append(f'<rect x="{x}" y="{y}" width="12" height="12" fill="{colour}"/>')
+        parts.append(f'<text x="{x + 18}" y="{y + 11}">{escape(corner)}</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"

@@ -25,11 +25,13 @@ Process tt, 3.3 V, 25 C.
 | rhc_buf_4 | X = A | 19.536 | A 3.40 | A to X | 317 | 373 | 0.0829 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK rise to Q | 899 | 775 | 0.183 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK fall to Q | 861 | 864 | 0.183 |
+| rhc_dff_1 | Q = D, loaded on CLK | 41.0256 | D 9.92, CLK 2.79 | CLK rise to Q | 849 | 1250 | 0.144 |
 
 | cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 899 | 775 | 5 | 67 | 103 | -32 |
 | rhc_detff_1 | CLK fall | 861 | 864 | 101 | -155 | -26 | 257 |
+| rhc_dff_1 | CLK rise | 849 | 1250 | 90 | 98 | 21 | -60 |
 
 ## ss_100C_3v00
 
@@ -48,8 +50,10 @@ Process ss, 3 V, 100 C.
 | rhc_buf_4 | X = A | 19.536 | A 3.34 | A to X | 419 | 479 | 0.395 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK rise to Q | 1269 | 1097 | 0.529 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK fall to Q | 1197 | 1212 | 0.529 |
+| rhc_dff_1 | Q = D, loaded on CLK | 41.0256 | D 9.69, CLK 2.74 | CLK rise to Q | 1208 | 1721 | 0.458 |
 
 | cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 1269 | 1097 | -73 | 69 | 216 | -6 |
 | rhc_detff_1 | CLK fall | 1197 | 1212 | 135 | -221 | -45 | 356 |
+| rhc_dff_1 | CLK rise | 1208 | 1721 | 54 | 101 | 110 | -35 |
