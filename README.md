@@ -177,11 +177,15 @@ equal throughput (100 Mbit/s: a dual-edge cell at a 50 MHz clock, a single-edge 
 and writes build/study/study.md with a bar chart of clock energy per bit. Clock energy per bit is
 taken from 16 copies on one rhc_buf_4, so that the buffer is shared as it is in a real tree, and
 is checked against the sum of C V^2 over the switching nets. The committed copy,
-reports/study.md, comes from commit STUDY_COMMIT.
+reports/study.md, was written by the study stage of `.ci/run` on a clean clone of commit
+72095a7, and so were the figures below.
 
 | corner | cell | clock energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
 |---|---|---|---|---|---|---|
-STUDY_ROWS
+| tt_025C_3v30 | rhc_detff_1 | 152 | 236 | 2.81 | 46.89 | 873 |
+| tt_025C_3v30 | rhc_dff_1 | 218 | 350 | 2.82 | 41.03 | 1228 |
+| ss_100C_3v00 | rhc_detff_1 | 125 | 192 | 2.76 | 46.89 | 1262 |
+| ss_100C_3v00 | rhc_dff_1 | 178 | 279 | 2.77 | 41.03 | 1718 |
 
 At both corners rhc_detff_1 needs 30 % less clock energy per bit than rhc_dff_1, and a third
 less energy per bit in all, for 14 % more area. It is also the faster of the two, because the
