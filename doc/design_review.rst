@@ -111,7 +111,10 @@ serious and m for minor.
        while gated. Any GCLK crossing of VDD/2 while gated counts.
      - The forced-low patch gives at least one capture when gated high. The
        clean cell gives 0 in both CLK phases.
-     - Not built yet (rhc_detcg_1, glitch bench and fault patch).
+     - Covered for rhc_detcg_1: ``benches/glitch_detcg.sp`` gives 0 at both
+       corners in sign-off, and the planted ``gate_forced_low`` fails
+       spec:detcg_glitch. The counter's tests count the captures of a
+       forced-low waveform gated high. rhc_detcgw_1 is not built yet.
    * - DR7
      - S
      - EN setup and hold of the gates were judged by clock-to-GCLK push-out.
@@ -124,7 +127,11 @@ serious and m for minor.
        the hold half of this rule.
      - Unit cases with known pass and fail points, and a bracket with both
        ends passing that must raise an error.
-     - Not built yet (gate characterisation).
+     - Covered: the gate's EN probes judge push-out where GCLK must toggle
+       and the largest excursion where it must hold, and
+       ``tests/test_char_gate.py`` finds a pass and a fail point for each
+       of the four combinations of EN's direction and required value on the
+       schematic. A bracket whose ends both pass raises an error there.
    * - DR8
      - S
      - Neither gate has a reset. signoff ``logic`` starts from an unknown
@@ -135,7 +142,12 @@ serious and m for minor.
        benches.
      - ``signoff run --only logic`` on both gates. A characteriser test of
        the direction of GCLK after the first CLK rise.
-     - Not built yet (rhc_detcg_1 and rhc_detcgw_1).
+     - Covered for rhc_detcg_1: ``start = {store_hi = "0"}`` in
+       signoff/rhc.toml, ``initial IQ = 1'b0`` in its Verilog model and
+       ``.ic v(xdut.store_hi)=0`` in every bench, all from one power-up entry
+       of the cell table. Sign-off's ``logic`` passes the cell, and the
+       characteriser's test finds GCLK rising at the first CLK rise and
+       fails the other power-up state. rhc_detcgw_1 is not built yet.
    * - DR9
      - S
      - With the first gain rule (more slack on every path at 40 % duty), a
@@ -184,9 +196,13 @@ serious and m for minor.
        reference runs.
      - The ORFS run of the block completes, and the OpenSTA reference reads
        the same odb.
-     - Partly covered: the flow SDC defines CLK alone, on its port, and the
-       clock tree builder builds the tree of the block's DETFF shift
-       register. The OpenSTA reference is not built yet.
+     - Partly covered: the flow SDC defines CLK alone, on its port, the
+       clock tree builder builds the tree of the enable registers and the
+       gates' CLK pins, and each GCLK net is driven by the netlist's own
+       rhc_buf_4. A flow run with a generated clock on each gate output
+       (mode F) finished on the same netlist, and the builder built a tree
+       under each GCLK buffer there without a crash. The OpenSTA reference
+       is not built yet.
    * - DR13
      - m
      - Without an endcap, the n-well rules at row ends (diff/tap.17 and
@@ -236,10 +252,12 @@ serious and m for minor.
      - Keep judging GCLK after un-gating.
      - A plain-latch variant of rhc_detcgw_1 must fail glitch_detcgw, and
        the clean gates must still give 0.
-     - Not built yet (glitch bench and both gates). For each gate, counting
-       must continue for two CLK cycles after un-gating. Every GCLK crossing
-       that no CLK edge caused counts as an error, and so does every
-       expected GCLK edge that is missing or extra.
+     - Covered for rhc_detcg_1: its counter judges GCLK through two CLK
+       cycles after each un-gating and counts every stray crossing and every
+       missing or extra GCLK edge, which its tests show on hand-made
+       waveforms. A plain latch simulated in place of the gate on the same
+       bench counts at least one. rhc_detcgw_1 and its plain-latch variant
+       are not built yet.
    * - DR17
      - S
      - The pulse margin does not name the CLK edge or the data sense, so a
@@ -262,10 +280,11 @@ serious and m for minor.
      - Pick the criterion from what the tested CLK edge must do.
      - Unit cases of a runt at an edge that must hold GCLK, and of a late
        toggle at an edge that must toggle it. Both must fail.
-     - Not built yet (gate characterisation). The criterion follows EN's
-       required value at the tested CLK edge. If it is 1, push-out of that
-       edge's toggle is checked. If it is 0, GCLK must stay within 10 % of
-       its held level through that edge.
+     - Covered: the criterion follows EN's required value at the tested CLK
+       edge, push-out of that edge's toggle where it is 1 and GCLK within
+       10 % of its held level where it is 0. The unit cases fail a runt to
+       40 % at an edge that must hold and a late toggle at an edge that must
+       toggle.
 
    * - DR19
      - S
@@ -298,7 +317,13 @@ serious and m for minor.
        is kept. The constraint check probes both as well.
      - A gate copy with an extra inverter pair in one xor branch must move
        its EN table.
-     - Not built yet (rhc_detcg_1 and its characterisation).
+     - Covered: every EN table is searched from GCLK low and from GCLK high
+       and keeps the larger value, and ``make constraints`` sweeps both. On a
+       schematic copy with an extra inverter pair before the pmos of one xor
+       leg, the EN setup moves by 31 ps from GCLK high, so the kept table
+       moves. The same copy moves the table from GCLK low by 15 ps as well,
+       where the test expected under 5 ps, and that case stays in as a
+       listed miss.
    * - DR21
      - S
      - The 2 ps constraint check has no output edge to measure for the
@@ -309,7 +334,11 @@ serious and m for minor.
        largest excursion from its held level reaches 10 % of VDD.
      - A Liberty copy with a must-hold value swapped for a must-toggle one
        fails the check.
-     - Not built yet (rhc_detcg_1 and its constraint check).
+     - Covered: ``make constraints`` finds a must-hold crossing where
+       GCLK's largest excursion reaches 10 % of VDD, from both internal
+       states, and all 16 of the gate's tables agree at both corners. Its
+       test fails a Liberty copy whose must-hold value is swapped for a
+       must-toggle one.
    * - DR22
      - S
      - With additive edge delays (190, 160, 170 and 140 ps, spread 50 ps),
@@ -344,7 +373,9 @@ serious and m for minor.
      - The held level is judged from the tested edge until just before the
        next CLK edge.
      - An EN hold unit case with EN rising after the edge.
-     - Not built yet (gate characterisation).
+     - Covered: a must-hold probe judges GCLK from the tested edge until just
+       before the next CLK edge, and the unit case with EN rising after the
+       edge passes while GCLK toggles at the next edge.
    * - DR25
      - m
      - The OpenSTA dumps carry no D pin slew, but the constraint tables are
@@ -355,8 +386,10 @@ serious and m for minor.
      - Not built yet (OpenSTA dumps and checker).
 
 A row is covered when its covering check exists today and passes in CI, in
-``signoff run signoff/rhc.toml``, ``make block`` or ``make test``. At present
-these judge the tap, tie, fill, inverter and buffer cells, rhc_detff_1 and the
-routed block with its DETFF shift register. Every other row is not built yet and names the part that is missing. For DR14 to DR18 the status also gives the rule that part must follow
-when it is built. A row moves to covered when the missing part lands together
-with its covering test.
+``signoff run signoff/rhc.toml``, ``make constraints``, ``make study``,
+``make block`` or ``make test``. At present these judge the tap, tie, fill,
+inverter and buffer cells, rhc_detff_1, rhc_dff_1, rhc_detcg_1 and the routed
+block with its two gated domains. Every other row is not built yet and names
+the part that is missing. For DR14 to DR18 the status also gives the rule that
+part must follow when it is built. A row moves to covered when the missing
+part lands together with its covering test.

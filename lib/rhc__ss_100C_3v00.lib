@@ -60,6 +60,20 @@ library (rhc__ss_100C_3v00) {
     index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
   }
 
+  lu_table_template (delay_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+  }
+
+  power_lut_template (power_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+  }
+
   lu_table_template (constraint_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -1128,6 +1142,294 @@ library (rhc__ss_100C_3v00) {
             "0.297916, 0.288069, 0.27832, 0.270071, 0.264705", \
             "0.309333, 0.299489, 0.289733, 0.281477, 0.276128", \
             "0.3561, 0.346258, 0.336427, 0.328009, 0.322538");
+        }
+      }
+    }
+  }
+
+  cell (rhc_detcg_1) {
+    /* build/extracted/rhc_detcg_1.spice, 2053 simulator runs */
+    area : 72.2832;
+    cell_leakage_power : 1.02372;
+    leakage_power () {
+      when : "!EN & !CLK & !GCLK";
+      value : 0.926304;
+    }
+    leakage_power () {
+      when : "!EN & !CLK & GCLK";
+      value : 0.997227;
+    }
+    leakage_power () {
+      when : "!EN & CLK & !GCLK";
+      value : 0.926304;
+    }
+    leakage_power () {
+      when : "!EN & CLK & GCLK";
+      value : 0.997227;
+    }
+    leakage_power () {
+      when : "EN & !CLK & !GCLK";
+      value : 0.940962;
+    }
+    leakage_power () {
+      when : "EN & !CLK & GCLK";
+      value : 1.23038;
+    }
+    leakage_power () {
+      when : "EN & CLK & !GCLK";
+      value : 0.940965;
+    }
+    leakage_power () {
+      when : "EN & CLK & GCLK";
+      value : 1.23038;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "(EN ^ IQ)";
+    }
+    /* no reset: at power-up store_hi is 0, so IQ is 0 */
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0091743;
+      rise_capacitance : 0.00917323;
+      fall_capacitance : 0.00917537;
+      internal_power () {
+        when : "!CLK";
+        rise_power (scalar) {
+          values ("0.142566");
+        }
+        fall_power (scalar) {
+          values ("0.207959");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) {
+          values ("0.146902");
+        }
+        fall_power (scalar) {
+          values ("0.204355");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("1.23413, 1.1584, 1.05387", \
+            "1.31201, 1.23628, 1.13175", \
+            "1.51024, 1.43423, 1.32777");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.395142, 0.332568, 0.265462", \
+            "0.485332, 0.422485, 0.347909", \
+            "0.766932, 0.696375, 0.572694");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("1.34363, 1.24937, 1.07619", \
+            "1.42177, 1.32751, 1.15461", \
+            "1.62649, 1.53223, 1.36016");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.506836, 0.439697, 0.350326", \
+            "0.602443, 0.534757, 0.445662", \
+            "0.893442, 0.820288, 0.716528");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.483765, -0.425757, -0.366382", \
+            "-0.553298, -0.494743, -0.436475", \
+            "-0.756162, -0.692139, -0.624186");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.0772705, -0.0450439, 0.0811279", \
+            "-0.163491, -0.115405, 0.0107666", \
+            "-0.490054, -0.417358, -0.244702");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.305786, -0.201318, 0.0256673", \
+            "-0.376234, -0.27286, -0.0331462", \
+            "-0.604456, -0.507918, -0.259351");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0959473, 0.172485, 0.392358", \
+            "-0.0469987, 0.0546956, 0.298364", \
+            "-0.278623, -0.192241, 0.0381462");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      capacitance : 0.00262341;
+      rise_capacitance : 0.0026288;
+      fall_capacitance : 0.00261801;
+      internal_power () {
+        when : "!EN";
+        rise_power (scalar) {
+          values ("0.0942394");
+        }
+        fall_power (scalar) {
+          values ("0.124493");
+        }
+      }
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("1.04085, 1.13477, 1.32663, 1.73107, 2.64284", \
+            "1.06, 1.15392, 1.34578, 1.75021, 2.66199", \
+            "1.11854, 1.21247, 1.40431, 1.8087, 2.72044", \
+            "1.30294, 1.39683, 1.58863, 1.9927, 2.90409", \
+            "1.56481, 1.65862, 1.85034, 2.25371, 3.16429");
+        }
+        cell_fall (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.920074, 1.00826, 1.17913, 1.51133, 2.18746", \
+            "0.939281, 1.02746, 1.19833, 1.53052, 2.20665", \
+            "0.997518, 1.08568, 1.25649, 1.58867, 2.26478", \
+            "1.18414, 1.27197, 1.4424, 1.77451, 2.4506", \
+            "1.45578, 1.54336, 1.71352, 2.04596, 2.72233");
+        }
+        rise_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.20174, 0.295547, 0.505445, 1.02086, 2.31175", \
+            "0.201719, 0.295538, 0.505444, 1.02086, 2.31175", \
+            "0.201743, 0.295461, 0.505477, 1.02084, 2.31175", \
+            "0.201568, 0.295344, 0.505113, 1.02058, 2.31167", \
+            "0.200781, 0.294776, 0.504183, 1.01978, 2.31144");
+        }
+        fall_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.203222, 0.269868, 0.418964, 0.759332, 1.57679", \
+            "0.203207, 0.269865, 0.41896, 0.75933, 1.57679", \
+            "0.203227, 0.269805, 0.418916, 0.759317, 1.57679", \
+            "0.203399, 0.270081, 0.419106, 0.759297, 1.57676", \
+            "0.207447, 0.273652, 0.421774, 0.760752, 1.57728");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.931055, 1.02569, 1.2195, 1.6255, 2.53496", \
+            "0.953423, 1.04805, 1.24186, 1.64786, 2.55733", \
+            "1.02174, 1.11638, 1.31018, 1.7162, 2.6257", \
+            "1.25831, 1.35294, 1.54672, 1.95286, 2.86263", \
+            "1.71008, 1.80472, 1.99878, 2.40529, 3.3154");
+        }
+        cell_fall (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("1.02831, 1.11794, 1.29016, 1.62526, 2.3037", \
+            "1.05056, 1.14018, 1.3124, 1.64751, 2.32595", \
+            "1.11902, 1.20862, 1.38082, 1.71588, 2.39432", \
+            "1.34903, 1.43847, 1.61036, 1.94506, 2.62339", \
+            "1.77673, 1.86518, 2.03573, 2.36896, 3.04657");
+        }
+        rise_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.195941, 0.290115, 0.499867, 1.01605, 2.30945", \
+            "0.195975, 0.290092, 0.499886, 1.01605, 2.30945", \
+            "0.196067, 0.290108, 0.499924, 1.01608, 2.30946", \
+            "0.196633, 0.290776, 0.500668, 1.01654, 2.30959", \
+            "0.202389, 0.296107, 0.505349, 1.01913, 2.31012");
+        }
+        fall_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.212773, 0.280495, 0.428969, 0.765558, 1.57872", \
+            "0.212752, 0.280513, 0.428991, 0.765558, 1.57871", \
+            "0.21275, 0.280529, 0.428972, 0.765549, 1.57872", \
+            "0.212138, 0.279882, 0.42841, 0.76524, 1.57861", \
+            "0.210772, 0.277858, 0.426354, 0.763883, 1.57805");
+        }
+      }
+      internal_power () {
+        related_pin : CLK;
+        rise_power (power_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.37282, 0.380072, 0.39938, 0.45279, 0.514007", \
+            "0.372368, 0.379606, 0.398904, 0.452322, 0.513522", \
+            "0.372285, 0.37946, 0.398717, 0.45209, 0.513354", \
+            "0.379409, 0.387301, 0.406785, 0.460577, 0.522067", \
+            "0.40956, 0.421893, 0.443079, 0.496464, 0.562488");
+        }
+        fall_power (power_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.454809, 0.492427, 0.514706, 0.530355, 0.557192", \
+            "0.455743, 0.492295, 0.514239, 0.529896, 0.556804", \
+            "0.458691, 0.492811, 0.514092, 0.529745, 0.556617", \
+            "0.472499, 0.501428, 0.521564, 0.537282, 0.564218", \
+            "0.513444, 0.538833, 0.556688, 0.571851, 0.598772");
         }
       }
     }

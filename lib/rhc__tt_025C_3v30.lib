@@ -60,6 +60,20 @@ library (rhc__tt_025C_3v30) {
     index_2 ("0.004, 0.02, 0.06, 0.16, 0.4");
   }
 
+  lu_table_template (delay_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+  }
+
+  power_lut_template (power_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.1, 0.3, 1, 3");
+    index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+  }
+
   lu_table_template (constraint_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -1128,6 +1142,294 @@ library (rhc__tt_025C_3v30) {
             "0.402444, 0.389015, 0.374979, 0.362323, 0.35349", \
             "0.430689, 0.417258, 0.403206, 0.390494, 0.381621", \
             "0.531639, 0.518164, 0.503957, 0.490819, 0.481523");
+        }
+      }
+    }
+  }
+
+  cell (rhc_detcg_1) {
+    /* build/extracted/rhc_detcg_1.spice, 2053 simulator runs */
+    area : 72.2832;
+    cell_leakage_power : 0.32682;
+    leakage_power () {
+      when : "!EN & !CLK & !GCLK";
+      value : 0.321421;
+    }
+    leakage_power () {
+      when : "!EN & !CLK & GCLK";
+      value : 0.320328;
+    }
+    leakage_power () {
+      when : "!EN & CLK & !GCLK";
+      value : 0.321423;
+    }
+    leakage_power () {
+      when : "!EN & CLK & GCLK";
+      value : 0.32033;
+    }
+    leakage_power () {
+      when : "EN & !CLK & !GCLK";
+      value : 0.321649;
+    }
+    leakage_power () {
+      when : "EN & !CLK & GCLK";
+      value : 0.34388;
+    }
+    leakage_power () {
+      when : "EN & CLK & !GCLK";
+      value : 0.321651;
+    }
+    leakage_power () {
+      when : "EN & CLK & GCLK";
+      value : 0.34388;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "(EN ^ IQ)";
+    }
+    /* no reset: at power-up store_hi is 0, so IQ is 0 */
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0092728;
+      rise_capacitance : 0.00927539;
+      fall_capacitance : 0.00927021;
+      internal_power () {
+        when : "!CLK";
+        rise_power (scalar) {
+          values ("0.179851");
+        }
+        fall_power (scalar) {
+          values ("0.258908");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) {
+          values ("0.184996");
+        }
+        fall_power (scalar) {
+          values ("0.254367");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.841553, 0.786499, 0.774129", \
+            "0.911385, 0.856331, 0.843685", \
+            "1.09569, 1.04009, 1.02357");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.29187, 0.236816, 0.18619", \
+            "0.395955, 0.340902, 0.269173", \
+            "0.69716, 0.646755, 0.574652");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : setup_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.896118, 0.80481, 0.658846", \
+            "0.967017, 0.875708, 0.729744", \
+            "1.15999, 1.06868, 0.925203");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.321899, 0.261475, 0.165918", \
+            "0.424544, 0.362752, 0.266089", \
+            "0.705339, 0.636437, 0.530643");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_rising;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.298828, -0.257202, -0.23772", \
+            "-0.367077, -0.32299, -0.303784", \
+            "-0.534688, -0.483218, -0.458478");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.0959473, -0.0637207, 0.0203939", \
+            "-0.20887, -0.153402, -0.0515788", \
+            "-0.513156, -0.466042, -0.346605");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : hold_falling;
+        rise_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("-0.169922, -0.0718994, 0.135913", \
+            "-0.245322, -0.146753, 0.0768311", \
+            "-0.443239, -0.347951, -0.113853");
+        }
+        fall_constraint (constraint_1) {
+          index_1 ("0.03, 0.3, 1");
+          index_2 ("0.03, 0.3, 1");
+          values ("0.0838623, 0.160132, 0.3698", \
+            "-0.0525765, 0.0417399, 0.268286", \
+            "-0.25173, -0.165617, 0.0426676");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      capacitance : 0.00267465;
+      rise_capacitance : 0.00268449;
+      fall_capacitance : 0.00266481;
+      internal_power () {
+        when : "!EN";
+        rise_power (scalar) {
+          values ("0.11401");
+        }
+        fall_power (scalar) {
+          values ("0.151777");
+        }
+      }
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.720281, 0.784408, 0.919155, 1.21044, 1.87896", \
+            "0.737356, 0.801483, 0.936225, 1.2275, 1.89601", \
+            "0.790585, 0.854705, 0.98944, 1.28066, 1.9491", \
+            "0.919896, 0.983986, 1.11874, 1.40967, 2.07774", \
+            "1.05585, 1.11992, 1.25462, 1.54515, 2.21251");
+        }
+        cell_fall (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.632739, 0.69489, 0.815773, 1.05322, 1.54054", \
+            "0.649807, 0.711971, 0.832836, 1.07028, 1.5576", \
+            "0.702688, 0.7648, 0.885609, 1.12302, 1.61031", \
+            "0.836302, 0.898091, 1.01856, 1.25593, 1.74321", \
+            "0.981723, 1.04344, 1.16383, 1.40161, 1.88917");
+        }
+        rise_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.136867, 0.203671, 0.355837, 0.73346, 1.67794", \
+            "0.136837, 0.20368, 0.355877, 0.73347, 1.67794", \
+            "0.136655, 0.203681, 0.355885, 0.733462, 1.67794", \
+            "0.136434, 0.203468, 0.355567, 0.733178, 1.67785", \
+            "0.136156, 0.203117, 0.355132, 0.732669, 1.67764");
+        }
+        fall_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.140799, 0.187368, 0.291261, 0.530186, 1.10589", \
+            "0.140726, 0.187436, 0.291253, 0.530169, 1.10589", \
+            "0.140673, 0.187498, 0.29121, 0.530147, 1.10587", \
+            "0.141535, 0.188096, 0.29171, 0.530288, 1.1059", \
+            "0.145883, 0.192103, 0.294687, 0.532113, 1.10655");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.64837, 0.713139, 0.849553, 1.14281, 1.81", \
+            "0.670167, 0.734926, 0.871334, 1.16459, 1.83178", \
+            "0.738873, 0.803631, 0.940047, 1.23331, 1.90054", \
+            "0.961045, 1.02568, 1.16193, 1.45512, 2.12251", \
+            "1.39087, 1.45536, 1.59159, 1.88469, 2.55196");
+        }
+        cell_fall (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.70097, 0.764257, 0.886534, 1.12628, 1.61529", \
+            "0.72273, 0.785983, 0.908264, 1.148, 1.63701", \
+            "0.791668, 0.854936, 0.977161, 1.21685, 1.70585", \
+            "1.00489, 1.06787, 1.18961, 1.42879, 1.91762", \
+            "1.41698, 1.47907, 1.59939, 1.8371, 2.32518");
+        }
+        rise_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.133514, 0.200611, 0.352855, 0.730983, 1.67647", \
+            "0.133515, 0.200635, 0.352864, 0.730994, 1.67646", \
+            "0.133576, 0.200584, 0.352925, 0.731036, 1.67648", \
+            "0.13465, 0.201655, 0.353904, 0.731579, 1.67659", \
+            "0.139528, 0.205879, 0.357641, 0.733779, 1.67695");
+        }
+        fall_transition (delay_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.14703, 0.195214, 0.298861, 0.534828, 1.10729", \
+            "0.146875, 0.195208, 0.298827, 0.534784, 1.1073", \
+            "0.146984, 0.195121, 0.298869, 0.534832, 1.10731", \
+            "0.146252, 0.19426, 0.297973, 0.53432, 1.10712", \
+            "0.146683, 0.19349, 0.296415, 0.533166, 1.10668");
+        }
+      }
+      internal_power () {
+        related_pin : CLK;
+        rise_power (power_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.452505, 0.466398, 0.492283, 0.560379, 0.64941", \
+            "0.451962, 0.465855, 0.491728, 0.559818, 0.64886", \
+            "0.453489, 0.467303, 0.49315, 0.561117, 0.650296", \
+            "0.46996, 0.486362, 0.515204, 0.583959, 0.674757", \
+            "0.53947, 0.552654, 0.593267, 0.660933, 0.762984");
+        }
+        fall_power (power_3) {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
+          values ("0.589601, 0.625795, 0.647064, 0.664795, 0.700729", \
+            "0.589036, 0.625213, 0.646514, 0.664249, 0.700184", \
+            "0.590125, 0.62635, 0.64795, 0.665744, 0.701673", \
+            "0.611223, 0.647074, 0.66863, 0.686377, 0.722314", \
+            "0.695121, 0.72884, 0.746965, 0.763395, 0.798955");
         }
       }
     }

@@ -164,9 +164,13 @@ def load_cell(path, info, corner):
     # the stored bit against the cell table
     storage = info.storage
     if storage is not None:
-        found = reader.field(data, "storage", dict, "top")
+        found = dict(reader.field(data, "storage", dict, "top"))
         wanted_storage = {"clock": storage.clock, "edges": list(storage.edges),
                           "next_state": storage.next_state}
+        if storage.power_up is not None:
+            wanted_storage["power_up"] = {"node": storage.power_up.node, "level": storage.power_up.level}
+            power_up = reader.field(found, "power_up", dict, "storage")
+            found["power_up"] = {key: power_up.get(key) for key in ("node", "level")}
         if found != wanted_storage:
             reader.fail("storage", f"is {found}, the cell table has {wanted_storage}")
 
@@ -437,6 +441,9 @@ def write_cell(out, info, cell, area, supplies, templates):
             out.add(f'clocked_on_also : "{also}";')
         out.add(f'next_state : "{storage.next_state}";')
         out.close()
+        if storage.power_up is not None:
+            out.add(f"/* no reset: at power-up {storage.power_up.node} is {storage.power_up.level}, "
+                    f"so {library.STATE} is {storage.power_up.state} */")
 
     # supplies
     for name in supplies:

@@ -18,6 +18,7 @@ EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
 CHECKS = {"setup_rising": ("$setup", "posedge"), "setup_falling": ("$setup", "negedge"),
           "hold_rising": ("$hold", "posedge"), "hold_falling": ("$hold", "negedge")}
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class VerilogError(ValueError):
@@ -81,14 +82,22 @@ def larger(values):
 
 
 def data_source(cell):
-    """The data of an edge-sensitive path: the flip-flop's next_state, where it is one pin."""
+    """(polarity, pin) of an edge-sensitive path from the flip-flop's next_state. A next state that
+    is one pin gives "+"; one that reads one pin and the stored bit, as a clock gate's toggle
+    does, gives no polarity."""
     found = cell.named("ff")
     if len(found) != 1:
         raise VerilogError(f"{cell.label()}: clocked arcs need exactly one ff group, found {len(found)}")
-    state = found[0].attributes.get("next_state", "").strip()
-    if not IDENTIFIER.match(state):
-        raise VerilogError(f"{cell.label()}: next_state {state!r} is not one pin, so no edge path is written")
-    return state
+    group = found[0]
+    state = group.attributes.get("next_state", "").strip()
+    if IDENTIFIER.match(state):
+        return "+", state
+    stored = set(group.args)
+    pins = sorted(set(NAME.findall(state)) - stored)
+    if len(pins) != 1 or not set(NAME.findall(state)) & stored:
+        raise VerilogError(f"{cell.label()}: next_state {state!r} is neither one pin nor one pin and "
+                           "the stored bit, so no edge path is written")
+    return "", pins[0]
 
 
 def specify_lines(cell):
@@ -107,7 +116,8 @@ def specify_lines(cell):
                 lines.append(f"({related} => {name}) = ({number(rise)}, {number(fall)});")
             elif kind in EDGES:
                 rise, fall = arc_delays(timing, f"{where} {kind}")
-                lines.append(f"({EDGES[kind]} {related} => ({name} +: {data_source(cell)})) = "
+                polarity, source = data_source(cell)
+                lines.append(f"({EDGES[kind]} {related} => ({name} {polarity}: {source})) = "
                              f"({number(rise)}, {number(fall)});")
             elif kind in CHECKS:
                 task, edge = CHECKS[kind]

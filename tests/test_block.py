@@ -126,6 +126,50 @@ def test_shift_register_links_are_non_inverting_and_differ_in_length():
     assert all(a != b for a, b in zip(links, links[1:])), links
 
 
+def test_domains_run_from_a_into_b_and_back():
+    block = build()
+    driver = {net: instance for instance in block.instances for pin, net in instance.pins
+              if pin in library.LIBRARY[instance.cell].outputs}
+    net, trees, links, stages = "DOMAIN_OUT", [], [], 0
+    while net != "DOMAIN_IN":
+        instance = driver[net]
+        pins = dict(instance.pins)
+        if instance.cell == "rhc_detff_1":
+            trees.append(pins["CLK"])
+            if stages:
+                links.append(stages)
+            net, stages = pins["D"], 0
+            continue
+        source, _, _ = stage_pins(instance.cell)
+        net, stages = pins[source], stages + 1
+    trees.reverse()
+    assert trees == ["gclk_a_tree"] * 6 + ["gclk_b_tree"] * 8 + ["gclk_a_tree"] * 6
+    assert all(a != b for a, b in zip(links, links[1:])), links
+
+
+@pytest.mark.parametrize("domain", ["a", "b"])
+def test_each_domain_has_its_gate_enable_and_buffer(domain):
+    pins = {instance.name: (instance.cell, dict(instance.pins)) for instance in build().instances}
+    assert pins[f"enable_{domain}"] == ("rhc_dff_1", {"D": f"EN_{domain.upper()}", "CLK": "clk_tree",
+                                                      "Q": f"gate_{domain}_enable"})
+    assert pins[f"gate_{domain}"] == ("rhc_detcg_1", {"EN": f"gate_{domain}_enable", "CLK": "clk_tree",
+                                                      "GCLK": f"gclk_{domain}"})
+    assert pins[f"gclk_{domain}_driver"] == ("rhc_buf_4", {"A": f"gclk_{domain}", "X": f"gclk_{domain}_tree"})
+
+
+@pytest.mark.parametrize("cells", [["rhc_buf_4", "rhc_detcg_1", "rhc_detff_1"],
+                                   ["rhc_buf_4", "rhc_detcg_1", "rhc_dff_1"]])
+def test_clock_gate_without_both_register_kinds_is_refused(cells):
+    with pytest.raises(BlockError, match="needs a dual-edge register"):
+        build(cells)
+
+
+def test_clock_gate_is_no_shift_register_bit():
+    block = shiftreg.Block("rhc_case")
+    with pytest.raises(BlockError, match="cannot be a shift register bit"):
+        shiftreg.add_shift_register(block, "rhc_detcg_1", [], "CLK")
+
+
 @pytest.mark.parametrize("cell, bits", [("rhc_detff_1", 12), ("rhc_dff_1", 4)])
 def test_shift_register_without_gates_links_registers_directly(cell, bits):
     block = build([cell])
@@ -157,6 +201,23 @@ def test_block_with_a_bad_net_is_refused(extra, message):
     block.add("second", "rhc_inv_4", **extra)
     with pytest.raises(BlockError, match=message):
         block.check()
+
+
+def test_nets_that_differ_only_in_case_are_refused():
+    block = shiftreg.Block("rhc_case")
+    block.port("EN_A", "input")
+    block.port("Q", "output")
+    block.add("first", "rhc_inv_1", A="EN_A", Y="en_a")
+    block.add("second", "rhc_inv_1", A="en_a", Y="Q")
+    with pytest.raises(BlockError, match="nets EN_A and en_a differ only in case"):
+        block.check()
+
+
+def test_built_netlist_has_no_nets_that_differ_only_in_case():
+    block = build()
+    nets = {net for instance in block.instances for _, net in instance.pins}
+    nets |= {bit for port in block.ports for bit in port.bits()}
+    assert len({net.lower() for net in nets}) == len(nets)
 
 
 def test_connections_must_name_the_cell_pins():

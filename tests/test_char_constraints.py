@@ -4,10 +4,12 @@ import pytest
 
 from ratehalfclock import ROOT
 from ratehalfclock.char import constraints
-from ratehalfclock.char.constraints import CheckError, Sample, agrees, check, crossing, main, read_entries
+from ratehalfclock.char.constraints import (CheckError, Sample, agrees, check, crossing, hold_crossing,
+                                            larger_crossing, main, read_entries)
 
 CASES = ROOT / "tests" / "cases" / "constraints"
 SCHEMATIC = ROOT / "cells" / "rhc_detff_1.spice"
+GATE_SCHEMATIC = ROOT / "cells" / "rhc_detcg_1.spice"
 TT = "tt_025C_3v30"
 LIMIT = 0.55
 WORKERS = 4
@@ -151,4 +153,87 @@ def test_library_with_one_edge_setup_swapped_for_the_other_fails(tmp_path):
                      groups=["setup_rising", "setup_falling"], workers=WORKERS, run_root=tmp_path / "run")
     assert failures
     assert all("setup_" in line for line in failures)
+    assert any("fall_constraint" in line for line in failures)
+
+
+# the clock gate: where GCLK must hold, the crossing is where its excursion reaches 10 % of VDD
+HOLD_LIMIT = 0.33
+
+
+def test_hold_crossing_is_interpolated_on_the_excursion():
+    # 0.23 V at 0.100 ns and 0.43 V at 0.098 ns: 0.33 V is reached halfway
+    samples = [Sample(0.102, True, None, 0.05), Sample(0.100, True, None, 0.23),
+               Sample(0.098, False, None, 0.43), Sample(0.096, False, None, 3.3)]
+    assert hold_crossing(samples, HOLD_LIMIT, "case") == pytest.approx(0.099)
+
+
+def test_hold_crossing_on_the_limit_belongs_to_the_passing_side():
+    samples = [Sample(0.100, True, None, 0.33), Sample(0.098, False, None, 3.3)]
+    assert hold_crossing(samples, HOLD_LIMIT, "case") == pytest.approx(0.100)
+
+
+def test_hold_sweep_that_never_crosses_lies_below_the_sweep():
+    assert hold_crossing([Sample(0.1 - 0.002 * k, True, None, 0.01) for k in range(13)], HOLD_LIMIT, "case") is None
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([Sample(0.100, False, None, 3.3), Sample(0.098, False, None, 3.3)], "fails already at its start"),
+    ([Sample(0.100, True, None, 0.1), Sample(0.098, False, None, 3.3), Sample(0.096, True, None, 0.1)],
+     "passes again"),
+    ([Sample(0.100, True, None, 0.1), Sample(0.098, False, None, None)], "do not bracket"),
+    ([], "no samples"),
+])
+def test_hold_sweep_that_cannot_be_read_fails(samples, message):
+    with pytest.raises(CheckError, match=message):
+        hold_crossing(samples, HOLD_LIMIT, "case")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_gate_takes_the_larger_crossing_of_its_states(order):
+    values = [0.266, 0.567]
+    assert larger_crossing({state: values[state] for state in order}, "case") == 0.567
+
+
+def test_state_whose_sweep_all_passed_gives_way():
+    assert larger_crossing({0: None, 1: -0.12}, "case") == -0.12
+
+
+def test_gate_sweep_that_crosses_from_no_state_fails():
+    with pytest.raises(CheckError, match="never crosses from any internal state"):
+        larger_crossing({0: None, 1: None}, "case")
+
+
+def test_gate_tables_are_read_on_en():
+    entries, problems = read_entries(CASES / "gate_clean.lib", "rhc_detcg_1")
+    assert problems == [] and len(entries) == 8
+    assert {(entry.data_slew, entry.clock_slew) for entry in entries} == {(0.3, 0.3)}
+
+
+# the sweeps of the gate through ngspice, from both internal states
+@pytest.fixture(scope="module")
+def gate_clean(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lib") / "gate"
+    folder.mkdir()
+    shutil.copy(CASES / "gate_clean.lib", folder / "rhc__tt_025C_3v30.lib")
+    lines = []
+    failures = check(["rhc_detcg_1"], [TT], folder, {"rhc_detcg_1": GATE_SCHEMATIC},
+                     groups=["setup_rising", "hold_rising"], workers=WORKERS,
+                     run_root=tmp_path_factory.mktemp("run"), report=lines.append)
+    return failures, lines
+
+
+def test_gate_library_agrees_with_its_sweeps(gate_clean):
+    # setup_rising holds EN rising (GCLK toggles) and EN falling (GCLK holds); hold_rising holds EN
+    # falling after the edge (toggles) and EN rising after it (holds, DR24).
+    failures, lines = gate_clean
+    assert failures == []
+    assert len(lines) == 4 and all(line.endswith(")") and " ok (" in line for line in lines), lines
+
+
+def test_gate_library_with_a_must_hold_value_swapped_for_a_must_toggle_one_fails(tmp_path):
+    failures = check(["rhc_detcg_1"], [TT], library_folder(tmp_path, "gate_swapped"),
+                     {"rhc_detcg_1": GATE_SCHEMATIC}, groups=["setup_rising"], workers=WORKERS,
+                     run_root=tmp_path / "run")
+    assert len(failures) == 2, failures
+    assert any("rise_constraint" in line for line in failures)
     assert any("fall_constraint" in line for line in failures)

@@ -9,7 +9,7 @@ from ratehalfclock.char.bench import BenchError
 from ratehalfclock.char.clocked import (KEEP, SETTLED_SLEW, ClockedBench, Outcome, Probe, Reference,
                                         captured_value, clock_levels, judge)
 from ratehalfclock.char.tables import CharError
-from ratehalfclock.library import EDGES, LIBRARY, Storage, flipflop
+from ratehalfclock.library import EDGES, LIBRARY, PowerUp, Storage, flipflop
 
 CASES = ROOT / "tests" / "cases" / "char"
 DETFF = LIBRARY["rhc_detff_1"]
@@ -21,10 +21,11 @@ VDD = 3.3
 # the cell table's clocked cells
 def test_later_cells_fit_the_storage_model():
     dff = flipflop("rhc_dff_1", ["D"], "CLK", ["rise"], "D", Q="IQ")
-    gate = flipflop("rhc_detcg_1", ["EN"], "CLK", EDGES, "(EN ^ IQ)", GCLK="IQ")
+    gate = flipflop("rhc_detcg_1", ["EN"], "CLK", EDGES, "(EN ^ IQ)", PowerUp("store_hi", 0), GCLK="IQ")
     pulsed = flipflop("rhc_detffp_1", ["D"], "CLK", EDGES, "D", Q="IQ")
     assert dff.storage.clocked_on() == ("CLK", None) and not dff.storage.dual_edge
     assert gate.inputs == ("EN", "CLK") and gate.storage.clocked_on() == ("CLK", "!CLK")
+    assert gate == LIBRARY["rhc_detcg_1"]
     assert pulsed.storage == DETFF.storage
     assert DETFF.inputs == ("D", "CLK") and DETFF.outputs == {"Q": "IQ"}
 
@@ -193,9 +194,8 @@ def test_netlist_that_ngspice_cannot_read_fails_naming_the_job(tmp_path):
 
 
 def test_clocked_bench_refuses_a_next_state_it_cannot_load():
-    gate = flipflop("rhc_detcg_1", ["EN"], "CLK", EDGES, "(EN ^ IQ)", GCLK="IQ")
     with pytest.raises(BenchError, match="next_state"):
-        ClockedBench(gate, TT, "tt", 3.3, 25, SCHEMATIC)
+        ClockedBench(LIBRARY["rhc_detcg_1"], TT, "tt", 3.3, 25, SCHEMATIC)
 
 
 @pytest.mark.parametrize("test, offset, fits", [("hold", -0.98, True), ("hold", -1.1, False),

@@ -334,3 +334,90 @@ def test_only_drawn_cells_are_written_by_default():
     drawn = library.drawn()
     assert list(drawn) == [name for name in library.LIBRARY if name in drawn]
     assert "rhc_inv_1" in drawn
+
+
+# the clock gate
+GATED = SMALL | {"rhc_detcg_1": library.LIBRARY["rhc_detcg_1"]}
+
+
+def clock_gate(char, tmp_path):
+    return parse(build(char, tmp_path, GATED).read_text()).one("cell", "rhc_detcg_1")
+
+
+def test_tools_read_the_clock_gate_without_warning(char, tmp_path):
+    lib = build(char, tmp_path, GATED)
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (input en, input clk, output gclk);\n"
+                       "    rhc_detcg_1 g (.EN(en), .CLK(clk), .GCLK(gclk));\nendmodule\n")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nread_verilog {netlist}\nlink_design top\n"
+                      "puts \"registers [llength [all_registers -edge_triggered]]\"\n")
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "Warning" not in log and "Error" not in log, log
+    assert "registers 1" in log, log
+    done = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {lib}"],
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "ERROR" not in log and "Warning" not in log, log
+    assert f"Imported {len(GATED)} cell types" in log, log
+
+
+def test_clock_gate_toggles_on_both_clock_edges(char, tmp_path):
+    cell = clock_gate(char, tmp_path)
+    state = cell.one("ff", "IQ")
+    assert state.attributes == {"clocked_on": "CLK", "clocked_on_also": "!CLK", "next_state": "(EN ^ IQ)"}
+    assert cell.one("pin", "GCLK").attributes["function"] == "IQ"
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    text = build(char, tmp_path, GATED).read_text()
+    assert "/* no reset: at power-up store_hi is 0, so IQ is 0 */" in text
+
+
+def test_clock_gate_arcs_hold_the_four_edge_delays(char, tmp_path):
+    # rising_edge: GCLK rises (mode F) or falls (mode C) at a CLK rise; falling_edge the same at a fall
+    cell = clock_gate(char, tmp_path)
+    source = json.loads((CASES / CORNER / "rhc_detcg_1.json").read_text())
+    arcs = cell.one("pin", "GCLK").named("timing")
+    assert [t.attributes["timing_type"] for t in arcs] == ["rising_edge", "falling_edge"]
+    for timing, arc in zip(arcs, source["arcs"]):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert table_values(timing.one(kind)) == (arc["index_slew"], arc["index_load"], arc[kind])
+    _, loads, _ = table_values(arcs[0].one("cell_rise"))
+    assert loads[2] == 0.045 and loads[0] < 0.021 < loads[-1]
+
+
+def test_clock_gate_en_groups_keep_the_larger_state(char, tmp_path):
+    cell = clock_gate(char, tmp_path)
+    source = json.loads((CASES / CORNER / "rhc_detcg_1.json").read_text())["constraints"]
+    groups = cell.one("pin", "EN").named("timing")
+    assert [t.attributes["timing_type"] for t in groups] == [
+        "setup_rising", "setup_falling", "hold_rising", "hold_falling"]
+    for timing, group in zip(groups, source):
+        for sense in ("rise", "fall"):
+            _, _, rows = table_values(timing.one(f"{sense}_constraint"))
+            states = group[f"{sense}_states"]
+            assert rows == [[max(low, high) for low, high in zip(*pair)]
+                            for pair in zip(states["GCLK=0"], states["GCLK=1"])]
+
+
+def test_clock_pin_power_is_only_the_gated_edges(char, tmp_path):
+    # With EN at 1 every CLK edge toggles GCLK, and the GCLK arcs carry that energy.
+    cell = clock_gate(char, tmp_path)
+    groups = cell.one("pin", "CLK").named("internal_power")
+    assert [g.attributes["when"] for g in groups] == ["!EN"]
+    assert [g.attributes["when"] for g in cell.one("pin", "EN").named("internal_power")] == ["!CLK", "CLK"]
+    (output,) = cell.one("pin", "GCLK").named("internal_power")
+    assert output.attributes["related_pin"] == "CLK"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["storage"].pop("power_up"), "missing 'power_up'"),
+    (lambda d: d["storage"]["power_up"].update(node="store_lo"), "storage: is"),
+    (lambda d: d["storage"]["power_up"].update(level=1), "storage: is"),
+    (lambda d: d["storage"].update(next_state="EN"), "storage: is"),
+])
+def test_clock_gate_json_with_another_state_fails(char, tmp_path, change, message):
+    edit(char, "rhc_detcg_1", change)
+    with pytest.raises(LibertyError, match=f"rhc_detcg_1.json: .*{message}"):
+        build(char, tmp_path, GATED)

@@ -1,6 +1,7 @@
 import pytest
 
 from ratehalfclock.cells import build
+from ratehalfclock.cells import detcg as clock_gate
 from ratehalfclock.cells import dff as single_edge
 from ratehalfclock.cells.sequential import SOURCE, Bus, Contact, Gap, Pair, Pin, Strip, Track, draw
 from ratehalfclock.draw.wiring import Wiring, WiringError
@@ -181,6 +182,14 @@ def test_net_with_one_terminal_and_no_pin_is_refused(template):
         gate_cell(template, pins=(Pin("A", "A"), Pin("en", "M1"), Pin("enb", "M1")))
 
 
+def test_net_on_one_contact_between_two_gates_is_accepted(template):
+    # mid joins the two devices of a series stack, so it needs no route and no pin
+    strip = Strip((Contact(SOURCE, "left"), Pair("M1", "A"), Contact("mid"), Pair("M2", "B"),
+                   Contact(SOURCE, "right")))
+    cell = draw(template, "rhc_stack_test", 5, (strip,), (), (Pin("A", "M1"), Pin("B", "M2")))
+    assert cell.layout.columns["mid"].contact.net == "mid"
+
+
 @pytest.mark.parametrize("route, message", [
     (Gap("A", ("A", "M9")), "names M9, which has no A terminal"),
     (Track("enb", 5, ("Z",)), "names Z, which has no enb terminal"),
@@ -215,56 +224,60 @@ def test_strip_out_of_order_is_refused(template, items, message):
         draw(template, "rhc_order_test", 3, (Strip(items),), (), ())
 
 
-# the flip-flops: sites, split gates and met1 bars of each
-FLOPS = {
-    "rhc_detff_1": (24, ("M3", "M6", "M9", "M10"), 4),
-    "rhc_dff_1": (21, ("M3", "M6"), 4),
+# the sequential cells: sites, split gates, met1 bars and signal pins of each
+FLOP_PINS = (("D", "input", "signal"), ("CLK", "input", "clock"), ("Q", "output", "signal"))
+SEQUENTIAL = {
+    "rhc_detff_1": (24, ("M3", "M6", "M9", "M10"), 4, FLOP_PINS),
+    "rhc_dff_1": (21, ("M3", "M6"), 4, FLOP_PINS),
+    "rhc_detcg_1": (37, ("M5", "M6", "M7", "M10", "M13", "M14"), 9,
+                    (("EN", "input", "signal"), ("CLK", "input", "clock"), ("GCLK", "output", "clock"))),
 }
 
 
-@pytest.fixture(scope="module", params=list(FLOPS))
-def flop(request, template):
+@pytest.fixture(scope="module", params=list(SEQUENTIAL))
+def sequential(request, template):
     return build(request.param, template)
 
 
-def test_flop_width_in_sites(flop, template):
-    assert flop.width == FLOPS[flop.name][0] * template.site_width
-    assert flop.layout.end + template.side_margin <= flop.width
+def test_sequential_width_in_sites(sequential, template):
+    assert sequential.width == SEQUENTIAL[sequential.name][0] * template.site_width
+    assert sequential.layout.end + template.side_margin <= sequential.width
 
 
-def test_flop_devices_stay_in_their_bands(flop, template):
+def test_sequential_devices_stay_in_their_bands(sequential, template):
     for layer, low, high in (("mvndiff", template.ndiff_bottom, template.ndiff_top),
                              ("mvpdiff", template.pdiff_bottom, template.pdiff_top)):
-        for x0, y0, x1, y1 in boxes(flop, layer):
+        for x0, y0, x1, y1 in boxes(sequential, layer):
             assert low <= y0 < y1 <= high
-            assert template.side_margin <= x0 < x1 <= flop.width - template.side_margin
+            assert template.side_margin <= x0 < x1 <= sequential.width - template.side_margin
 
 
-def test_flop_split_gates_have_two_contacts(flop):
-    contacts = boxes(flop, "polycont")
-    split = FLOPS[flop.name][1]
-    assert sorted(name for name, gate in flop.layout.gates.items() if gate.pair.split) == sorted(split)
+def test_sequential_split_gates_have_two_contacts(sequential):
+    contacts = boxes(sequential, "polycont")
+    split = SEQUENTIAL[sequential.name][1]
+    assert sorted(name for name, gate in sequential.layout.gates.items() if gate.pair.split) == sorted(split)
     for name in split:
-        gate = flop.layout.gates[name]
+        gate = sequential.layout.gates[name]
         mine = [box for box in contacts if gate.x0 <= box[0] and box[2] <= gate.x1]
         assert len(mine) == 2, name
         assert min(box[3] for box in mine) < gate.spans["n"][0] < gate.spans["p"][1] < max(box[1] for box in mine)
 
 
-def test_flop_met1_lies_on_inner_tracks(flop, template):
+def test_sequential_met1_lies_on_inner_tracks(sequential, template):
     tracks = template.tracks()[1:-1]
-    rails = {(0, -240, flop.width, 240), (0, template.height - 240, flop.width, template.height + 240)}
-    bars = [box for box in boxes(flop, "metal1") if box not in rails]
-    assert len(bars) == FLOPS[flop.name][2]
+    width = sequential.width
+    rails = {(0, -240, width, 240), (0, template.height - 240, width, template.height + 240)}
+    bars = [box for box in boxes(sequential, "metal1") if box not in rails]
+    assert len(bars) == SEQUENTIAL[sequential.name][2]
     for x0, y0, x1, y1 in bars:
         assert (y0 + y1) // 2 in tracks
-        assert 0 < x0 and x1 < flop.width
+        assert 0 < x0 and x1 < width
 
 
-def test_flop_pins_cover_site_centres(flop, template):
-    centres = template.columns(flop.width)
-    signals = [port for port in flop.ordered_ports() if port.use in ("signal", "clock")]
-    assert [(port.name, port.use) for port in signals] == [("D", "signal"), ("CLK", "clock"), ("Q", "signal")]
+def test_sequential_pins_cover_site_centres(sequential, template):
+    centres = template.columns(sequential.width)
+    signals = [port for port in sequential.ordered_ports() if port.use in ("signal", "clock")]
+    assert [(port.name, port.direction, port.use) for port in signals] == list(SEQUENTIAL[sequential.name][3])
     for port in signals:
         assert port.layer == "locali"
         x0, x1 = port.box[0] * GRID_NM, port.box[2] * GRID_NM
@@ -304,3 +317,59 @@ def test_dff_store_s_keeps_a_track_clear_of_the_clocks(dff, template):
     for shape in metal:
         if shape.net in ("clkn", "clkp") and shape.box[0] < store[2] and store[0] < shape.box[2]:
             assert store[1] - shape.box[3] >= template.track_pitch
+
+
+# the dual-edge clock gate
+@pytest.fixture(scope="module")
+def gate(template):
+    return build("rhc_detcg_1", template)
+
+
+def met1_tracks(cell, template):
+    tracks = {}
+    for shape in cell.layout.wiring.shapes:
+        if shape.layer == "metal1" and shape.net not in ("VGND", "VPWR"):
+            middle = (shape.box[1] + shape.box[3]) // 2
+            tracks.setdefault(shape.net, set()).add((middle - template.track_offset) // template.track_pitch)
+    return tracks
+
+
+def test_gate_does_not_fit_one_site_less(template):
+    with pytest.raises(WiringError, match="do not fit 36 sites"):
+        draw(template, "rhc_detcg_1", clock_gate.SITES - 1, clock_gate.STRIPS, clock_gate.ROUTES,
+             clock_gate.PINS)
+
+
+def test_gate_output_inverter_has_three_fingers(gate, template):
+    fingers = sorted((g for g in gate.layout.gates.values() if g.pair.nmos == "mux"), key=lambda g: g.x0)
+    assert len(fingers) == 3
+    for finger in fingers:
+        assert not finger.pair.split
+        assert (finger.pair.length, finger.pair.nmos_width, finger.pair.pmos_width) == (500, 620, 1000)
+
+    # drains and sources alternate, and the fingers share them
+    columns = sorted(gate.layout.columns.values(), key=lambda c: c.x)
+    beside = [c.contact.net for c in columns if fingers[0].x0 - 300 < c.x < fingers[-1].x1 + 100]
+    assert beside == ["GCLK", SOURCE, "GCLK", SOURCE]
+
+    # one mux bar reaches every finger's gate contact
+    vias = [shape.box for shape in gate.layout.wiring.shapes
+            if shape.layer == "viali" and shape.net == "mux" and shape.box[0] > fingers[0].x0]
+    assert sorted((box[0] + box[2]) // 2 for box in vias) == [finger.centre for finger in fingers]
+    assert met1_tracks(gate, template)["mux"] == {8}
+
+
+def test_gate_clock_tracks_are_not_side_by_side(gate, template):
+    tracks = met1_tracks(gate, template)
+    assert tracks == {"enn": {1, 8}, "clkn": {2, 6}, "next": {3}, "clkp": {4}, "GCLK": {5}, "EN": {7},
+                      "mux": {8}}
+    clocks = sorted(tracks["clkn"] | tracks["clkp"])
+    assert all(upper - lower > 1 for lower, upper in zip(clocks, clocks[1:]))
+
+
+def test_gate_xor_takes_en_between_the_enn_tracks(gate, template):
+    # the nmos half of M5 is on enn and of M6 on EN, each below its pmos half
+    m5, m6 = gate.layout.gates["M5"], gate.layout.gates["M6"]
+    assert (m5.pair.nmos, m5.pair.pmos_net, m6.pair.nmos, m6.pair.pmos_net) == ("enn", "EN", "EN", "enn")
+    tracks = met1_tracks(gate, template)
+    assert min(tracks["enn"]) < min(tracks["EN"]) == max(tracks["EN"]) < max(tracks["enn"])

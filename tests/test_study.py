@@ -4,7 +4,7 @@ import pytest
 
 from ratehalfclock import ROOT, spice
 from ratehalfclock.library import LIBRARY
-from ratehalfclock.study import StudyError, report
+from ratehalfclock.study import StudyError, gate, report
 from ratehalfclock.study import __main__ as study
 from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT, Check
 from ratehalfclock.study.report import Entry, rank
@@ -67,11 +67,13 @@ def test_savings_against_the_single_edge_cell():
 
 # inputs of a run
 def test_every_flip_flop_of_the_library_is_studied():
-    assert study.flipflops() == [name for name, info in LIBRARY.items() if info.kind == "flipflop"]
+    # the clock gates store EN ^ IQ, so they are not among them
+    assert study.flipflops() == [name for name, info in LIBRARY.items()
+                                 if info.kind == "flipflop" and name not in gate.GATES]
     assert "rhc_detff_1" in study.flipflops()
 
 
-@pytest.mark.parametrize("cell", ["rhc_inv_1", "rhc_nokit_1"])
+@pytest.mark.parametrize("cell", ["rhc_inv_1", "rhc_nokit_1", "rhc_detcg_1"])
 def test_a_cell_that_is_not_a_flip_flop_fails(cell):
     with pytest.raises(StudyError, match=f"{cell} is not a flip-flop"):
         study.circuits([cell], schematic=True)

@@ -186,11 +186,19 @@ def test_larger_of_nothing_fails():
         larger([])
 
 
-def test_edge_path_needs_a_next_state_that_is_one_pin(flip_flop):
+@pytest.mark.parametrize("state", ["(D & CLK)", "(D ^ CLK ^ IQ)", "!IQ"])
+def test_edge_path_needs_one_pin_in_its_next_state(flip_flop, state):
+    lib, _ = flip_flop
+    text = lib.read_text().replace('next_state : "D";', f'next_state : "{state}";')
+    with pytest.raises(VerilogError, match="is neither one pin nor one pin and the stored bit"):
+        specify_lines(parse(text).one("cell", "rhc_detff_1"))
+
+
+def test_edge_path_of_a_toggle_has_no_polarity(flip_flop):
     lib, _ = flip_flop
     text = lib.read_text().replace('next_state : "D";', 'next_state : "(D ^ IQ)";')
-    with pytest.raises(VerilogError, match="is not one pin"):
-        specify_lines(parse(text).one("cell", "rhc_detff_1"))
+    lines = specify_lines(parse(text).one("cell", "rhc_detff_1"))
+    assert lines[0].startswith("(posedge CLK => (Q : D)) = (")
 
 
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
@@ -222,3 +230,70 @@ endmodule
                          timeout=120, stdin=subprocess.DEVNULL)
     assert [line for line in ran.stdout.splitlines() if line[:4] in ("rise", "fall", "held")] == [
         "rise 1", "fall 0", "held 0"]
+
+
+# the clock gate
+GATE_PATH = re.compile(r"\((posedge|negedge) CLK => \(GCLK : EN\)\) = \(([-\d.]+), ([-\d.]+)\);")
+
+
+@pytest.fixture
+def clock_gate(tmp_path):
+    cells = {name: library.LIBRARY[name] for name in WITH_ARCS + ["rhc_detcg_1"]}
+    lib = write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells)
+    (model,) = write_all(lib, ROOT / "cells", tmp_path / "verilog", ["rhc_detcg_1"])
+    return lib, model
+
+
+def test_gate_paths_are_its_edge_delays(clock_gate):
+    lib, model = clock_gate
+    pin = parse(lib.read_text()).one("cell", "rhc_detcg_1").one("pin", "GCLK")
+    paths = GATE_PATH.findall(model.read_text())
+    assert [edge for edge, _, _ in paths] == ["posedge", "negedge"]
+    for (edge, rise, fall), timing in zip(paths, pin.named("timing")):
+        for text, kind in ((rise, "cell_rise"), (fall, "cell_fall")):
+            slews, loads, rows = table_values(timing.one(kind))
+            assert float(text) == rows[(len(slews) - 1) // 2][nearest(loads, SPECIFY_LOAD)]
+    checks = re.findall(r"\$(setup|hold)\((?:EN, )?(posedge|negedge) CLK(?:, EN)?, ([-\d.]+)\);",
+                        model.read_text())
+    assert [(task, edge) for task, edge, _ in checks] == [
+        ("setup", "posedge"), ("setup", "negedge"), ("hold", "posedge"), ("hold", "negedge")]
+
+
+def test_gate_model_starts_from_the_power_up_state():
+    text = (ROOT / "cells" / "rhc_detcg_1.v").read_text()
+    (value,) = re.findall(r"initial IQ = 1'b([01]);", text)
+    assert int(value) == library.LIBRARY["rhc_detcg_1"].storage.power_up.state
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_icarus_runs_the_gate_in_both_modes(clock_gate, tmp_path, defines):
+    # Un-gated from power-up GCLK follows CLK; one gated edge puts it on the complement.
+    _, model = clock_gate
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+    reg EN = 1, CLK = 0;
+    wire GCLK;
+    rhc_detcg_1 dut (.EN(EN), .CLK(CLK), .GCLK(GCLK));
+    initial begin
+        #2 $display("start %b", GCLK);
+        #3 CLK = 1; #2 $display("rise %b", GCLK);
+        #3 CLK = 0; #2 $display("fall %b", GCLK);
+        #1 EN = 0; #2 CLK = 1; #2 $display("gated %b", GCLK);
+        #1 EN = 1; #2 CLK = 0; #2 $display("C fall %b", GCLK);
+        #3 CLK = 1; #2 $display("C rise %b", GCLK);
+        $finish;
+    end
+endmodule
+""")
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH, so the model cannot be compiled"
+    done = subprocess.run([iverilog, "-g2012", "-gspecify", *defines, "-o", str(tmp_path / "a.out"),
+                           str(model), str(bench)], capture_output=True, text=True, timeout=120,
+                          stdin=subprocess.DEVNULL)
+    others = [line for line in done.stderr.splitlines() if not line.endswith(TIMING_CHECK_WARNING)]
+    assert done.returncode == 0 and not others and not done.stdout, done.stdout + done.stderr
+    ran = subprocess.run([shutil.which("vvp"), str(tmp_path / "a.out")], capture_output=True, text=True,
+                         timeout=120, stdin=subprocess.DEVNULL)
+    lines = [line for line in ran.stdout.splitlines() if line.split(" ")[0] in ("start", "rise", "fall", "gated", "C")]
+    assert lines == ["start 0", "rise 1", "fall 0", "gated 0", "C fall 1", "C rise 0"], ran.stdout

@@ -16,6 +16,9 @@ LOGIC_KINDS = ("tie", "combinational", "flipflop")
 DATA_WIDTH = 4
 # bits of each shift register: the dual-edge data path, and a few single-edge registers
 REGISTER_BITS = {"dual": 12, "single": 4}
+
+# dual-edge registers in each gated domain
+DOMAIN_BITS = {"A": 12, "B": 8}
 LIBERTY = ROOT / "lib" / "rhc__tt_025C_3v30.lib"
 OUT = ROOT / "build" / "block" / "rhc_block.v"
 
@@ -90,6 +93,12 @@ class Block:
             outputs = library.LIBRARY[instance.cell].outputs
             for pin, net in instance.pins:
                 (drivers if pin in outputs else loads)[net] += 1
+        # The routed block's LVS folds case, so EN_A and en_a would be one net there
+        folded = {}
+        for net in sorted(set(drivers) | set(loads)):
+            other = folded.setdefault(net.lower(), net)
+            if other != net:
+                raise BlockError(f"nets {other} and {net} differ only in case")
         for net in sorted(set(drivers) | set(loads)):
             if drivers[net] != 1:
                 raise BlockError(f"net {net} has {drivers[net]} drivers")
@@ -184,39 +193,97 @@ def add_chains(block, gates):
             net = add_stage(block, f"chain{k}_stage{s}", cell, net, f"Q[{k}]" if last else None)
 
 
-def add_shift_register(block, cell, gates, clock, bits=None):
-    """Registers of cell on the clock net, with links of the first 1, 2 and 3 chain units in turn."""
-    storage = library.LIBRARY[cell].storage
-    if storage is None or len(storage.data) != 1 or len(library.LIBRARY[cell].outputs) != 1:
+def register_pins(cell):
+    """(data, clock, output) pins of a one-bit register cell."""
+    info = library.LIBRARY[cell]
+    storage = info.storage
+    if storage is None or storage.toggles or len(storage.data) != 1 or len(info.outputs) != 1:
         raise BlockError(f"{cell} cannot be a shift register bit: it needs one data pin and one output")
-    bits = bits or REGISTER_BITS["dual" if storage.dual_edge else "single"]
-    (data,), (output,) = storage.data, library.LIBRARY[cell].outputs
-    prefix = cell.removeprefix("rhc_").rsplit("_", 1)[0]
+    (data,), (output,) = storage.data, info.outputs
+    return data, storage.clock, output
+
+
+def add_register_chain(block, cell, bits, gates, name):
+    """Registers of cell in a chain from NAME_IN to NAME_OUT, each on the clock net that bits
+    gives for it, with links of the first 1, 2 and 3 chain units in turn between them."""
+    data, clock_pin, output = register_pins(cell)
     units = chain_units(gates) if gates else []
-    block.port(f"{prefix.upper()}_IN", "input")
-    block.port(f"{prefix.upper()}_OUT", "output")
-    net = f"{prefix.upper()}_IN"
-    for k in range(bits):
-        last = k == bits - 1
-        q = f"{prefix.upper()}_OUT" if last else f"{prefix}_q{k}"
-        block.add(f"{prefix}_bit{k}", cell, **{data: net, storage.clock: clock, output: q})
+    block.port(f"{name}_IN", "input")
+    block.port(f"{name}_OUT", "output")
+    net = f"{name}_IN"
+    for k, (instance, clock) in enumerate(bits):
+        last = k == len(bits) - 1
+        q = f"{name}_OUT" if last else f"{instance}_Q"
+        block.add(instance, cell, **{data: net, clock_pin: clock, output: q})
         net = q
         if last or not units:
             continue
         stages = [stage for unit in islice(cycle(units), 1 + k % 3) for stage in unit]
         for s, stage in enumerate(stages):
-            net = add_stage(block, f"{prefix}_link{k}_stage{s}", stage, net)
+            net = add_stage(block, f"{instance}_link_stage{s}", stage, net)
+
+
+def add_shift_register(block, cell, gates, clock, bits=None):
+    """Registers of cell on one clock net: REGISTER_BITS of them by its edges."""
+    storage = library.LIBRARY[cell].storage
+    register_pins(cell)
+    bits = bits or REGISTER_BITS["dual" if storage.dual_edge else "single"]
+    prefix = cell.removeprefix("rhc_").rsplit("_", 1)[0]
+    add_register_chain(block, cell, [(f"{prefix}_bit{k}", clock) for k in range(bits)], gates,
+                       prefix.upper())
+
+
+def add_domains(block, clock_gate, register, enable, gates, clock):
+    """Gated domains A and B, each behind its own clock gate, whose enable comes from a register
+    on the main clock and whose GCLK reaches the domain through the strongest buffer.
+
+    One shift register runs through A's first half, all of B and A's second half, so one path
+    goes from A into B and one comes back.
+    """
+    gate_storage = library.LIBRARY[clock_gate].storage
+    (gate_output,) = library.LIBRARY[clock_gate].outputs
+    enable_data, enable_clock, enable_output = register_pins(enable)
+    buffers = [cell for cell in gates if not stage_pins(cell)[2]]
+    if not buffers:
+        raise BlockError("a gated domain needs a buffer to drive its clock net")
+    trees = {}
+    for domain in DOMAIN_BITS:
+        lower = domain.lower()
+        block.port(f"EN_{domain}", "input")
+        block.add(f"enable_{lower}", enable, **{enable_data: f"EN_{domain}", enable_clock: clock,
+                                                enable_output: f"gate_{lower}_enable"})
+        block.add(f"gate_{lower}", clock_gate, **{gate_storage.data[0]: f"gate_{lower}_enable",
+                                                  gate_storage.clock: clock,
+                                                  gate_output: f"gclk_{lower}"})
+        trees[domain] = add_stage(block, f"gclk_{lower}_driver", buffers[-1], f"gclk_{lower}",
+                                  f"gclk_{lower}_tree")
+    half = DOMAIN_BITS["A"] // 2
+    order = ([("A", k) for k in range(half)] + [("B", k) for k in range(DOMAIN_BITS["B"])]
+             + [("A", k) for k in range(half, DOMAIN_BITS["A"])])
+    bits = [(f"{domain.lower()}_bit{k}", trees[domain]) for domain, k in order]
+    add_register_chain(block, register, bits, gates, "DOMAIN")
 
 
 def build(cells=None):
     names = requested(logic_cells() if cells is None else cells)
-    ties = [name for name in names if library.LIBRARY[name].kind == "tie"]
-    gates = [name for name in names if library.LIBRARY[name].kind == "combinational"]
-    registers = [name for name in names if library.LIBRARY[name].kind == "flipflop"]
+    kinds = {name: library.LIBRARY[name].kind for name in names}
+    ties = [name for name in names if kinds[name] == "tie"]
+    gates = [name for name in names if kinds[name] == "combinational"]
+    flops = [name for name in names if kinds[name] == "flipflop"]
+    clock_gates = [name for name in flops if library.LIBRARY[name].storage.toggles]
+    registers = [name for name in flops if name not in clock_gates]
+    dual = [name for name in registers if library.LIBRARY[name].storage.dual_edge]
+    single = [name for name in registers if not library.LIBRARY[name].storage.dual_edge]
     block = Block(MODULE)
-    clock = add_clock(block, gates, registers)
+    clock = add_clock(block, gates, flops)
     if gates:
         add_chains(block, gates)
+    if clock_gates:
+        if not (dual and single):
+            raise BlockError(f"{clock_gates[0]} needs a dual-edge register for its domains and a "
+                             "single-edge one for their enables")
+        add_domains(block, clock_gates[0], dual[0], single[0], gates, clock)
+        registers = [name for name in registers if name not in (dual[0], single[0])]
     for cell in registers:
         add_shift_register(block, cell, gates, clock)
     add_ties(block, ties)

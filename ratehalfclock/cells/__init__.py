@@ -1,6 +1,6 @@
 """Cell generators, one module per family."""
 
-from ratehalfclock.cells import detff, dff, fill, inverter, tap, tie
+from ratehalfclock.cells import detcg, detff, dff, fill, inverter, tap, tie
 
 GENERATORS = {
     "rhc_tap_1": tap.tap,
@@ -14,6 +14,7 @@ GENERATORS = {
     "rhc_buf_4": lambda t: inverter.buffer(t, 4),
     "rhc_detff_1": detff.detff,
     "rhc_dff_1": dff.dff,
+    "rhc_detcg_1": detcg.detcg,
 }
 
 CELLS = list(GENERATORS)

@@ -150,6 +150,11 @@ def terminals(name, strips):
             seen.add(label)
 
 
+def shared_contacts(strips):
+    """Contacts with a gate on each side, which join two devices on their own."""
+    return {item.label for strip in strips for item in strip.items[1:-1] if isinstance(item, Contact)}
+
+
 def check_connections(name, strips, routes, pins):
     """Every net must come out as one piece once the routes are joined."""
     parent = {}
@@ -194,7 +199,7 @@ def check_connections(name, strips, routes, pins):
         pieces = {find(key) for key in keys}
         if len(pieces) > 1:
             raise WiringError(f"{name}: net {net} is left in {len(pieces)} pieces")
-        if len(keys) == 1 and net not in pinned:
+        if len(keys) == 1 and net not in pinned and keys[0] not in shared_contacts(strips):
             raise WiringError(f"{name}: net {net} reaches only {keys[0]}")
 
 

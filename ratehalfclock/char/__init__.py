@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ratehalfclock import ROOT, spice
-from ratehalfclock.char import logic, sequential, tables
+from ratehalfclock.char import gate, logic, sequential, tables
 from ratehalfclock.char.bench import NOMINAL_LOAD, NOMINAL_SLEW, Bench, grid
 from ratehalfclock.library import CORNERS
 
@@ -45,7 +45,8 @@ def plan(info, corner, netlist):
     if info.kind not in KINDS:
         raise tables.CharError(f"{info.name}: no characterisation for kind {info.kind!r}")
     if info.kind == "flipflop":
-        bench, jobs = sequential.plan_jobs(info, corner, netlist)
+        family = gate if info.storage.toggles else sequential
+        bench, jobs = family.plan_jobs(info, corner, netlist)
         return Plan(info, corner, bench, jobs)
     setting = CORNERS[corner]
     bench = Bench(info.name, corner, setting["process"], setting["vdd"], setting["temp"],
@@ -109,7 +110,8 @@ def assemble(plan, results):
         "runs": plan.runs,
     }
     if info.kind == "flipflop":
-        return sequential.assemble(plan, results, record)
+        family = gate if info.storage.toggles else sequential
+        return family.assemble(plan, results, record)
     record |= {"pins": {}, "arcs": [], "input_energy": {}, "leakage": [], "outputs_static": {}}
 
     def values(job, point):

@@ -20,6 +20,11 @@ INDEX_SLEW = (0.03, 0.1, 0.3, 1.0, 3.0)
 INDEX_LOAD_DRIVE_1 = (0.001, 0.005, 0.015, 0.04, 0.1)
 WORKLOAD_LOAD = 0.021
 
+# The clock gate's output inverter has three fingers of rhc_inv_1's devices, so it takes the loads
+# of drive 3 (3 to 300 fF). 16 rhc_detff_1 CLK pins are a grid point (45 fF), and a domain with
+# its wiring (45 to 60 fF) lies in the span above it.
+OUTPUT_FINGERS = {"rhc_detcg_1": 3}
+
 # Nominal point for pin capacitance and input energy
 NOMINAL_SLEW = INDEX_SLEW[2]
 NOMINAL_LOAD = WORKLOAD_LOAD
@@ -67,7 +72,7 @@ def drive(name):
     found = re.search(r"_(\d+)$", name)
     if not found:
         raise BenchError(f"{name} has no drive suffix")
-    return int(found.group(1))
+    return OUTPUT_FINGERS.get(name, int(found.group(1)))
 
 
 def grid(name):

@@ -124,9 +124,12 @@ class Reference:
 
 @dataclass
 class Outcome:
+    """A probe's verdict. A gate's probe where GCLK must hold gives its excursion instead of a delay."""
     passed: bool
     delay: float
     why: str
+    excursion: float = None
+    values: dict = None
 
 
 class ClockedBench:
@@ -228,34 +231,7 @@ class ClockedBench:
     def window_point(self, name, about, params, at, stop, before, after, load, edge, delay_from=None,
                      charge=None):
         """A transient measured over [at, stop] as the combinational bench measures its edge."""
-        half, low, high = (self.vdd * share for share in (DELAY_AT, SLEW_LOW, SLEW_HIGH))
-        start, end = f"{at:.9g}n", f"{stop:.9g}n"
-        out = node(self.output)
-        commands = [
-            f"meas tran {name}_qsupply INTEG i(vpwr) FROM={start} TO={end}",
-            f"meas tran {name}_isupply0 FIND i(vpwr) AT={start}",
-            f"meas tran {name}_isupply1 FIND i(vpwr) AT={end}",
-            f"meas tran {name}_{out}_v0 FIND v({out}) AT={start}",
-            f"meas tran {name}_{out}_v1 FIND v({out}) AT={end}",
-        ]
-        results = {"qsupply": f"{name}_qsupply", "isupply0": f"{name}_isupply0",
-                   "isupply1": f"{name}_isupply1", f"{self.output}.v0": f"{name}_{out}_v0",
-                   f"{self.output}.v1": f"{name}_{out}_v1"}
-        if charge:
-            commands.append(f"meas tran {name}_qin INTEG i(v{node(charge)}) FROM={start} TO={end}")
-            results["qin"] = f"{name}_qin"
-        if delay_from and before[self.output] != after[self.output]:
-            pin, pin_edge = delay_from
-            word = EDGE_WORD["rise" if after[self.output] else "fall"]
-            first, second = (low, high) if after[self.output] else (high, low)
-            commands += [
-                f"meas tran {name}_{out}_delay TRIG v({node(pin)}) VAL={half:.9g} TD={start} "
-                f"{EDGE_WORD[pin_edge]}=1 TARG v({out}) VAL={half:.9g} TD={start} {word}=1",
-                f"meas tran {name}_{out}_slew TRIG v({out}) VAL={first:.9g} TD={start} {word}=1 "
-                f"TARG v({out}) VAL={second:.9g} TD={start} {word}=1",
-            ]
-            results |= {f"{self.output}.delay": f"{name}_{out}_delay",
-                        f"{self.output}.slew": f"{name}_{out}_slew"}
+        commands, results = window_measures(name, self.vdd, self.output, at, stop, before, after, delay_from, charge)
         context = {"window": (at, stop), "before": before, "after": after, "load": load,
                    "edge": edge}
         return spice.Point(name, about, params, self.analysis(stop), commands, results, context)
@@ -403,3 +379,38 @@ def judge(values, reference, delay, probe, vdd):
     elif values["high"] > KEEP * vdd:
         return Outcome(False, delay, f"Q rises back to {values['high']:.4g} V before the next edge")
     return Outcome(True, delay, "")
+
+
+def window_measures(name, vdd, output, at, stop, before, after, delay_from=None, charge=None, quiet_at=None):
+    """Measures of supply charge, output levels and, where the output moves, its delay from
+    delay_from (pin, edge) and its slew, over [at, stop]. The supply current at the start is read
+    at quiet_at (default: at)."""
+    half, low, high = (vdd * share for share in (DELAY_AT, SLEW_LOW, SLEW_HIGH))
+    start, end = f"{at:.9g}n", f"{stop:.9g}n"
+    quiet = start if quiet_at is None else f"{quiet_at:.9g}n"
+    out = node(output)
+    commands = [
+        f"meas tran {name}_qsupply INTEG i(vpwr) FROM={start} TO={end}",
+        f"meas tran {name}_isupply0 FIND i(vpwr) AT={quiet}",
+        f"meas tran {name}_isupply1 FIND i(vpwr) AT={end}",
+        f"meas tran {name}_{out}_v0 FIND v({out}) AT={start}",
+        f"meas tran {name}_{out}_v1 FIND v({out}) AT={end}",
+    ]
+    results = {"qsupply": f"{name}_qsupply", "isupply0": f"{name}_isupply0",
+               "isupply1": f"{name}_isupply1", f"{output}.v0": f"{name}_{out}_v0",
+               f"{output}.v1": f"{name}_{out}_v1"}
+    if charge:
+        commands.append(f"meas tran {name}_qin INTEG i(v{node(charge)}) FROM={start} TO={end}")
+        results["qin"] = f"{name}_qin"
+    if delay_from and before[output] != after[output]:
+        pin, pin_edge = delay_from
+        word = EDGE_WORD["rise" if after[output] else "fall"]
+        first, second = (low, high) if after[output] else (high, low)
+        commands += [
+            f"meas tran {name}_{out}_delay TRIG v({node(pin)}) VAL={half:.9g} TD={start} "
+            f"{EDGE_WORD[pin_edge]}=1 TARG v({out}) VAL={half:.9g} TD={start} {word}=1",
+            f"meas tran {name}_{out}_slew TRIG v({out}) VAL={first:.9g} TD={start} {word}=1 "
+            f"TARG v({out}) VAL={second:.9g} TD={start} {word}=1",
+        ]
+        results |= {f"{output}.delay": f"{name}_{out}_delay", f"{output}.slew": f"{name}_{out}_slew"}
+    return commands, results

@@ -1,4 +1,5 @@
-"""Setup and hold of each flip-flop against a fixed sweep of D's offset: python -m ratehalfclock.char.constraints."""
+"""Setup and hold of each flip-flop and clock gate against a fixed sweep of the data pin's offset:
+python -m ratehalfclock.char.constraints."""
 
 import argparse
 import os
@@ -9,7 +10,8 @@ from pathlib import Path
 
 from ratehalfclock import ROOT, library, spice
 from ratehalfclock.char.bench import BenchError
-from ratehalfclock.char.clocked import ClockedBench, Probe, captured_value
+from ratehalfclock.char.clocked import KEEP, ClockedBench, Probe, captured_value
+from ratehalfclock.char.gatebench import GateBench, GateProbe
 from ratehalfclock.char.tables import CharError
 from ratehalfclock.liberty import LIB, LibertyError, library_name, parse, shown, table_values
 
@@ -39,11 +41,18 @@ class Entry:
     clock_slew: float
 
 
+# A clock gate is swept from both internal states (GCLK low and high before the edge)
+STATES = (0, 1)
+
+
 @dataclass
 class Sample:
+    """One probe of a sweep: the clock-to-output delay, or for a gate's probe where GCLK must
+    hold, GCLK's largest excursion from its held level (V)."""
     offset: float
     passed: bool
     delay: float
+    excursion: float = None
 
 
 def middle(values):
@@ -112,6 +121,20 @@ def crossing(samples, limit, where):
     Between the last passing sample and the first failing one the clock-to-Q is interpolated
     linearly. Where the failing probe has no clock-to-Q past the limit (Q never got there, or
     fell back), the crossing is taken halfway between the two."""
+    first_fail = verdicts(samples, where)
+    if first_fail is None:
+        raise CheckError(f"{where}: the sweep never crosses: it still passes at "
+                         f"{samples[-1].offset * 1000:.2f} ps")
+    good, bad = samples[first_fail - 1], samples[first_fail]
+    if bad.delay is None or bad.delay <= limit:
+        return (good.offset + bad.offset) / 2
+    share = (limit - good.delay) / (bad.delay - good.delay)
+    return good.offset + (bad.offset - good.offset) * share
+
+
+def verdicts(samples, where):
+    """The index of the first failing sample, from samples that run from high offsets (passing)
+    to low ones (failing), or None where every sample passes."""
     if not samples:
         raise CheckError(f"{where}: no samples")
     if not samples[0].passed:
@@ -119,17 +142,40 @@ def crossing(samples, limit, where):
                          f"{samples[0].offset * 1000:.2f} ps")
     first_fail = next((k for k, sample in enumerate(samples) if not sample.passed), None)
     if first_fail is None:
-        raise CheckError(f"{where}: the sweep never crosses: it still passes at "
-                         f"{samples[-1].offset * 1000:.2f} ps")
+        return None
     again = next((sample for sample in samples[first_fail:] if sample.passed), None)
     if again is not None:
         raise CheckError(f"{where}: the sweep passes again at {again.offset * 1000:.2f} ps after "
                          f"failing at {samples[first_fail].offset * 1000:.2f} ps")
+    return first_fail
+
+
+def hold_crossing(samples, limit, where):
+    """The offset at which GCLK's largest excursion from its held level reaches limit (V), from
+    samples that run from high offsets (passing) to low ones, interpolated linearly between the
+    last passing sample and the first failing one; None where every sample passes."""
+    first_fail = verdicts(samples, where)
+    if first_fail is None:
+        return None
     good, bad = samples[first_fail - 1], samples[first_fail]
-    if bad.delay is None or bad.delay <= limit:
-        return (good.offset + bad.offset) / 2
-    share = (limit - good.delay) / (bad.delay - good.delay)
+    if good.excursion is None or bad.excursion is None or not good.excursion <= limit < bad.excursion:
+        raise CheckError(f"{where}: excursions {good.excursion} and {bad.excursion} V do not bracket "
+                         f"the limit {limit:.4g} V")
+    share = (limit - good.excursion) / (bad.excursion - good.excursion)
     return good.offset + (bad.offset - good.offset) * share
+
+
+def larger_crossing(crossings, where):
+    """The larger of the internal states' crossings. A state whose whole sweep passed (None)
+    crosses below the sweep, so below any state that crosses inside it."""
+    inside = [value for value in crossings.values() if value is not None]
+    if not inside:
+        raise CheckError(f"{where}: the sweep never crosses from any internal state")
+    chosen = inside[0]
+    for value in inside[1:]:
+        if value > chosen:
+            chosen = value
+    return chosen
 
 
 def agrees(found, table, step=STEP_NS):
@@ -158,6 +204,43 @@ def sweep_steer(bench, group, entries):
     return steer
 
 
+def gate_sweep_steer(bench, group, entries, start):
+    """Sweeps of one timing group (both EN senses) of a clock gate from one internal state."""
+    test, edge = GROUPS[group]
+
+    def steer(session):
+        results = {}
+        for number, entry in enumerate(entries):
+            sense = SENSES[entry.table]
+            probe = GateProbe(test, edge, captured_value(test, sense), start, entry.clock_slew,
+                              entry.data_slew)
+            reference = bench.run_reference(session, f"r{number}", probe) if probe.toggles else None
+            samples = []
+            for step, offset in enumerate(offsets(entry.value)):
+                outcome = bench.run_probe(session, f"p{number}_{step}", replace(probe, offset=offset),
+                                          reference)
+                samples.append(Sample(offset, outcome.passed, outcome.delay, outcome.excursion))
+            results[entry.table] = (reference, samples)
+        return results
+
+    return steer
+
+
+def state_crossing(reference, samples, limit, where):
+    """One internal state's crossing: push-out where GCLK toggles, excursion where it holds."""
+    if reference is None:
+        return hold_crossing(samples, limit, where)
+    if verdicts(samples, where) is None:
+        return None
+    return crossing(samples, reference.limit, where)
+
+
+def bench_for(info, corner, netlist):
+    setting = library.CORNERS[corner]
+    family = GateBench if info.storage.toggles else ClockedBench
+    return family(info, corner, setting["process"], setting["vdd"], setting["temp"], netlist)
+
+
 def check(cells, corners, liberty_folder=LIB, netlists=None, groups=GROUPS, workers=None,
           run_root=RUN_ROOT, report=print):
     """Runs every sweep and returns the lines of each failure (none when all agree)."""
@@ -167,37 +250,53 @@ def check(cells, corners, liberty_folder=LIB, netlists=None, groups=GROUPS, work
     for name in cells:
         info = library.LIBRARY[name]
         for corner in corners:
-            setting = library.CORNERS[corner]
             path = Path(liberty_folder) / f"{library_name(corner)}.lib"
             entries, problems = read_entries(path, name, groups)
             failures += [f"{name} {corner}: {problem}" for problem in problems]
-            bench = ClockedBench(info, corner, setting["process"], setting["vdd"], setting["temp"],
-                                 netlists.get(name, EXTRACTED / f"{name}.spice"))
+            bench = bench_for(info, corner, netlists.get(name, EXTRACTED / f"{name}.spice"))
             body = bench.body()
             for group in groups:
                 chosen = [entry for entry in entries if entry.group == group]
                 if not chosen:
                     continue
-                job = spice.Job(name, corner, f"check_{group}", body, [],
-                                sweep_steer(bench, group, chosen))
-                jobs.append(job)
-                plans.append((name, corner, group, chosen, job))
+                if info.storage.toggles:
+                    state_jobs = {start: spice.Job(name, corner, f"check_{group}_from{start}", body, [],
+                                                   gate_sweep_steer(bench, group, chosen, start))
+                                  for start in STATES}
+                else:
+                    state_jobs = {None: spice.Job(name, corner, f"check_{group}", body, [],
+                                                  sweep_steer(bench, group, chosen))}
+                jobs += state_jobs.values()
+                plans.append((name, corner, group, chosen, state_jobs, bench.vdd))
     results = spice.run_all(jobs, workers=workers or os.cpu_count(), run_root=run_root) if jobs else {}
 
-    for name, corner, group, chosen, job in plans:
+    for name, corner, group, chosen, state_jobs, vdd in plans:
+        pin = library.LIBRARY[name].storage.data[0]
         for entry in chosen:
-            reference, samples = results[job.key][entry.table]
             where = f"{name} {corner} {group} {entry.table}"
             try:
-                found = crossing(samples, reference.limit, where)
+                if None in state_jobs:
+                    reference, samples = results[state_jobs[None].key][entry.table]
+                    found = crossing(samples, reference.limit, where)
+                    states = ""
+                else:
+                    crossings = {}
+                    for start, job in state_jobs.items():
+                        reference, samples = results[job.key][entry.table]
+                        crossings[start] = state_crossing(reference, samples, KEEP * vdd,
+                                                          f"{where} from GCLK={start}")
+                    found = larger_crossing(crossings, where)
+                    states = ", ".join(f"GCLK={start} " + ("below" if value is None else f"{value * 1000:.2f} ps")
+                                       for start, value in crossings.items())
+                    states = f" ({states})"
             except CheckError as error:
                 failures.append(str(error))
                 continue
             difference = found - entry.value
             verdict = "ok" if agrees(found, entry.value) else "FAIL"
-            report(f"{name} {corner} {group:13} {entry.table:15} D {entry.data_slew:g} ns, "
+            report(f"{name} {corner} {group:13} {entry.table:15} {pin} {entry.data_slew:g} ns, "
                    f"CLK {entry.clock_slew:g} ns: table {entry.value * 1000:8.2f} ps, "
-                   f"sweep {found * 1000:8.2f} ps, difference {difference * 1000:6.2f} ps  {verdict}")
+                   f"sweep {found * 1000:8.2f} ps, difference {difference * 1000:6.2f} ps  {verdict}{states}")
             if verdict != "ok":
                 failures.append(f"{where}: the sweep crosses at {found * 1000:.2f} ps, "
                                 f"{difference * 1000:+.2f} ps from the table's {entry.value * 1000:.2f} ps "

@@ -109,34 +109,39 @@ def constraint_steer(bench, test, edge, sense, slews):
     captured = captured_value(test, sense)
 
     def steer(session):
-        found = {}
-        values = {}
-        references = {}
-        order = snake(len(slews))
-        for index, (row, column) in enumerate(order):
-            data_slew, clock_slew = slews[row], slews[column]
-            tag = f"{row}{column}"
-            where = f"{session.job.label}, D slew {data_slew} ns, CLK slew {clock_slew} ns"
-            probe = Probe(test, edge, captured, clock_slew, data_slew)
+        return search_table(session, bench, slews, FIRST_BRACKET[test], "D",
+                            lambda clock_slew, data_slew: Probe(test, edge, captured, clock_slew, data_slew))
+
+    return steer
+
+
+def search_table(session, bench, slews, first, pin, make_probe, needs_reference=lambda probe: True):
+    """Bisects every point of one table in snake order, each from a bracket around its
+    neighbour's value; a probe that needs one is judged against its CLK slew's reference run."""
+    found = {}
+    values = {}
+    references = {}
+    order = snake(len(slews))
+    for index, (row, column) in enumerate(order):
+        data_slew, clock_slew = slews[row], slews[column]
+        where = f"{session.job.label}, {pin} slew {data_slew} ns, CLK slew {clock_slew} ns"
+        probe = make_probe(clock_slew, data_slew)
+        reference = None
+        if needs_reference(probe):
             if column not in references:
                 references[column] = bench.run_reference(session, f"r{column}", probe)
             reference = references[column]
-            if index == 0:
-                low, high = FIRST_BRACKET[test]
-            else:
-                low, high = bracket(values, order[index - 1], (row, column), slews)
-            count = itertools.count()
+        low, high = first if index == 0 else bracket(values, order[index - 1], (row, column), slews)
+        count = itertools.count()
 
-            def passes(offset):
-                name = f"p{tag}_{next(count)}"
-                return bench.run_probe(session, name, replace(probe, offset=offset), reference).passed
+        def passes(offset):
+            name = f"p{row}{column}_{next(count)}"
+            return bench.run_probe(session, name, replace(probe, offset=offset), reference).passed
 
-            result = search.bisect(passes, low, high, where)
-            found[(row, column)] = {"value": result.value, "steps": result.steps}
-            values[(row, column)] = result.value
-        return found
-
-    return steer
+        result = search.bisect(passes, low, high, where)
+        found[(row, column)] = {"value": result.value, "steps": result.steps}
+        values[(row, column)] = result.value
+    return found
 
 
 def bracket(values, previous, point, slews):
@@ -206,28 +211,7 @@ def assemble(plan, results, record):
     record["pins"] = {pin: record["pins"][pin] for pin in info.inputs}
     record["pins"][bench.output] = {"direction": "output", "function": info.outputs[bench.output]}
 
-    # clock-to-Q arcs, one for each capturing edge
-    slews, loads = grid(info.name)
-    for edge in storage.edges:
-        entry = {"pin": bench.output, "related_pin": bench.clock, "timing_type": EDGE_TYPES[edge],
-                 "index_slew": slews, "index_load": loads}
-        figures = {}
-        for sense in EDGES:
-            job = plan.job(edge_table(edge, sense, bench.clock, bench.output))
-            table = [[None] * len(loads) for _ in slews]
-            for row in range(len(slews)):
-                for column in range(len(loads)):
-                    point = next(p for p in job.points if p.name == f"s{row}l{column}")
-                    table[row][column] = tables.edge_figures(job.where(point.name), point,
-                                                             values(job, point), vdd, bench.output)
-            figures[sense] = table
-        for kind, key in (("cell", "delay"), ("transition", "slew"), ("energy", "energy")):
-            for sense in EDGES:
-                name = f"cell_{sense}" if kind == "cell" else f"{sense}_{kind}"
-                entry[name] = [[tables.tidy(cell[key]) for cell in row] for row in figures[sense]]
-        record["arcs"].append({key: entry[key] for key in (
-            "pin", "related_pin", "timing_type", "index_slew", "index_load", "cell_rise", "cell_fall",
-            "rise_transition", "fall_transition", "rise_energy", "fall_energy")})
+    record["arcs"] = clocked_arcs(plan, results)
 
     # setup and hold, one group for each test and capturing edge
     for test in TESTS:
@@ -245,10 +229,51 @@ def assemble(plan, results, record):
                                            for row in range(size)]
             record["constraints"].append(entry)
 
-    # leakage, one state for each D, CLK and stored value
+    record["leakage"] = leakage_states(plan, results)
+    return record
+
+
+def clocked_arcs(plan, results, check=None):
+    """One arc for each capturing edge, with the tables of both output senses. check(where,
+    point, values) may refuse a point before its figures are taken."""
+    info, bench = plan.info, plan.bench
+    vdd = bench.vdd
+    slews, loads = grid(info.name)
+    arcs = []
+    for edge in info.storage.edges:
+        entry = {"pin": bench.output, "related_pin": bench.clock, "timing_type": EDGE_TYPES[edge],
+                 "index_slew": slews, "index_load": loads}
+        figures = {}
+        for sense in EDGES:
+            job = plan.job(edge_table(edge, sense, bench.clock, bench.output))
+            found = results[job.key]
+            table = [[None] * len(loads) for _ in slews]
+            for row in range(len(slews)):
+                for column in range(len(loads)):
+                    point = next(p for p in job.points if p.name == f"s{row}l{column}")
+                    if check:
+                        check(job.where(point.name), point, found[point.name])
+                    table[row][column] = tables.edge_figures(job.where(point.name), point,
+                                                             found[point.name], vdd, bench.output)
+            figures[sense] = table
+        for kind, key in (("cell", "delay"), ("transition", "slew"), ("energy", "energy")):
+            for sense in EDGES:
+                name = f"cell_{sense}" if kind == "cell" else f"{sense}_{kind}"
+                entry[name] = [[tables.tidy(cell[key]) for cell in row] for row in figures[sense]]
+        arcs.append({key: entry[key] for key in (
+            "pin", "related_pin", "timing_type", "index_slew", "index_load", "cell_rise", "cell_fall",
+            "rise_transition", "fall_transition", "rise_energy", "fall_energy")})
+    return arcs
+
+
+def leakage_states(plan, results):
+    """Leakage of each static state; the output must sit at the stored value, the current steady."""
+    bench = plan.bench
+    vdd = bench.vdd
     job = plan.job("leakage")
+    states = []
     for point in job.points:
-        found = values(job, point)
+        found = results[job.key][point.name]
         where = job.where(point.name)
         stored = point.context["stored"]
         level = found[f"{bench.output}.v"]
@@ -260,5 +285,5 @@ def assemble(plan, results, record):
             raise tables.CharError(f"{where}: the supply current still moves from {early:.4g} A to "
                                    f"{late:.4g} A over the last ns")
         power = tables.leakage(where, found, vdd)
-        record["leakage"].append({"when": point.about, "power": tables.tidy(power)})
-    return record
+        states.append({"when": point.about, "power": tables.tidy(power)})
+    return states

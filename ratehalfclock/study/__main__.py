@@ -1,4 +1,4 @@
-"""python -m ratehalfclock.study [-j N] [--cells ...] [--corners ...] [--schematic] [--lib FOLDER]"""
+"""python -m ratehalfclock.study [-j N] [--cells ...] [--gates ...] [--corners ...] [--schematic] [--lib FOLDER]"""
 
 import argparse
 import json
@@ -10,7 +10,7 @@ from pathlib import Path
 from ratehalfclock import ROOT, spice
 from ratehalfclock.library import CORNERS, LIBRARY
 from ratehalfclock.liberty import shown
-from ratehalfclock.study import StudyError, bench, estimate, lookup, netlist, report
+from ratehalfclock.study import StudyError, bench, estimate, gate, lookup, netlist, report
 from ratehalfclock.study.bench import CASES, CLOCK_BUFFER, DATA_BUFFER, Circuit, Clocking
 from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT, Check
 from ratehalfclock.study.workload import LOAD_FF, WorkloadError, largest_tcq
@@ -23,7 +23,12 @@ WORKERS = 4
 
 
 def flipflops():
-    return [name for name, info in LIBRARY.items() if info.kind == "flipflop"]
+    return [name for name, info in LIBRARY.items() if is_flipflop(info)]
+
+
+def is_flipflop(info):
+    """A flip-flop stores its data pin. A clock gate's next state reads its own stored bit."""
+    return info.kind == "flipflop" and info.storage.next_state.strip() in info.storage.data
 
 
 def circuits(cells, schematic):
@@ -32,11 +37,27 @@ def circuits(cells, schematic):
     found = {}
     for cell in cells:
         info = LIBRARY.get(cell)
-        if info is None or info.kind != "flipflop":
+        if info is None or not is_flipflop(info):
             raise StudyError(f"{cell} is not a flip-flop of the library")
         paths = {name: folder / f"{name}.spice" for name in (cell, CLOCK_BUFFER, DATA_BUFFER)}
         subcircuits = {name: netlist.read(path, name) for name, path in paths.items()}
         circuit = Circuit(info, paths, subcircuits)
+        circuit.probes()
+        found[cell] = circuit
+    return found
+
+
+def gate_circuits(gates, schematic):
+    """Each gate's GateCircuit, with the netlists of the gate, its drivers and its load read."""
+    folder = SCHEMATICS if schematic else EXTRACTED
+    found = {}
+    for cell in gates:
+        if cell not in gate.GATES:
+            raise StudyError(f"{cell} is not a clock gate of the study")
+        names = (cell, CLOCK_BUFFER, DATA_BUFFER, gate.LOAD_CELL)
+        paths = {name: folder / f"{name}.spice" for name in names}
+        subcircuits = {name: netlist.read(path, name) for name, path in paths.items()}
+        circuit = gate.GateCircuit(cell, paths, subcircuits)
         circuit.probes()
         found[cell] = circuit
     return found
@@ -122,23 +143,40 @@ def corner_figures(circuit, corner, waveforms, library):
             "checks": checks}
 
 
-def run(cells, corners, workers, schematic=False, lib_folder=lookup.LIB, run_root=RUN_ROOT):
+def run(cells, corners, workers, schematic=False, lib_folder=lookup.LIB, run_root=RUN_ROOT, gates=()):
+    """Flip-flop figures {(cell, corner): figures}, and the gates' alike."""
     found = circuits(cells, schematic)
+    found_gates = gate_circuits(gates, schematic)
     libraries = {corner: lookup.read_library(lookup.library_path(corner, lib_folder), corner) for corner in corners}
     for corner, library in libraries.items():
-        for cell in [*cells, CLOCK_BUFFER]:
+        for cell in [*cells, *gates, CLOCK_BUFFER, *([gate.LOAD_CELL] if gates else [])]:
             library.cell(cell)
 
     jobs = {(cell, corner, case): circuit.job(corner, case)
             for cell, circuit in found.items() for corner in corners for case in CASES}
-    spice.run_all(list(jobs.values()), workers=workers, run_root=run_root)
+    gate_jobs = {}
+    for cell, circuit in found_gates.items():
+        for corner in corners:
+            lumped = gate.lumped_pf(libraries[corner])
+            for load in gate.LOADS:
+                for phase in gate.PHASES:
+                    gate_jobs[(cell, corner, load, phase)] = circuit.job(corner, phase,
+                                                                         lumped if load == "lumped" else None)
+    # the gate's runs are the longest, so they start first
+    spice.run_all([*gate_jobs.values(), *jobs.values()], workers=workers, run_root=run_root)
 
     results = {}
     for cell, circuit in found.items():
         for corner in corners:
             waveforms = {case: Path(run_root) / jobs[(cell, corner, case)].key / bench.WAVEFORM for case in CASES}
             results[(cell, corner)] = corner_figures(circuit, corner, waveforms, libraries[corner])
-    return results
+    gate_results = {}
+    for cell, circuit in found_gates.items():
+        for corner in corners:
+            waveforms = {(load, phase): Path(run_root) / gate_jobs[(cell, corner, load, phase)].key / gate.WAVEFORM
+                         for load in gate.LOADS for phase in gate.PHASES}
+            gate_results[(cell, corner)] = gate.corner_figures(circuit, corner, waveforms, libraries[corner])
+    return results, gate_results
 
 
 def revision():
@@ -153,8 +191,37 @@ def revision():
     return commit, bool(status.strip())
 
 
-def record(results):
-    """The figures as JSON: energies in fJ per bit, capacitances in fF, times in ns."""
+def checks_record(checks):
+    return {name: {"measured": check.measured, "reference": check.reference, "ratio": check.ratio,
+                   "limit": check.limit, "passed": check.passed}
+            for name, check in checks.items()}
+
+
+def gate_record(gate_results):
+    """The gates' figures: times in ns, energies in fJ per CLK cycle, capacitances in fF."""
+    rows = []
+    for (cell, corner), found in gate_results.items():
+        rows.append({
+            "gate": cell, "corner": corner,
+            "delta_ns": found["delays"], "liberty_delta_ns": found["liberty_deltas"],
+            "lumped_delta_ns": found["lumped_delays"],
+            "delta_limits": {name: {"limit": limit, "nearest": nearest}
+                             for name, (limit, nearest) in found["delta_limits"].items()},
+            "spread_ns": found["entry"].spread, "clock_slew_ns": found["clock_slew"],
+            "load_ff": found["load"] * 1e15, "liberty_load_ff": found["liberty_load"] * 1e15,
+            "energy_gated_fj": found["energy_gated"] * 1e15, "gated_hand_fj": found["gated_hand"] * 1e15,
+            "energy_ungated_fj": {mode: value * 1e15 for mode, value in found["energy_ungated"].items()},
+            "ungated_hand_fj": {mode: value * 1e15 for mode, value in found["ungated_hand"].items()},
+            "load_share_fj": {mode: value * 1e15 for mode, value in found["load_share"].items()},
+            "latency_ns": found["latency"], "latency_hand_ns": found["latency_hand"],
+            "area_um2": found["entry"].area,
+            "checks": checks_record(found["checks"]),
+        })
+    return rows
+
+
+def record(results, gate_results=None):
+    """The figures as JSON: energies in fJ per bit, capacitances in fF, times in ns; then the gates'."""
     rows = []
     for (cell, corner), found in results.items():
         rows.append({
@@ -175,20 +242,22 @@ def record(results):
                                        for (edge, sense), value in found["measured_tcq"].items()},
             "area_um2": found["entry"].area, "clock_to_q_ns": found["entry"].clock_to_q,
             "d_to_q_ns": found["entry"].data_to_output,
-            "checks": {name: {"measured": check.measured, "reference": check.reference, "ratio": check.ratio,
-                              "limit": check.limit, "passed": check.passed}
-                       for name, check in found["checks"].items()},
+            "checks": checks_record(found["checks"]),
         })
+    rows += gate_record(gate_results or {})
     return json.dumps(rows, indent=1) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ratehalfclock.study",
-        description="Runs the clock bench of every flip-flop at both corners and writes build/study/study.md, "
-                    "study.json and clock_energy.svg.")
+        description="Runs the clock bench of every flip-flop and the gate bench of every clock gate at both "
+                    "corners and writes build/study/study.md, study.json and clock_energy.svg.")
     parser.add_argument("-j", "--jobs", type=int, default=WORKERS, help="ngspice workers")
-    parser.add_argument("--cells", nargs="+", help="flip-flops (default: every flip-flop of the library)")
+    parser.add_argument("--cells", nargs="+", default=[],
+                        help="flip-flops (default, with no --gates: every flip-flop of the library)")
+    parser.add_argument("--gates", nargs="+", default=[],
+                        help="clock gates (default, with no --cells: every gate of the study)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--schematic", action="store_true", help="simulate cells/NAME.spice, not the extraction")
     parser.add_argument("--lib", type=Path, default=lookup.LIB, help="folder of the Liberty files")
@@ -201,27 +270,32 @@ def main(argv=None):
     targets = [OUT / name for name in ("study.md", "study.json", "clock_energy.svg")]
     for target in targets:
         target.unlink(missing_ok=True)
+    cells, gates = args.cells, args.gates
+    if not cells and not gates:
+        cells, gates = flipflops(), list(gate.GATES)
     try:
-        results = run(args.cells or flipflops(), args.corners, args.jobs, args.schematic, args.lib, RUN_ROOT)
-        failed = [check for found in results.values() for check in found["checks"].values() if not check.passed]
+        results, gate_results = run(cells, args.corners, args.jobs, args.schematic, args.lib, RUN_ROOT, gates)
+        checks = [check for found in [*results.values(), *gate_results.values()] for check in found["checks"].values()]
+        failed = [check for check in checks if not check.passed]
         commit, dirty = revision()
     except (StudyError, spice.SpiceError) as err:
         print(f"study: {err}", file=sys.stderr)
         return 1
 
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "study.json").write_text(record(results))
-    for found in results.values():
-        for check in found["checks"].values():
-            print(f"{'pass' if check.passed else 'FAIL'}  {check.name}: ratio {check.ratio:.3f}, "
-                  f"limit {check.limit:g}")
+    (OUT / "study.json").write_text(record(results, gate_results))
+    for check in checks:
+        print(f"{'pass' if check.passed else 'FAIL'}  {check.name}: ratio {check.ratio:.3f}, limit {check.limit:g}")
     if failed:
         print(f"study: {len(failed)} checks failed; figures in {shown(OUT / 'study.json')}, no report",
               file=sys.stderr)
         return 1
-    (OUT / "study.md").write_text(report.markdown(results, command.strip(), commit, dirty, args.schematic))
-    (OUT / "clock_energy.svg").write_text(report.chart(results))
-    print(f"wrote {', '.join(shown(target) for target in targets)} in {time.monotonic() - began:.0f} s "
+    (OUT / "study.md").write_text(report.markdown(results, command.strip(), commit, dirty, args.schematic,
+                                                  gate_results))
+    if results:
+        (OUT / "clock_energy.svg").write_text(report.chart(results))
+    written = [target for target in targets if target.exists()]
+    print(f"wrote {', '.join(shown(target) for target in written)} in {time.monotonic() - began:.0f} s "
           f"with {args.jobs} workers")
     return 0
 

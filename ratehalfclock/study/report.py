@@ -1,4 +1,4 @@
-"""The study's ranked table, its report in Markdown and a bar chart of clock energy per bit in SVG."""
+"""The study's ranked tables, its report in Markdown and a bar chart of clock energy per bit in SVG."""
 
 from dataclasses import dataclass
 from html import escape
@@ -6,6 +6,9 @@ from html import escape
 from ratehalfclock.library import CORNERS, info
 from ratehalfclock.study.bench import COPIES, LOAD_FF, WINDOW_BITS
 from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT
+from ratehalfclock.study.gate import DELTA_LIMIT, ENABLE_NS, GATED_NS, PHASES, UNGATED_NS, cycles
+
+DELTA_NAMES = ("RR", "FF", "RF", "FR")
 from ratehalfclock.study.lookup import SENSES
 
 
@@ -35,6 +38,12 @@ def rank(entries):
     whose energies read the same are ordered by area."""
     return sorted(entries, key=lambda entry: (float(femto(entry.clock_energy)), entry.area, entry.clock_to_q,
                                              entry.data_to_output, entry.cell))
+
+
+def rank_gates(entries):
+    """Δ spread as printed, then un-gated energy as printed, area, un-gating latency and the name."""
+    return sorted(entries, key=lambda entry: (float(pico(entry.spread)), float(femto(entry.energy)), entry.area,
+                                             entry.latency, entry.cell))
 
 
 def savings(entries):
@@ -70,25 +79,42 @@ def mean(by_level):
     return (by_level[0] + by_level[1]) / 2
 
 
-def markdown(results, command, commit, dirty, schematic):
-    """results: {(cell, corner): figures}, as __main__ assembles them."""
-    cells = list(dict.fromkeys(cell for cell, _ in results))
-    corners = list(dict.fromkeys(corner for _, corner in results))
+def markdown(results, command, commit, dirty, schematic, gate_results=None):
+    """results and gate_results: {(cell, corner): figures}, as __main__ assembles them."""
+    gate_results = gate_results or {}
     netlists = ("the schematics (cells/NAME.spice)" if schematic
                 else "the extracted netlists (build/extracted/NAME.spice)")
     tree = " The tree had uncommitted changes." if dirty else ""
+    corners = list(dict.fromkeys(corner for _, corner in [*results, *gate_results]))
+    studied = " and ".join(word for word, found in (("flip-flop", results), ("clock gate", gate_results)) if found)
     lines = [
-        "# Flip-flop study",
+        "# Flip-flop and clock gate study",
         "",
-        f"Every flip-flop below was simulated with ngspice on {netlists} at equal throughput, "
-        f"100 Mbit/s, with {COPIES} copies on one rhc_buf_4 driven from an ideal clock source and Q of "
-        f"each copy into {LOAD_FF:g} fF. A dual-edge cell runs at a 50 MHz clock and a single-edge cell at "
-        f"100 MHz. The report was written by `{command}` on commit {commit}.{tree}",
+        f"Every {studied} below was simulated with ngspice on {netlists}. "
+        f"The report was written by `{command}` on commit {commit}.{tree}",
         "",
         "Corners run: " + ", ".join(f"{corner} ({CORNERS[corner]['process']}, {CORNERS[corner]['vdd']:g} V, "
                                    f"{CORNERS[corner]['temp']:g} C)" for corner in corners) + ".",
+    ]
+    if results:
+        lines += flipflop_sections(results)
+    if gate_results:
+        lines += gate_sections(gate_results)
+    return "\n".join(lines) + "\n"
+
+
+def flipflop_sections(results):
+    cells = list(dict.fromkeys(cell for cell, _ in results))
+    corners = list(dict.fromkeys(corner for _, corner in results))
+    lines = [
         "",
-        "## Ranking",
+        "## Flip-flops",
+        "",
+        f"The flip-flops run at equal throughput, 100 Mbit/s, with {COPIES} copies on one rhc_buf_4 driven from "
+        f"an ideal clock source and Q of each copy into {LOAD_FF:g} fF. A dual-edge cell runs at a 50 MHz clock "
+        "and a single-edge cell at 100 MHz.",
+        "",
+        "### Ranking",
         "",
         "The flip-flops are ranked by clock energy per bit, then by area, clock-to-Q and D-to-Q. "
         "D-to-Q is the largest setup plus clock-to-Q over the capturing edges and the two senses of D, "
@@ -107,7 +133,7 @@ def markdown(results, command, commit, dirty, schematic):
 
     lines += [
         "",
-        "## Clock energy and clock-pin capacitance",
+        "### Clock energy and clock-pin capacitance",
         "",
         f"D of every copy is held by one source. The clock energy is what the buffer's supply and the "
         f"cells' supply give over {WINDOW_BITS} bit times after two bits of start-up, divided by "
@@ -144,7 +170,7 @@ def markdown(results, command, commit, dirty, schematic):
 
     lines += [
         "",
-        "## Total energy",
+        "### Total energy",
         "",
         "The same bench runs the pattern 1111010110010000, D of each copy through its own rhc_buf_1. "
         "Those drivers have a supply of their own, which is not counted. The energy of one whole "
@@ -161,7 +187,7 @@ def markdown(results, command, commit, dirty, schematic):
 
     lines += [
         "",
-        "## Timing",
+        "### Timing",
         "",
         "Clock-to-Q, setup and hold are read from the Liberty of each corner and interpolated at a "
         f"{LOAD_FF:g} fF load and at the slews measured on the pattern: CLK at the pin of one of the "
@@ -189,7 +215,109 @@ def markdown(results, command, commit, dirty, schematic):
                     "D slew, rise / fall (ps)",
                     "clock-to-Q, rise (ps)", "simulated", "clock-to-Q, fall (ps)", "simulated",
                     "setup, rise (ps)", "setup, fall (ps)", "hold, rise (ps)", "hold, fall (ps)"], rows)
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def gate_sections(gate_results):
+    cells = list(dict.fromkeys(cell for cell, _ in gate_results))
+    corners = list(dict.fromkeys(corner for _, corner in gate_results))
+    lines = [
+        "",
+        "## Clock gates",
+        "",
+        f"Each gate drives the CLK pins of {COPIES} rhc_detff_1 (D held at 0) from GCLK, with CLK at 50 MHz "
+        "through rhc_buf_4 from an ideal source and EN through rhc_buf_1. EN is low from power-up, so GCLK "
+        f"holds low, and rises in the middle of a CLK phase ({ENABLE_NS['high']:g} ns in the CLK-high phase, "
+        f"{ENABLE_NS['low']:g} ns in the CLK-low phase, one run each). Raised in the CLK-high phase, the next CLK "
+        "edge is a fall, GCLK rises with it and from then on follows the complement of CLK (mode C, which gives "
+        "Δ_RF and Δ_FR). Raised in the CLK-low phase, GCLK follows CLK (mode F, Δ_RR and Δ_FF). Each Δ is the "
+        f"mean over {cycles(UNGATED_NS)} cycles from the 50 % crossing of CLK at the gate's pin to that of GCLK, "
+        "and the spread is the largest Δ less the smallest. The un-gating latency runs from EN's 50 % crossing "
+        "at the gate's pin to GCLK's first.",
+        "",
+        "The gates are ranked by Δ spread, then by un-gated energy per CLK cycle (the mean of both modes), "
+        "area and the longer un-gating latency of the two phases. The wait gate rhc_detcgw_1 will join this "
+        "table once it is drawn. It follows CLK only, so it will have Δ_RR and Δ_FF but no Δ_RF or Δ_FR.",
+    ]
+    for corner in corners:
+        entries = rank_gates([gate_results[(cell, corner)]["entry"] for cell in cells
+                              if (cell, corner) in gate_results])
+        rows = [[str(place), entry.cell, pico(entry.spread), femto(entry.energy), f"{entry.area:.2f}",
+                 pico(entry.latency)] for place, entry in enumerate(entries, start=1)]
+        lines += ["", f"{corner}:", ""]
+        lines += table(["rank", "cell", "Δ spread (ps)", "un-gated energy per cycle (fJ)", "area (um2)",
+                        "un-gating latency (ps)"], rows)
+
+    lines += [
+        "",
+        "### Edge delays",
+        "",
+        "The load is the charge into the 16 CLK pins over each GCLK edge divided by VDD. The Liberty's Δ "
+        "were taken into a plain capacitor, and the pins' own switching moves Δ by a few per cent, so the "
+        "check against the Liberty runs the same two cases once more with GCLK into one capacitor of 16 times "
+        "the Liberty's rhc_detff_1 CLK pin capacitance. Each of those Δ is compared with the gate's Liberty "
+        "at that capacitance and at the CLK slew measured at the gate's pin (20 to 80 %). It must lie within "
+        f"{DELTA_LIMIT:g} of the Liberty's Δ either way, and within the square root of that Δ's ratio to its "
+        "nearest neighbour in the Liberty, so that it lies nearer its own Δ than any other and a Δ taken "
+        "from a swapped edge fails. The limit column gives the tighter of the two.",
+        "",
+    ]
+    rows = []
+    for (cell, corner), found in gate_results.items():
+        delays = found["delays"]
+        rows.append([cell, corner, f"{found['load'] * 1e15:.1f}", *(pico(delays[name]) for name in DELTA_NAMES),
+                     pico(found["entry"].spread)])
+    lines += table(["cell", "corner", "load (fF)", *(f"Δ_{name} (ps)" for name in DELTA_NAMES), "spread (ps)"], rows)
+    lines.append("")
+    rows = []
+    for (cell, corner), found in gate_results.items():
+        lumped, liberty = found["lumped_delays"], found["liberty_deltas"]
+        for name in DELTA_NAMES:
+            limit, nearest = found["delta_limits"][name]
+            rows.append([cell, corner, f"{found['liberty_load'] * 1e15:.1f}",
+                         f"{pico(found['clock_slew']['rise'])} / {pico(found['clock_slew']['fall'])}", f"Δ_{name}",
+                         pico(lumped[name]), pico(liberty[name]), ratio(found["checks"][f"delta_{name}"]),
+                         f"{limit:.4f}", f"Δ_{nearest} ({pico(liberty[nearest])})"])
+    lines += table(["cell", "corner", "capacitor (fF)", "CLK slew, rise / fall (ps)", "Δ", "simulated (ps)",
+                    "Liberty (ps)", "ratio", "limit", "nearest in the Liberty (ps)"], rows)
+
+    lines += [
+        "",
+        "### Energy and un-gating latency",
+        "",
+        f"The energy is what the gate's own supply gives per CLK cycle, over {cycles(GATED_NS)} cycles while "
+        f"gated and over {cycles(UNGATED_NS)} un-gated cycles in each mode. The clock buffer, the EN driver and "
+        "the 16 flip-flops have supplies of their own, which are not counted. The un-gated energy includes the "
+        "charge that GCLK puts into the 16 CLK pins at each rise, which is also shown apart as VDD times the "
+        "charge through the GCLK wire. The hand figure is C V^2 for each rise of every net of the gate but CLK "
+        "and EN, with wiring from the netlist and the devices' gate and junction capacitance, plus 16 times "
+        "the CLK net of rhc_detff_1's netlist at each GCLK rise. The ratios must lie within "
+        f"{ENERGY_LIMIT:g} either way. Each latency is checked against the time from EN to the next CLK edge "
+        "plus the Liberty's Δ of that edge (Δ_FR after the CLK-high phase, Δ_RR after the CLK-low phase), "
+        f"within {TIMING_LIMIT:g}.",
+        "",
+    ]
+    rows = []
+    for (cell, corner), found in gate_results.items():
+        checks = found["checks"]
+        row = [cell, corner, femto(found["energy_gated"]), femto(found["gated_hand"]), ratio(checks["energy_gated"])]
+        for mode in ("F", "C"):
+            row += [femto(found["energy_ungated"][mode]), femto(found["load_share"][mode]),
+                    femto(found["ungated_hand"][mode]), ratio(checks[f"energy_{mode}"])]
+        rows.append(row)
+    lines += table(["cell", "corner", "gated (fJ)", "C V^2 (fJ)", "ratio", "mode F (fJ)", "of which CLK pins (fJ)",
+                    "C V^2 (fJ)", "ratio", "mode C (fJ)", "of which CLK pins (fJ)", "C V^2 (fJ)", "ratio"], rows)
+    lines.append("")
+    rows = []
+    for (cell, corner), found in gate_results.items():
+        row = [cell, corner]
+        for phase in PHASES:
+            row += [pico(found["latency"][phase]), pico(found["latency_hand"][phase]),
+                    ratio(found["checks"][f"latency_{phase}"])]
+        rows.append(row)
+    lines += table(["cell", "corner", "latency, EN in CLK-high (ps)", "next edge + Liberty Δ (ps)", "ratio",
+                    "latency, EN in CLK-low (ps)", "next edge + Liberty Δ (ps)", "ratio"], rows)
+    return lines
 
 
 CHART_COLOURS = ("#3b6ea5", "#c8553d", "#6a994e", "#8d6a9f")

@@ -12,7 +12,7 @@ export SC_LEF = $(RHC_ROOT)/build/block/rhc_cells.lef
 export LIB_FILES = $(RHC_ROOT)/build/lib/rhc__tt_025C_3v30.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(RHC_ROOT)/build/gds/*.gds)) $(ADDITIONAL_GDS)
 # Yosys reads clocked_on_also as a rising-edge flop, so it must never map onto a dual-edge cell
-export DONT_USE_CELLS = rhc_detff_1
+export DONT_USE_CELLS = rhc_detff_1 rhc_detcg_1
 export FILL_CELLS = rhc_fill_2 rhc_fill_1
 
 # synthesis is skipped, but the flow still asks for these

@@ -1,4 +1,4 @@
-/* A made-up library for the study's tests: two flip-flops and the clock buffer, with round figures. */
+/* A made-up library for the study's tests: two flip-flops, the clock buffer and a clock gate, with round figures. */
 library (rhc__tt_025C_3v30) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -343,6 +343,49 @@ library (rhc__tt_025C_3v30) {
           index_1 ("0.03, 0.3");
           index_2 ("0.01, 0.1");
           values ("0.2, 0.3", "0.2, 0.3");
+        }
+      }
+    }
+  }
+
+  cell (rhc_detcg_1) {
+    area : 60;
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (EN) {
+      direction : input;
+    }
+    pin (GCLK) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : CLK;
+        timing_type : rising_edge;
+        cell_rise (delay_2) {
+          index_1 ("0.03, 0.3");
+          index_2 ("0.01, 0.1");
+          values ("0.512, 0.602", "0.512, 0.602");
+        }
+        cell_fall (delay_2) {
+          index_1 ("0.03, 0.3");
+          index_2 ("0.01, 0.1");
+          values ("0.412, 0.502", "0.412, 0.502");
+        }
+      }
+      timing () {
+        related_pin : CLK;
+        timing_type : falling_edge;
+        cell_rise (delay_2) {
+          index_1 ("0.03, 0.3");
+          index_2 ("0.01, 0.1");
+          values ("0.462, 0.552", "0.462, 0.552");
+        }
+        cell_fall (delay_2) {
+          index_1 ("0.03, 0.3");
+          index_2 ("0.01, 0.1");
+          values ("0.442, 0.532", "0.442, 0.532");
         }
       }
     }

@@ -26,12 +26,16 @@ Process tt, 3.3 V, 25 C.
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK rise to Q | 899 | 775 | 0.183 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK fall to Q | 861 | 864 | 0.183 |
 | rhc_dff_1 | Q = D, loaded on CLK | 41.0256 | D 9.92, CLK 2.79 | CLK rise to Q | 849 | 1250 | 0.144 |
+| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.27, CLK 2.67 | CLK rise to GCLK | 882 | 789 | 0.327 |
+| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.27, CLK 2.67 | CLK fall to GCLK | 831 | 879 | 0.327 |
 
 | cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 899 | 775 | 5 | 67 | 103 | -32 |
 | rhc_detff_1 | CLK fall | 861 | 864 | 101 | -155 | -26 | 257 |
 | rhc_dff_1 | CLK rise | 849 | 1250 | 90 | 98 | 21 | -60 |
+| rhc_detcg_1 | CLK rise | 882 | 789 | 856 | 341 | -323 | -153 |
+| rhc_detcg_1 | CLK fall | 831 | 879 | 876 | 363 | -147 | 42 |
 
 ## ss_100C_3v00
 
@@ -51,9 +55,13 @@ Process ss, 3 V, 100 C.
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK rise to Q | 1269 | 1097 | 0.529 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK fall to Q | 1197 | 1212 | 0.529 |
 | rhc_dff_1 | Q = D, loaded on CLK | 41.0256 | D 9.69, CLK 2.74 | CLK rise to Q | 1208 | 1721 | 0.458 |
+| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.17, CLK 2.62 | CLK rise to GCLK | 1251 | 1120 | 1.02 |
+| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.17, CLK 2.62 | CLK fall to GCLK | 1155 | 1243 | 1.02 |
 
 | cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 1269 | 1097 | -73 | 69 | 216 | -6 |
 | rhc_detff_1 | CLK fall | 1197 | 1212 | 135 | -221 | -45 | 356 |
 | rhc_dff_1 | CLK rise | 1208 | 1721 | 54 | 101 | 110 | -35 |
+| rhc_detcg_1 | CLK rise | 1251 | 1120 | 1236 | 422 | -495 | -115 |
+| rhc_detcg_1 | CLK fall | 1155 | 1243 | 1328 | 535 | -273 | 55 |
