@@ -7,7 +7,7 @@ INSTALLED = $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG = signoff/rhc.toml
 
-.PHONY: all cells lef extract char lib verilog datasheet constraints study views block test signoff pending clean
+.PHONY: all cells lef extract char lib verilog datasheet constraints study views block proof test signoff pending clean
 
 # tools, kit and flow first, so that a missing one stops the run in one line
 ifneq ($(filter-out pending clean,$(or $(MAKECMDGOALS),all)),)
@@ -69,6 +69,20 @@ block: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.block.flow -j $(JOBS)
 	$(PYTHON) -m ratehalfclock.block.masters $(FINAL).odb
 	klayout -zz -rd gds=$(FINAL).gds -rd png=build/block/rhc_block.png -r ratehalfclock/block/picture.py
+
+# the dual-edge checker against OpenSTA on the routed block, and the tightest-condition run
+PROOF_CORNERS = tt_025C_3v30 ss_100C_3v00
+PROOF_DUTIES = 0.4 0.5 0.6
+proof: $(INSTALLED)
+	set -e; for corner in $(PROOF_CORNERS); do \
+	  for mode in F C; do $(PYTHON) -m ratehalfclock.proof.dump --mode $$mode --corner $$corner; done; \
+	  for duty in $(PROOF_DUTIES); do \
+	    $(PYTHON) -m ratehalfclock.proof.reference --corner $$corner --duty $$duty; \
+	    $(PYTHON) -m ratehalfclock.proof.tightest --corner $$corner --duty $$duty; \
+	    $(PYTHON) -m ratehalfclock.checker --corner $$corner --duty $$duty; \
+	  done; \
+	done
+	$(PYTHON) -m ratehalfclock.proof.report --corners $(PROOF_CORNERS) --duties $(PROOF_DUTIES)
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -70,7 +70,14 @@ serious and m for minor.
      - A Liberty file in tests/cases whose gate arcs differ by 100 ps in
        rise_transition. The checker must agree with OpenSTA's C/C run
        within 2 ps.
-     - Not built yet (checker and OpenSTA dump scripts).
+     - Covered: the dumps carry early and late clock latency and slew per
+       register and edge, and a test of ``tests/test_proof.py`` runs the
+       dumps, the reference and the checker on the routed block with
+       tests/cases/proof/slow_rise/rhc__tt_025C_3v30.lib, in which GCLK
+       rises 100 ps slower in mode C. The checker agrees with the C/C run
+       within 2 ps on all 19 pairs. OpenSTA merges the two arcs' slews at
+       the GCLK pin whatever the mode, so the F and C dumps of the block
+       differ by less than 0.1 ps in clock slew.
    * - DR4
      - S
      - CI never characterises the extraction that sign-off uses. A re-sized
@@ -161,7 +168,12 @@ serious and m for minor.
        gain.
      - A checker unit case with the seed's Δ (182, 114, 142 and 72 ps) at
        40 % duty gives a cross-gate gain of 0 and a same-gate gain of 40 ps.
-     - Not built yet (checker and tightest-condition run).
+     - Covered: the seed's case is a unit test of the checker, and the
+       tightest run of ``make proof`` charges the Δ spread and the clock
+       tree's duty distortion (116.5 ps at tt, 166.5 ps at ss) as
+       uncertainty. Without the distortion every pair's reference slack lay
+       16 to 96 ps below the tightest run's at 50 % and 60 % duty. With it
+       no pair's gain is negative at 40, 50 or 60 % at either corner.
    * - DR10
      - m
      - The planned second check of setup (pass at the table value plus
@@ -185,7 +197,8 @@ serious and m for minor.
        only. The sweep from -40 C to 125 C belongs to the next release.
      - ``signoff validate`` shows two corners, and the study report lists
        the corners actually run.
-     - Not built yet (study report).
+     - Covered: ``signoff validate`` reads the two corners, and the study
+       report and the proof report list the corners they ran.
    * - DR12
      - m
      - The flow SDC cannot carry generated clocks on the gate outputs,
@@ -196,13 +209,14 @@ serious and m for minor.
        reference runs.
      - The ORFS run of the block completes, and the OpenSTA reference reads
        the same odb.
-     - Partly covered: the flow SDC defines CLK alone, on its port, the
+     - Covered: the flow SDC defines CLK alone, on its port, the
        clock tree builder builds the tree of the enable registers and the
        gates' CLK pins, and each GCLK net is driven by the netlist's own
        rhc_buf_4. A flow run with a generated clock on each gate output
        (mode F) finished on the same netlist, and the builder built a tree
        under each GCLK buffer there without a crash. The OpenSTA reference
-       is not built yet.
+       runs of ``make proof`` put generated clocks on the GCLK pins, and
+       they read the same routed block.
    * - DR13
      - m
      - Without an endcap, the n-well rules at row ends (diff/tap.17 and
@@ -352,7 +366,15 @@ serious and m for minor.
        50 %. Hold is compared with a hold view.
      - Checker unit cases with additive and non-additive edge delays, and
        ``make proof`` at 40 % and 60 %.
-     - Not built yet (checker and proof).
+     - Covered: ``tests/test_proof.py`` holds every predicted gain within
+       2 ps of the measured one, and no measured gain below -2 ps, at 40, 50
+       and 60 % duty at both corners, and needs a same-gate gain above 2 ps
+       at 40 % or 60 %. The block's tightest run charges the duty
+       distortion, so no gain is 0 there. The checker's unit cases with the
+       example's Δ read them as RR 190, RF 160, FR 170 and FF 140 with equal
+       flip-flop figures on both edges, which gain 0 at 40 % and 40 ps at
+       60 %, not the 80 ps of the failing case, which needs the flip-flop's
+       edges to differ as well.
    * - DR23
      - m
      - A hand check within a factor of 1.5 passes a clock energy halved by a
@@ -383,11 +405,14 @@ serious and m for minor.
        within 2 ps.
      - The dumps give the D pin's slew for each sense and launching edge.
      - Agreement of the proof within 2 ps.
-     - Not built yet (OpenSTA dumps and checker).
+     - Covered: the dumps give the D pin's slew for each Q and D transition,
+       largest and least, and the checker looks T_su and T_hd up at those
+       slews. It agrees with OpenSTA within 0.02 ps on all 19 pairs at both
+       corners and three duties.
 
 A row is covered when its covering check exists today and passes in CI, in
 ``signoff run signoff/rhc.toml``, ``make constraints``, ``make study``,
-``make block`` or ``make test``. At present these judge the tap, tie, fill,
+``make block``, ``make proof`` or ``make test``. At present these judge the tap, tie, fill,
 inverter and buffer cells, rhc_detff_1, rhc_dff_1, rhc_detcg_1 and the routed
 block with its two gated domains. Every other row is not built yet and names
 the part that is missing. For DR14 to DR18 the status also gives the rule that

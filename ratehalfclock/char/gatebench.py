@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ratehalfclock import spice
-from ratehalfclock.char.bench import (DELAY_AT, OPTIONS, SETTLE_NS, SETTLE_NS_PER_PF, SETTLED, SUPPLIES,
+from ratehalfclock.char.bench import (DELAY_AT, OPTIONS, SETTLE_NS, SETTLE_NS_PER_PF, SUPPLIES,
                                       SUPPLY_NODES, BenchError, drive, node, ports)
 from ratehalfclock.char.clocked import (KEEP, NEVER, SETTLED_SLEW, Outcome, Reference, judge, ramp,
                                         window_measures)
