@@ -285,8 +285,8 @@ def test_late_xor_branch_shows_only_from_gclk_high(branches):
 
 
 def test_late_xor_branch_moves_the_table_from_gclk_high_further(branches):
-    # The pmos that opens late is the only path for next's rise from GCLK high, and a helper of
-    # the nmos path from GCLK low.
+    # The pmos that opens late carries next's rise from GCLK high, and only helps the nmos carry
+    # its fall from GCLK low.
     high = branches["late_from1"] - branches["clean_from1"]
     low = branches["late_from0"] - branches["clean_from0"]
     assert high > 0.03 and high > low, branches

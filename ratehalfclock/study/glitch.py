@@ -11,7 +11,7 @@ from ratehalfclock import ROOT
 from ratehalfclock.liberty import LibertyError, library_name, shown, table_values
 from ratehalfclock.study import StudyError
 from ratehalfclock.study.lookup import DELAY_AXES, SENSES, read_library
-from ratehalfclock.study.workload import WorkloadError, interpolate, read_waveform
+from ratehalfclock.study.workload import WorkloadError, from_environment, interpolate, read_waveform
 
 DATA = "glitch.txt"
 CLOCK, ENABLE, GATED, DATA_IN, OUTPUT = "v(clk)", "v(en)", "v(gclk)", "v(d)", "v(q)"
@@ -296,13 +296,6 @@ def gate_figures(path, corner, cell, fanout=FANOUT):
     return GateFigures(window, load, constraints)
 
 
-def from_environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise GlitchError(f"{name} is not set; give the value on the command line")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ratehalfclock.study.glitch",
@@ -321,13 +314,13 @@ def main(argv=None):
     try:
         if args.fanout < 1:
             raise GlitchError(f"fanout must be at least 1, got {args.fanout}")
-        data = Path(args.data) if args.data else Path(from_environment("SIGNOFF_DIR")) / DATA
-        corner = args.corner or from_environment("SIGNOFF_CORNER")
+        data = Path(args.data) if args.data else Path(from_environment("SIGNOFF_DIR", GlitchError)) / DATA
+        corner = args.corner or from_environment("SIGNOFF_CORNER", GlitchError)
         if args.vdd is not None:
             vdd = args.vdd
         else:
             try:
-                vdd = float(from_environment("SIGNOFF_VDD"))
+                vdd = float(from_environment("SIGNOFF_VDD", GlitchError))
             except ValueError:
                 raise GlitchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
         lib = Path(args.lib) / f"{library_name(corner)}.lib"

@@ -263,10 +263,10 @@ def largest_tcq(path, cell, edges, load_ff=LOAD_FF, pin="Q", clock="CLK"):
     return largest
 
 
-def from_environment(name):
+def from_environment(name, error=WorkloadError):
     value = os.environ.get(name)
     if not value:
-        raise WorkloadError(f"{name} is not set; give the value on the command line")
+        raise error(f"{name} is not set; give the value on the command line")
     return value
 
 

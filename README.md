@@ -258,9 +258,9 @@ generator alike, and must fail detcg_glitch. A plain latch used as a gate (GCLK 
 equal throughput (100 Mbit/s: a dual-edge cell at a 50 MHz clock, a single-edge one at 100 MHz),
 and writes build/study/study.md with a bar chart of clock energy per bit. Clock energy per bit is
 taken from 16 copies on one rhc_buf_4, so that the buffer is shared as it is in a real tree, and
-is checked against the sum of C V^2 over the switching nets. The committed copy,
-reports/study.md, was written by the study stage of `.ci/run` on a clean clone of commit
-ed0dda5, and so were the figures below.
+is checked against the sum of C V^2 over the switching nets. The committed report,
+reports/study.md, is build/study/study.md followed by build/proof/proof.md, both written by
+`.ci/run` on a clean clone of commit c7b81b4. The figures below are the same as in that run.
 
 | corner | cell | clock energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ DFF's Q falls only after the slave's transmission gate has passed a rising level
 For the clock gate, `make study` runs rhc_detcg_1 on rhc_buf_4's clock into 16 rhc_detff_1 clock
 pins at both corners, and reports the four Δ, their spread, the gate's energy per CLK cycle gated and un-gated, and the
 un-gating latency with EN raised in the middle of each CLK phase. The figures are those of
-reports/study.md, written by the study stage of the CI run on a clean clone of commit ed0dda5.
+reports/study.md, written by the study stage of the CI run on a clean clone of commit c7b81b4.
 
 | corner | Δ_RR (ps) | Δ_FF (ps) | Δ_RF (ps) | Δ_FR (ps) | spread (ps) | gated energy per cycle (fJ) | un-gated, mode F / C (fJ) | latency, EN in CLK-high / CLK-low (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -340,6 +340,61 @@ figure is not quoted, because OpenSTA's report_clock_min_period ignores half-cyc
 The figures come from `build/block/logs/rhc/rhc_block/base/6_report.json` of the block stage of
 the CI run on a clean clone of commit ed0dda5, and `make block` also writes a picture of the routed block to `build/block/rhc_block.png`.
 
+## The dual-edge checker and the proof
+
+A dual-edge register launches and captures at both CLK edges, and behind rhc_detcg_1 its clock
+follows CLK (mode F) or the complement of CLK (mode C), depending on the CLK phase in which the
+gate was last un-gated. Each gate edge then has its own delay: E1 (GCLK rise at CLK rise,
+Δ_RR) and E2 (fall at CLK fall, Δ_FF) in mode F, and E3 (fall at CLK rise, Δ_RF) and E4 (rise at
+CLK fall, Δ_FR) in mode C. Data launched at one edge must arrive before the next, so a pair of
+registers i and j on gates g and h must meet, for every mode of each gate and both launching edges,
+
+    T_cq(i) + D_ij + T_su(j) <= d(E_p, E_q) + L_j - L_i
+
+with d(E1, E2) = W + Δ_FF - Δ_RR, d(E2, E1) = T - W + Δ_RR - Δ_FF, d(E3, E4) = W + Δ_FR - Δ_RF and
+d(E4, E3) = T - W + Δ_RF - Δ_FR on one gate, and the same with each gate's own Δ across gates (T
+the CLK period, W its high time, L the tree latency). These are the four edge-pair conditions of
+the DET timing paper (section III). Hold is checked on the same pairs at the same CLK edge.
+
+The checker (`ratehalfclock/checker`) is a pure function on these numbers. It interpolates T_cq,
+T_su, T_hd and every Δ from the Liberty itself, as OpenSTA does, and takes the rest from two OpenSTA
+dumps of the routed block, one with every gate in mode F and one with every gate in mode C: the
+gates' CLK arrivals, slews and loads, each register's clock latency and slew, its Q load, and the
+Q-to-D delays and D slews of every pair for each data sense. `make proof` writes the dumps
+(`ratehalfclock/proof/dump.py`), runs the checker, and runs the reference: OpenSTA on the same
+block once for each mode combination of the two gates, with a generated clock on each GCLK pin
+(`-edges {1 2 3}` for F, `{2 3 4}` for C) and propagated clocks on the flow's SPEF. A pair's
+reference slack is the least over those runs, and the checker must agree with it within 2 ps.
+
+Teams that time a DETFF design with a conventional tool use the tightest condition instead: one
+single-edge run with each DETFF table the worse of its two edges and a clock period of the shorter
+CLK phase. `make proof` runs that too (`ratehalfclock/proof/tightest.py`), with the gates' Δ spread
+and the clock tree's duty distortion as uncertainty, because without them the run is optimistic
+on pairs whose binding condition is a cross-gate or a mode C one. The checker predicts each pair's
+gain over the tightest run from the Liberty, and the test holds the measured gain to that
+prediction within 2 ps, never below -2 ps.
+
+The figures below come from `make proof` in the CI run on a clean clone of commit c7b81b4, as
+reports/study.md gives them in full. The block has 19 register pairs of rhc_detff_1: 17 on one
+gate and two across (a_bit5 to b_bit0 and b_bit7 to a_bit6). The enable registers' paths into the
+gates' EN pins are not among them.
+
+| corner | duty | worst difference from OpenSTA, setup / hold (ps) | worst gain error (ps) | least setup gain (ps) | checker slack at the 50 % / 90 % point (ps) | tightest run's (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 40 % | 0.01 / 0.01 | 0.05 | 311.5 | 6901 / 7172 | 6566 / 6836 |
+| tt_025C_3v30 | 50 % | 0.01 / 0.01 | 0.06 | 52.9 | 8665 / 8936 | 8566 / 8836 |
+| tt_025C_3v30 | 60 % | 0.01 / 0.01 | 0.06 | 52.9 | 6665 / 6936 | 6566 / 6836 |
+| ss_100C_3v00 | 40 % | 0.01 / 0.01 | 0.14 | 429.7 | 6442 / 6799 | 5956 / 6313 |
+| ss_100C_3v00 | 50 % | 0.01 / 0.01 | 0.14 | 70.5 | 8104 / 8461 | 7956 / 8313 |
+| ss_100C_3v00 | 60 % | 0.01 / 0.01 | 0.14 | 70.5 | 6104 / 6461 | 5956 / 6313 |
+
+Every pair agrees with OpenSTA well inside 2 ps. The clock tree delays the CLK fall by 116.5 ps
+(tt) more than the rise at the gates, so the CLK-high phase at the registers is that much longer
+than W. At 40 % duty the high phase binds, and the tightest run, which charges the distortion
+as uncertainty, gives away 311 to 337 ps per pair at tt. At 60 % the low phase binds, the
+distortion works against it, and the gain shrinks to 53 to 100 ps. In that run the checker took
+0.17 s and the four reference runs 0.95 s at tt and 50 %, both with Python's start-up.
+
 ## Before you start
 
 The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, OpenSTA (`sta`),
@@ -364,7 +419,9 @@ Two commands do the work:
     make test    # the project's own tests (pytest)
 
 `make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
-`make char`, `make lib`, `make verilog`, `make datasheet` and `make block`. On a fresh clone of
+`make char`, `make lib`, `make verilog`, `make datasheet` and `make block`. `make constraints`,
+`make study` and `make proof` (the checker against OpenSTA on the routed block) run after it, as
+CI runs them. On a fresh clone of
 commit a7768f3 with an empty HOME and 8 cores it took 157 s, venv included, and `make test` then took
 35 s. `make views` copies the rebuilt LEF, Liberty, Verilog models and datasheet over the
 committed ones, and `make signoff` runs the sign-off.
@@ -390,7 +447,8 @@ holds them equal to the fresh ones.
 signed off. Today it ends SIGNOFF OPEN, which exits 0: every check that fails is listed in
 `signoff/pending` with its reason, and `make pending` prints that list. What is open is the
 specification's rows for the cells not drawn yet (the pulsed DETFF, the wait gate and the decap),
-with their benches and planted faults, the checker and its proof, and what the next release adds.
+with their benches and planted faults, their parts of the block and the study, and what the next
+release adds.
 In a clone that has no ../shared folder beside it, the `lock` item is N/A, because there is no
 locked copy to compare with. CI runs from such a clone, and the lock was compared in the working
 tree where ../shared lies.

@@ -1,6 +1,6 @@
 # Flip-flop and clock gate study
 
-Every flip-flop and clock gate below was simulated with ngspice on the extracted netlists (build/extracted/NAME.spice). The report was written by `python -m ratehalfclock.study -j 8` on commit ed0dda5.
+Every flip-flop and clock gate below was simulated with ngspice on the extracted netlists (build/extracted/NAME.spice). The report was written by `python -m ratehalfclock.study -j 8` on commit c7b81b4.
 
 Corners run: tt_025C_3v30 (tt, 3.3 V, 25 C), ss_100C_3v00 (ss, 3 V, 100 C).
 
@@ -123,3 +123,33 @@ The energy is what the gate's own supply gives per CLK cycle, over 2 cycles whil
 |---|---|---|---|---|---|---|---|
 | rhc_detcg_1 | tt_025C_3v30 | 5877 | 5893 | 0.997 | 5909 | 5922 | 0.998 |
 | rhc_detcg_1 | ss_100C_3v00 | 6255 | 6280 | 0.996 | 6306 | 6326 | 0.997 |
+
+## The dual-edge checker against OpenSTA
+
+This part was written by `make proof` on commit c7b81b4.
+
+The checker times every register pair of the routed block from two OpenSTA dumps (every gate in mode F, every gate in mode C) and the Liberty. The reference is OpenSTA itself, once for each mode combination of the two gates with generated clocks on their outputs, and a pair's reference slack is the least over those runs. They must agree within 2 ps. The tightest-condition run is one conventional OpenSTA run with a single-edge view of the library, a clock period of the shorter CLK phase, and the gates' Δ spread and the clock tree's duty distortion as uncertainty. A pair's gain is its reference slack less its tightest-run slack, and the checker predicts it within the same bar.
+
+Corners run: tt_025C_3v30, ss_100C_3v00. Duties run: 40%, 50%, 60%.
+
+| corner | duty | pairs | worst setup difference (ps) | worst hold difference (ps) | worst gain error (ps) | least setup gain (ps) | pairs that miss |
+|---|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 40% | 19 | 0.01 | 0.01 | 0.05 | 311.5 | 0 |
+| tt_025C_3v30 | 50% | 19 | 0.01 | 0.01 | 0.06 | 52.9 | 0 |
+| tt_025C_3v30 | 60% | 19 | 0.01 | 0.01 | 0.06 | 52.9 | 0 |
+| ss_100C_3v00 | 40% | 19 | 0.01 | 0.01 | 0.14 | 429.7 | 0 |
+| ss_100C_3v00 | 50% | 19 | 0.01 | 0.01 | 0.14 | 70.5 | 0 |
+| ss_100C_3v00 | 60% | 19 | 0.01 | 0.01 | 0.14 | 70.5 | 0 |
+
+The 50 % and 90 % points of the cumulative setup slack histogram over the register pairs, in ps, for the checker and for the tightest-condition run:
+
+| corner | duty | pairs | checker 50 % | tightest 50 % | checker 90 % | tightest 90 % | largest same-gate gain |
+|---|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 40% | 19 | 6901.1 | 6565.9 | 7172.2 | 6835.7 | 336.6 |
+| tt_025C_3v30 | 50% | 19 | 8664.8 | 8565.9 | 8935.9 | 8835.7 | 100.4 |
+| tt_025C_3v30 | 60% | 19 | 6664.8 | 6565.9 | 6935.9 | 6835.7 | 100.4 |
+| ss_100C_3v00 | 40% | 19 | 6442.0 | 5955.7 | 6798.9 | 6313.3 | 486.4 |
+| ss_100C_3v00 | 50% | 19 | 8103.8 | 7955.7 | 8460.7 | 8313.3 | 148.1 |
+| ss_100C_3v00 | 60% | 19 | 6103.8 | 5955.7 | 6460.7 | 6313.3 | 148.1 |
+
+The checker took 0.17 s and the OpenSTA reference 0.95 s on the block (tt_025C_3v30, duty 50%), a ratio of 5.55. Both times include starting Python and reading the inputs.
