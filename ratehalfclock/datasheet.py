@@ -1,6 +1,7 @@
 """Writes build/doc/datasheet.md from the Liberty files: python -m ratehalfclock.datasheet."""
 
 import argparse
+import re
 import sys
 from bisect import bisect_right
 from pathlib import Path
@@ -84,7 +85,11 @@ def storage(group):
     if len(ff.args) != 2 or "next_state" not in ff.attributes or "clocked_on" not in ff.attributes:
         raise DatasheetError(f"{group.args[0]}: ff group without its state names, next_state or clocked_on")
     edges = " and ".join(ff.attributes[key] for key in ("clocked_on", "clocked_on_also") if key in ff.attributes)
-    return {ff.args[0]: f"{ff.attributes['next_state']}, loaded on {edges}"}
+    state, next_state = ff.args[0], ff.attributes["next_state"]
+    # a clock gate's next state reads its own state, so the state name must stay in the sentence
+    if re.search(rf"\b{re.escape(state)}\b", next_state):
+        return {state: f"{state}, which takes {next_state} on {edges}"}
+    return {state: f"{next_state}, loaded on {edges}"}
 
 
 def cell_rows(group):
@@ -202,8 +207,8 @@ def clocked_rows(group):
     return rows
 
 
-CLOCKED_HEADER = ["cell", "edge", "clock-to-Q, Q rise (ps)", "clock-to-Q, Q fall (ps)",
-                  "setup, D rise (ps)", "setup, D fall (ps)", "hold, D rise (ps)", "hold, D fall (ps)"]
+CLOCKED_HEADER = ["cell", "edge", "clock to output, rise (ps)", "clock to output, fall (ps)",
+                  "setup, data rise (ps)", "setup, data fall (ps)", "hold, data rise (ps)", "hold, data fall (ps)"]
 
 HEADER = ["cell", "function", "area (um2)", "input capacitance (fF)", "arc",
           "rise delay (ps)", "fall delay (ps)", "leakage (nW)"]
@@ -227,8 +232,9 @@ def text(lib_folder=LIB, cells=None, corners=None):
         f"Leakage under {LEAKAGE_FLOOR_NW:g} nW is below what the simulator resolves and is shown "
         "as that bound. Tap and fill cells are not characterised, so they carry no leakage.",
         "",
-        "For a flip-flop, a second table gives clock-to-Q with the same input slew on CLK and the "
-        f"same load, and setup and hold with {SLEW_NS * 1000:g} ps slews on both the data pin and CLK. "
+        "For a flip-flop or clock gate, a second table gives the delay from each CLK edge to the "
+        "output (Q, or GCLK of the gate) with the same input slew on CLK and the same load, and the setup "
+        f"and hold of the data pin (D, or EN of the gate) with {SLEW_NS * 1000:g} ps slews on both it and CLK. "
         "Setup and hold are taken from the data pin's 50 % crossing to CLK's, and a negative figure "
         "means the data may change after (setup) or before (hold) the edge.",
     ]

@@ -54,6 +54,13 @@ def test_flip_flop_function_names_its_next_state_and_edges():
     assert [row[4] for row in rows] == ["CLK rise to Q", "CLK fall to Q"]
 
 
+def test_clock_gate_function_keeps_the_state_that_its_next_state_reads():
+    text = (CASES / "detff.lib").read_text().replace('next_state : "D";', 'next_state : "(D ^ IQ)";')
+    assert text != (CASES / "detff.lib").read_text()
+    rows = cell_rows(parse(text).one("cell", "rhc_detff_1"))
+    assert [row[1] for row in rows] == ["Q = IQ, which takes (D ^ IQ) on CLK and !CLK"] * 2
+
+
 def test_flip_flop_timing_is_a_hand_lookup_per_edge():
     # Clock-to-Q at 0.3 ns CLK slew and 21 fF: rise 0.8 + 0.1 * 16/35 = 0.846 ns, fall 0.746 ns.
     # Setup and hold at 0.3 ns on both slews: the mean of each 2 x 2 table, base + 0.06 ns for

@@ -6,7 +6,7 @@ ratehalfclock is a 3.3 V standard-cell library for SKY130 built only from the th
 
 Delays are taken from 50 % of the input to 50 % of the output, with a 300 ps input slew (20 % to 80 %) and a 21 fF load, interpolated in the Liberty tables where that load lies between two of their points. The input capacitance is the mean of the rise and fall figures, and the leakage is the mean over the input states. Leakage under 0.001 nW is below what the simulator resolves and is shown as that bound. Tap and fill cells are not characterised, so they carry no leakage.
 
-For a flip-flop, a second table gives clock-to-Q with the same input slew on CLK and the same load, and setup and hold with 300 ps slews on both the data pin and CLK. Setup and hold are taken from the data pin's 50 % crossing to CLK's, and a negative figure means the data may change after (setup) or before (hold) the edge.
+For a flip-flop or clock gate, a second table gives the delay from each CLK edge to the output (Q, or GCLK of the gate) with the same input slew on CLK and the same load, and the setup and hold of the data pin (D, or EN of the gate) with 300 ps slews on both it and CLK. Setup and hold are taken from the data pin's 50 % crossing to CLK's, and a negative figure means the data may change after (setup) or before (hold) the edge.
 
 ## tt_025C_3v30
 
@@ -26,10 +26,10 @@ Process tt, 3.3 V, 25 C.
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK rise to Q | 899 | 775 | 0.183 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.5, CLK 2.78 | CLK fall to Q | 861 | 864 | 0.183 |
 | rhc_dff_1 | Q = D, loaded on CLK | 41.0256 | D 9.92, CLK 2.79 | CLK rise to Q | 849 | 1250 | 0.144 |
-| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.27, CLK 2.67 | CLK rise to GCLK | 882 | 789 | 0.327 |
-| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.27, CLK 2.67 | CLK fall to GCLK | 831 | 879 | 0.327 |
+| rhc_detcg_1 | GCLK = IQ, which takes (EN ^ IQ) on CLK and !CLK | 72.2832 | EN 9.27, CLK 2.67 | CLK rise to GCLK | 882 | 789 | 0.327 |
+| rhc_detcg_1 | GCLK = IQ, which takes (EN ^ IQ) on CLK and !CLK | 72.2832 | EN 9.27, CLK 2.67 | CLK fall to GCLK | 831 | 879 | 0.327 |
 
-| cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
+| cell | edge | clock to output, rise (ps) | clock to output, fall (ps) | setup, data rise (ps) | setup, data fall (ps) | hold, data rise (ps) | hold, data fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 899 | 775 | 5 | 67 | 103 | -32 |
 | rhc_detff_1 | CLK fall | 861 | 864 | 101 | -155 | -26 | 257 |
@@ -55,10 +55,10 @@ Process ss, 3 V, 100 C.
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK rise to Q | 1269 | 1097 | 0.529 |
 | rhc_detff_1 | Q = D, loaded on CLK and !CLK | 46.8864 | D 10.3, CLK 2.73 | CLK fall to Q | 1197 | 1212 | 0.529 |
 | rhc_dff_1 | Q = D, loaded on CLK | 41.0256 | D 9.69, CLK 2.74 | CLK rise to Q | 1208 | 1721 | 0.458 |
-| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.17, CLK 2.62 | CLK rise to GCLK | 1251 | 1120 | 1.02 |
-| rhc_detcg_1 | GCLK = (EN ^ IQ), loaded on CLK and !CLK | 72.2832 | EN 9.17, CLK 2.62 | CLK fall to GCLK | 1155 | 1243 | 1.02 |
+| rhc_detcg_1 | GCLK = IQ, which takes (EN ^ IQ) on CLK and !CLK | 72.2832 | EN 9.17, CLK 2.62 | CLK rise to GCLK | 1251 | 1120 | 1.02 |
+| rhc_detcg_1 | GCLK = IQ, which takes (EN ^ IQ) on CLK and !CLK | 72.2832 | EN 9.17, CLK 2.62 | CLK fall to GCLK | 1155 | 1243 | 1.02 |
 
-| cell | edge | clock-to-Q, Q rise (ps) | clock-to-Q, Q fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) |
+| cell | edge | clock to output, rise (ps) | clock to output, fall (ps) | setup, data rise (ps) | setup, data fall (ps) | hold, data rise (ps) | hold, data fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 1269 | 1097 | -73 | 69 | 216 | -6 |
 | rhc_detff_1 | CLK fall | 1197 | 1212 | 135 | -221 | -45 | 356 |
