@@ -369,8 +369,9 @@ reference slack is the least over those runs, and the checker must agree with it
 Teams that time a DETFF design with a conventional tool use the tightest condition instead: one
 single-edge run with each DETFF table the worse of its two edges and a clock period of the shorter
 CLK phase. `make proof` runs that too (`ratehalfclock/proof/tightest.py`), with the gates' Δ spread
-and the clock tree's duty distortion as uncertainty, because without them the run is optimistic
-on pairs whose binding condition is a cross-gate or a mode C one. The checker predicts each pair's
+and the clock tree's duty distortion as uncertainty. Without the spread it is optimistic on
+cross-gate pairs, and without the distortion every pair's OpenSTA slack in this block lay 16 to
+96 ps below the tightest run's at 50 % and 60 % duty. The checker predicts each pair's
 gain over the tightest run from the Liberty, and the test holds the measured gain to that
 prediction within 2 ps, never below -2 ps.
 
