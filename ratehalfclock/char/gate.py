@@ -4,11 +4,11 @@ import itertools
 
 from ratehalfclock import spice
 from ratehalfclock.char import tables
-from ratehalfclock.char.bench import NOMINAL_SLEW, SETTLED, grid
+from ratehalfclock.char.bench import NOMINAL_SLEW, SETTLED
 from ratehalfclock.char.clocked import KEEP, TESTS, captured_value
 from ratehalfclock.char.gatebench import PROBE_LOAD, GateBench, GateProbe
 from ratehalfclock.char.sequential import (CONSTRAINT_SLEWS, PIN_SLEW, TIMING_TYPES, clocked_arcs, constraint_table,
-                                           edge_table, leakage_states, search_table, when_state, worst_capacitance)
+                                           edge_jobs, leakage_states, search_table, when_state, worst_capacitance)
 from ratehalfclock.library import CORNERS, EDGES
 
 # Both internal states: GCLK low and GCLK high before the tested edge
@@ -42,17 +42,7 @@ def plan_jobs(info, corner, netlist):
                                     constraint_steer(bench, test, edge, sense, start, CONSTRAINT_SLEWS)))
 
     # GCLK rises or falls at each CLK edge, from the other level, with EN at 1
-    slews, loads = grid(info.name)
-    for edge in EDGES:
-        for sense in EDGES:
-            captured = 1 if sense == "rise" else 0
-            points = []
-            for row, slew in enumerate(slews):
-                for column, load in enumerate(loads):
-                    about = f"{bench.clock} {edge}, {bench.output} {sense}, slew {slew} ns, load {load} pF"
-                    points.append(bench.clocked_edge(f"s{row}l{column}", about, edge, captured, slew,
-                                                     load, NOMINAL_SLEW))
-            jobs.append(job(edge_table(edge, sense, bench.clock, bench.output), points))
+    jobs += edge_jobs(info, bench, job)
 
     pins = [bench.first_rise("first_rise", NOMINAL_SLEW, PROBE_LOAD, NOMINAL_SLEW)]
     for edge in EDGES:

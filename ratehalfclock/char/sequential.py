@@ -69,17 +69,7 @@ def plan_jobs(info, corner, netlist):
                 jobs.append(job(constraint_table(test, edge, sense), [],
                                 constraint_steer(bench, test, edge, sense, CONSTRAINT_SLEWS)))
 
-    slews, loads = grid(info.name)
-    for edge in storage.edges:
-        for sense in EDGES:
-            captured = 1 if sense == "rise" else 0
-            points = []
-            for row, slew in enumerate(slews):
-                for column, load in enumerate(loads):
-                    about = f"{bench.clock} {edge}, Q {sense}, slew {slew} ns, load {load} pF"
-                    points.append(bench.clocked_edge(f"s{row}l{column}", about, edge, captured, slew,
-                                                     load, NOMINAL_SLEW))
-            jobs.append(job(edge_table(edge, sense, bench.clock, bench.output), points))
+    jobs += edge_jobs(info, bench, job)
 
     pins = []
     for edge in EDGES:
@@ -97,6 +87,24 @@ def plan_jobs(info, corner, netlist):
         leakage.append(bench.static(f"s{number}", when_state(bench, data, clock, stored), clock, data, stored))
     jobs.append(job("leakage", leakage))
     return bench, jobs
+
+
+def edge_jobs(info, bench, job):
+    """One job for each capturing CLK edge and output sense, over the grid of CLK slew and load;
+    job(table, points) makes the spice.Job."""
+    slews, loads = grid(info.name)
+    jobs = []
+    for edge in info.storage.edges:
+        for sense in EDGES:
+            captured = 1 if sense == "rise" else 0
+            points = []
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    about = f"{bench.clock} {edge}, {bench.output} {sense}, slew {slew} ns, load {load} pF"
+                    points.append(bench.clocked_edge(f"s{row}l{column}", about, edge, captured, slew,
+                                                     load, NOMINAL_SLEW))
+            jobs.append(job(edge_table(edge, sense, bench.clock, bench.output), points))
+    return jobs
 
 
 def when_state(bench, data, clock, stored):
