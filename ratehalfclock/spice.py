@@ -1,4 +1,4 @@
-"""ngspice: one process per cell, corner and table, looping over the table's points."""
+"""ngspice: batch decks, and sessions in pipe mode that a pool of workers shares out by circuit."""
 
 import math
 import os
@@ -6,7 +6,7 @@ import re
 import shutil
 import subprocess
 import threading
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Optional
@@ -55,13 +55,16 @@ class Point:
 @dataclass
 class Job:
     """A deck and its points. A steered job has no fixed points: steer(session) runs them one by
-    one and returns what the job found."""
+    one and returns what the job found. weight is the job's share of work against a table search,
+    for the order in which the pool takes jobs, and after the keys of jobs that must end first."""
     cell: str
     corner: str
     table: str
     body: list
     points: list
     steer: Optional[Callable] = None
+    weight: float = 1.0
+    after: tuple = ()
 
     @property
     def key(self):
@@ -162,11 +165,13 @@ def parse(job, text):
     return values
 
 
-def run_folder(job, run_root, ngspice):
+def run_folder(job, run_root, ngspice, folder=None):
+    """The ngspice executable, an emptied run folder (run_root/job.key unless folder is given) with
+    its .spiceinit, and the environment that reads it."""
     exe = shutil.which(ngspice)
     if exe is None:
         raise SpiceError(f"{job.label}: ngspice ({ngspice}) is not on PATH")
-    folder = Path(run_root) / job.key
+    folder = Path(folder) if folder is not None else Path(run_root) / job.key
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -213,14 +218,19 @@ def last_point(log):
 
 class Session:
     """One ngspice in pipe mode, given one point at a time, so that the next point can depend on
-    the results of the last. The points run are added to job.points as they go."""
+    the results of the last. A session loads the models once and can run every job whose circuit
+    (body) is its own, one after another. The points of a steered job are added to job.points as
+    they run."""
 
-    def __init__(self, job, run_root=RUN_ROOT, ngspice="ngspice", timeout=None, per_point=None):
+    def __init__(self, job, run_root=RUN_ROOT, ngspice="ngspice", timeout=None, per_point=None,
+                 folder=None):
         self.job = job
+        self.body = list(job.body)
         self.run_root = run_root
         self.ngspice = ngspice
         self.timeout = timeout
         self.per_point = per_point or TIMEOUT_PER_POINT_S
+        self.folder = folder
         self.runs = 0
         self.syncs = 0
         self.process = None
@@ -229,9 +239,10 @@ class Session:
         self.expired = False
 
     def __enter__(self):
-        exe, folder, env = run_folder(self.job, self.run_root, self.ngspice)
-        self.job.points = []
-        (folder / DECK).write_text("\n".join([f"* {self.job.label}", *self.job.body, ".end", ""]))
+        exe, folder, env = run_folder(self.job, self.run_root, self.ngspice, self.folder)
+        if self.job.steer is not None:
+            self.job.points = []
+        (folder / DECK).write_text("\n".join([f"* {self.job.label}", *self.body, ".end", ""]))
         self.log = (folder / LOG).open("w")
         # A dumb, wide terminal, so that ngspice echoes each command on one clean line.
         env |= {"TERM": "dumb", "COLUMNS": "4000"}
@@ -306,15 +317,36 @@ class Session:
             if not PROMPT.match(line):
                 lines.append(line)
 
+    def run_job(self, job):
+        """Runs a job of this session's circuit: a steered one through its steer, a fixed one
+        point by point. Returns what the job found."""
+        if list(job.body) != self.body:
+            raise SpiceError(f"{job.label}: its circuit is not the one this session loaded "
+                             f"({self.job.label})")
+        self.job = job
+        if job.steer is not None:
+            job.points = []
+            return job.steer(self)
+        names = [point.name for point in job.points]
+        if len(set(names)) != len(names):
+            raise SpiceError(f"{job.label}: point names repeat")
+        return {point.name: self.simulate(point) for point in job.points}
+
     def point(self, point):
-        """Runs one point and returns its results {name: value}."""
-        if not NAME.match(point.name):
-            raise SpiceError(f"{self.job.label}: bad point name {point.name!r}")
+        """Runs one point of a steered job, adding it to the job's points; returns its results."""
         if any(known.name == point.name for known in self.job.points):
             raise SpiceError(f"{self.job.label}: point names repeat ({point.name})")
         self.job.points.append(point)
+        return self.simulate(point)
+
+    def simulate(self, point):
+        """Runs one point and returns its results {name: value}. The plots of earlier points are
+        dropped first, so that a long session does not grow."""
+        if not NAME.match(point.name):
+            raise SpiceError(f"{self.job.label}: bad point name {point.name!r}")
         commands = []
         if point.analysis is not None:
+            commands += ["destroy all"]
             commands += [f"alterparam {key}={number(value)}" for key, value in point.params.items()]
             commands += ["reset", point.analysis]
             self.runs += 1
@@ -337,20 +369,102 @@ class Session:
         return values.get(point.name, {})
 
 
-def run_all(jobs, workers=None, run_root=RUN_ROOT, ngspice="ngspice"):
-    """Runs jobs on a pool of workers; the first failure stops every job not yet started."""
-    workers = workers or os.cpu_count() or 1
-    results = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job, run_root, ngspice): job for job in jobs}
-        _, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in pending:
-            future.cancel()
-        wait(pending)
-        failures = [future.exception() for future in futures
-                    if not future.cancelled() and future.exception()]
-        if failures:
-            raise SpiceError("; ".join(str(error) for error in failures))
-        for future, job in futures.items():
-            results[job.key] = future.result()
-    return results
+@dataclass
+class Finished:
+    """A job as the pool finished it: what it found, its transients and its time in ngspice."""
+    job: Job
+    result: object
+    runs: int
+    seconds: float
+
+
+class Pool:
+    """Jobs shared out to workers by circuit. A worker keeps its session while jobs of the same
+    circuit are left, and only then loads another, so that the models are loaded about once for
+    each circuit (a load takes 5 to 10 s). Jobs are taken in list order otherwise, each once the
+    jobs it comes after have ended."""
+
+    def __init__(self, jobs, workers, run_root, ngspice, finished=None):
+        keys = [job.key for job in jobs]
+        if len(set(keys)) != len(keys):
+            raise SpiceError(f"job names repeat: {', '.join(sorted({k for k in keys if keys.count(k) > 1}))}")
+        unknown = sorted({key for job in jobs for key in job.after if key not in keys})
+        if unknown:
+            raise SpiceError(f"jobs come after jobs that are not in the run: {', '.join(unknown)}")
+        self.waiting = list(jobs)
+        self.workers = max(1, min(workers, len(jobs)))
+        self.run_root = Path(run_root)
+        self.ngspice = ngspice
+        self.finished = finished
+        self.lock = threading.Lock()
+        self.changed = threading.Condition(self.lock)
+        self.results = {}
+        self.failures = []
+        self.sessions = 0
+
+    def take(self, body):
+        """The next job, one of body's circuit where one is ready; None once nothing is left or a
+        job has failed. Waits while every job left still waits for another."""
+        with self.lock:
+            while True:
+                if self.failures or not self.waiting:
+                    return None
+                ready = [job for job in self.waiting if all(key in self.results for key in job.after)]
+                if ready:
+                    break
+                self.changed.wait()
+            chosen = next((job for job in ready if body is not None and list(job.body) == body), ready[0])
+            self.waiting.remove(chosen)
+            return chosen
+
+    def work(self, number):
+        folder = self.run_root / f"worker{number}"
+        session = None
+        opened = 0
+        try:
+            while True:
+                job = self.take(session.body if session else None)
+                if job is None:
+                    break
+                if session is None or list(job.body) != session.body:
+                    if session is not None:
+                        session.__exit__(None, None, None)
+                    opened += 1
+                    session = Session(job, self.run_root, self.ngspice, folder=folder / f"session{opened}")
+                    session.__enter__()
+                    with self.lock:
+                        self.sessions += 1
+                began, runs = time.monotonic(), session.runs
+                result = session.run_job(job)
+                done = Finished(job, result, session.runs - runs, time.monotonic() - began)
+                with self.lock:
+                    self.results[job.key] = result
+                    if self.finished:
+                        self.finished(done)
+                    self.changed.notify_all()
+        except Exception as error:  # every failure stops the pool and is reported together
+            with self.lock:
+                self.failures.append(error)
+                self.changed.notify_all()
+        finally:
+            if session is not None:
+                session.__exit__(None, None, None)
+
+    def run(self):
+        threads = [threading.Thread(target=self.work, args=(number,), daemon=True)
+                   for number in range(self.workers)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if self.failures:
+            raise SpiceError("; ".join(str(error) for error in self.failures))
+        return self.results
+
+
+def run_all(jobs, workers=None, run_root=RUN_ROOT, ngspice="ngspice", finished=None):
+    """Runs jobs on a pool of workers, one run folder each; the first failure stops every job not
+    yet started. finished(Finished) is called as each job ends. Returns {job.key: result}."""
+    if not jobs:
+        return {}
+    return Pool(jobs, workers or os.cpu_count() or 1, run_root, ngspice, finished).run()

@@ -4,10 +4,10 @@ from dataclasses import replace
 import pytest
 
 from ratehalfclock import ROOT, spice
-from ratehalfclock.char import gate, gatebench, plan, search
+from ratehalfclock.char import gate, gatebench, plan, search, sequential
 from ratehalfclock.char.bench import SETTLED, BenchError
-from ratehalfclock.char.clocked import KEEP, Reference
-from ratehalfclock.char.gatebench import (GAP_NS, PREP_AT, PROBE_LOAD, GateBench, GateProbe, Timeline, clock_levels,
+from ratehalfclock.char.clocked import KEEP, PUSH_OUT, Reference, figures
+from ratehalfclock.char.gatebench import (GAP_MARGIN, PREP_AT, PROBE_LOAD, GateBench, GateProbe, Timeline, clock_levels,
                                           judge_hold)
 from ratehalfclock.char.tables import CharError
 from ratehalfclock.library import EDGES, LIBRARY, PowerUp, Storage
@@ -55,19 +55,29 @@ def test_deck_holds_the_power_up_state():
 
 
 # timeline
+FIGURES = figures("rhc_detcg_1", TT)
+
+
 @pytest.mark.parametrize("load, slew", [(0.003, 0.03), (PROBE_LOAD, 0.3), (0.3, 3.0)])
 def test_timeline_keeps_its_order_and_its_gaps(load, slew):
-    line = Timeline(load, slew, "rhc_detcg_1")
+    line = Timeline(load, slew, "rhc_detcg_1", FIGURES)
     moments = [PREP_AT, line.enable_free, line.return_at, line.settled_at, line.tested_at, line.edge_at,
-               line.next_at, line.stop]
+               line.next_at]
     assert moments == sorted(moments) and len(set(moments)) == len(moments)
-    assert line.return_at - PREP_AT >= GAP_NS
-    assert line.tested_at - line.return_at >= GAP_NS
+    assert line.stop == line.next_at
+    assert line.return_at - PREP_AT >= (1 + PUSH_OUT) * FIGURES.full + GAP_MARGIN
+    assert line.tested_at - line.settled_at >= FIGURES.setup
 
 
-def test_gap_grows_with_the_load():
-    light, heavy = (Timeline(load, 0.3, "rhc_detcg_1") for load in (0.003, 0.3))
-    assert heavy.gap - light.gap == pytest.approx(150 * 0.297 / 3)
+def test_gap_grows_with_a_load_past_a_domain():
+    light, domain, heavy = (Timeline(load, 0.3, "rhc_detcg_1", FIGURES) for load in (0.003, PROBE_LOAD, 0.3))
+    assert light.gap == domain.gap
+    assert heavy.gap - domain.gap == pytest.approx(150 * (0.3 - PROBE_LOAD) / 3)
+
+
+def test_next_edge_waits_for_en_moving_after_the_edge():
+    early, late = (Timeline(PROBE_LOAD, 0.3, "rhc_detcg_1", FIGURES, moved) for moved in (-0.2, 0.4))
+    assert late.next_at - early.next_at == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("edge, held, levels", [("rise", None, (0, 1, 0, 1, 0)), ("fall", None, (0, 1, 1, 0, 1)),
@@ -76,12 +86,14 @@ def test_clock_starts_low_from_the_power_up_state(edge, held, levels):
     assert clock_levels(edge, held) == levels
 
 
-@pytest.mark.parametrize("test, offset, fits", [("setup", 2.3, True), ("setup", 2.4, False),
-                                                ("hold", -2.3, True), ("hold", -2.4, False)])
-def test_probe_offsets_must_fit_the_timeline(test, offset, fits):
-    # EN slew 1 ns (a 1.67 ns ramp) and CLK slew 30 ps: EN's settled move lies 4 ns before the
-    # tested ramp, so about 2.35 ns are left on either side.
-    case = GateProbe(test, "rise", 1, 0, 0.03, 1.0, offset)
+@pytest.mark.parametrize("test, step, fits", [("setup", -0.001, True), ("setup", 0.001, False),
+                                              ("hold", 0.001, True), ("hold", -0.001, False)])
+def test_probe_offsets_must_fit_the_timeline(test, step, fits):
+    # EN slew 1 ns (a 1.67 ns ramp) and CLK slew 30 ps: the tested move must clear the settled
+    # one (0.3 ns slew) on either side of the edge.
+    line = Timeline(PROBE_LOAD, 0.03, "rhc_detcg_1", FIGURES)
+    room = line.edge_at - line.settled_at - (0.3 + 1.0) / 0.6 / 2
+    case = GateProbe(test, "rise", 1, 0, 0.03, 1.0, (room if test == "setup" else -room) + step)
     if fits:
         assert bench().probe_point("p0", case).params["ch_t3"] > 0
     else:
@@ -139,15 +151,15 @@ def test_first_rise_from_power_up_must_rise(before, after, message):
 
 
 # benches and plans
-def test_plan_searches_every_table_from_both_states():
+def test_plan_searches_every_table_from_both_states_in_one_job():
     found = plan(GATE, TT, SCHEMATIC)
     tables = [job.table for job in found.jobs]
-    assert tables[:16] == [f"{test}_{edge}_{sense}_from{start}" for test in ("setup", "hold") for edge in EDGES
-                           for sense in EDGES for start in (0, 1)]
-    assert tables[16:] == ["CLK_rise_GCLK_rise", "CLK_rise_GCLK_fall", "CLK_fall_GCLK_rise", "CLK_fall_GCLK_fall",
-                           "pins", "leakage"]
-    assert all(job.steer for job in found.jobs[:16]) and not any(job.steer for job in found.jobs[16:])
-    assert [len(job.points) for job in found.jobs[16:]] == [25, 25, 25, 25, 17, 8]
+    assert tables[:8] == [f"{test}_{edge}_{sense}" for test in ("setup", "hold") for edge in EDGES
+                          for sense in EDGES]
+    assert tables[8:] == ["CLK_rise_GCLK_rise", "CLK_rise_GCLK_fall", "CLK_fall_GCLK_rise", "CLK_fall_GCLK_fall",
+                          "pins", "leakage"]
+    assert all(job.steer for job in found.jobs[:8]) and not any(job.steer for job in found.jobs[8:])
+    assert [len(job.points) for job in found.jobs[8:]] == [25, 25, 25, 25, 17, 8]
 
 
 def test_edge_tables_load_gclk_as_a_domain():
@@ -179,32 +191,48 @@ def test_probe_that_toggles_needs_a_reference():
 
 # the schematic through ngspice
 def search_job(case, netlist=SCHEMATIC, table="search", extra=None):
-    """A bisection of one probe, then probes 1 ps either side of its result."""
+    """A search of one probe from the table's first bracket, then probes 1 ps either side of its
+    result."""
     gate_bench = bench(netlist)
 
     def steer(session):
         reference = gate_bench.run_reference(session, "r", case) if case.toggles else None
         count = itertools.count()
 
-        def passes(offset):
-            return gate_bench.run_probe(session, f"p{next(count)}", replace(case, offset=offset),
-                                        reference).passed
+        def probe(offset):
+            outcome = gate_bench.run_probe(session, f"p{next(count)}", replace(case, offset=offset), reference)
+            return sequential.sample_of(outcome, offset, reference, gate_bench.vdd)
 
-        found = search.bisect(passes, *gate.FIRST_BRACKET[case.test], "case")
+        low, high = gate.FIRST_BRACKET[case.test]
+        found = search.search(probe, (low + high) / 2, (high - low) / 2, "case", (low, high),
+                              max_probes=sequential.FIRST_PROBES)
         above = gate_bench.run_probe(session, "above", replace(case, offset=found.value + 0.001), reference)
         below = gate_bench.run_probe(session, "below", replace(case, offset=found.value - 0.001), reference)
-        more = extra(passes, found) if extra else None
+        more = extra(session, gate_bench, probe, found) if extra else None
         return found, reference, above, below, more
 
     return spice.Job("rhc_detcg_1", TT, table, gate_bench.body(), [], steer)
 
 
-def both_ends_pass(passes, found):
+def both_ends_pass(session, gate_bench, probe, found):
+    low, high = found.value + 0.3, found.value + 0.6
     try:
-        search.bisect(passes, found.value + 0.3, found.value + 0.6, "case")
+        search.search(probe, (low + high) / 2, (high - low) / 2, "case", (low, high))
     except search.SearchError as error:
         return str(error)
     return None
+
+
+def after_the_next_edge(session, gate_bench, probe, found):
+    """GCLK 2 ns after the next CLK edge, with EN rising 1 ps later than the least hold."""
+    case = replace(FOUR["en_rises_after_holds"], offset=found.value + 0.001)
+    line = gate_bench.probe_timeline(case)
+    point = gate_bench.probe_point("late", case)
+    end = line.next_at + 0.3 / 0.6 + 2.0
+    point.analysis = gate_bench.analysis(end)
+    point.commands.append(f"meas tran late_end FIND v(gclk) AT={end:.9g}n")
+    point.results["end"] = "late_end"
+    return session.point(point)
 
 
 # EN's direction and its required value at the tested edge (DR18); the hold with EN rising
@@ -219,8 +247,8 @@ FOUR = {
 
 @pytest.fixture(scope="module")
 def four(tmp_path_factory):
-    jobs = [search_job(case, table=name, extra=both_ends_pass if name == "en_falls_holds" else None)
-            for name, case in FOUR.items()]
+    extras = {"en_falls_holds": both_ends_pass, "en_rises_after_holds": after_the_next_edge}
+    jobs = [search_job(case, table=name, extra=extras.get(name)) for name, case in FOUR.items()]
     results = spice.run_all(jobs, workers=WORKERS, run_root=tmp_path_factory.mktemp("run"))
     return {job.table: results[job.key] for job in jobs}
 
@@ -228,7 +256,7 @@ def four(tmp_path_factory):
 @pytest.mark.parametrize("name", list(FOUR))
 def test_each_combination_has_a_pass_and_a_fail_point(four, name):
     found, reference, above, below, _ = four[name]
-    assert found.steps <= search.MAX_STEPS
+    assert found.steps <= sequential.FIRST_PROBES
     assert above.passed and not below.passed, (above.why, below.why)
     if FOUR[name].toggles:
         assert isinstance(reference, Reference) and above.delay <= reference.limit
@@ -240,11 +268,11 @@ def test_each_combination_has_a_pass_and_a_fail_point(four, name):
 
 
 def test_en_rising_after_the_edge_lets_gclk_toggle_at_the_next_edge(four):
-    _, _, above, _, _ = four["en_rises_after_holds"]
+    _, _, above, _, late = four["en_rises_after_holds"]
     case = FOUR["en_rises_after_holds"]
-    values = above.values
-    assert abs(values["next"] - VDD * case.start) < KEEP * VDD
-    assert abs(values["end"] - VDD * (1 - case.start)) < KEEP * VDD
+    assert abs(above.values["next"] - VDD * case.start) < KEEP * VDD
+    assert abs(late["next"] - VDD * case.start) < KEEP * VDD
+    assert abs(late["end"] - VDD * (1 - case.start)) < KEEP * VDD
 
 
 def test_hold_with_gclk_holding_lies_near_minus_the_setup_with_it_toggling(four):
@@ -335,7 +363,7 @@ def test_prep_pulse_that_is_too_short_fails(tmp_path):
     # delay measure (no GCLK crossing to time) or at the prep check.
     slow = bench(corner=SS)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(gatebench, "GAP_NS", 0.3)
+        patch.setattr(gatebench, "GAP_MARGIN", 0.3 - (1 + PUSH_OUT) * slow.figures.full)
         short = slow.clocked_edge("short", "CLK rise, GCLK fall, 30 ps, 3 fF, 0.3 ns gaps", "rise", 0, 0.03,
                                   0.003, 0.03)
     with pytest.raises((spice.SpiceError, CharError), match="out of interval|the prep edges did not set it"):

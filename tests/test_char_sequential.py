@@ -6,8 +6,8 @@ import pytest
 from ratehalfclock import ROOT, spice
 from ratehalfclock.char import plan, search, sequential
 from ratehalfclock.char.bench import BenchError
-from ratehalfclock.char.clocked import (KEEP, SETTLED_SLEW, ClockedBench, Outcome, Probe, Reference,
-                                        captured_value, clock_levels, judge)
+from ratehalfclock.char.clocked import (KEEP, KEEP_SPAN, SETTLED_MARGIN, SETTLED_SLEW, ClockedBench, Outcome, Probe,
+                                        Reference, captured_value, clock_levels, judge)
 from ratehalfclock.char.tables import CharError
 from ratehalfclock.library import EDGES, LIBRARY, PowerUp, Storage, flipflop
 
@@ -54,70 +54,6 @@ def test_captured_value_of_each_table(test, sense, value):
 ])
 def test_previous_edge_is_a_capturing_one(edges, before, levels):
     assert clock_levels(Storage("CLK", edges, "D", ("D",)), before) == levels
-
-
-# bisection
-@pytest.mark.parametrize("threshold", [-0.29, -0.0123, 0.0, 0.3141, 0.6999])
-def test_bisection_finds_a_known_point(threshold):
-    calls = []
-
-    def passes(offset):
-        calls.append(offset)
-        return offset >= threshold
-
-    found = search.bisect(passes, -0.3, 0.7, "case")
-    assert threshold <= found.value <= threshold + search.RESOLUTION_NS
-    assert found.high - found.low <= search.RESOLUTION_NS
-    assert found.steps == len(calls) <= search.MAX_STEPS
-
-
-@pytest.mark.parametrize("outcome, word", [(lambda x: True, "pass"), (lambda x: False, "fail")])
-def test_bracket_whose_ends_agree_fails_naming_the_point(outcome, word):
-    with pytest.raises(search.SearchError, match=f"setup_rise_rise, D slew 0.3 ns: both ends .* {word}"):
-        search.bisect(outcome, -0.3, 0.7, "setup_rise_rise, D slew 0.3 ns")
-
-
-def test_bracket_that_passes_low_and_fails_high_fails():
-    with pytest.raises(search.SearchError, match="passes at its low end"):
-        search.bisect(lambda x: x < 0.1, -0.3, 0.7, "case")
-
-
-def test_empty_bracket_fails():
-    with pytest.raises(search.SearchError, match="empty bracket"):
-        search.bisect(lambda x: x > 0, 0.2, 0.2, "case")
-
-
-@pytest.mark.parametrize("halvings, fails", [(14, False), (15, True)])
-def test_bisection_stops_at_its_step_count(halvings, fails):
-    # Two ends and 14 halvings are 16 steps; a bracket that needs one more halving fails.
-    width = search.RESOLUTION_NS * 2 ** halvings
-    outcome = (lambda x: x >= width / 3)
-    if fails:
-        with pytest.raises(search.SearchError, match="after 16 steps"):
-            search.bisect(outcome, 0.0, width, "case")
-    else:
-        assert search.bisect(outcome, 0.0, width, "case").steps == 16
-
-
-def test_neighbour_bracket_widens_with_the_ramps():
-    # 0.03 to 0.3 ns slew moves the ramp's half by 0.225 ns
-    low, high = search.neighbour_bracket(0.1, (0.3, 0.03), (0.3, 0.3), 0.05, 1.0)
-    assert (low, high) == pytest.approx((0.1 - 0.275, 0.1 + 0.275))
-
-
-def test_bracket_takes_the_step_of_the_row_before():
-    slews = (0.03, 0.3, 1.0)
-    values = {(0, 1): 0.20, (0, 2): 0.10, (1, 2): 0.30}
-    low, high = sequential.bracket(values, (1, 2), (1, 1), slews)
-    assert (low + high) / 2 == pytest.approx(0.30 + 0.20 - 0.10)
-    low, high = sequential.bracket(values, (0, 1), (0, 2), slews)
-    assert (low + high) / 2 == pytest.approx(0.20)
-
-
-def test_snake_moves_one_index_at_a_time():
-    order = sequential.snake(3)
-    assert sorted(order) == [(r, c) for r in range(3) for c in range(3)]
-    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
 
 
 # the probe's judgement
@@ -198,17 +134,42 @@ def test_clocked_bench_refuses_a_next_state_it_cannot_load():
         ClockedBench(LIBRARY["rhc_detcg_1"], TT, "tt", 3.3, 25, SCHEMATIC)
 
 
-@pytest.mark.parametrize("test, offset, fits", [("hold", -0.98, True), ("hold", -1.1, False),
-                                                ("setup", 2.0, True), ("setup", 3.0, False)])
-def test_probe_offsets_must_fit_the_timeline(test, offset, fits):
-    # D slew 1 ns: its ramps take 1.67 ns, and a hold probe's two transitions must not overlap.
+def probe_limits(bench, slew=1.0):
+    """The least hold and the largest setup offset whose D transitions fit the timeline, in ns."""
+    edge = bench.tested_at + 0.03 / 0.6 / 2
+    hold = bench.settled_at + 0.3 / 0.6 / 2 + slew / 0.6 / 2 - edge
+    setup = edge - slew / 0.6 / 2 - (0.7 + 0.03 / 0.6)
+    return hold, setup
+
+
+@pytest.mark.parametrize("test, step, fits", [("hold", 0.001, True), ("hold", -0.001, False),
+                                              ("setup", -0.001, True), ("setup", 0.001, False)])
+def test_probe_offsets_must_fit_the_timeline(test, step, fits):
+    # D slew 1 ns: its ramp takes 1.67 ns, and a hold probe's leaving move must clear the settled one.
     bench = ClockedBench(DETFF, TT, "tt", 3.3, 25, SCHEMATIC)
-    case = Probe(test, "rise", 1, 0.03, 1.0, offset)
+    hold, setup = probe_limits(bench)
+    case = Probe(test, "rise", 1, 0.03, 1.0, (hold if test == "hold" else setup) + step)
     if fits:
         assert bench.probe_point("p0", case).params["ch_t1"] > 0
     else:
         with pytest.raises(CharError, match="do not fit"):
             bench.probe_point("p0", case)
+
+
+def test_timeline_leaves_room_for_the_cells_own_figures():
+    bench = ClockedBench(DETFF, TT, "tt", 3.3, 25, SCHEMATIC)
+    hold, setup = probe_limits(bench)
+    line = bench.figures
+    assert hold < line.least_hold and setup > line.setup
+    assert bench.tested_at - bench.settled_at >= line.setup + SETTLED_MARGIN
+    # a probe's next edge leaves Q its pushed-out 90 % time after D's last move
+    late = Probe("hold", "rise", 1, 0.3, 1.0, 0.4)
+    assert bench.stop(late) - bench.edge_at(late) == pytest.approx(0.4 + 1.0 / 0.6 / 2 + 1.1 * line.full + KEEP_SPAN)
+
+
+def test_cell_without_bench_figures_is_refused():
+    with pytest.raises(BenchError, match="rhc_detff_1 has no bench figures at nokit"):
+        ClockedBench(DETFF, "nokit", "tt", 3.3, 25, SCHEMATIC)
 
 
 # the schematic through ngspice
@@ -222,20 +183,23 @@ def setup_search(tmp_path_factory):
         reference = bench.run_reference(session, "r", case)
         count = iter(range(100))
 
-        def passes(offset):
-            return bench.run_probe(session, f"p{next(count)}", replace(case, offset=offset), reference).passed
+        def probe(offset):
+            outcome = bench.run_probe(session, f"p{next(count)}", replace(case, offset=offset), reference)
+            return sequential.sample_of(outcome, offset, reference, bench.vdd)
 
-        found = search.bisect(passes, *sequential.FIRST_BRACKET["setup"], "case")
+        low, high = sequential.FIRST_BRACKET["setup"]
+        found = search.search(probe, (low + high) / 2, (high - low) / 2, "case", (low, high),
+                              max_probes=sequential.FIRST_PROBES)
         above = bench.run_probe(session, "above", replace(case, offset=found.value + 0.001), reference)
         below = bench.run_probe(session, "below", replace(case, offset=found.value - 0.001), reference)
 
         # the settled probe again with a 1 ps step
         settled = Probe("settled", "rise", 1, 0.3, SETTLED_SLEW)
         fine = bench.probe_point("fine", settled)
-        fine.analysis = f"tran 0.001n {settled.stop + 0.002:.9g}n 0 0.001n"
+        fine.analysis = f"tran 0.001n {bench.stop(settled) + 0.002:.9g}n 0 0.001n"
         session.point(fine)
         crossed = session.point(bench.crossing_point("fine_m", settled, 0.5))["t"] * 1e9
-        return found, reference, above, below, crossed - settled.edge_at
+        return found, reference, above, below, crossed - bench.edge_at(settled)
 
     job = spice.Job("rhc_detff_1", TT, "search", bench.body(), [], steer)
     return spice.run(job, tmp_path_factory.mktemp("run"))
@@ -243,7 +207,7 @@ def setup_search(tmp_path_factory):
 
 def test_search_result_is_where_the_probe_flips(setup_search):
     found, reference, above, below, _ = setup_search
-    assert found.steps <= search.MAX_STEPS
+    assert found.steps <= sequential.FIRST_PROBES
     assert above.passed and not below.passed
     assert above.delay <= reference.limit
 
@@ -284,5 +248,5 @@ def test_record_carries_every_table(record):
     assert [entry["when"] for entry in record["input_energy"]["CLK"]] == ["!D", "D"]
     assert len(record["leakage"]) == 8
     for group in record["constraints"]:
-        assert all(steps <= search.MAX_STEPS for row in group["rise_steps"] + group["fall_steps"]
+        assert all(steps <= sequential.FIRST_PROBES for row in group["rise_steps"] + group["fall_steps"]
                    for steps in row)

@@ -154,6 +154,46 @@ def test_pool_returns_every_job_and_fails_on_one(tmp_path):
         spice.run_all([rc_job(5, "a"), rc_job(1.0, "b")], workers=2, run_root=tmp_path)
 
 
+def test_pool_loads_each_circuit_once_per_worker_and_keeps_one_folder_each(tmp_path):
+    # Four jobs of one circuit on two workers: two sessions, in worker0 and worker1
+    jobs = [rc_job(5, f"t{number}") for number in range(4)]
+    finished = []
+    pool = spice.Pool(jobs, 2, tmp_path, "ngspice", finished.append)
+    found = pool.run()
+    assert sorted(found) == sorted(job.key for job in jobs)
+    assert pool.sessions == 2
+    assert sorted(folder.name for folder in tmp_path.iterdir()) == ["worker0", "worker1"]
+    assert sorted(done.job.table for done in finished) == ["t0", "t1", "t2", "t3"]
+    assert all(done.runs == 2 and done.seconds > 0 for done in finished)
+
+
+def test_pool_loads_another_circuit_in_a_new_session(tmp_path):
+    other = Job("case_rc", "tt_025C_3v30", "other", [*RC[:-1], ".param ch_t0=0.2n"], rc_job(5).points)
+    pool = spice.Pool([rc_job(5, "a"), other], 1, tmp_path, "ngspice")
+    pool.run()
+    assert pool.sessions == 2
+    assert sorted(folder.name for folder in (tmp_path / "worker0").iterdir()) == ["session1", "session2"]
+
+
+def test_session_refuses_a_job_of_another_circuit(tmp_path):
+    other = Job("case_rc", "tt_025C_3v30", "other", RC[:-1], rc_job(5).points)
+    with spice.Session(rc_session_job(), tmp_path) as session:
+        with pytest.raises(SpiceError, match="other: its circuit is not the one this session loaded"):
+            session.run_job(other)
+
+
+def test_pool_refuses_two_jobs_of_one_name(tmp_path):
+    with pytest.raises(SpiceError, match="job names repeat: case_rc_tt_025C_3v30_a"):
+        spice.Pool([rc_job(5, "a"), rc_job(5, "a")], 2, tmp_path, "ngspice")
+
+
+def test_session_results_do_not_depend_on_the_runs_before(tmp_path):
+    alone = spice.run_all([rc_job(5, "alone")], workers=1, run_root=tmp_path / "one")
+    jobs = [rc_job(3, "before"), rc_job(5, "after")]
+    shared = spice.run_all(jobs, workers=1, run_root=tmp_path / "two")
+    assert shared["case_rc_tt_025C_3v30_after"] == alone["case_rc_tt_025C_3v30_alone"]
+
+
 # one ngspice driven point by point
 def rc_session_job(table="steered"):
     return Job("case_rc", "tt_025C_3v30", table, RC, [])

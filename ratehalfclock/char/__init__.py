@@ -41,12 +41,14 @@ class Plan:
         return next(job for job in self.jobs if job.table == table)
 
 
-def plan(info, corner, netlist):
+def plan(info, corner, netlist, board=None):
+    """The jobs of one cell at one corner. board carries the constraint tables of a clocked cell
+    from the run's lead corner to the others (default: a run of this corner alone)."""
     if info.kind not in KINDS:
         raise tables.CharError(f"{info.name}: no characterisation for kind {info.kind!r}")
     if info.kind == "flipflop":
         family = gate if info.storage.toggles else sequential
-        bench, jobs = family.plan_jobs(info, corner, netlist)
+        bench, jobs = family.plan_jobs(info, corner, netlist, board or sequential.Board([corner]))
         return Plan(info, corner, bench, jobs)
     setting = CORNERS[corner]
     bench = Bench(info.name, corner, setting["process"], setting["vdd"], setting["temp"],
@@ -196,26 +198,43 @@ def write(record, out_root):
 
 def characterise(cells, corners, workers=None, run_root=spice.RUN_ROOT, out_root=CHAR_ROOT,
                  netlists=None, report=print):
-    """Characterises each (CellInfo, corner) and writes its JSON; returns {(cell, corner): runs}."""
+    """Characterises each (CellInfo, corner) and writes its JSON as soon as its last job ends,
+    reporting it then; returns {(cell, corner): runs}. A cell whose netlist is missing fails
+    before anything runs."""
     netlists = netlists or {}
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners:
+        raise tables.CharError(f"unknown corners {unknown!r}" if unknown else "no corner to characterise")
     plans = []
+    board = sequential.Board([corner for corner in CORNERS if corner in corners])
     for info in cells:
-        netlist = netlists.get(info.name, EXTRACTED / f"{info.name}.spice")
+        netlist = Path(netlists.get(info.name, EXTRACTED / f"{info.name}.spice"))
+        if not netlist.is_file():
+            raise tables.CharError(f"{info.name}: no extracted netlist {display(netlist)} (make extract writes it)")
         for corner in corners:
-            if corner not in CORNERS:
-                raise tables.CharError(f"unknown corner {corner!r}")
             stale = Path(out_root) / corner / f"{info.name}.json"
             stale.unlink(missing_ok=True)
-            plans.append(plan(info, corner, netlist))
+            plans.append(plan(info, corner, netlist, board))
 
-    # Searches first: they are the longest jobs, so the pool ends with short ones
-    jobs = sorted((job for item in plans for job in item.jobs), key=lambda job: job.steer is None)
-    results = spice.run_all(jobs, workers=workers or os.cpu_count(), run_root=run_root)
-
+    owner = {job.key: item for item in plans for job in item.jobs}
+    left = {id(item): len(item.jobs) for item in plans}
+    spent = {id(item): 0.0 for item in plans}
+    results = {}
     counts = {}
-    for item in plans:
-        write(assemble(item, results), out_root)
-        counts[(item.info.name, item.corner)] = item.runs
-        report(f"{item.info.name:16} {item.corner:14} {item.runs:5} runs")
-    report(f"{'total':31} {sum(counts.values()):5} runs")
+
+    def finished(done):
+        item = owner[done.job.key]
+        results[done.job.key] = done.result
+        spent[id(item)] += done.seconds
+        left[id(item)] -= 1
+        if left[id(item)] == 0:
+            write(assemble(item, results), out_root)
+            counts[(item.info.name, item.corner)] = item.runs
+            report(f"{item.info.name:16} {item.corner:14} {item.runs:5} runs {spent[id(item)]:7.0f} s in ngspice")
+
+    # Searches first and the heaviest of them first, so that the pool ends with short jobs
+    jobs = sorted((job for item in plans for job in item.jobs), key=lambda job: (job.steer is None, -job.weight))
+    pool = spice.Pool(jobs, workers or os.cpu_count(), run_root, "ngspice", finished)
+    pool.run()
+    report(f"{'total':31} {sum(counts.values()):5} runs, {pool.sessions} ngspice sessions")
     return counts

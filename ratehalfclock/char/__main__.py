@@ -6,8 +6,8 @@ import sys
 import time
 
 from ratehalfclock import spice
-from ratehalfclock.char import EXTRACTED, KINDS, NO_LOGIC, bench, characterise, logic, tables
-from ratehalfclock.library import CORNERS, LIBRARY
+from ratehalfclock.char import KINDS, NO_LOGIC, bench, characterise, logic, tables
+from ratehalfclock.library import CORNERS, LIBRARY, drawn
 
 
 def main(argv=None):
@@ -27,15 +27,10 @@ def main(argv=None):
         parser.error("-j must be at least 1")
 
     chosen = []
-    for name in args.cells or LIBRARY:
+    for name in args.cells or drawn():
         info = LIBRARY[name]
-        netlist = EXTRACTED / f"{name}.spice"
         if info.kind in NO_LOGIC:
             print(f"{name:16} skipped: a {info.kind} cell has no logic to characterise")
-        elif not netlist.is_file():
-            if args.cells:
-                parser.error(f"{name} has no extracted netlist (run make extract)")
-            print(f"{name:16} skipped: no extracted netlist yet")
         elif info.kind not in KINDS:
             parser.error(f"{name}: this characteriser has no tables for kind {info.kind!r}")
         else:

@@ -10,20 +10,28 @@ from ratehalfclock.char.tables import CharError
 
 # Timeline, in ns. The previous edge is a fast capturing edge that loads the opposite of the
 # value under test, so that Q makes its move at the tested edge. A single-edge cell gets back
-# to the tested edge's starting level with a second fast edge in between.
+# to the tested edge's starting level with a second fast edge in between. The rest of the
+# timeline follows from the cell's own figures at the corner (FIGURES).
 PREP_AT = 0.2
 PREP_SLEW = 0.03
 RETURN_AT = 0.7
-TESTED_AT = 4.4
 
-# D is settled when its 50 % crossing lies LEAD before the tested CLK ramp starts. Every probe
-# takes its reference clock-to-Q from D switched then, at SETTLED_SLEW, with the CLK slew of the
-# probe; a settled D has no say in the clock-to-Q, whatever its slew.
-LEAD = 2.7
+# D's settled move, at SETTLED_SLEW, comes MARGIN after the previous edge's largest hold. Every
+# probe takes its reference clock-to-Q from D switched then, with the CLK slew of the probe, and a
+# hold probe has D arrive the same way. The tested edge comes once the settled move lies the
+# largest setup and SETTLED_MARGIN behind it (0.35 ns past the setup a D move still pushed
+# clock-to-Q out by about 0.5 ps in the tables of 4ee22c9), once a hold probe's leaving D at the
+# least hold and the slowest slew of a table (1 ns) clears the settled move, once a setup probe's
+# D at the largest setup clears the previous edge's hold, and once Q has settled after the
+# previous edge.
+SLOWEST_DATA = 1.0
+MARGIN = 0.1
+SETTLED_MARGIN = 0.5
 SETTLED_SLEW = 0.3
 
-# The next CLK edge, from the tested edge's 50 % crossing. A probe judges Q until then.
-AFTER = 3.0
+# The next CLK edge comes once Q has had its pushed-out 90 % time after the tested edge and after
+# D's last move, and KEEP_SPAN more; a probe judges Q until then.
+KEEP_SPAN = 0.3
 
 # A probe passes when Q crosses 50 % no later than PUSH_OUT past the reference clock-to-Q, and
 # stays within KEEP of its rail from the reference's 90 % time (pushed out as well) to the next
@@ -49,6 +57,33 @@ LEAK_SETTLE_NS = 5.0
 
 TESTS = ("setup", "hold")
 EDGE_WORD = {"rise": "RISE", "fall": "FALL"}
+
+
+@dataclass(frozen=True)
+class Figures:
+    """A clocked cell's own figures at one corner that set its bench's timeline, in ns: its
+    output's largest 90 % time after a capturing CLK edge (CLK slews up to 1 ns, the probes' load),
+    its largest setup, and its largest and least hold. Each is the Liberty figure rounded away from
+    zero to 0.1 ns, and a test holds it no nearer zero than the committed Liberty and within 0.2 ns
+    of it, so a re-sized cell must state its new figures."""
+    full: float
+    setup: float
+    hold: float
+    least_hold: float
+
+
+FIGURES = {
+    "rhc_detff_1": {"tt_025C_3v30": Figures(1.4, 0.5, 0.6, -0.4), "ss_100C_3v00": Figures(1.9, 0.6, 0.7, -0.5)},
+    "rhc_dff_1": {"tt_025C_3v30": Figures(1.7, 0.5, 0.3, -0.4), "ss_100C_3v00": Figures(2.3, 0.5, 0.4, -0.4)},
+    "rhc_detcg_1": {"tt_025C_3v30": Figures(1.4, 1.2, 0.4, -0.6), "ss_100C_3v00": Figures(2.0, 1.7, 0.4, -0.8)},
+}
+
+
+def figures(cell, corner):
+    try:
+        return FIGURES[cell][corner]
+    except KeyError:
+        raise BenchError(f"{cell} has no bench figures at {corner}") from None
 
 
 def ramp(slew):
@@ -78,7 +113,7 @@ class Probe:
 
     offset is in ns, from CLK's 50 % crossing at the tested edge to D's. A setup probe has D move
     to the captured value offset before the edge, a hold probe has D leave it offset after the
-    edge, and a settled probe has D move at LEAD before the CLK ramp."""
+    edge, and a settled probe has D move at the bench's settled time."""
     test: str
     edge: str
     captured: int
@@ -86,18 +121,6 @@ class Probe:
     data_slew: float
     offset: float = 0.0
     load: float = WORKLOAD_LOAD
-
-    @property
-    def edge_at(self):
-        return TESTED_AT + ramp(self.clock_slew) / 2
-
-    @property
-    def stop(self):
-        return self.edge_at + AFTER
-
-    @property
-    def settled_at(self):
-        return TESTED_AT - LEAD
 
     def label(self):
         words = f"CLK {self.edge} slew {self.clock_slew:g} ns, D slew {self.data_slew:g} ns, " \
@@ -159,6 +182,24 @@ class ClockedBench:
                              f"{' '.join(sorted(expected))}")
         self.port_order = found
         drive(self.cell)
+        line = self.figures = figures(self.cell, corner)
+        free = max(PREP_AT + ramp(PREP_SLEW) + line.hold, RETURN_AT + ramp(PREP_SLEW))
+        self.settled_at = free + ramp(SETTLED_SLEW) / 2 + MARGIN
+        self.tested_at = max(self.settled_at + line.setup + SETTLED_MARGIN,
+                             self.settled_at + (ramp(SETTLED_SLEW) + ramp(SLOWEST_DATA)) / 2 - line.least_hold + MARGIN,
+                             free + line.setup + ramp(SLOWEST_DATA) / 2 + MARGIN,
+                             PREP_AT + ramp(PREP_SLEW) + (1 + PUSH_OUT) * line.full + MARGIN)
+
+    def edge_at(self, probe):
+        return self.tested_at + ramp(probe.clock_slew) / 2
+
+    def stop(self, probe):
+        """The next CLK edge of a probe: Q has had its pushed-out 90 % time after the tested edge
+        and after D's last move, and KEEP_SPAN more."""
+        edge = self.edge_at(probe)
+        moved = {"hold": probe.offset, "setup": -probe.offset}.get(probe.test, -1.0)
+        last = max(edge, edge + moved + ramp(probe.data_slew) / 2)
+        return last + (1 + PUSH_OUT) * self.figures.full + KEEP_SPAN
 
     # deck
     def body(self, models=True):
@@ -170,14 +211,14 @@ class ClockedBench:
             f".temp {self.temp}",
             OPTIONS,
             f".param ch_vdd={spice.number(self.vdd)} ch_c0=0 ch_c1=0 ch_c2=0 ch_c3=0 ch_cramp=1n "
-            f"ch_at={TESTED_AT:g}n ch_d0=0 ch_d1=0 ch_d2=0 ch_t1={NEVER:g}n ch_t2={NEVER + 10:g}n "
-            "ch_dramp=1n ch_cload=1f",
+            f"ch_at={self.tested_at:.9g}n ch_d0=0 ch_d1=0 ch_d2=0 ch_t1={NEVER:g}n ch_t2={NEVER + 10:g}n "
+            "ch_dramp1=1n ch_dramp2=1n ch_cload=1f",
             "VPWR vpwr 0 {ch_vdd}",
             f"V{clock} {clock} 0 PWL(0 {{ch_c0}} {PREP_AT:g}n {{ch_c0}} {PREP_AT + prep:.9g}n {{ch_c1}} "
             f"{RETURN_AT:g}n {{ch_c1}} {RETURN_AT + prep:.9g}n {{ch_c2}} {{ch_at}} {{ch_c2}} "
             "{ch_at+ch_cramp} {ch_c3})",
-            f"V{data} {data} 0 PWL(0 {{ch_d0}} {{ch_t1-ch_dramp/2}} {{ch_d0}} {{ch_t1+ch_dramp/2}} {{ch_d1}} "
-            f"{{ch_t2-ch_dramp/2}} {{ch_d1}} {{ch_t2+ch_dramp/2}} {{ch_d2}})",
+            f"V{data} {data} 0 PWL(0 {{ch_d0}} {{ch_t1-ch_dramp1/2}} {{ch_d0}} {{ch_t1+ch_dramp1/2}} {{ch_d1}} "
+            f"{{ch_t2-ch_dramp2/2}} {{ch_d1}} {{ch_t2+ch_dramp2/2}} {{ch_d2}})",
         ]
         nodes = [SUPPLY_NODES.get(port, node(port)) for port in self.port_order]
         lines.append(f"XDUT {' '.join(nodes)} {self.cell}")
@@ -187,19 +228,22 @@ class ClockedBench:
     def analysis(self, stop):
         return f"tran {STEP_NS:g}n {stop + 2 * STEP_NS:.9g}n 0 {STEP_NS:g}n"
 
-    def params(self, where, clock, data, clock_slew, data_slew, load, stop, at=TESTED_AT):
+    def params(self, where, clock, data, clock_slew, data_slew, load, stop, at=None):
         """Parameters for CLK levels, the tested ramp's start, D levels and D's 50 % times (ns),
-        checking their order."""
+        checking their order. D's first move takes data["arrive"] as its slew where given."""
+        at = self.tested_at if at is None else at
         first, second = data["times"]
-        half = ramp(data_slew) / 2
+        slews = (data.get("arrive", data_slew), data_slew)
+        half_first, half_second = (ramp(slew) / 2 for slew in slews)
         earliest = RETURN_AT + ramp(PREP_SLEW)
-        if not (earliest < first - half and first + half < second - half) or \
-                (second < NEVER and second + half > stop):
+        if not (earliest < first - half_first and first + half_first < second - half_second) or \
+                (second < NEVER and second + half_second > stop):
             raise CharError(f"{where}: D's transitions at {first:.4g} and {second:.4g} ns do not fit "
                             f"between {earliest:.4g} and {stop:.4g} ns")
         values = {f"ch_c{k}": self.vdd * level for k, level in enumerate(clock)}
         values |= {f"ch_d{k}": self.vdd * level for k, level in enumerate(data["levels"])}
-        values |= {"ch_t1": first * 1e-9, "ch_t2": second * 1e-9, "ch_dramp": ramp(data_slew) * 1e-9,
+        values |= {"ch_t1": first * 1e-9, "ch_t2": second * 1e-9, "ch_dramp1": ramp(slews[0]) * 1e-9,
+                   "ch_dramp2": ramp(slews[1]) * 1e-9,
                    "ch_cramp": ramp(clock_slew) * 1e-9, "ch_at": at * 1e-9, "ch_cload": load * 1e-12}
         return values
 
@@ -216,12 +260,12 @@ class ClockedBench:
         return SETTLE_NS + SETTLE_NS_PER_PF * load / drive(self.cell)
 
     def clocked_edge(self, name, about, edge, captured, clock_slew, load, data_slew):
-        """The tested CLK edge loads captured after D settled at LEAD; Q moves from the other value.
+        """The tested CLK edge loads captured after D settled; Q moves from the other value.
 
         The tested edge comes later under a heavy load, so that Q has settled after the previous edge."""
-        at = TESTED_AT + SETTLE_NS_PER_PF * load / drive(self.cell)
+        at = self.tested_at + SETTLE_NS_PER_PF * load / drive(self.cell)
         stop = at + ramp(clock_slew) + self.settle(load)
-        data = {"levels": (1 - captured, captured, captured), "times": (at - LEAD, NEVER)}
+        data = {"levels": (1 - captured, captured, captured), "times": (at - self.tested_at + self.settled_at, NEVER)}
         params = self.params(name, self.tested_clock(edge), data, clock_slew, data_slew, load, stop, at)
         before = {self.output: 1 - captured}
         after = {self.output: captured}
@@ -238,28 +282,28 @@ class ClockedBench:
 
     # pins: CLK with D held, D with CLK held
     def clock_edge_held(self, name, about, edge, level, slew):
-        stop = TESTED_AT + ramp(slew) + self.settle(WORKLOAD_LOAD)
+        stop = self.tested_at + ramp(slew) + self.settle(WORKLOAD_LOAD)
         data = {"levels": (level, level, level), "times": (NEVER - 10, NEVER)}
         params = self.params(name, self.tested_clock(edge), data, slew, PREP_SLEW, WORKLOAD_LOAD, stop)
         state = {self.output: level}
-        return self.window_point(name, about, params, TESTED_AT, stop, state, state, WORKLOAD_LOAD,
+        return self.window_point(name, about, params, self.tested_at, stop, state, state, WORKLOAD_LOAD,
                                  edge, charge=self.clock)
 
     def data_edge_held(self, name, about, edge, clock_level, slew):
-        """D makes one edge with its ramp starting DATA_AFTER past TESTED_AT; the last CLK edge
-        loaded the old D."""
+        """D makes one edge with its ramp starting DATA_AFTER past the tested time; the last CLK
+        edge loaded the old D."""
         old = 0 if edge == "rise" else 1
-        stop = TESTED_AT + DATA_AFTER + ramp(slew) + self.settle(WORKLOAD_LOAD)
-        data = {"levels": (old, 1 - old, 1 - old), "times": (TESTED_AT + DATA_AFTER + ramp(slew) / 2, NEVER)}
+        stop = self.tested_at + DATA_AFTER + ramp(slew) + self.settle(WORKLOAD_LOAD)
+        data = {"levels": (old, 1 - old, 1 - old), "times": (self.tested_at + DATA_AFTER + ramp(slew) / 2, NEVER)}
         params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, slew, WORKLOAD_LOAD, stop)
         state = {self.output: old}
-        return self.window_point(name, about, params, TESTED_AT, stop, state, state, WORKLOAD_LOAD,
+        return self.window_point(name, about, params, self.tested_at, stop, state, state, WORKLOAD_LOAD,
                                  edge, charge=self.data)
 
     # static states
     def static(self, name, about, clock_level, data_level, stored):
         """The last capturing edge loads stored, CLK then sits at clock_level and D moves to data_level."""
-        moved = TESTED_AT - LEAD
+        moved = self.settled_at
         stop = moved + LEAK_SETTLE_NS
         data = {"levels": (stored, data_level, data_level), "times": (moved, NEVER)}
         params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, PREP_SLEW, WORKLOAD_LOAD, stop)
@@ -277,20 +321,20 @@ class ClockedBench:
         """The transient of one probe and its measures that never fail; see judge."""
         if probe.test == "settled":
             data = {"levels": (1 - probe.captured, probe.captured, probe.captured),
-                    "times": (probe.settled_at, NEVER)}
+                    "times": (self.settled_at, NEVER)}
         elif probe.test == "setup":
             data = {"levels": (1 - probe.captured, probe.captured, probe.captured),
-                    "times": (probe.edge_at - probe.offset, NEVER)}
+                    "times": (self.edge_at(probe) - probe.offset, NEVER)}
         elif probe.test == "hold":
             data = {"levels": (1 - probe.captured, probe.captured, 1 - probe.captured),
-                    "times": (probe.settled_at, probe.edge_at + probe.offset)}
+                    "times": (self.settled_at, self.edge_at(probe) + probe.offset), "arrive": SETTLED_SLEW}
         else:
             raise CharError(f"{name}: unknown probe {probe.test!r}")
         where = f"{name} ({probe.label()})"
         params = self.params(where, self.tested_clock(probe.edge), data, probe.clock_slew,
-                             probe.data_slew, probe.load, probe.stop)
+                             probe.data_slew, probe.load, self.stop(probe))
         out = node(self.output)
-        start, end = f"{TESTED_AT:.9g}n", f"{probe.stop:.9g}n"
+        start, end = f"{self.tested_at:.9g}n", f"{self.stop(probe):.9g}n"
         commands = [f"meas tran {name}_start FIND v({out}) AT={start}",
                     f"meas tran {name}_end FIND v({out}) AT={end}"]
         results = {"start": f"{name}_start", "end": f"{name}_end"}
@@ -298,17 +342,17 @@ class ClockedBench:
             more, extra = self.keep_measures(where, name, probe, reference)
             commands += more
             results |= extra
-        return spice.Point(name, probe.label(), params, self.analysis(probe.stop), commands, results)
+        return spice.Point(name, probe.label(), params, self.analysis(self.stop(probe)), commands, results)
 
     def keep_measures(self, where, name, probe, reference):
         """Q's lowest and highest level from the pushed-out 90 % time to the next edge."""
-        keep = probe.edge_at + reference.keep_from
-        if keep >= probe.stop:
+        keep, stop = self.edge_at(probe) + reference.keep_from, self.stop(probe)
+        if keep >= stop:
             raise CharError(f"{where}: Q settles too late for a judgement before the next edge "
-                            f"({keep:.4g} ns against {probe.stop:.4g} ns)")
+                            f"({keep:.4g} ns against {stop:.4g} ns)")
         out = node(self.output)
-        commands = [f"meas tran {name}_low MIN v({out}) FROM={keep:.9g}n TO={probe.stop:.9g}n",
-                    f"meas tran {name}_high MAX v({out}) FROM={keep:.9g}n TO={probe.stop:.9g}n"]
+        commands = [f"meas tran {name}_low MIN v({out}) FROM={keep:.9g}n TO={stop:.9g}n",
+                    f"meas tran {name}_high MAX v({out}) FROM={keep:.9g}n TO={stop:.9g}n"]
         return commands, {"low": f"{name}_low", "high": f"{name}_high"}
 
     def crossing_point(self, name, probe, share):
@@ -316,7 +360,7 @@ class ClockedBench:
         out = node(self.output)
         level = self.vdd * share
         commands = [f"meas tran {name}_t WHEN v({out})={level:.9g} CROSS=LAST "
-                    f"FROM={TESTED_AT:.9g}n TO={probe.stop:.9g}n"]
+                    f"FROM={self.tested_at:.9g}n TO={self.stop(probe):.9g}n"]
         return spice.Point(name, f"Q crossing {share:.0%}, {probe.label()}", {}, None, commands,
                            {"t": f"{name}_t"})
 
@@ -334,6 +378,10 @@ class ClockedBench:
             raise CharError(f"{where}: Q is at {values['start']:.4g} V before the tested edge, not at "
                             f"{'high' if old else 'low'}: the previous edge did not load it")
 
+    def reference_key(self, probe):
+        """What a probe's reference run depends on."""
+        return (probe.edge, probe.captured, probe.clock_slew, probe.load)
+
     def run_reference(self, session, name, probe):
         """Runs the settled probe of probe's CLK slew and sense; it must capture and keep its value."""
         settled = Probe("settled", probe.edge, probe.captured, probe.clock_slew, SETTLED_SLEW,
@@ -346,7 +394,7 @@ class ClockedBench:
         share = 1 - KEEP if settled.captured else KEEP
         middle = session.point(self.crossing_point(f"{name}_m", settled, DELAY_AT))["t"] * 1e9
         full = session.point(self.crossing_point(f"{name}_f", settled, share))["t"] * 1e9
-        reference = Reference(middle - settled.edge_at, full - settled.edge_at)
+        reference = Reference(middle - self.edge_at(settled), full - self.edge_at(settled))
         commands, results = self.keep_measures(where, f"{name}_k", settled, reference)
         kept = session.point(spice.Point(f"{name}_k", f"Q kept, {settled.label()}", {}, None,
                                          commands, results))
@@ -361,7 +409,7 @@ class ClockedBench:
         self.check_start(session.job.where(name), values, probe)
         delay = None
         if self.crossed(values, probe):
-            delay = session.point(self.crossing_point(f"{name}_m", probe, DELAY_AT))["t"] * 1e9 - probe.edge_at
+            delay = session.point(self.crossing_point(f"{name}_m", probe, DELAY_AT))["t"] * 1e9 - self.edge_at(probe)
         return judge(values, reference, delay, probe, self.vdd)
 
 

@@ -1,14 +1,16 @@
 """Characterisation of the clock gate: edge delays, EN setup and hold from both internal states, pins, clock power, leakage."""
 
 import itertools
+from dataclasses import replace
 
 from ratehalfclock import spice
 from ratehalfclock.char import tables
 from ratehalfclock.char.bench import NOMINAL_SLEW, SETTLED
 from ratehalfclock.char.clocked import KEEP, TESTS, captured_value
 from ratehalfclock.char.gatebench import PROBE_LOAD, GateBench, GateProbe
-from ratehalfclock.char.sequential import (CONSTRAINT_SLEWS, PIN_SLEW, TIMING_TYPES, clocked_arcs, constraint_table,
-                                           edge_jobs, leakage_states, search_table, when_state, worst_capacitance)
+from ratehalfclock.char.sequential import (CONSTRAINT_SLEWS, PIN_SLEW, TIMING_TYPES, References, Seed, clocked_arcs,
+                                           constraint_table, edge_jobs, leakage_states, search_table, state_seed,
+                                           when_state, worst_capacitance)
 from ratehalfclock.library import CORNERS, EDGES
 
 # Both internal states: GCLK low and GCLK high before the tested edge
@@ -20,26 +22,22 @@ STATES = (0, 1)
 FIRST_BRACKET = {"setup": (-1.5, 1.5), "hold": (-1.5, 1.5)}
 
 
-def state_table(test, edge, sense, start):
-    return f"{constraint_table(test, edge, sense)}_from{start}"
-
-
-def plan_jobs(info, corner, netlist):
-    """The bench and jobs of the clock gate at one corner."""
+def plan_jobs(info, corner, netlist, board):
+    """The bench and jobs of the clock gate at one corner; board carries tables between corners."""
     setting = CORNERS[corner]
     bench = GateBench(info, corner, setting["process"], setting["vdd"], setting["temp"], netlist)
     body = bench.body()
 
-    def job(table, points, steer=None):
-        return spice.Job(info.name, corner, table, body, points, steer)
+    def job(table, points, steer=None, weight=1.0):
+        return spice.Job(info.name, corner, table, body, points, steer, weight)
 
     jobs = []
-    for test in TESTS:
-        for edge in EDGES:
-            for sense in EDGES:
-                for start in STATES:
-                    jobs.append(job(state_table(test, edge, sense, start), [],
-                                    constraint_steer(bench, test, edge, sense, start, CONSTRAINT_SLEWS)))
+    references = References(bench)
+    for edge in EDGES:
+        for sense in EDGES:
+            table = pair_table(edge, sense)
+            jobs.append(replace(job(table, [], constraint_steer(bench, edge, sense, CONSTRAINT_SLEWS, references, board),
+                                    2 * len(TESTS)), after=board.after(info.name, corner, table)))
 
     # GCLK rises or falls at each CLK edge, from the other level, with EN at 1
     jobs += edge_jobs(info, bench, job)
@@ -68,15 +66,45 @@ def plan_jobs(info, corner, netlist):
     return bench, jobs
 
 
-def constraint_steer(bench, test, edge, sense, start, slews):
-    """The search of one constraint table from one internal state, point by point in one session."""
-    required = captured_value(test, sense)
+def pair_table(edge, sense):
+    return f"constraints_{edge}_{sense}"
+
+
+def constraint_steer(bench, edge, sense, slews, references, board):
+    """The setup and hold tables of one CLK edge and EN sense, each from both internal states,
+    point by point in one session.
+
+    At a corner after the lead one, every table starts from the same table at the lead corner. At
+    the lead corner the table where GCLK must toggle goes first, because its probes are scored and
+    its search is cheap. The other one, where GCLK must hold, starts each point from minus the
+    first one's value there, moved by the sum of the two at the point before: with EN moving the
+    same way, the least setup that toggles GCLK and the least hold that keeps it sit a nearly fixed
+    span apart (540 to 566 ps over the EN rising tables of 4ee22c9 at tt). A second state starts
+    each point from the first state's value there."""
+    tests = sorted(TESTS, key=lambda test: not captured_value(test, sense))
+    table = pair_table(edge, sense)
 
     def steer(session):
-        return search_table(session, bench, slews, FIRST_BRACKET[test], "EN",
-                            lambda clock_slew, data_slew: GateProbe(test, edge, required, start, clock_slew,
-                                                                    data_slew),
-                            lambda probe: probe.toggles)
+        lead = board.lead_of(bench.cell, bench.corner, table)
+        found, delays = {}, {}
+        for test in tests:
+            required = captured_value(test, sense)
+            for start in STATES:
+                seed = None
+                if lead is None and start != STATES[0]:
+                    seed = state_seed(found[(test, STATES[0])])
+                elif lead is None and test != tests[0]:
+                    seed = Seed(found[(tests[0], STATES[0])], -1.0)
+
+                def make_probe(clock_slew, data_slew, test=test, required=required, start=start):
+                    return GateProbe(test, edge, required, start, clock_slew, data_slew)
+
+                mine = None if lead is None else (lead[0][(test, start)], lead[1][(test, start)])
+                found[(test, start)], delays[(test, start)] = search_table(
+                    session, bench, slews, FIRST_BRACKET[test], "EN", make_probe, references,
+                    lambda probe: probe.toggles, seed, f"{test[0]}{start}", mine)
+        board.post(bench.cell, bench.corner, table, (found, delays))
+        return found
 
     return steer
 
@@ -173,8 +201,8 @@ def assemble(plan, results, record):
                      "timing_type": TIMING_TYPES[(test, edge)],
                      "index_data_slew": list(CONSTRAINT_SLEWS), "index_clock_slew": list(CONSTRAINT_SLEWS)}
             for sense in EDGES:
-                by_state = {start: results[plan.job(state_table(test, edge, sense, start)).key]
-                            for start in STATES}
+                pair = results[plan.job(pair_table(edge, sense)).key]
+                by_state = {start: pair[(test, start)] for start in STATES}
                 table = [[None] * size for _ in range(size)]
                 for row in range(size):
                     for column in range(size):

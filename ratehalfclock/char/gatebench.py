@@ -6,28 +6,29 @@ from pathlib import Path
 from ratehalfclock import spice
 from ratehalfclock.char.bench import (DELAY_AT, OPTIONS, SETTLE_NS, SETTLE_NS_PER_PF, SUPPLIES,
                                       SUPPLY_NODES, BenchError, drive, node, ports)
-from ratehalfclock.char.clocked import (KEEP, NEVER, SETTLED_SLEW, Outcome, Reference, judge, ramp,
+from ratehalfclock.char.clocked import (KEEP, KEEP_SPAN, MARGIN, NEVER, PUSH_OUT, SETTLED_MARGIN, SETTLED_SLEW,
+                                        SLOWEST_DATA, Figures, Outcome, Reference, figures, judge, ramp,
                                         window_measures)
 from ratehalfclock.char.tables import CharError
 
 # Timeline, in ns. The gate starts from its power-up state with CLK low. A fast prep rise, with
 # EN at the level wanted before the tested edge, sets GCLK; a tested rise needs CLK low again,
-# so a fast return fall follows with EN at 0. A 0.5 ns prep pulse did not always load the DFF's
-# slave at ss, and here GCLK must also come back through the xor into the open latch before the
-# return edge, so each gap is GAP_NS plus the time the load adds to a combinational output's
-# settling (4.25 ns at 45 fF). Every run checks GCLK's level at the return edge and at the
-# tested edge, so a gap that is too short fails instead of loading the wrong state.
+# so a fast return fall follows with EN at 0. GCLK must settle after the prep edge and come back
+# through the xor into the open latch before the return edge, so the gap between them is GCLK's
+# pushed-out 90 % time (the cell's figures) and GAP_MARGIN, plus the time a load heavier than a
+# domain adds to a combinational output's settling. Every run checks GCLK's level at the return
+# edge and at the tested edge, so a gap that is too short fails instead of loading the wrong state.
 PREP_AT = 0.2
 PREP_SLEW = 0.03
-GAP_NS = 2.0
+GAP_MARGIN = 0.5
 
-# EN's settled move comes half a gap after the return edge and LEAD before the tested CLK ramp.
-# The next CLK edge starts AFTER past the tested edge's 50 % crossing, and a probe judges GCLK
-# until then. The run goes on for NEXT_SEEN past the next ramp, so that GCLK's correct move at
-# that edge is in the waveform too.
-LEAD = 4.0
-AFTER = 3.0
-NEXT_SEEN = 2.0
+# EN's first two moves take SETTLED_SLEW, and only the tested one the table's slew. The settled
+# move comes MARGIN after the return edge's largest hold, and the tested CLK edge once that move
+# lies the largest setup and SETTLED_MARGIN behind it, once the tested move at the largest setup
+# or the least hold and the slowest slew (1 ns) clears the settled move, and once it clears the
+# return edge's hold. The next CLK edge comes once GCLK has had its
+# pushed-out 90 % time after the tested edge and after EN's last move, and KEEP_SPAN more; a
+# probe judges GCLK until then and ends there.
 
 # Largest time step. At exactly 10 ps, as the flip-flops use, ngspice 45 stopped half of the
 # 48 ns runs under a 0.3 pF load at their end with "timestep too small" (a 1e-23 s step); a
@@ -51,10 +52,13 @@ PROBE_LOAD = 0.045
 
 @dataclass(frozen=True)
 class Timeline:
-    """Edge times of one run, in ns, from the load that GCLK drives and the tested CLK slew."""
+    """Edge times of one run, in ns, from the load that GCLK drives, the tested CLK slew, the
+    cell's figures at the corner, and how long after the tested edge EN moves last (moved)."""
     load: float
     clock_slew: float
     cell: str
+    figures: Figures
+    moved: float = -1.0
 
     @property
     def settle(self):
@@ -63,7 +67,8 @@ class Timeline:
 
     @property
     def gap(self):
-        return GAP_NS + SETTLE_NS_PER_PF * self.load / drive(self.cell)
+        heavier = max(0.0, self.load - PROBE_LOAD)
+        return (1 + PUSH_OUT) * self.figures.full + GAP_MARGIN + SETTLE_NS_PER_PF * heavier / drive(self.cell)
 
     @property
     def enable_free(self):
@@ -76,11 +81,16 @@ class Timeline:
 
     @property
     def settled_at(self):
-        return self.return_at + ramp(PREP_SLEW) + self.gap / 2
+        return self.return_at + ramp(PREP_SLEW) + self.figures.hold + ramp(SETTLED_SLEW) / 2 + MARGIN
 
     @property
     def tested_at(self):
-        return self.settled_at + LEAD
+        line = self.figures
+        free = self.return_at + ramp(PREP_SLEW) + line.hold
+        ramps = (ramp(SETTLED_SLEW) + ramp(SLOWEST_DATA)) / 2
+        return max(self.settled_at + line.setup + SETTLED_MARGIN,
+                   self.settled_at + ramps + max(line.setup, -line.least_hold) + MARGIN,
+                   free + line.setup + ramp(SLOWEST_DATA) / 2 + MARGIN)
 
     @property
     def edge_at(self):
@@ -88,11 +98,12 @@ class Timeline:
 
     @property
     def next_at(self):
-        return self.edge_at + AFTER
+        settled = self.edge_at + max(0.0, self.moved) + (1 + PUSH_OUT) * self.figures.full + KEEP_SPAN
+        return max(settled, self.tested_at + ramp(self.clock_slew) + MARGIN)
 
     @property
     def stop(self):
-        return self.next_at + ramp(self.clock_slew) + NEXT_SEEN
+        return self.next_at
 
 
 def clock_levels(edge, held=None):
@@ -120,7 +131,7 @@ class GateProbe:
     required is EN's value at the tested edge (1: GCLK must toggle there, 0: it must hold), and
     start is GCLK before the tested edge. offset is in ns from CLK's 50 % crossing to EN's: a
     setup probe has EN move to required offset before the edge, a hold probe has EN leave it
-    offset after the edge, and a settled probe has EN at required from LEAD before the ramp."""
+    offset after the edge, and a settled probe has EN at required from the settled time on."""
     test: str
     edge: str
     required: int
@@ -189,9 +200,16 @@ class GateBench:
                              f"{' '.join(sorted(expected))}")
         self.port_order = found
         drive(self.cell)
+        self.figures = figures(self.cell, corner)
 
-    def timeline(self, load, clock_slew):
-        return Timeline(load, clock_slew, self.cell)
+    def timeline(self, load, clock_slew, moved=-1.0):
+        return Timeline(load, clock_slew, self.cell, self.figures, moved)
+
+    def probe_timeline(self, probe):
+        """A probe's timeline: EN's tested move, offset before (setup) or after (hold) the edge,
+        ends half its ramp later."""
+        moved = {"hold": probe.offset, "setup": -probe.offset}.get(probe.test, -1.0) + ramp(probe.data_slew) / 2
+        return self.timeline(probe.load, probe.clock_slew, moved if probe.test != "settled" else -1.0)
 
     # deck
     def body(self, models=True):
@@ -205,13 +223,13 @@ class GateBench:
             f".param ch_vdd={spice.number(self.vdd)} ch_c0=0 ch_c1=0 ch_c2=0 ch_c3=0 ch_c4=0 "
             f"ch_back={PREP_AT + 1:g}n ch_at={PREP_AT + 2:g}n ch_next={PREP_AT + 4:g}n ch_cramp=1n "
             f"ch_e0=0 ch_e1=0 ch_e2=0 ch_e3=0 ch_t1={NEVER:g}n ch_t2={NEVER + 10:g}n "
-            f"ch_t3={NEVER + 20:g}n ch_dramp=1n ch_cload=1f ch_pramp={prep:.9g}n",
+            f"ch_t3={NEVER + 20:g}n ch_fixed={ramp(SETTLED_SLEW):.9g}n ch_dramp=1n ch_cload=1f ch_pramp={prep:.9g}n",
             "VPWR vpwr 0 {ch_vdd}",
             f"V{clock} {clock} 0 PWL(0 {{ch_c0}} {PREP_AT:g}n {{ch_c0}} {PREP_AT + prep:.9g}n {{ch_c1}} "
             "{ch_back} {ch_c1} {ch_back+ch_pramp} {ch_c2} {ch_at} {ch_c2} "
             "{ch_at+ch_cramp} {ch_c3} {ch_next} {ch_c3} {ch_next+ch_cramp} {ch_c4})",
-            f"V{data} {data} 0 PWL(0 {{ch_e0}} {{ch_t1-ch_dramp/2}} {{ch_e0}} {{ch_t1+ch_dramp/2}} {{ch_e1}} "
-            "{ch_t2-ch_dramp/2} {ch_e1} {ch_t2+ch_dramp/2} {ch_e2} "
+            f"V{data} {data} 0 PWL(0 {{ch_e0}} {{ch_t1-ch_fixed/2}} {{ch_e0}} {{ch_t1+ch_fixed/2}} {{ch_e1}} "
+            "{ch_t2-ch_fixed/2} {ch_e1} {ch_t2+ch_fixed/2} {ch_e2} "
             "{ch_t3-ch_dramp/2} {ch_e2} {ch_t3+ch_dramp/2} {ch_e3})",
         ]
         nodes = [SUPPLY_NODES.get(port, node(port)) for port in self.port_order]
@@ -225,13 +243,14 @@ class GateBench:
 
     def params(self, where, timeline, clock, enable, times, data_slew, stop):
         """Parameters for one run: CLK levels, EN levels and EN's three 50 % times (ns), checking
-        that every EN ramp lies between the CLK edges it must miss."""
-        half = ramp(data_slew) / 2
+        that every EN ramp lies between the CLK edges it must miss. The first two moves take
+        SETTLED_SLEW, the third data_slew."""
+        fixed, half = ramp(SETTLED_SLEW) / 2, ramp(data_slew) / 2
         first, second, third = times
         prep_done = PREP_AT + ramp(PREP_SLEW)
-        if not (prep_done < first - half and first + half < timeline.return_at
-                and timeline.return_at + ramp(PREP_SLEW) < second - half
-                and second + half < third - half) or (third < NEVER and third + half > stop):
+        if not (prep_done < first - fixed and first + fixed < timeline.return_at
+                and timeline.return_at + ramp(PREP_SLEW) < second - fixed
+                and second + fixed < third - half) or (third < NEVER and third + half > stop):
             raise CharError(f"{where}: EN's transitions at {first:.4g}, {second:.4g} and {third:.4g} ns "
                             f"do not fit the edges at {PREP_AT:g}, {timeline.return_at:.4g} and "
                             f"{timeline.tested_at:.4g} ns and the end at {stop:.4g} ns")
@@ -309,7 +328,7 @@ class GateBench:
 
     # pins: CLK with EN held, EN with CLK held
     def clock_edge_held(self, name, about, edge, enable, start, slew, load=PROBE_LOAD):
-        """A CLK edge with EN held at enable from LEAD before it; GCLK starts at start and toggles
+        """A CLK edge with EN held at enable from the settled time; GCLK starts at start and toggles
         only where enable is 1."""
         timeline = self.timeline(load, slew)
         stop = timeline.tested_at + ramp(slew) + timeline.settle
@@ -369,7 +388,7 @@ class GateBench:
     # constraint probes
     def probe_point(self, name, probe):
         """The transient of one probe and the measures that never fail; see run_probe."""
-        timeline = self.timeline(probe.load, probe.clock_slew)
+        timeline = self.probe_timeline(probe)
         required = probe.required
         if probe.test == "settled":
             levels, third = (required, required), NEVER
@@ -385,9 +404,8 @@ class GateBench:
                              times, probe.data_slew, timeline.stop)
         out = node(self.output)
         commands, results = self.prep_measures(name, timeline)
-        commands += [f"meas tran {name}_next FIND v({out}) AT={timeline.next_at:.9g}n",
-                     f"meas tran {name}_end FIND v({out}) AT={timeline.stop:.9g}n"]
-        results |= {"next": f"{name}_next", "end": f"{name}_end"}
+        commands += [f"meas tran {name}_next FIND v({out}) AT={timeline.next_at:.9g}n"]
+        results |= {"next": f"{name}_next"}
         if not probe.toggles:
             more, extra = self.extremes(name, timeline.tested_at, timeline.next_at)
             commands += more
@@ -404,7 +422,7 @@ class GateBench:
     def crossing_point(self, name, probe, share, which="CROSS=LAST"):
         """When GCLK crosses share of VDD between the tested and the next edge; asked only where it
         crosses."""
-        timeline = self.timeline(probe.load, probe.clock_slew)
+        timeline = self.probe_timeline(probe)
         out = node(self.output)
         commands = [f"meas tran {name}_t WHEN v({out})={self.vdd * share:.9g} {which} "
                     f"FROM={timeline.tested_at:.9g}n TO={timeline.next_at:.9g}n"]
@@ -427,7 +445,7 @@ class GateBench:
         opens the xor's GCLK branch, so GCLK also charges next and the open latch and arrives up
         to 40 ps late at tt with its 50 % crossing on time; judged from the reference, such probes
         failed between passing ones and broke the bisection. A fall-back is still caught."""
-        timeline = self.timeline(probe.load, probe.clock_slew)
+        timeline = self.probe_timeline(probe)
         if not self.crossed(values, probe):
             return None
         delay = session.point(self.crossing_point(f"{name}_m", probe, DELAY_AT))["t"] * 1e9 - timeline.edge_at
@@ -442,10 +460,14 @@ class GateBench:
         values["arrival"] = arrival - timeline.edge_at
         return delay
 
+    def reference_key(self, probe):
+        """What a probe's reference run depends on: a probe where GCLK must hold shares the one of
+        its CLK edge, slew and start state."""
+        return (probe.edge, probe.start, probe.clock_slew, probe.load)
+
     def run_reference(self, session, name, probe):
-        """The settled probe of a toggling probe's CLK slew and start state: GCLK must toggle and keep."""
-        if not probe.toggles:
-            raise CharError(f"{session.job.where(name)}: a probe where GCLK holds has no reference")
+        """The settled run of probe's CLK edge, slew and start state, with EN at 1: GCLK must toggle
+        and keep."""
         settled = GateProbe("settled", probe.edge, 1, probe.start, probe.clock_slew, SETTLED_SLEW,
                             0.0, probe.load)
         where = session.job.where(name)
@@ -454,7 +476,7 @@ class GateBench:
         delay = self.toggle(session, name, settled, values)
         if delay is None or not values["reached"]:
             raise CharError(f"{where}: GCLK does not toggle with EN settled at 1")
-        reference = Reference(delay, values.get("arrival", AFTER))
+        reference = Reference(delay, values["arrival"])
         outcome = judge(values, reference, delay, settled, self.vdd)
         if not outcome.passed:
             raise CharError(f"{where}: the settled probe fails its own judgement: {outcome.why}")

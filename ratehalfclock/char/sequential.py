@@ -1,25 +1,39 @@
 """Characterisation of flip-flops: clock-to-Q tables, setup and hold searches, pins, clock power, leakage."""
 
 import itertools
-from dataclasses import replace
+import threading
+from dataclasses import dataclass, replace
 
 from ratehalfclock import spice
 from ratehalfclock.char import search, tables
-from ratehalfclock.char.bench import INDEX_SLEW, NOMINAL_SLEW, grid
-from ratehalfclock.char.clocked import TESTS, ClockedBench, Probe, captured_value
+from ratehalfclock.char.bench import DELAY_AT, INDEX_SLEW, NOMINAL_SLEW, grid
+from ratehalfclock.char.clocked import KEEP, TESTS, ClockedBench, Probe, captured_value, ramp
 from ratehalfclock.library import CORNERS, EDGES
 
 # Constraint tables take three slews of the delay index: the fastest, the middle one and 1 ns.
 # The 3 ns point is left out, because its 5 ns ramp does not fit the probe timeline.
 CONSTRAINT_SLEWS = (INDEX_SLEW[0], INDEX_SLEW[2], INDEX_SLEW[3])
 
-# First bracket of each table (at the fastest slews), in ns. Every later point starts from its
-# neighbour's result, moved by the step that the row before took between the same columns where
-# there is one, and widened by a margin plus a share of the change in the ramps' halves.
+# The first point of a table (both slews fastest) has no neighbour, so its search starts from the
+# whole first bracket (in ns) and may take FIRST_PROBES probes. Every later point starts from a
+# guess made from the points already found, within GUESS_WIDTH either side, and takes at most
+# search.MAX_PROBES.
 FIRST_BRACKET = {"setup": (-0.3, 0.7), "hold": (-0.3, 0.7)}
-NEIGHBOUR_MARGIN = 0.05
-NEIGHBOUR_SHARE = 1.0
-PARALLEL_SHARE = 0.4
+FIRST_PROBES = 16
+GUESS_WIDTH = 0.003
+
+# A move in CLK slew follows the reference delay only roughly (the gate's setup moved by 0.28 to
+# 0.97 of it in the tables of 4ee22c9), so its bracket spans CLOCK_SPREAD of that move either side.
+CLOCK_SPREAD = 0.35
+
+# A move to a slower data slew with nothing to go by: setup grows and hold shrinks by about
+# DATA_SHARE of the change in D's half ramp (0.3 to 0.6 of it in the tables of 4ee22c9), and the
+# bracket spans DATA_SPREAD of that change either side.
+DATA_SHARE = 0.45
+DATA_SPREAD = 0.3
+
+# No guess may send the search further than this from it
+REACH = 1.0
 
 # D fights the open latch's keeper while it moves, so the charge it draws grows with its slew
 # (at tt, extracted: 12.0 fF at 30 ps, 16.9 fF at 300 ps for a rising D). Pins are measured at
@@ -35,15 +49,6 @@ LEAK_STEADY = 0.05
 LEAK_FLOOR_A = 1e-13
 
 
-def snake(size):
-    """Grid points in an order where each one differs from the one before in one index."""
-    order = []
-    for row in range(size):
-        columns = range(size) if row % 2 == 0 else reversed(range(size))
-        order += [(row, column) for column in columns]
-    return order
-
-
 def edge_table(edge, sense, clock="CLK", output="Q"):
     return f"{clock}_{edge}_{output}_{sense}"
 
@@ -52,8 +57,8 @@ def constraint_table(test, edge, sense):
     return f"{test}_{edge}_{sense}"
 
 
-def plan_jobs(info, corner, netlist):
-    """The bench and jobs of a flip-flop at one corner."""
+def plan_jobs(info, corner, netlist, board):
+    """The bench and jobs of a flip-flop at one corner; board carries tables between corners."""
     setting = CORNERS[corner]
     bench = ClockedBench(info, corner, setting["process"], setting["vdd"], setting["temp"], netlist)
     body = bench.body()
@@ -63,11 +68,14 @@ def plan_jobs(info, corner, netlist):
         return spice.Job(info.name, corner, table, body, points, steer)
 
     jobs = []
+    references = References(bench)
     for test in TESTS:
         for edge in storage.edges:
             for sense in EDGES:
-                jobs.append(job(constraint_table(test, edge, sense), [],
-                                constraint_steer(bench, test, edge, sense, CONSTRAINT_SLEWS)))
+                table = constraint_table(test, edge, sense)
+                jobs.append(replace(job(table, [], constraint_steer(bench, test, edge, sense, CONSTRAINT_SLEWS,
+                                                                  references, board)),
+                                    after=board.after(info.name, corner, table)))
 
     jobs += edge_jobs(info, bench, job)
 
@@ -112,56 +120,258 @@ def when_state(bench, data, clock, stored):
     return " & ".join(pin if level else f"!{pin}" for pin, level in words)
 
 
-def constraint_steer(bench, test, edge, sense, slews):
-    """The search of one constraint table, run point by point in one ngspice session."""
+def constraint_steer(bench, test, edge, sense, slews, references, board):
+    """The search of one constraint table, run point by point in one ngspice session, from the
+    same table at the lead corner where this is not the lead corner."""
     captured = captured_value(test, sense)
+    table = constraint_table(test, edge, sense)
 
     def steer(session):
-        return search_table(session, bench, slews, FIRST_BRACKET[test], "D",
-                            lambda clock_slew, data_slew: Probe(test, edge, captured, clock_slew, data_slew))
+        lead = board.lead_of(bench.cell, bench.corner, table)
+        found = search_table(session, bench, slews, FIRST_BRACKET[test], "D",
+                             lambda clock_slew, data_slew: Probe(test, edge, captured, clock_slew, data_slew),
+                             references, lead=lead)
+        board.post(bench.cell, bench.corner, table, found)
+        return found[0]
 
     return steer
 
 
-def search_table(session, bench, slews, first, pin, make_probe, needs_reference=lambda probe: True):
-    """Bisects every point of one table in snake order, each from a bracket around its
-    neighbour's value; a probe that needs one is judged against its CLK slew's reference run."""
-    found = {}
-    values = {}
-    references = {}
-    order = snake(len(slews))
-    for index, (row, column) in enumerate(order):
-        data_slew, clock_slew = slews[row], slews[column]
-        where = f"{session.job.label}, {pin} slew {data_slew} ns, CLK slew {clock_slew} ns"
-        probe = make_probe(clock_slew, data_slew)
-        reference = None
-        if needs_reference(probe):
-            if column not in references:
-                references[column] = bench.run_reference(session, f"r{column}", probe)
-            reference = references[column]
-        low, high = first if index == 0 else bracket(values, order[index - 1], (row, column), slews)
+class References:
+    """The settled runs of one cell at one corner, shared by every table that judges a probe
+    against one, so that each is simulated once. Tables on different workers wait for a run
+    that another worker has started."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.lock = threading.Lock()
+        self.found = {}
+
+    def get(self, session, probe):
+        """The reference of probe's CLK edge, slew, captured value (and a gate's start state)."""
+        key = self.bench.reference_key(probe)
+        with self.lock:
+            entry = self.found.get(key)
+            mine = entry is None
+            if mine:
+                entry = self.found[key] = {"ready": threading.Event(), "value": None, "error": None}
+        if mine:
+            try:
+                entry["value"] = self.bench.run_reference(session, reference_name(key), probe)
+            except Exception as error:
+                entry["error"] = error
+                raise
+            finally:
+                entry["ready"].set()
+        else:
+            entry["ready"].wait()
+            if entry["error"] is not None:
+                raise tables.CharError(f"{session.job.label}: the reference it shares failed: {entry['error']}")
+        return entry["value"]
+
+
+def reference_name(key):
+    return "r_" + "_".join(str(part).replace(".", "p") for part in key)
+
+
+def column_snake(size):
+    """Grid points column by column, each differing from the one before in one index."""
+    order = []
+    for column in range(size):
+        rows = range(size) if column % 2 == 0 else reversed(range(size))
+        order += [(row, column) for row in rows]
+    return order
+
+
+def guess(found, point, previous, slews, sign, delays):
+    """(guess, width) for point from the values found so far, previous being the point before.
+
+    A move in data slew (row) takes the step that the column before took between the same rows,
+    or the last step of this column scaled by the change in ramp, or a share of the change in
+    ramp. A move in CLK slew (column) takes the change in the reference clock-to-output delay,
+    because the internal clock moves with it: setup falls and hold grows by as much. sign is +1
+    for setup and -1 for hold."""
+    (row, column), (last_row, last_column) = point, previous
+    value = found[previous]
+    if column != last_column:
+        if row > 0 and (row - 1, column) in found and (row - 1, last_column) in found:
+            return value + found[(row - 1, column)] - found[(row - 1, last_column)], GUESS_WIDTH
+        moved = delays[column] - delays[last_column]
+        return value - sign * moved, GUESS_WIDTH + CLOCK_SPREAD * abs(moved)
+    if column > 0:
+        return value + found[(row, column - 1)] - found[(last_row, column - 1)], GUESS_WIDTH
+    change = (ramp(slews[row]) - ramp(slews[last_row])) / 2
+    before = [other for other in range(len(slews)) if (other, column) in found and other != last_row]
+    if before:
+        other = before[-1]
+        step = found[previous] - found[(other, column)]
+        moved = (ramp(slews[last_row]) - ramp(slews[other])) / 2
+        return value + step * change / moved, GUESS_WIDTH + DATA_SPREAD * abs(change) / 2
+    return value + sign * DATA_SHARE * change, GUESS_WIDTH + DATA_SPREAD * abs(change)
+
+
+def sample_of(outcome, offset, reference, vdd):
+    """A search sample from a probe's outcome: by the excursion from the held level where GCLK
+    must hold, by push-out where a reference judges the probe.
+
+    An excursion tells how near the constraint a probe lies only from HELD_FLOOR of the limit up to
+    50 % of VDD: GCLK stays flat until a few ps from it, and past 50 % it has toggled. Outside that
+    range the probe has no score, and the search bisects.
+
+    Push-out p grows about as 1/(offset - x0) near the constraint, so the score is 1/L - 1/p, with
+    L the push-out at the limit: it is then nearly straight in the offset, which the secant steps
+    want. A p at or below PUSH_FLOOR of L tells nothing and has no score."""
+    if reference is None:
+        telling = HELD_FLOOR * KEEP * vdd <= outcome.excursion <= DELAY_AT * vdd
+        return search.Sample(offset, outcome.passed, outcome.excursion - KEEP * vdd if telling else None)
+    if outcome.delay is None or (not outcome.passed and outcome.delay <= reference.limit):
+        return search.Sample(offset, outcome.passed, None)
+    allowed = reference.limit - reference.delay
+    pushed = outcome.delay - reference.delay
+    if pushed <= PUSH_FLOOR * allowed:
+        return search.Sample(offset, outcome.passed, None)
+    return search.Sample(offset, outcome.passed, 1 / allowed - 1 / pushed)
+
+
+PUSH_FLOOR = 0.01
+HELD_FLOOR = 0.5
+
+
+def search_table(session, bench, slews, first, pin, make_probe, references, needs_reference=lambda probe: True,
+                 seed=None, tag="", lead=None):
+    """Searches every point of one table, each probe that needs one judged against the settled
+    run of its CLK slew; see search_grid. lead is the same table at the lead corner, which seeds
+    this one where no other seed is given. Returns the points and the reference delays."""
+    sign = 1 if make_probe(slews[0], slews[0]).test == "setup" else -1
+    delays = [references.get(session, make_probe(slew, slews[0])).delay for slew in slews]
+    if seed is None and lead is not None:
+        seed = corner_seed(lead, delays)
+
+    def probe_at(row, column):
+        probe = make_probe(slews[column], slews[row])
+        reference = references.get(session, probe) if needs_reference(probe) else None
         count = itertools.count()
 
-        def passes(offset):
-            name = f"p{row}{column}_{next(count)}"
-            return bench.run_probe(session, name, replace(probe, offset=offset), reference).passed
+        def run(offset):
+            name = f"p{tag}{row}{column}_{next(count)}"
+            outcome = bench.run_probe(session, name, replace(probe, offset=offset), reference)
+            return sample_of(outcome, offset, reference, bench.vdd)
 
-        result = search.bisect(passes, low, high, where)
-        found[(row, column)] = {"value": result.value, "steps": result.steps}
-        values[(row, column)] = result.value
+        return run
+
+    def where(row, column):
+        return f"{session.job.label}, {pin} slew {slews[row]} ns, CLK slew {slews[column]} ns"
+
+    return search_grid(slews, first, sign, delays, probe_at, where, seed), delays
+
+
+def search_grid(slews, first, sign, delays, probe_at, where, seed=None):
+    """Searches every point of a table over slews (data slew by row, CLK slew by column) in
+    column-snake order; returns {(row, column): {"value", "steps"}}.
+
+    The first point starts from the whole first bracket, and every other point from its guess;
+    where seed (a table found before, see seed_guess) is given, from the seed's guess. sign is
+    +1 for setup and -1 for hold, delays the reference clock-to-output delay of each CLK slew, and
+    probe_at(row, column) the probe of a point (offset in, search.Sample out)."""
+    found, values = {}, {}
+    order = column_snake(len(slews))
+    for index, point in enumerate(order):
+        limit = search.MAX_PROBES
+        seeded = seed_guess(seed, values, point, order[index - 1] if index else None, delays) if seed else None
+        if seeded is not None:
+            centre, width = seeded
+            outer = (centre - REACH, centre + REACH)
+        elif index == 0:
+            low, high = first
+            centre, width, outer, limit = (low + high) / 2, (high - low) / 2, first, FIRST_PROBES
+        else:
+            centre, width = guess(values, point, order[index - 1], slews, sign, delays)
+            outer = (centre - REACH, centre + REACH)
+        result = search.search(probe_at(*point), centre, width, where(*point), outer, max_probes=limit)
+        found[point] = {"value": result.value, "steps": result.steps}
+        values[point] = result.value
     return found
 
 
-def bracket(values, previous, point, slews):
-    """The search bracket at point from the results so far, previous being its neighbour."""
-    (last_row, last_column), (row, column) = previous, point
-    before = (slews[last_row], slews[last_column])
-    now = (slews[row], slews[column])
-    guess, share = values[previous], NEIGHBOUR_SHARE
-    if last_row == row and row > 0:
-        guess += values[(row - 1, column)] - values[(row - 1, last_column)]
-        share = PARALLEL_SHARE
-    return search.neighbour_bracket(guess, before, now, NEIGHBOUR_MARGIN, share)
+@dataclass(frozen=True)
+class Seed:
+    """A table found before that a search starts from: its points, the factor by which a step
+    between two of its points maps onto this table, the (guess, width) of the first point (None: no
+    guess for it), and the share of each step that a guess's width spans either side."""
+    found: dict
+    step: float
+    start: tuple = None
+    spread: float = 0.0
+
+
+def seed_guess(seed, values, point, previous, delays):
+    """(guess, width) from a seed: the value at the point before, moved by the seed's step between
+    the two points. Where the seed's step is negative, a move in CLK slew spans CLOCK_SPREAD of the
+    reference delay's move either side, because the two tables' span moves with the CLK slew."""
+    if previous is None:
+        return seed.start
+    moved = seed.step * (seed.found[point]["value"] - seed.found[previous]["value"])
+    width = GUESS_WIDTH + seed.spread * abs(moved)
+    if seed.step < 0 and point[1] != previous[1]:
+        width += CLOCK_SPREAD * abs(delays[point[1]] - delays[previous[1]])
+    return values[previous] + moved, width
+
+
+def state_seed(found):
+    """A table from another internal state of the gate: the two differ by the xor branch."""
+    return Seed(found, 1.0, (found[(0, 0)]["value"], SEED_WIDTH))
+
+
+def corner_seed(lead, delays):
+    """The seed of a table from the same table at the lead corner, lead being (its points, its
+    reference delays). The first point is the lead's scaled by the ratio of the reference delays
+    at the fastest CLK slew; every later point takes the lead's step, which a slew's ramp sets
+    more than the corner does (at ss the tables of 4ee22c9 took the step at tt within 20 ps on
+    average, and within 33 ps from this corner's own points)."""
+    found, lead_delays = lead
+    first = delays[0] / lead_delays[0] * found[(0, 0)]["value"]
+    return Seed(found, 1.0, (first, CORNER_WIDTH + CORNER_SHARE * abs(first)), CORNER_SPREAD)
+
+
+class Board:
+    """The constraint tables of one run, by cell, corner and table, so that a table at a later
+    corner starts from the same table at the lead corner (the first one of the run)."""
+
+    def __init__(self, corners):
+        self.lead = corners[0]
+        self.lock = threading.Lock()
+        self.tables = {}
+
+    def after(self, cell, corner, table):
+        """The keys of the jobs that a job of table at corner comes after."""
+        return () if corner == self.lead else (f"{cell}_{self.lead}_{table}",)
+
+    def post(self, cell, corner, table, found):
+        with self.lock:
+            self.tables[(cell, corner, table)] = found
+
+    def lead_of(self, cell, corner, table):
+        """The lead corner's table, or None at the lead corner."""
+        if corner == self.lead:
+            return None
+        with self.lock:
+            try:
+                return self.tables[(cell, self.lead, table)]
+            except KeyError:
+                raise tables.CharError(f"{cell} {corner} {table}: the lead corner's table is not found "
+                                       "yet") from None
+
+
+# The first point of a table seeded from another internal state: the two differ by the xor
+# branch that EN takes, 15 to 31 ps at tt in the gate of 4ee22c9.
+SEED_WIDTH = 0.02
+
+# The first point of a table seeded from the lead corner: the tables of 4ee22c9 at ss lie within
+# 31 ps of those at tt scaled by their delay ratio. A later point's bracket spans CORNER_SPREAD of
+# the lead's step either side.
+CORNER_WIDTH = 0.02
+CORNER_SHARE = 0.2
+CORNER_SPREAD = 0.2
 
 
 def runs(job):
