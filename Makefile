@@ -17,7 +17,8 @@ $(error $(PREFLIGHT))
 endif
 endif
 
-all: cells extract char lib verilog datasheet block
+# every stage in CI's order, so that make test finds what block and proof write
+all: cells extract char lib verilog datasheet constraints study block proof
 
 # the venv, made once from pyproject.toml
 $(INSTALLED): pyproject.toml
@@ -70,7 +71,8 @@ block: $(INSTALLED)
 	$(PYTHON) -m ratehalfclock.block.masters $(FINAL).odb
 	klayout -zz -rd gds=$(FINAL).gds -rd png=build/block/rhc_block.png -r ratehalfclock/block/picture.py
 
-# the dual-edge checker against OpenSTA on the routed block, and the tightest-condition run
+# the dual-edge checker against OpenSTA on the routed block and the tightest-condition run,
+# which fail when a register pair misses the 2 ps bar
 PROOF_CORNERS = tt_025C_3v30 ss_100C_3v00
 PROOF_DUTIES = 0.4 0.5 0.6
 proof: $(INSTALLED)

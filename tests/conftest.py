@@ -1,6 +1,14 @@
+from pathlib import Path
+
 import pytest
 
+from ratehalfclock import ROOT
 from ratehalfclock.template import load
+
+BUILD = ROOT / "build"
+
+# build folders that tests read, by the make target that writes them
+WRITERS = {"block": "block", "proof": "proof"}
 
 
 def pytest_configure(config):
@@ -10,3 +18,28 @@ def pytest_configure(config):
 @pytest.fixture(scope="session")
 def template():
     return load()
+
+
+def build_output(path):
+    """A file under build/ that a test reads. A missing one fails the test, never skips it, with one
+    line that names the make target that writes it."""
+    path = Path(path)
+    try:
+        folder = path.relative_to(BUILD).parts[0]
+    except (ValueError, IndexError):
+        raise ValueError(f"{path} does not lie in {BUILD}") from None
+    if folder not in WRITERS:
+        raise ValueError(f"no make target is known to write build/{folder}")
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make {WRITERS[folder]}", pytrace=False)
+    return path
+
+
+@pytest.fixture(scope="session")
+def built():
+    return build_output
+
+
+@pytest.fixture(scope="session")
+def build_writers():
+    return dict(WRITERS)

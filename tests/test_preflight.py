@@ -66,3 +66,20 @@ def test_make_all_without_pdk_root_stops_in_one_line():
     assert done.returncode != 0
     lines = (done.stdout + done.stderr).strip().splitlines()
     assert len(lines) == 1 and "PDK_ROOT is not set" in lines[0], lines
+
+
+# build outputs that tests read
+def test_make_all_runs_every_target_whose_output_a_test_reads(build_writers):
+    rule = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("all:"))
+    steps = rule.split(":", 1)[1].split()
+    assert set(build_writers.values()) <= set(steps), steps
+    assert steps.index("block") < steps.index("proof")
+
+
+def test_missing_build_output_fails_in_one_line_that_names_its_target(built, tmp_path):
+    with pytest.raises(pytest.fail.Exception, match=r"^build/proof/nofile\.json is missing: run make proof$"):
+        built(ROOT / "build" / "proof" / "nofile.json")
+    with pytest.raises(ValueError, match="no make target is known to write build/nofolder"):
+        built(ROOT / "build" / "nofolder" / "nofile.json")
+    with pytest.raises(ValueError, match="does not lie in"):
+        built(tmp_path / "nofile.json")

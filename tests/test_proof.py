@@ -5,29 +5,37 @@ import pytest
 from ratehalfclock import ROOT
 from ratehalfclock.checker import __main__ as checker_main
 from ratehalfclock.checker import inputs
-from ratehalfclock.proof import ProofError, dump, reference, report
+from ratehalfclock.proof import BLOCK, PROOF, ProofError, dump, reference, report
 from ratehalfclock.proof.report import AGREE_NS, DUTIES, TESTS, compare, misses, point, same_gate_gains
 
 CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
 PAIRS = 19
+KINDS = ("checker", "reference", "tightest")
 
 
-# the routed block, as make proof leaves it in build/proof
+def proof_rows(built, corner, duty):
+    for kind in KINDS:
+        built(PROOF / f"{kind}_{corner}_{duty:g}.json")
+    return compare(corner, duty)
+
+
+# The routed block, as make proof leaves it in build/proof. The files are read inside each test, so
+# that a missing one fails the test rather than its set-up.
 @pytest.fixture(scope="module", params=[(corner, duty) for corner in CORNERS for duty in DUTIES],
                 ids=lambda case: f"{case[0]}-{case[1]:g}")
-def proof(request):
+def proof(request, built):
     corner, duty = request.param
-    return corner, duty, compare(corner, duty)
+    return lambda: (corner, duty, proof_rows(built, corner, duty))
 
 
 def test_every_register_pair_is_compared(proof):
-    _, _, rows = proof
+    _, _, rows = proof()
     assert len(rows) == PAIRS
 
 
 @pytest.mark.parametrize("test", TESTS)
 def test_checker_agrees_with_the_least_opensta_slack(proof, test):
-    corner, duty, rows = proof
+    corner, duty, rows = proof()
     off = {f"{row['from']} > {row['to']}": round(row[test]["difference"] * 1000, 2) for row in rows
            if abs(row[test]["difference"]) > AGREE_NS}
     assert not off, f"{corner} {duty:g} {test}: ps off OpenSTA {off}"
@@ -35,7 +43,7 @@ def test_checker_agrees_with_the_least_opensta_slack(proof, test):
 
 @pytest.mark.parametrize("test", TESTS)
 def test_checker_predicts_the_gain_over_the_tightest_run(proof, test):
-    corner, duty, rows = proof
+    corner, duty, rows = proof()
     off = {f"{row['from']} > {row['to']}": round(row[test]["gain_error"] * 1000, 2) for row in rows
            if abs(row[test]["gain_error"]) > AGREE_NS}
     assert not off, f"{corner} {duty:g} {test}: predicted gain off the measured by ps {off}"
@@ -43,16 +51,17 @@ def test_checker_predicts_the_gain_over_the_tightest_run(proof, test):
 
 @pytest.mark.parametrize("test", TESTS)
 def test_gain_over_the_tightest_run_is_never_below_the_bar(proof, test):
-    corner, duty, rows = proof
+    corner, duty, rows = proof()
     low = {f"{row['from']} > {row['to']}": round(row[test]["gain"] * 1000, 2) for row in rows
            if row[test]["gain"] < -AGREE_NS}
     assert not low, f"{corner} {duty:g} {test}: gains in ps {low}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_same_gate_pairs_gain_at_a_duty_other_than_half(corner):
+def test_same_gate_pairs_gain_at_a_duty_other_than_half(built, corner):
+    built(PROOF / f"dump_{corner}_F.json")
     gates = report.register_gates(corner)
-    best = {duty: max(same_gate_gains(compare(corner, duty), gates)) for duty in DUTIES if duty != 0.5}
+    best = {duty: max(same_gate_gains(proof_rows(built, corner, duty), gates)) for duty in DUTIES if duty != 0.5}
     assert max(best.values()) > AGREE_NS, best
 
 
@@ -154,6 +163,7 @@ def test_chart_draws_one_panel_for_each_case():
 
 # DR3: GCLK rising 100 ps slower in mode C than in mode F, on the routed block
 SLOW_RISE = ROOT / "tests" / "cases" / "proof" / "slow_rise" / "rhc__tt_025C_3v30.lib"
+CLEAN = ROOT / "lib" / "rhc__tt_025C_3v30.lib"
 
 
 def runs_of(folder, liberty):
@@ -166,9 +176,19 @@ def runs_of(folder, liberty):
 
 
 @pytest.fixture(scope="module")
-def slow_rise(tmp_path_factory):
-    return {name: runs_of(tmp_path_factory.mktemp(name), liberty)
-            for name, liberty in (("slow", SLOW_RISE), ("clean", ROOT / "lib" / "rhc__tt_025C_3v30.lib"))}
+def slow_rise(tmp_path_factory, built):
+    found = {}
+
+    # run on the first call, inside a test, once the block's files are there
+    def runs():
+        for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
+            built(BLOCK / name)
+        if not found:
+            found.update({name: runs_of(tmp_path_factory.mktemp(name), liberty)
+                          for name, liberty in (("slow", SLOW_RISE), ("clean", CLEAN))})
+        return found
+
+    return runs
 
 
 def by_run(result, run):
@@ -177,7 +197,7 @@ def by_run(result, run):
 
 
 def test_checker_agrees_with_the_c_c_run_when_gclk_rises_slower_in_mode_c(slow_rise):
-    mine, theirs = slow_rise["slow"]
+    mine, theirs = slow_rise()["slow"]
     checked, opensta = by_run(mine, "CC"), by_run(theirs, "CC")
     assert set(checked) == set(opensta) and len(checked) == PAIRS
     off = {key: round((checked[key] - opensta[key]) * 1000, 3) for key in checked
@@ -187,5 +207,6 @@ def test_checker_agrees_with_the_c_c_run_when_gclk_rises_slower_in_mode_c(slow_r
 
 def test_the_slow_rise_reaches_the_c_c_run(slow_rise):
     # the case must change what OpenSTA sees in mode C, or it tests nothing
-    slow, clean = by_run(slow_rise["slow"][1], "CC"), by_run(slow_rise["clean"][1], "CC")
+    runs = slow_rise()
+    slow, clean = by_run(runs["slow"][1], "CC"), by_run(runs["clean"][1], "CC")
     assert max(abs(slow[key] - clean[key]) for key in slow) > 0.005
