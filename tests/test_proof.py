@@ -155,6 +155,21 @@ def test_missing_proof_file_fails(tmp_path):
         compare("tt_025C_3v30", 0.5, tmp_path)
 
 
+# the checker 0.5 ps or 3.5 ps above the least reference slack of 7.9995 ns, everything else inside the bar
+@pytest.mark.parametrize("setup, status", [(8.0, 0), (8.003, 1)])
+def test_proof_fails_when_a_pair_misses_the_bar(tmp_path, monkeypatch, capsys, setup, status):
+    pair = {"from": "a_bit0", "to": "a_bit1", "setup_ns": setup, "setup_gain_ns": 0.02, "hold_ns": 0.5,
+            "hold_gain_ns": 0.1}
+    write_case(tmp_path, checker={"pairs": [pair]})
+    registers = {"a_bit0": {"gate": "gate_a"}, "a_bit1": {"gate": "gate_a"}}
+    (tmp_path / "dump_tt_025C_3v30_F.json").write_text(json.dumps({"registers": registers}))
+    monkeypatch.setattr(report, "benchmark", lambda corner, duty: {"checker": 0.2, "reference": 1.0})
+    assert report.main(["--corners", "tt_025C_3v30", "--duties", "0.5", "--folder", str(tmp_path)]) == status
+    listed = "a_bit0 > a_bit1 setup: checker +3.50 ps from OpenSTA"
+    assert (listed in (tmp_path / "proof.md").read_text()) == bool(status)
+    assert ("proof: 1 miss of the 2 ps bar" in capsys.readouterr().err) == bool(status)
+
+
 def test_chart_draws_one_panel_for_each_case():
     svg = report.chart({"tt 40%": {"checker": [1.0, 2.0], "tightest": [0.5, 1.5]},
                         "tt 60%": {"checker": [1.0, 1.0], "tightest": [1.0, 1.0]}})

@@ -255,6 +255,12 @@ def main(argv=None):
     missed = sum(len(entry["misses"]) for entry in results.values())
     print(f"wrote {shown(args.folder / 'proof.md')}, proof.json and slack_histogram.svg: "
           f"{missed} misses of the {AGREE_NS * 1000:g} ps bar")
+
+    # the report is written first, so that it lists the pairs that fail the run
+    if missed:
+        print(f"proof: {missed} {'miss' if missed == 1 else 'misses'} of the {AGREE_NS * 1000:g} ps bar, "
+              f"listed in {shown(args.folder / 'proof.md')}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -416,16 +416,23 @@ and the flow use `nproc` workers; `JOBS=N` sets another count.
 
 Two commands do the work:
 
-    make all     # build and characterise every cell, write its views, route the block
+    make all     # build, characterise and check every cell, run the study, route the block, run the proof
     make test    # the project's own tests (pytest)
 
 `make all` runs, in order, `make cells`, `make extract` (the netlists for characterisation),
-`make char`, `make lib`, `make verilog`, `make datasheet` and `make block`. `make constraints`,
-`make study` and `make proof` (the checker against OpenSTA on the routed block) run after it, as
-CI runs them. On a fresh clone of
-commit a7768f3 with an empty HOME and 8 cores it took 157 s, venv included, and `make test` then took
-35 s. `make views` copies the rebuilt LEF, Liberty, Verilog models and datasheet over the
-committed ones, and `make signoff` runs the sign-off.
+`make char`, `make lib`, `make verilog`, `make datasheet`, `make constraints` (setup and hold of
+the flip-flops and the gate against their Liberty), `make study`, `make block` and `make proof`
+(the checker against OpenSTA on the routed block). These are the stages of `.ci/run`, which calls
+them one by one. The tests of the proof read what `make block` and `make proof` leave in build/,
+and a test whose input is missing fails with one line that names the target to run. `make proof`
+fails when a register pair misses the 2 ps bar, after writing its report with the pairs listed.
+
+On a fresh clone of commit a7768f3, before the flip-flops, the gate and the later stages existed,
+`make all` took 157 s with an empty HOME and 8 cores, venv included, and `make test` then took
+35 s. No fresh-clone time of today's `make all` has been measured. Its longest stage is `make char`
+(659 s with 8 workers in the CI run of commit ed0dda5, above). `make views` copies the rebuilt LEF,
+Liberty, Verilog models and datasheet over the committed ones, and `make signoff` runs the
+sign-off.
 
 ## Results
 
