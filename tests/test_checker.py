@@ -43,9 +43,9 @@ def dual(gate=None, tcq=(0.3, 0.5), latency=(0.0, 0.0)):
                     single=views(latency[0], tcq))
 
 
-def single(tcq=0.4):
-    return Register(None, ("rise",), {"F": {"rise": bounds(0.0)}}, {"F": {("rise", q): bounds(tcq) for q in BOTH}},
-                    single=views(0.0, (tcq,)))
+def single(tcq=0.4, latency=0.0):
+    return Register(None, ("rise",), {"F": {"rise": bounds(latency)}},
+                    {"F": {("rise", q): bounds(tcq) for q in BOTH}}, single=views(latency, (tcq,)))
 
 
 def path(launch, capture, delay=(1.0, 0.4), setup=(0.07, 0.11), hold=(0.05, 0.30)):
@@ -374,6 +374,22 @@ def test_tightest_run_times_every_pair_at_the_shorter_phase():
     assert gains(check(design), [entry])["s", "t"]["setup"] == pytest.approx(12.0, abs=1e-9)
 
 
+# An ungated DFF s (T_cq 0.4) and a DETFF j behind g with the seed's deltas, W = 8: period 8,
+# uncertainty 0.110, and j's GCLK rise at 0.182 in the setup view and 0.072 in the hold view.
+# Arcs take setup 0.11 and hold 0.30 in the views. With s's latency L:
+#   s to j: setup 8 + 0.182 - 0.110 - (L + 0.4 + 1.0 + 0.11) = 6.562 - L
+#           hold L + 0.4 + 0.4 - 0.30 - 0.072 - 0.110 = 0.318 + L
+#   j to s: setup 8 + L - 0.110 - (0.182 + 0.5 + 1.0 + 0.11) = 6.098 + L
+#           hold 0.072 + 0.3 + 0.4 - 0.30 - L - 0.110 = 0.362 - L
+@pytest.mark.parametrize("latency", [0.0, 0.1])
+def test_tightest_prediction_follows_the_latency_of_an_ungated_register(latency):
+    design = Design(Clock(20.0, 8.0), {"g": gate(SEED)}, {"s": single(latency=latency), "j": dual("g")},
+                    (path("s", "j"), path("j", "s")))
+    into, out = tightest(design)
+    assert (into.setup, into.hold) == pytest.approx((6.562 - latency, 0.318 + latency), abs=1e-9)
+    assert (out.setup, out.hold) == pytest.approx((6.098 + latency, 0.362 - latency), abs=1e-9)
+
+
 def test_register_without_a_single_edge_view_fails():
     bare = Register("g", BOTH, dual("g").latency, dual("g").clock_to_q)
     design = Design(Clock(20.0, 8.0), {"g": gate(ZERO)}, {"i": bare, "j": dual("g")}, (path("i", "j"),))
@@ -425,6 +441,16 @@ def test_missing_latency_fails_instead_of_reading_zero():
     design = Design(Clock(20.0, 10.0), {"g": gate(ZERO)}, {"i": early_only, "j": dual("g")}, (path("i", "j"),))
     with pytest.raises(CheckerError, match="i rise latency in mode F: no value for 'late'"):
         check(design)
+
+
+def test_path_with_an_arc_listed_twice_fails():
+    rise, fall = path("i", "j").arcs["F"]
+    slower = Arc(rise.q, rise.d, 2.0, 0.5, rise.setup, rise.hold, rise.single)
+    for arcs in ((rise, rise), (rise, fall, slower)):
+        with pytest.raises(CheckerError, match="i to j: an arc is listed twice in mode C"):
+            Path("i", "j", {"F": (rise, fall), "C": arcs})
+    crossed = Arc("rise", "fall", 1.0, 0.4, rise.setup, rise.hold, rise.single)
+    assert len(Path("i", "j", {mode: (rise, fall, crossed) for mode in MODES}).arcs["C"]) == 3
 
 
 def test_path_to_an_unknown_register_or_gate_fails():

@@ -36,6 +36,22 @@ def block(tmp_path):
     return folder
 
 
+def add_ungated(netlist):
+    """The hand-made block with u0, an ungated DETFF, launching into a0."""
+    stage = [line for line in (CASES / "ungated_stage.v").read_text().splitlines(keepends=True)
+             if not line.startswith("//")]
+    text = netlist.read_text()
+    a0 = "  rhc_detff_1 a0 (.D(DOMAIN_IN),"
+    assert text.count(a0) == 1
+    netlist.write_text(text.replace(a0, "".join(stage) + "  rhc_detff_1 a0 (.D(u0_link_X),"))
+
+
+@pytest.fixture
+def ungated(block):
+    add_ungated(block / "6_final.v")
+    return block
+
+
 def mini_block():
     cells = sequential_cells(LIB)
     return Block({name: cells["rhc_detcg_1"] for name in ("gate_a", "gate_b")},
@@ -507,9 +523,41 @@ def test_tightest_matches_the_hand_calculation(block, tmp_path):
     assert (tmp_path / "proof" / "rhc__tt_025C_3v30_single_edge_setup.lib").is_file()
 
 
-def test_checker_on_the_hand_made_block_agrees_with_opensta(block, tmp_path):
+# u0 is ungated, and its CLK comes through u0_clock_driver (rhc_buf_1, 0.10 on a rise) below
+# clk_tree, so its pin rises at 0.20 in both views. Its link to a0 is a buffer (0.10 rise, 0.12 fall).
+#   setup view: Q rise 0.50, D rise 0.60; Q fall 0.52, D fall 0.64; a0 catches at 10.675 - 0.17:
+#     D rise 10.505 - 0.07 - 0.60 = 9.835, D fall 10.505 - 0.06 - 0.64 = 9.805
+#   hold view: Q rise 0.46, D rise 0.56; Q fall 0.48, D fall 0.60; against 0.475 + 0.17:
+#     D rise 0.56 - 0.645 - 0.02 = -0.105, D fall 0.60 - 0.645 - 0.04 = -0.085
+# On clk_tree itself u0 rises 0.10 earlier, so its setup slack grows and its hold slack shrinks by 0.10.
+@pytest.mark.parametrize("clock, latency, setup, hold", [("u0_clock", 0.20, 9.805, -0.105),
+                                                         ("clk_tree", 0.10, 9.905, -0.205)])
+def test_tightest_run_follows_the_latency_of_an_ungated_register(ungated, tmp_path, clock, latency, setup, hold):
+    netlist = ungated / "6_final.v"
+    netlist.write_text(netlist.read_text().replace(".CLK(u0_clock)", f".CLK({clock})"))
+    folder = tmp_path / "proof"
+    data, _ = tightest.tightest(CORNER, 0.5, ungated, LIB, folder)
+    found = {(p["from"], p["to"]): p for p in data["pairs"]}
+    assert (found["u0", "a0"]["setup_ns"], found["u0", "a0"]["hold_ns"]) == pytest.approx((setup, hold), abs=1e-5)
+
+    # the checker's single-edge view of u0 and its prediction of the run
+    for mode in "FC":
+        dumped, _ = dump.dump(CORNER, mode, 0.5, ungated, LIB, folder)
+        (folder / f"dump_{CORNER}_{mode}.json").write_text(json.dumps(dumped))
+    design = inputs.load(CORNER, 0.5, LIB, folder)
+    assert design.registers["u0"].gate is None
+    assert [design.registers["u0"].single[view].latency for view in ("setup", "hold")] == pytest.approx(
+        [latency, latency], abs=1e-5)
+    predicted = {(entry.launch, entry.capture): entry for entry in model.tightest(design)}
+    assert (predicted["u0", "a0"].setup, predicted["u0", "a0"].hold) == pytest.approx((setup, hold), abs=1e-5)
+
+
+@pytest.mark.parametrize("with_ungated", [False, True], ids=["gated", "ungated"])
+def test_checker_on_the_hand_made_block_agrees_with_opensta(block, tmp_path, with_ungated):
     # The whole chain: both dumps, the checker and its tightest prediction, against the reference
     # and the tightest run, run by run, to the report resolution.
+    if with_ungated:
+        add_ungated(block / "6_final.v")
     folder = tmp_path / "proof"
     for mode in "FC":
         data, _ = dump.dump(CORNER, mode, 0.5, block, LIB, folder)
@@ -517,6 +565,7 @@ def test_checker_on_the_hand_made_block_agrees_with_opensta(block, tmp_path):
     design = inputs.load(CORNER, 0.5, LIB, folder)
     runs, _ = reference.reference(CORNER, 0.5, block, LIB, folder)
     checked = {(pair.launch, pair.capture): pair for pair in model.check(design)}
+    assert sorted(checked) == sorted((entry["from"], entry["to"]) for entry in runs["pairs"])
     for entry in runs["pairs"]:
         pair = checked[entry["from"], entry["to"]]
         for test in ("setup", "hold"):
