@@ -8,8 +8,10 @@ the plan of that library and says how each one is handled. DR1 to DR13 come
 from the first review, which read the plan for normal operation, for limits,
 errors and mode changes, and for budgets. DR14 to DR18 come from a second
 review, and DR19 to DR25 from a third, which worked cases through the plans of
-the sequential cells, the gate, the checker and the proof. Like the first,
-these reviews worked on the plan alone. Nothing was simulated for them, and
+the sequential cells, the gate, the checker and the proof. DR26 to DR32 come
+from a fourth, which read the plan again after its second ring of cells, its
+budgets and its next release changed. Like the first, these reviews worked on
+the plan alone. Nothing was simulated for them, and
 the numbers in their failing cases are worked examples. Severity is S for
 serious and m for minor.
 
@@ -409,12 +411,104 @@ serious and m for minor.
        largest and least, and the checker looks T_su and T_hd up at those
        slews. It agrees with OpenSTA within 0.02 ps on all 19 pairs at both
        corners and three duties.
+   * - DR26
+     - S
+     - The wait gate as first planned changes its state ``on`` only at a CLK
+       edge. Take T = 20 ns with GCLK held low, CLK falling at 0 and EN
+       rising at 0.5 ns. Nothing changes before the CLK rise at 10 ns. If
+       the gate passes that rise, GCLK is late by the storage's
+       clock-to-output, which neither the Δ_RR arc nor the checker sees. If
+       it waits, GCLK first rises at 30 ns, a latency of 1.48 T, and a
+       counter that expects a GCLK edge at every CLK edge with EN at 1 counts
+       two missing edges.
+     - ``on`` follows EN through a latch that is open while CLK equals GCLK.
+       The next CLK edge then passes with its Δ, and the un-gating latency is
+       at most one period. EN has setup and hold against each CLK edge. The
+       glitch counter expects a GCLK edge only where ``on`` was 1 before the
+       CLK edge.
+     - glitch_detcgw at both corners, and the study's un-gating latency of
+       the wait gate within one period.
+     - Open: waits for rhc_detcgw_1 and its glitch_detcgw bench, which are
+       not built yet.
+   * - DR27
+     - S
+     - The wait gate's EN tables are searched from both internal states, as
+       rhc_detcg_1's are. From GCLK high with CLK low, GCLK holds at the next
+       CLK rise whatever EN does, so every must-toggle probe fails and every
+       must-hold probe passes. The bracket ends agree and characterisation
+       stops.
+     - Each table is searched from the state in which EN decides the tested
+       edge (GCLK at CLK's level before that edge). From the other state one
+       probe at each EN level checks that GCLK holds.
+     - A characteriser unit case for each state, and the constraint check on
+       rhc_detcgw_1.
+     - Open: waits for rhc_detcgw_1 and its characterisation, which are not
+       built yet.
+   * - DR28
+     - S
+     - The characterisation budget is 20 min on two cores. One ngspice
+       session per cell, corner and table, at about 10 s of model loading
+       each, is 62 sessions per corner today (about 1,250 core-seconds) and
+       about 1,950 core-seconds with the second ring, which is 16 min before
+       any transient runs. Halving the probes and the transient length still
+       leaves about 31 min of characterisation and 66 min of CI.
+     - One session per cell and corner (or per worker), with alterparam
+       choosing the stimulus. Model loads are counted in the budget.
+     - .ci/run on two cores, with its stage table in the README.
+     - In progress: characterisation sessions and the two-core budget.
+   * - DR29
+     - S
+     - The temperature sweep, written as ``at`` on the workload, glitch and
+       pulse-margin rows, edits the locked limits file, which the project
+       includes unchanged and ``lock`` compares. The pulse margin is locked
+       to the slow corner alone, not to both.
+     - The project's own rows under new names (detff_workload_temp and the
+       like) carry ``at`` with the same limits, and the locked rows stay as
+       they are. The pulse margin stays at ss_100C_3v00.
+     - The project's spec rows in sign-off at every temperature, and
+       ``lock`` passes.
+     - Open: waits for the temperature sweep of the next release, which is
+       not built yet.
+   * - DR30
+     - S
+     - Scan insertion cannot use rhc_sdetff_1. OpenROAD skips dont_use cells,
+       and with the cell taken off the list it sees a DETFF without
+       clocked_on_also as rhc_dff_1, so it would replace the enable
+       registers.
+     - The scan chain is written into the block's structural netlist, and
+       every dual-edge cell stays in DONT_USE_CELLS.
+     - The routed block with the chain, and the synthesis mapping test.
+     - Open: waits for rhc_sdetff_1 and the block's scan chain, which belong
+       to the next release and are not built yet.
+   * - DR31
+     - m
+     - The plan said that the odd chain and CLK differ for t_p after each
+       edge, but they are equal then, which is when the xnor is high. A
+       planted short chain with one inverter removed is even, so P idles
+       high and the latch is transparent. The measured width is then about
+       T/2 - t_p, pulse_margin passes, and the fault escapes.
+     - The parity is stated the right way round, and the planted fault
+       removes stages in pairs.
+     - ``pulse_chain_short`` fails spec:pulse_margin at ss_100C_3v00.
+     - Open: waits for rhc_detffp_1, its pulse-margin bench and the
+       ``pulse_chain_short`` fault, which are not built yet.
+   * - DR32
+     - m
+     - Two budget lines are full before the second ring. The constraint
+       check takes about 60 s on eight cores, which is 240 s on two.
+       Sign-off takes its job count from the cores it may use, so its 246 s
+       can grow up to four times under taskset.
+     - Both lines are set from a run pinned to two cores, and any shortfall
+       is taken from characterisation.
+     - The stage table of the two-core CI run.
+     - In progress: characterisation sessions and the two-core budget.
 
 A row is covered when its covering check exists today and passes in CI, in
 ``signoff run signoff/rhc.toml``, ``make constraints``, ``make study``,
 ``make block``, ``make proof`` or ``make test``. At present these judge the tap, tie, fill,
 inverter and buffer cells, rhc_detff_1, rhc_dff_1, rhc_detcg_1 and the routed
-block with its two gated domains. Every other row is not built yet and names
-the part that is missing. For DR14 to DR18 the status also gives the rule that
-part must follow when it is built. A row moves to covered when the missing
-part lands together with its covering test.
+block with its two gated domains. Every other row is not built yet, or open,
+and names the part it waits for. For DR14 to DR18 the status also gives the
+rule that part must follow when it is built. A row moves to covered when the
+missing part lands together with its covering test. DR28 and DR32 are in
+progress with the work on characterisation sessions and the two-core budget.
