@@ -65,7 +65,7 @@ views: lef
 # the proof block: netlist, ORFS, the every-cell check and a picture
 FINAL = build/block/results/rhc/rhc_block/base/6_final
 block: $(INSTALLED)
-	$(PYTHON) -m ratehalfclock.block.shiftreg --liberty build/lib/rhc__tt_025C_3v30.lib --out build/block/rhc_block.v
+	$(PYTHON) -m ratehalfclock.block.shiftreg --out build/block/rhc_block.v
 	$(PYTHON) -m ratehalfclock.block.flow -j $(JOBS)
 	$(PYTHON) -m ratehalfclock.block.masters $(FINAL).odb
 	klayout -zz -rd gds=$(FINAL).gds -rd png=build/block/rhc_block.png -r ratehalfclock/block/picture.py

@@ -3,11 +3,10 @@
 import argparse
 import re
 import sys
-from bisect import bisect_right
 from pathlib import Path
 
-from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import LIB, LibertyError, library_name, parse, shown, table_values
+from ratehalfclock import ROOT, library, shown
+from ratehalfclock.liberty_reader import LIB, LibertyError, library_path, lookup, read_library, real, table_values
 
 OUT = ROOT / "build" / "doc" / "datasheet.md"
 COMMAND = "python -m ratehalfclock.datasheet"
@@ -43,33 +42,6 @@ def figure(value):
     return text.rstrip(".")
 
 
-def bracket(index, value, where):
-    if not index[0] <= value <= index[-1]:
-        raise DatasheetError(f"{where}: {value} lies outside the index {index[0]} to {index[-1]}")
-    upper = min(bisect_right(index, value), len(index) - 1)
-    lower = upper - 1
-    share = (value - index[lower]) / (index[upper] - index[lower])
-    return lower, upper, share
-
-
-def lookup(slews, loads, rows, slew, load, where):
-    """Bilinear interpolation inside the table; a point outside it is an error."""
-    r0, r1, a = bracket(slews, slew, f"{where} slew")
-    c0, c1, b = bracket(loads, load, f"{where} load")
-    low = rows[r0][c0] + (rows[r0][c1] - rows[r0][c0]) * b
-    high = rows[r1][c0] + (rows[r1][c1] - rows[r1][c0]) * b
-    return low + (high - low) * a
-
-
-def attribute(group, key, where):
-    if key not in group.attributes:
-        raise DatasheetError(f"{where}: no {key}")
-    try:
-        return float(group.attributes[key])
-    except ValueError:
-        raise DatasheetError(f"{where}: {key} is {group.attributes[key]!r}, not a number") from None
-
-
 def arc_label(timing, pin):
     kind = timing.attributes.get("timing_type", "combinational")
     edge = {"rising_edge": " rise", "falling_edge": " fall"}.get(kind, "")
@@ -95,16 +67,16 @@ def storage(group):
 def cell_rows(group):
     """One row for each timing arc of a cell, or a single row for a cell without one."""
     name = group.args[0]
-    attribute(group, "area", name)
+    real(group, "area", name)
     area = group.attributes["area"]
-    leakage = attribute(group, "cell_leakage_power", name) if "cell_leakage_power" in group.attributes else None
+    leakage = real(group, "cell_leakage_power", name) if "cell_leakage_power" in group.attributes else None
     caps, arcs, functions = [], [], []
     loaded = storage(group)
     for pin in group.named("pin"):
         where = f"{name} pin {pin.args[0]}"
         direction = pin.attributes.get("direction")
         if direction == "input":
-            caps.append(f"{pin.args[0]} {figure(attribute(pin, 'capacitance', where) * 1000)}")
+            caps.append(f"{pin.args[0]} {figure(real(pin, 'capacitance', where) * 1000)}")
         elif direction == "output":
             if "function" in pin.attributes:
                 function = pin.attributes["function"]
@@ -135,14 +107,10 @@ def cell_rows(group):
 
 def corner_table(path, corner, cells=None):
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{shown(path)}: no such file")
     try:
-        lib = parse(path.read_text(), shown(path))
+        lib = read_library(path, corner).top
     except LibertyError as error:
         raise DatasheetError(str(error)) from None
-    if lib.args[:1] != [library_name(corner)]:
-        raise DatasheetError(f"{shown(path)}: library {lib.args[:1]}, expected {library_name(corner)}")
     groups = {group.args[0]: group for group in lib.named("cell")}
     names = list(cells or library.LIBRARY)
     missing = [name for name in names if name not in groups]
@@ -240,7 +208,7 @@ def text(lib_folder=LIB, cells=None, corners=None):
     ]
     for corner in corners or library.CORNERS:
         setting = library.CORNERS[corner]
-        rows, clocked = corner_table(Path(lib_folder) / f"{library_name(corner)}.lib", corner, cells)
+        rows, clocked = corner_table(library_path(corner, lib_folder), corner, cells)
         lines += [
             "",
             f"## {corner}",

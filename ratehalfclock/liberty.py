@@ -1,19 +1,17 @@
 """Writes the Liberty library of each corner from the characteriser's JSON: python -m ratehalfclock.liberty."""
 
 import argparse
-import json
-import math
 import re
 import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from ratehalfclock import ROOT, library
+from ratehalfclock import ROOT, library, shown
+from ratehalfclock.json_fields import FieldError, Reader, read_json
+from ratehalfclock.liberty_reader import CONSTRAINT_TYPES, EDGE_TYPES, LIB, LibertyError, library_name
 
 CHAR = ROOT / "build" / "char"
-LIB = ROOT / "build" / "lib"
 LEF_FOLDERS = (ROOT / "build" / "lef", ROOT / "lef")
-TYPICAL = "tt_025C_3v30"
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_OF = {"VPWR": "VPB", "VGND": "VNB"}
@@ -24,18 +22,6 @@ ENERGY_TABLES = ["rise_energy", "fall_energy"]
 CONSTRAINT_TABLES = ["rise_constraint", "fall_constraint"]
 NO_JSON_KINDS = {"tap", "fill"}
 
-# Clocked arcs and constraint groups of each capturing edge
-EDGE_TYPES = {"rise": "rising_edge", "fall": "falling_edge"}
-CONSTRAINT_TYPES = {"rise": ("setup_rising", "hold_rising"), "fall": ("setup_falling", "hold_falling")}
-
-
-class LibertyError(ValueError):
-    pass
-
-
-def library_name(corner):
-    return f"rhc__{corner}"
-
 
 def number(value):
     """Six significant digits in plain decimal notation, so that a rebuild gives the same text."""
@@ -45,82 +31,6 @@ def number(value):
     if "." in text:
         text = text.rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
-
-
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-# JSON reading
-class Reader:
-    """Pulls typed fields out of one JSON file and names that file in every error."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-
-    def fail(self, where, message):
-        raise LibertyError(f"{shown(self.path)}: {where}: {message}")
-
-    def field(self, data, key, kind, where):
-        if not isinstance(data, dict):
-            self.fail(where, f"expected an object, got {type(data).__name__}")
-        if key not in data:
-            self.fail(where, f"missing {key!r}")
-        value = data[key]
-        if kind is float:
-            return self.real(value, f"{where}.{key}")
-        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
-            self.fail(f"{where}.{key}", f"expected a whole number, got {value!r}")
-        if kind is not int and not isinstance(value, kind):
-            self.fail(f"{where}.{key}", f"expected {kind.__name__}, got {value!r}")
-        return value
-
-    def real(self, value, where):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            self.fail(where, f"expected a number, got {value!r}")
-        return float(value)
-
-    def vector(self, data, key, where):
-        values = self.field(data, key, list, where)
-        if len(values) < 2:
-            self.fail(f"{where}.{key}", f"needs at least 2 values, got {len(values)}")
-        return [self.real(v, f"{where}.{key}[{i}]") for i, v in enumerate(values)]
-
-    def index(self, data, key, where, least=0.0, above=True):
-        """A vector that rises strictly, every value above (or at least) least."""
-        values = self.vector(data, key, where)
-        if values[0] < least or (above and values[0] == least):
-            self.fail(f"{where}.{key}", f"values must be {'above' if above else 'at least'} {least:g}")
-        if any(b <= a for a, b in zip(values, values[1:])):
-            self.fail(f"{where}.{key}", "must rise strictly")
-        return values
-
-    def table(self, data, key, rows, columns, where, row_index="slew", column_index="load"):
-        values = self.field(data, key, list, where)
-        if len(values) != rows:
-            self.fail(f"{where}.{key}", f"has {len(values)} rows, the {row_index} index has {rows}")
-        table = []
-        for i, row in enumerate(values):
-            if not isinstance(row, list) or len(row) != columns:
-                size = len(row) if isinstance(row, list) else "no"
-                self.fail(f"{where}.{key}[{i}]",
-                          f"has {size} columns, the {column_index} index has {columns}")
-            table.append([self.real(v, f"{where}.{key}[{i}][{j}]") for j, v in enumerate(row)])
-        return table
-
-
-def read_json(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{shown(path)}: no such file")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise LibertyError(f"{shown(path)}: not valid JSON: {err}") from err
 
 
 WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'*+]))")
@@ -312,8 +222,8 @@ def load_cell(path, info, corner):
 def load_constraints(reader, data, info):
     """Setup and hold groups of a flip-flop: one for each data pin, test and capturing edge."""
     storage = info.storage
-    expected = {(pin, kind) for pin in storage.data for edge in storage.edges
-                for kind in CONSTRAINT_TYPES[edge]}
+    expected = {(pin, kinds[edge]) for pin in storage.data for edge in storage.edges
+                for kinds in CONSTRAINT_TYPES.values()}
     found = []
     seen = set()
     for k, group in enumerate(reader.field(data, "constraints", list, "top")):
@@ -557,7 +467,10 @@ def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
                 raise LibertyError(f"{shown(path)}: {info.kind} cells are not characterised")
             loaded[info.name] = None
         else:
-            loaded[info.name] = load_cell(path, info, corner)
+            try:
+                loaded[info.name] = load_cell(path, info, corner)
+            except FieldError as err:
+                raise LibertyError(str(err)) from None
     views = {info.name: read_lef(lef_path(info.name, lef_folders), info.name) for info in infos}
 
     # one template pair for each distinct index pair, numbered in cell order, and one
@@ -648,107 +561,6 @@ def write(corner, char=CHAR, lef_folders=LEF_FOLDERS, folder=LIB, cells=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
-
-
-# reading back
-TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[(){}:;,]|[^\s(){}:;,"\\]+|\s+', re.S)
-
-
-class Group:
-    def __init__(self, kind, args):
-        self.kind, self.args = kind, args
-        self.attributes = {}
-        self.complex = {}
-        self.groups = []
-
-    def label(self):
-        return f"{self.kind} ({', '.join(self.args)})"
-
-    def named(self, kind, name=None):
-        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
-
-    def one(self, kind, name=None):
-        found = self.named(kind, name)
-        if len(found) != 1:
-            raise LibertyError(f"{self.label()}: {len(found)} groups {kind} {name or ''}".rstrip())
-        return found[0]
-
-
-def tokens_of(text, source):
-    tokens, line, read = [], 1, 0
-    for match in TOKEN.finditer(text):
-        if match.start() != read:
-            raise LibertyError(f"{source} line {line}: unreadable text")
-        token, read = match.group(), match.end()
-        if not (token.isspace() or token.startswith("/*") or token == "\\\n"):
-            tokens.append((token[1:-1] if token.startswith('"') else token, line))
-        line += token.count("\n")
-    if read != len(text):
-        raise LibertyError(f"{source} line {line}: unreadable text")
-    return tokens
-
-
-def parse(text, source="<liberty>"):
-    """Reads Liberty text into Groups, enough for the files written here; returns the library group."""
-    tokens = tokens_of(text, source) + [(None, -1)]
-    position = 0
-
-    def peek():
-        return tokens[position][0]
-
-    def take(expected=None):
-        nonlocal position
-        token, line = tokens[position]
-        if token is None:
-            raise LibertyError(f"{source}: ends inside a statement")
-        if expected is not None and token != expected:
-            raise LibertyError(f"{source} line {line}: expected {expected!r}, got {token!r}")
-        position += 1
-        return token
-
-    def body(group):
-        while peek() not in ("}", None):
-            name = take()
-            if peek() == ":":
-                take(":")
-                group.attributes[name] = take()
-                take(";")
-                continue
-            take("(")
-            args = []
-            while peek() != ")":
-                args.append(take())
-                if peek() == ",":
-                    take(",")
-            take(")")
-            if peek() == "{":
-                take("{")
-                child = Group(name, args)
-                body(child)
-                take("}")
-                group.groups.append(child)
-            else:
-                take(";")
-                group.complex.setdefault(name, []).append(args)
-
-    top = Group("file", [])
-    body(top)
-    if peek() is not None:
-        raise LibertyError(f"{source} line {tokens[position][1]}: unexpected {peek()!r}")
-    return top.one("library")
-
-
-def table_values(group):
-    """index_1, index_2 and values of a table group, as floats."""
-    try:
-        slews = [float(v) for v in group.complex["index_1"][0][0].split(",")]
-        loads = [float(v) for v in group.complex["index_2"][0][0].split(",")]
-        rows = [[float(v) for v in row.split(",")] for row in group.complex["values"][0]]
-    except (KeyError, IndexError, ValueError) as err:
-        raise LibertyError(f"{group.label()}: unreadable table") from err
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise LibertyError(f"{group.label()}: values do not fit the indices")
-    return slews, loads, rows
 
 
 def main(argv=None):

@@ -8,6 +8,9 @@ CORNERS = {
     "ss_100C_3v00": {"process": "ss", "vdd": 3.0, "temp": 100},
 }
 
+# the corner of the Verilog models' delays and of the block's flow
+TYPICAL = "tt_025C_3v30"
+
 EDGES = ("rise", "fall")
 
 # Liberty names of the stored bit and its complement

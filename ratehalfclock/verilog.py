@@ -5,8 +5,9 @@ import re
 import sys
 from pathlib import Path
 
-from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import LIB, TYPICAL, LibertyError, library_name, number, parse, shown, table_values
+from ratehalfclock import ROOT, library, shown
+from ratehalfclock.liberty import number
+from ratehalfclock.liberty_reader import LibertyError, library_path, read_library, table_values
 
 CELLS = ROOT / "cells"
 OUT = ROOT / "build" / "verilog"
@@ -152,9 +153,10 @@ def with_specify(text, lines, source):
 
 def write_all(liberty_path, cells_folder=CELLS, out=OUT, cells=None):
     liberty_path = Path(liberty_path)
-    if not liberty_path.is_file():
-        raise VerilogError(f"{shown(liberty_path)}: no such file")
-    lib = parse(liberty_path.read_text(), shown(liberty_path))
+    try:
+        lib = read_library(liberty_path).top
+    except LibertyError as err:
+        raise VerilogError(str(err)) from None
     written = []
     for name in cells or library.drawn():
         model = Path(cells_folder) / f"{name}.v"
@@ -174,7 +176,7 @@ def write_all(liberty_path, cells_folder=CELLS, out=OUT, cells=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--liberty", type=Path, default=LIB / f"{library_name(TYPICAL)}.lib")
+    parser.add_argument("--liberty", type=Path, default=library_path(library.TYPICAL))
     args = parser.parse_args(argv)
     try:
         paths = write_all(args.liberty)

@@ -3,8 +3,8 @@ import shutil
 import pytest
 
 from ratehalfclock import ROOT
-from ratehalfclock.datasheet import DatasheetError, cell_rows, clocked_rows, corner_table, figure, lookup, main, picoseconds, text
-from ratehalfclock.liberty import parse, table_values
+from ratehalfclock.datasheet import DatasheetError, cell_rows, clocked_rows, corner_table, figure, main, picoseconds, text
+from ratehalfclock.liberty_reader import LibertyError, lookup, parse, table_values
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNER = "tt_025C_3v30"
@@ -30,7 +30,7 @@ def test_lookup_between_slews_and_loads():
 @pytest.mark.parametrize("slew, load, word", [(0.99, 15, "slew"), (2.01, 15, "slew"),
                                               (1.5, 9.99, "load"), (1.5, 20.01, "load")])
 def test_lookup_just_outside_the_table_fails(slew, load, word):
-    with pytest.raises(DatasheetError, match=word):
+    with pytest.raises(LibertyError, match=word):
         lookup([1, 2], [10, 20], [[1, 2], [3, 4]], slew, load, "t")
 
 

@@ -4,6 +4,7 @@ import pytest
 
 from ratehalfclock import ROOT, spice
 from ratehalfclock.char.bench import OPTIONS
+from ratehalfclock.liberty_reader import CONSTRAINT_TYPES
 from ratehalfclock.study import StudyError, glitch
 from ratehalfclock.study.glitch import Edge, GlitchError, count, expected_levels, gate_figures
 from ratehalfclock.study.workload import WorkloadError, read_waveform
@@ -197,7 +198,7 @@ def test_waveform_without_gclk_fails(tmp_path):
 
 # EN against the gate's setup and hold: the near-edge changes lie 1.5 ns from their CLK edges
 def constraints(setup=0.0, hold=0.0):
-    found = {key: {"rise": 0.0, "fall": 0.0} for key in glitch.CONSTRAINT_TYPES}
+    found = {(test, edge): {"rise": 0.0, "fall": 0.0} for test, kinds in CONSTRAINT_TYPES.items() for edge in kinds}
     found[("setup", "rise")]["rise"] = setup
     found[("hold", "fall")]["fall"] = hold
     return found
@@ -333,6 +334,14 @@ def test_post_on_a_garbled_waveform_exits_with_an_error(monkeypatch, capsys, tmp
     code, out = post(monkeypatch, capsys, tmp_path, "garbled.txt")
     assert code == 1
     assert "unreadable line" in out.err
+
+
+def test_post_reads_the_built_liberty_of_its_corner(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3")
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    assert glitch.main(["--cell", "rhc_detcg_1", "--kind", "toggle"]) == 1
+    assert capsys.readouterr().err == "glitch: build/lib/rhc__nokit.lib: no such file\n"
 
 
 def test_post_without_a_corner_fails(monkeypatch, capsys, tmp_path):

@@ -5,8 +5,8 @@ import subprocess
 import pytest
 
 from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import (LibertyError, lef_path, number, parse, power_groups, read_lef, table_values,
-                                  write)
+from ratehalfclock.liberty import lef_path, number, power_groups, read_lef, write
+from ratehalfclock.liberty_reader import LibertyError, parse, table_values
 
 CASES = ROOT / "tests" / "cases" / "liberty"
 CORNER = "tt_025C_3v30"

@@ -3,7 +3,7 @@
 import pytest
 
 from ratehalfclock import ROOT
-from ratehalfclock.liberty import parse, table_values
+from ratehalfclock.liberty_reader import parse, table_values
 
 VDD = 3.3
 

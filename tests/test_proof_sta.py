@@ -4,9 +4,9 @@ import subprocess
 
 import pytest
 
-from ratehalfclock import ROOT
+from ratehalfclock import ROOT, shown
 from ratehalfclock.checker import inputs, model
-from ratehalfclock.liberty import LibertyError, parse, table_values
+from ratehalfclock.liberty_reader import LibertyError, library_path, parse, table_values
 from ratehalfclock.proof import ProofError, dump, reference, single_edge, tightest
 from ratehalfclock.proof.sta import (PATH_COUNT, Block, Output, PathEnd, clock_period, design, pairs_of,
                                      parse_arrival, parse_dcalc, parse_output, parse_paths, parse_slews, run,
@@ -301,6 +301,15 @@ def test_missing_inputs_and_unknown_corner_fail(block, tmp_path):
         design(CORNER, 0.5, block, LIB)
     with pytest.raises(ProofError, match="no such file"):
         design(CORNER, 0.5, tmp_path / "none", LIB)
+
+
+def test_default_liberty_is_the_built_one(block):
+    built = library_path(CORNER)
+    if built.is_file():
+        assert design(CORNER, 0.5, block).liberty == built
+    else:
+        with pytest.raises(ProofError, match=f"{shown(built)}: no such file"):
+            design(CORNER, 0.5, block)
 
 
 def test_sequential_cells_of_the_library(tmp_path):

@@ -1,6 +1,7 @@
 import pytest
 
 from ratehalfclock import ROOT
+from ratehalfclock.liberty_reader import LibertyError, library_path, read_library
 from ratehalfclock.study import StudyError, estimate, lookup, netlist
 from ratehalfclock.study.bench import Clocking
 
@@ -105,7 +106,7 @@ def test_hand_clock_energy_without_a_net_fails():
 # the Liberty
 @pytest.fixture(scope="module")
 def library():
-    return lookup.read_library(CASES / "rhc__tt_025C_3v30.lib", TT)
+    return read_library(CASES / "rhc__tt_025C_3v30.lib", TT)
 
 
 CLOCK_SLEW = {"rise": 0.2, "fall": 0.1}
@@ -154,12 +155,12 @@ def test_lookup_just_past_the_index_fails(library, slew, load, passes):
     if passes:
         cell.clock_to_q("Q", "CLK", "rise", slew, load)
     else:
-        with pytest.raises(StudyError, match="outside the index"):
+        with pytest.raises(LibertyError, match="outside the index"):
             cell.clock_to_q("Q", "CLK", "rise", slew, load)
 
 
 def test_single_edge_cell_has_no_falling_edge_arc(library):
-    with pytest.raises(StudyError, match="0 falling_edge timing groups"):
+    with pytest.raises(LibertyError, match="0 falling_edge timing groups"):
         lookup.timing(library.cell("rhc_dff_1"), PINS, ("rise", "fall"), CLOCK_SLEW, DATA_SLEW, 0.021)
 
 
@@ -169,8 +170,8 @@ def test_single_edge_cell_has_no_falling_edge_arc(library):
     ((("cell (rhc_detff_1) {", "cell (rhc_detff_1) {{"),), "rhc__tt_025C_3v30.lib"),
 ])
 def test_broken_library_fails(tmp_path, edits, message):
-    with pytest.raises(StudyError, match=message):
-        lookup.read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT)
+    with pytest.raises(LibertyError, match=message):
+        read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT)
 
 
 @pytest.mark.parametrize("edits, call, message", [
@@ -185,14 +186,14 @@ def test_broken_library_fails(tmp_path, edits, message):
     ((("cell_leakage_power : 0.5;", ""),), lambda cell: cell.leakage_nw(), "no cell_leakage_power"),
 ])
 def test_garbled_cell_fails(tmp_path, edits, call, message):
-    library = lookup.read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT)
-    with pytest.raises(StudyError, match=message):
+    library = read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT)
+    with pytest.raises(LibertyError, match=message):
         call(library.cell("rhc_detff_1"))
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(StudyError, match="no such file"):
-        lookup.read_library(lookup.library_path(TT, tmp_path), TT)
+    with pytest.raises(LibertyError, match="no such file"):
+        read_library(library_path(TT, tmp_path), TT)
 
 
 # the Liberty's energy on the pattern

@@ -5,11 +5,11 @@ import shutil
 import pytest
 
 from ratehalfclock import ROOT, spice
+from ratehalfclock.liberty_reader import read_library
 from ratehalfclock.study import StudyError, gate, netlist, report
 from ratehalfclock.study import __main__ as study
 from ratehalfclock.study.estimate import Check
 from ratehalfclock.study.gate import GateCircuit, GateEntry, delta_limits, hand_energy, run_figures
-from ratehalfclock.study.lookup import read_library
 
 CASES = ROOT / "tests" / "cases" / "study"
 TT = "tt_025C_3v30"

@@ -6,7 +6,8 @@ import subprocess
 import pytest
 
 from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import parse, table_values, write
+from ratehalfclock.liberty import write
+from ratehalfclock.liberty_reader import parse, table_values
 from ratehalfclock.verilog import (BEGIN, END, SPECIFY_LOAD, VerilogError, check_within, larger, nearest,
                                    specify_lines, with_specify, write_all)
 

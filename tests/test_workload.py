@@ -268,6 +268,14 @@ def test_missing_liberty_fails(tmp_path):
         largest_tcq(tmp_path / "none.lib", "rhc_detff_1", ("rise",), 21)
 
 
+def test_post_reads_the_built_liberty_of_its_corner(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3")
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    assert workload.main(["--cell", "rhc_detff_1", "--edges", "rise", "--bit-ns", "10", "--repeats", "2"]) == 1
+    assert capsys.readouterr().err == "workload: build/lib/rhc__nokit.lib: no such file\n"
+
+
 # the post script
 def post(monkeypatch, capsys, tmp_path, data):
     folder = tmp_path / "run"

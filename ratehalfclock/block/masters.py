@@ -10,8 +10,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from ratehalfclock import ROOT
-from ratehalfclock.liberty import shown
+from ratehalfclock import ROOT, shown
 
 CONFIG = ROOT / "signoff" / "rhc.toml"
 SCRIPT = Path(__file__).with_name("masters.tcl")

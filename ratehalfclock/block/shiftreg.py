@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from itertools import cycle, islice
 from pathlib import Path
 
-from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import LibertyError, parse, shown
+from ratehalfclock import ROOT, library, shown
+from ratehalfclock.liberty_reader import LibertyError, library_path, parse
 
 COMMAND = "python -m ratehalfclock.block.shiftreg"
 MODULE = "rhc_block"
@@ -19,7 +19,7 @@ REGISTER_BITS = {"dual": 12, "single": 4}
 
 # dual-edge registers in each gated domain
 DOMAIN_BITS = {"A": 12, "B": 8}
-LIBERTY = ROOT / "lib" / "rhc__tt_025C_3v30.lib"
+LIBERTY = library_path(library.TYPICAL)
 OUT = ROOT / "build" / "block" / "rhc_block.v"
 
 

@@ -8,12 +8,12 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from ratehalfclock import ROOT, library, spice
+from ratehalfclock import ROOT, library, shown, spice
 from ratehalfclock.char.bench import BenchError
 from ratehalfclock.char.clocked import KEEP, ClockedBench, Probe, captured_value
 from ratehalfclock.char.gatebench import GateBench, GateProbe
 from ratehalfclock.char.tables import CharError
-from ratehalfclock.liberty import LIB, LibertyError, library_name, parse, shown, table_values
+from ratehalfclock.liberty_reader import LIB, LibertyError, library_name, parse, table_values
 
 EXTRACTED = ROOT / "build" / "extracted"
 RUN_ROOT = ROOT / "build" / "char" / "check"

@@ -7,9 +7,9 @@ import sys
 from itertools import product
 from pathlib import Path
 
+from ratehalfclock import shown
 from ratehalfclock.checker import CheckerError, inputs, model
 from ratehalfclock.checker.dump import PROOF
-from ratehalfclock.liberty import shown
 
 
 def natural(name):

@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import ROOT
+from ratehalfclock import ROOT, shown
 from ratehalfclock.checker import CheckerError
-from ratehalfclock.liberty import LibertyError, Reader, read_json, shown
+from ratehalfclock.json_fields import FieldError, Reader, read_json
 
 PROOF = ROOT / "build" / "proof"
 SENSES = ("rise", "fall")
@@ -121,7 +121,7 @@ def read_dump(path, mode):
     reader = DumpReader(path)
     try:
         data = read_json(path)
-    except LibertyError as err:
+    except FieldError as err:
         raise CheckerError(str(err)) from None
     if not isinstance(data, dict):
         reader.fail("top", "expected an object")

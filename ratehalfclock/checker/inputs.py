@@ -1,13 +1,11 @@
 """The checker's numbers for the proof block, from the Liberty and the two OpenSTA dumps."""
 
-from ratehalfclock import ROOT
 from ratehalfclock.checker import CheckerError, tables
 from ratehalfclock.checker.dump import PROOF, dump_path, read_dump
 from ratehalfclock.checker.model import (BOUNDS, DELTAS, MODES, OTHER, SENSES, VIEWS, Arc, Clock, Design, Gate,
                                          Path, Register, SingleEdge, pin_edge)
-from ratehalfclock.liberty import library_name
+from ratehalfclock.liberty_reader import library_path
 
-LIB = ROOT / "build" / "lib"
 # the clock bound each single-edge view is timed with
 VIEW_BOUND = {"setup": "late", "hold": "early"}
 
@@ -136,5 +134,5 @@ def load(corner, duty=None, liberty=None, folder=PROOF):
     for dump in dumps.values():
         if dump.corner != corner:
             raise CheckerError(f"{dump.path.name}: corner {dump.corner!r}, expected {corner!r}")
-    library = tables.read(liberty or LIB / f"{library_name(corner)}.lib", corner)
+    library = tables.read(liberty or library_path(corner), corner)
     return design(library, dumps, duty)

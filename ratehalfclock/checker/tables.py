@@ -3,12 +3,10 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ratehalfclock import shown
 from ratehalfclock.checker import CheckerError
-from ratehalfclock.liberty import EDGE_TYPES, Group, LibertyError, shown, table_values
-from ratehalfclock.study import StudyError
-from ratehalfclock.study.lookup import CONSTRAINTS, read_library
+from ratehalfclock.liberty_reader import CONSTRAINT_TYPES, EDGE_TYPES, SENSES, LibertyError, read_library
 
-SENSES = ("rise", "fall")
 DELAY_VARIABLES = {"input_net_transition": "slew", "input_transition_time": "slew",
                    "total_output_net_capacitance": "load"}
 CONSTRAINT_VARIABLES = {"constrained_pin_transition": "data", "related_pin_transition": "clock"}
@@ -105,7 +103,7 @@ class Library:
         if name not in self.cells:
             try:
                 self.cells[name] = read_cell(self, name)
-            except (StudyError, LibertyError) as err:
+            except LibertyError as err:
                 raise CheckerError(str(err)) from None
         return self.cells[name]
 
@@ -113,7 +111,7 @@ class Library:
 def read(path, corner):
     try:
         return Library(Path(path), read_library(path, corner))
-    except StudyError as err:
+    except LibertyError as err:
         raise CheckerError(str(err)) from None
 
 
@@ -139,22 +137,6 @@ def storage(group, where):
     return pins.pop(), tuple(edges)
 
 
-def with_template_indices(library, table):
-    """The table, its missing index_1 and index_2 taken from its template as Liberty does."""
-    missing = [key for key in ("index_1", "index_2") if key not in table.complex]
-    if not missing or not table.args:
-        return table
-    templates = library.source.top.named("lu_table_template", table.args[0])
-    if len(templates) != 1:
-        return table
-    copy = Group(table.kind, table.args)
-    copy.attributes, copy.complex, copy.groups = table.attributes, dict(table.complex), table.groups
-    for key in missing:
-        if key in templates[0].complex:
-            copy.complex[key] = templates[0].complex[key]
-    return copy
-
-
 def read_table(library, timing, kind, variables, where):
     found = timing.named(kind)
     where = f"{where} {kind}"
@@ -163,7 +145,7 @@ def read_table(library, timing, kind, variables, where):
     axes = library.source.axes(found[0], where)
     if any(axis not in variables for axis in axes) or len({variables[axis] for axis in axes}) != 2:
         raise CheckerError(f"{where}: indexed by {axes}, needs one each of {sorted(set(variables.values()))}")
-    index_1, index_2, rows = table_values(with_template_indices(library, found[0]))
+    index_1, index_2, rows = library.source.filled_values(found[0])
     for index in (index_1, index_2):
         if any(b <= a for a, b in zip(index, index[1:])):
             raise CheckerError(f"{where}: index {index} does not rise strictly")
@@ -195,7 +177,7 @@ def read_cell(library, name):
             tables["delay", edge, sense] = read_table(library, arc, f"cell_{sense}", DELAY_VARIABLES,
                                                       f"{where} {outputs[0]} {EDGE_TYPES[edge]}")
         for test in ("setup", "hold"):
-            kind = CONSTRAINTS[test][edge]
+            kind = CONSTRAINT_TYPES[test][edge]
             group = cell.timings(inputs[0], kind, clock)
             for sense in SENSES:
                 tables[test, edge, sense] = read_table(library, group, f"{sense}_constraint",

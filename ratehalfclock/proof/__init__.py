@@ -5,12 +5,10 @@ import json
 import sys
 import time
 
-from ratehalfclock import ROOT, library
-from ratehalfclock.liberty import shown
+from ratehalfclock import ROOT, library, shown
 
 BLOCK = ROOT / "build" / "block" / "results" / "rhc" / "rhc_block" / "base"
 PROOF = ROOT / "build" / "proof"
-LIB = ROOT / "lib"
 
 
 class ProofError(RuntimeError):
@@ -26,7 +24,7 @@ def command(argv, description, name, work, summary, modes=None):
     parser.add_argument("--corner", required=True, choices=sorted(library.CORNERS))
     parser.add_argument("--duty", type=float, default=0.5, help="CLK high time over period (default 0.5)")
     parser.add_argument("--block", default=BLOCK, help="folder of the routed block (default: the flow's results)")
-    parser.add_argument("--liberty", help="Liberty file (default: lib/ of the corner)")
+    parser.add_argument("--liberty", help="Liberty file (default: build/lib of the corner)")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:

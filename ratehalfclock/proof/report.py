@@ -8,9 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from ratehalfclock import ROOT
+from ratehalfclock import ROOT, shown
 from ratehalfclock.library import CORNERS
-from ratehalfclock.liberty import shown
 from ratehalfclock.proof import PROOF, ProofError
 from ratehalfclock.study import StudyError
 from ratehalfclock.study.__main__ import revision

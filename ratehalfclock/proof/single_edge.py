@@ -4,7 +4,9 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ratehalfclock.liberty import TOKEN, LibertyError, number, shown
+from ratehalfclock import shown
+from ratehalfclock.liberty import number
+from ratehalfclock.liberty_reader import LibertyError, tokens_of
 from ratehalfclock.proof import ProofError
 
 # rising-edge timing types and their falling-edge partners
@@ -41,20 +43,6 @@ class Node:
 
 
 # reading with offsets
-def tokens_of(text, source):
-    tokens, line, read = [], 1, 0
-    for match in TOKEN.finditer(text):
-        if match.start() != read:
-            raise LibertyError(f"{source} line {line}: unreadable text")
-        token, read = match.group(), match.end()
-        if not (token.isspace() or token.startswith("/*") or token == "\\\n"):
-            tokens.append((token, match.start(), match.end(), line))
-        line += token.count("\n")
-    if read != len(text):
-        raise LibertyError(f"{source} line {line}: unreadable text")
-    return tokens
-
-
 def parse_nodes(text, source="<liberty>"):
     """The file as a tree of Nodes that keep their place in the text."""
     tokens = tokens_of(text, source)

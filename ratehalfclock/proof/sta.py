@@ -7,9 +7,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import library
-from ratehalfclock.liberty import LibertyError, library_name, parse, shown
-from ratehalfclock.proof import BLOCK, LIB, PROOF, ProofError
+from ratehalfclock import library, shown
+from ratehalfclock.liberty_reader import LibertyError, library_path, parse
+from ratehalfclock.proof import BLOCK, PROOF, ProofError
 
 PROBE = Path(__file__).with_name("probe.tcl")
 DESIGN = "rhc_block"
@@ -54,7 +54,7 @@ def design(corner, duty, block=BLOCK, liberty=None):
     if not 0 < duty < 1:
         raise ProofError(f"duty {duty} must lie between 0 and 1")
     block = Path(block).resolve()
-    liberty = Path(liberty).resolve() if liberty else LIB / f"{library_name(corner)}.lib"
+    liberty = Path(liberty).resolve() if liberty else library_path(corner)
     files = {"netlist": block / "6_final.v", "spef": block / "6_final.spef", "sdc": block / "6_final.sdc",
              "liberty": liberty}
     for path in files.values():

@@ -6,7 +6,8 @@ import sys
 import time
 from dataclasses import replace
 
-from ratehalfclock.liberty import LibertyError, library_name, shown
+from ratehalfclock import shown
+from ratehalfclock.liberty_reader import LibertyError, library_name
 from ratehalfclock.proof import BLOCK, PROOF, ProofError, command, single_edge
 from ratehalfclock.proof.dump import one_arrival, port_edge_times
 from ratehalfclock.proof.reference import check_clocked

@@ -7,9 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from ratehalfclock import ROOT, spice
+from ratehalfclock import ROOT, shown, spice
 from ratehalfclock.library import CORNERS, LIBRARY
-from ratehalfclock.liberty import shown
+from ratehalfclock.liberty_reader import LIB, SENSES, LibertyError, library_path, read_library
 from ratehalfclock.study import StudyError, bench, estimate, gate, lookup, netlist, report
 from ratehalfclock.study.bench import CASES, CLOCK_BUFFER, DATA_BUFFER, Circuit, Clocking
 from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT, Check
@@ -110,14 +110,14 @@ def corner_figures(circuit, corner, waveforms, library):
     pin = {level: found["pin_capacitance"] for level, found in held.items()}
     tree = {sense: bench.COPIES * value * 1e12 for sense, value in liberty_pin.items()}
     liberty_slew = {sense: buffer.transition("X", "A", estimate.SOURCE_SLEW_NS, tree[sense])[sense]
-                    for sense in lookup.SENSES}
+                    for sense in SENSES}
 
     checks = {f"clock_energy_{level}": Check(f"{circuit.cell} {corner} clock energy, D = {level}, against C V^2",
                                              clock_energy[level], hand[level], ENERGY_LIMIT) for level in (0, 1)}
     checks |= {f"buffer_{level}": Check(f"{circuit.cell} {corner} buffer energy, D = {level}, against C V^2",
                                         buffer_share[level], buffer_hand[level], ENERGY_LIMIT) for level in (0, 1)}
     larger = bench.larger_capacitance(pin)
-    for sense in lookup.SENSES:
+    for sense in SENSES:
         checks[f"pin_{sense}"] = Check(f"{circuit.cell} {corner} CLK {sense} capacitance against the Liberty",
                                        larger[sense], liberty_pin[sense], PIN_LIMIT)
         checks[f"slew_{sense}"] = Check(f"{circuit.cell} {corner} CLK {sense} slew against the Liberty's "
@@ -126,7 +126,7 @@ def corner_figures(circuit, corner, waveforms, library):
                                    total, liberty_total, ENERGY_LIMIT)
     measured_tcq = {key: value * 1e9 for key, value in run["clock_to_q"].items()}
     for edge in info.storage.edges:
-        for sense in lookup.SENSES:
+        for sense in SENSES:
             if (edge, sense) not in measured_tcq:
                 raise StudyError(f"{circuit.cell} {corner}: Q never {sense}s at a CLK {edge} in the window")
             checks[f"tcq_{edge}_{sense}"] = Check(
@@ -143,14 +143,17 @@ def corner_figures(circuit, corner, waveforms, library):
             "checks": checks}
 
 
-def run(cells, corners, workers, schematic=False, lib_folder=lookup.LIB, run_root=RUN_ROOT, gates=()):
+def run(cells, corners, workers, schematic=False, lib_folder=LIB, run_root=RUN_ROOT, gates=()):
     """Flip-flop figures {(cell, corner): figures}, and the gates' alike."""
     found = circuits(cells, schematic)
     found_gates = gate_circuits(gates, schematic)
-    libraries = {corner: lookup.read_library(lookup.library_path(corner, lib_folder), corner) for corner in corners}
-    for corner, library in libraries.items():
-        for cell in [*cells, *gates, CLOCK_BUFFER, *([gate.LOAD_CELL] if gates else [])]:
-            library.cell(cell)
+    try:
+        libraries = {corner: read_library(library_path(corner, lib_folder), corner) for corner in corners}
+        for corner, library in libraries.items():
+            for cell in [*cells, *gates, CLOCK_BUFFER, *([gate.LOAD_CELL] if gates else [])]:
+                library.cell(cell)
+    except LibertyError as err:
+        raise StudyError(str(err)) from None
 
     jobs = {(cell, corner, case): circuit.job(corner, case)
             for cell, circuit in found.items() for corner in corners for case in CASES}
@@ -260,7 +263,7 @@ def main(argv=None):
                         help="clock gates (default, with no --cells: every gate of the study)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--schematic", action="store_true", help="simulate cells/NAME.spice, not the extraction")
-    parser.add_argument("--lib", type=Path, default=lookup.LIB, help="folder of the Liberty files")
+    parser.add_argument("--lib", type=Path, default=LIB, help="folder of the Liberty files")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("-j must be at least 1")
@@ -278,7 +281,7 @@ def main(argv=None):
         checks = [check for found in [*results.values(), *gate_results.values()] for check in found["checks"].values()]
         failed = [check for check in checks if not check.passed]
         commit, dirty = revision()
-    except (StudyError, spice.SpiceError) as err:
+    except (StudyError, LibertyError, spice.SpiceError) as err:
         print(f"study: {err}", file=sys.stderr)
         return 1
 

@@ -4,10 +4,9 @@ import bisect
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import spice
+from ratehalfclock import shown, spice
 from ratehalfclock.char.bench import OPTIONS, SLEW_HIGH, SLEW_LOW
 from ratehalfclock.library import CORNERS
-from ratehalfclock.liberty import shown
 from ratehalfclock.study import StudyError
 from ratehalfclock.study.netlist import SUPPLIES
 from ratehalfclock.study.workload import LOAD_FF, PATTERN, Workload, WorkloadError, count, read_waveform

@@ -4,10 +4,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import spice
+from ratehalfclock import shown, spice
 from ratehalfclock.char.bench import OPTIONS
 from ratehalfclock.library import CORNERS, info
-from ratehalfclock.liberty import shown
 from ratehalfclock.study import StudyError, netlist
 from ratehalfclock.study.bench import (CLOCK_BUFFER, COPIES, DATA_BUFFER, SOURCE_RAMP_NS, instance, integral,
                                        load_waveform, rises, slews, supply_energy)

@@ -7,11 +7,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import ROOT
-from ratehalfclock.liberty import LibertyError, library_name, shown, table_values
+from ratehalfclock import shown
+from ratehalfclock.liberty_reader import CONSTRAINT_TYPES, LIB, SENSES, LibertyError, library_path, read_library
 from ratehalfclock.study import StudyError
-from ratehalfclock.study.lookup import DELAY_AXES, SENSES, read_library
-from ratehalfclock.study.workload import WorkloadError, from_environment, interpolate, read_waveform
+from ratehalfclock.study.workload import WorkloadError, from_environment, read_waveform
 
 DATA = "glitch.txt"
 CLOCK, ENABLE, GATED, DATA_IN, OUTPUT = "v(clk)", "v(en)", "v(gclk)", "v(d)", "v(q)"
@@ -26,8 +25,6 @@ KINDS = ("toggle", "wait")
 FANOUT = 16
 LOAD_CELL, LOAD_PIN = "rhc_detff_1", "CLK"
 GATE_PINS = {"enable": "EN", "clock": "CLK", "output": "GCLK"}
-CONSTRAINT_TYPES = {("setup", "rise"): "setup_rising", ("setup", "fall"): "setup_falling",
-                    ("hold", "rise"): "hold_rising", ("hold", "fall"): "hold_falling"}
 
 # Bench limits. A level within RAIL_SHARE of VDD of a rail reads as that rail. Each un-gating must
 # be followed by two CLK cycles with EN at 1, and an EN change closer to a CLK edge than NEAR_SHARE
@@ -225,56 +222,16 @@ def count(wave, kind, vdd, window_ns, constraints=None):
 
 
 # the gate's Liberty
-def largest_delay(cell, output, clock, load_pf):
-    """The largest cell_rise or cell_fall of every arc from clock to output at load_pf, over the
-    slew index, in ns."""
-    timings = [timing for timing in cell.pin(output).named("timing") if timing.attributes.get("related_pin") == clock]
-    if not timings:
-        raise GlitchError(cell.where(f"pin {output} has no timing from {clock}"))
-    largest = None
-    for timing in timings:
-        kind = timing.attributes.get("timing_type", "combinational")
-        for name in ("cell_rise", "cell_fall"):
-            where = cell.where(f"{output} {kind} {name}")
-            groups = timing.named(name)
-            if len(groups) != 1:
-                raise GlitchError(f"{where}: {len(groups)} tables")
-            axes = cell.library.axes(groups[0], where)
-            try:
-                first, second, rows = table_values(groups[0])
-            except LibertyError as err:
-                raise GlitchError(f"{where}: {err}") from None
-            if axes == DELAY_AXES:
-                loads = second
-            elif axes == DELAY_AXES[::-1]:
-                loads, rows = first, [list(column) for column in zip(*rows)]
-            else:
-                raise GlitchError(f"{where}: indexed by {axes}, not slew and load")
-            if len(loads) < 2 or not loads[0] <= load_pf <= loads[-1]:
-                raise GlitchError(f"{where}: load {load_pf * 1000:g} fF lies outside the index "
-                                  f"{loads[0] * 1000:g} to {loads[-1] * 1000:g} fF")
-            for row in rows:
-                value = interpolate(loads, row, load_pf)
-                largest = value if largest is None else max(largest, value)
-    return largest
-
-
 def largest_constraints(cell, enable, clock):
     """{("setup" or "hold", CLK edge): {EN sense: ns}}, the largest value of each table."""
     found = {}
-    for (test, edge), kind in CONSTRAINT_TYPES.items():
-        timing = cell.timings(enable, kind, clock)
-        found[(test, edge)] = {}
-        for sense in SENSES:
-            where = cell.where(f"{enable} {kind} {sense}_constraint")
-            groups = timing.named(f"{sense}_constraint")
-            if len(groups) != 1:
-                raise GlitchError(f"{where}: {len(groups)} tables")
-            try:
-                _, _, rows = table_values(groups[0])
-            except LibertyError as err:
-                raise GlitchError(f"{where}: {err}") from None
-            found[(test, edge)][sense] = max(max(row) for row in rows)
+    for test, kinds in CONSTRAINT_TYPES.items():
+        for edge, kind in kinds.items():
+            timing = cell.timings(enable, kind, clock)
+            found[(test, edge)] = {}
+            for sense in SENSES:
+                _, _, _, rows = cell.values(timing, f"{sense}_constraint", f"{enable} {kind}")
+                found[(test, edge)][sense] = max(max(row) for row in rows)
     return found
 
 
@@ -287,12 +244,15 @@ class GateFigures:
 
 def gate_figures(path, corner, cell, fanout=FANOUT):
     """The window, the load it is taken at and the EN constraints, from the corner's Liberty."""
-    library = read_library(path, corner)
-    pin = library.cell(LOAD_CELL).capacitance(LOAD_PIN)
-    load = fanout * max(pin.values())
-    gate = library.cell(cell)
-    window = largest_delay(gate, GATE_PINS["output"], GATE_PINS["clock"], load)
-    constraints = largest_constraints(gate, GATE_PINS["enable"], GATE_PINS["clock"])
+    try:
+        library = read_library(path, corner)
+        pin = library.cell(LOAD_CELL).capacitance(LOAD_PIN)
+        load = fanout * max(pin.values())
+        gate = library.cell(cell)
+        window = gate.largest_delay(GATE_PINS["output"], GATE_PINS["clock"], load)
+        constraints = largest_constraints(gate, GATE_PINS["enable"], GATE_PINS["clock"])
+    except LibertyError as err:
+        raise GlitchError(str(err)) from None
     return GateFigures(window, load, constraints)
 
 
@@ -305,8 +265,8 @@ def main(argv=None):
     parser.add_argument("--kind", required=True, choices=KINDS)
     parser.add_argument("--fanout", type=int, default=FANOUT, help=f"{LOAD_CELL} {LOAD_PIN} pins on GCLK")
     parser.add_argument("--data", help=f"waveform (default: $SIGNOFF_DIR/{DATA})")
-    parser.add_argument("--lib", type=Path, default=ROOT / "lib",
-                        help="folder of the Liberty files (default: lib), read for $SIGNOFF_CORNER")
+    parser.add_argument("--lib", type=Path, default=LIB,
+                        help=f"folder of the Liberty files (default: {shown(LIB)}), read for $SIGNOFF_CORNER")
     parser.add_argument("--corner", help="corner (default: $SIGNOFF_CORNER)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -323,7 +283,7 @@ def main(argv=None):
                 vdd = float(from_environment("SIGNOFF_VDD", GlitchError))
             except ValueError:
                 raise GlitchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-        lib = Path(args.lib) / f"{library_name(corner)}.lib"
+        lib = library_path(corner, args.lib)
         figures = gate_figures(lib, corner, args.cell, args.fanout)
         try:
             wave = read_waveform(data, COLUMNS)

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ratehalfclock.liberty import shown
+from ratehalfclock import shown
 from ratehalfclock.study import StudyError
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")

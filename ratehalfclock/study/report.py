@@ -3,13 +3,13 @@
 from dataclasses import dataclass
 from html import escape
 
+from ratehalfclock.liberty_reader import SENSES
 from ratehalfclock.library import CORNERS, info
 from ratehalfclock.study.bench import COPIES, LOAD_FF, WINDOW_BITS
 from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT
 from ratehalfclock.study.gate import DELTA_LIMIT, ENABLE_NS, GATED_NS, PHASES, UNGATED_NS, cycles
 
 DELTA_NAMES = ("RR", "FF", "RF", "FR")
-from ratehalfclock.study.lookup import SENSES
 
 
 @dataclass(frozen=True)

@@ -8,14 +8,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import ROOT, liberty
-from ratehalfclock.liberty import shown
+from ratehalfclock import shown
+from ratehalfclock.liberty_reader import EDGE_TYPES, LibertyError, library_path, read_library
 
 PATTERN = "1111010110010000"
 DATA = "workload.txt"
 CLOCK, DATA_IN, OUTPUT = "v(clk)", "v(d)", "v(q)"
-EDGE_TYPES = {"rise": "rising_edge", "fall": "falling_edge"}
-DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
 LOAD_FF = 21.0
 
 # Bench sanity limits. A clock that misses them means a broken deck, not a workload error.
@@ -201,66 +199,13 @@ def count(wave, workload, vdd, tcq_ns):
     return Result(len(wrong) + len(stray), wrong, stray, tcq, edges)
 
 
-def interpolate(axis, values, at):
-    i = max(1, min(bisect.bisect_left(axis, at), len(axis) - 1))
-    x0, x1, y0, y1 = axis[i - 1], axis[i], values[i - 1], values[i]
-    return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
-
-
 def largest_tcq(path, cell, edges, load_ff=LOAD_FF, pin="Q", clock="CLK"):
     """The largest cell_rise or cell_fall of the clocked arcs of edges, at load_ff over the slew index, in ns."""
-    path = Path(path)
-    if not path.is_file():
-        raise WorkloadError(f"{shown(path)}: no such file")
     try:
-        top = liberty.parse(path.read_text(errors="replace"), shown(path))
-    except liberty.LibertyError as err:
+        flop = read_library(path).cell(cell)
+        return flop.largest_delay(pin, clock, load_ff / 1000, [EDGE_TYPES[edge] for edge in edges])
+    except LibertyError as err:
         raise WorkloadError(str(err)) from None
-    if top.attributes.get("time_unit") != "1ns" or top.complex.get("capacitive_load_unit") != [["1", "pf"]]:
-        raise WorkloadError(f"{shown(path)}: units are not 1ns and 1 pf")
-    load = load_ff / 1000
-
-    found = top.named("cell", cell)
-    if len(found) != 1:
-        raise WorkloadError(f"{shown(path)}: {len(found)} cells named {cell}")
-    pins = found[0].named("pin", pin)
-    if len(pins) != 1:
-        raise WorkloadError(f"{shown(path)}: {cell} has {len(pins)} pins named {pin}")
-    timings = [group for group in pins[0].named("timing") if group.attributes.get("related_pin") == clock]
-
-    largest = None
-    for edge in edges:
-        kind = EDGE_TYPES[edge]
-        arcs = [group for group in timings if group.attributes.get("timing_type") == kind]
-        if len(arcs) != 1:
-            raise WorkloadError(f"{shown(path)}: {cell} pin {pin} has {len(arcs)} {kind} "
-                                f"timing groups from {clock}, expected 1")
-        for table in ("cell_rise", "cell_fall"):
-            where = f"{shown(path)}: {cell} {pin} {kind} {table}"
-            groups = arcs[0].named(table)
-            if len(groups) != 1:
-                raise WorkloadError(f"{where}: {len(groups)} tables")
-            templates = top.named("lu_table_template", groups[0].args[0]) if groups[0].args else []
-            if len(templates) != 1:
-                raise WorkloadError(f"{where}: no template {groups[0].args}")
-            axes = (templates[0].attributes.get("variable_1"), templates[0].attributes.get("variable_2"))
-            try:
-                first, second, rows = liberty.table_values(groups[0])
-            except liberty.LibertyError as err:
-                raise WorkloadError(f"{where}: {err}") from None
-            if axes == DELAY_AXES:
-                loads, rows = second, rows
-            elif axes == DELAY_AXES[::-1]:
-                loads, rows = first, [list(column) for column in zip(*rows)]
-            else:
-                raise WorkloadError(f"{where}: indexed by {axes}, not slew and load")
-            if len(loads) < 2 or not loads[0] <= load <= loads[-1]:
-                raise WorkloadError(f"{where}: load {load_ff} fF lies outside the index "
-                                    f"{loads[0] * 1000:g} to {loads[-1] * 1000:g} fF")
-            for row in rows:
-                value = interpolate(loads, row, load)
-                largest = value if largest is None else max(largest, value)
-    return largest
 
 
 def from_environment(name, error=WorkloadError):
@@ -282,15 +227,14 @@ def main(argv=None):
     parser.add_argument("--pattern", default=PATTERN)
     parser.add_argument("--load-ff", type=float, default=LOAD_FF, help="Q load for the Liberty look-up")
     parser.add_argument("--data", help=f"waveform (default: $SIGNOFF_DIR/{DATA})")
-    parser.add_argument("--liberty", help="Liberty file (default: lib/rhc__$SIGNOFF_CORNER.lib)")
+    parser.add_argument("--liberty", help="Liberty file (default: build/lib/rhc__$SIGNOFF_CORNER.lib)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
     try:
         workload = Workload(args.pattern, args.repeats, args.bit_ns, tuple(args.edges.split(",")))
         data = Path(args.data) if args.data else Path(from_environment("SIGNOFF_DIR")) / DATA
-        lib = (Path(args.liberty) if args.liberty
-               else ROOT / "lib" / f"{liberty.library_name(from_environment('SIGNOFF_CORNER'))}.lib")
+        lib = Path(args.liberty) if args.liberty else library_path(from_environment("SIGNOFF_CORNER"))
         if args.vdd is not None:
             vdd = args.vdd
         else:

@@ -1,6 +1,8 @@
 /* Test case for the datasheet generator: one inverter with round table values. */
 library (rhc__tt_025C_3v30) {
   time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
   capacitive_load_unit (1, pf);
   leakage_power_unit : "1nW";
   cell (rhc_inv_1) {

@@ -3,6 +3,7 @@ library (rhc__tt_025C_3v30) {
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
+  current_unit : "1mA";
   capacitive_load_unit (1, pf);
 
   lu_table_template (delay_1) {

@@ -442,6 +442,23 @@ committed ones, and `make signoff` runs the sign-off.
 The committed views in lib/, lef/, cells/ and doc/datasheet.md are rebuilt in CI, and sign-off
 holds them equal to the fresh ones.
 
+Within a run, every tool reads the Liberty that `make lib` has just written to build/lib and never
+the committed copy in lib/, so that all the figures of one run come from one characterisation. The
+folder is named once in the package, as `LIB` in `ratehalfclock/liberty_reader.py`, and the
+flow's platform and signoff/rhc.toml name the same folder. Each tool takes the file of its corner
+(`build/lib/rhc__CORNER.lib`) unless it is given another one on its command line.
+
+| consumer | command | Liberty it reads |
+|---|---|---|
+| Verilog specify blocks | `make verilog` | build/lib/rhc__tt_025C_3v30.lib |
+| datasheet | `make datasheet` | build/lib/rhc__CORNER.lib, both corners |
+| proof block netlist and its flow | `make block` | build/lib/rhc__tt_025C_3v30.lib |
+| setup and hold check | `make constraints` | build/lib/rhc__CORNER.lib, both corners |
+| study | `make study` | build/lib/rhc__CORNER.lib, both corners |
+| OpenSTA dumps, reference and tightest-condition runs, checker | `make proof` | build/lib/rhc__CORNER.lib of the corner run |
+| workload and glitch post scripts | `signoff run` (bench post) | build/lib/rhc__$SIGNOFF_CORNER.lib |
+| sign-off's model checks | `signoff run` | build/lib, as signoff/rhc.toml names it |
+
 ## Sign-off today
 
 `signoff run signoff/rhc.toml` judges the whole library, and only a last line of SIGNOFF PASS is
