@@ -451,8 +451,17 @@ def power_groups(arcs, cell):
     return merged
 
 
-def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
-    """The whole library of one corner, for the cells given (default: every drawn cell of the table)."""
+def check_fresh(record, netlist):
+    """A result older than its netlist may describe another layout, so it is refused."""
+    if not netlist.is_file():
+        raise LibertyError(f"{shown(record)} names the netlist {shown(netlist)}, which is missing")
+    if record.stat().st_mtime_ns < netlist.stat().st_mtime_ns:
+        raise LibertyError(f"{shown(record)} is older than its netlist {shown(netlist)}, so make char must run again")
+
+
+def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None, root=ROOT):
+    """The whole library of one corner, for the cells given (default: every drawn cell of the table).
+    Each record's netlist is looked for below root."""
     if corner not in library.CORNERS:
         raise LibertyError(f"unknown corner {corner!r}")
     infos = list((cells or library.drawn()).values())
@@ -468,9 +477,11 @@ def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
             loaded[info.name] = None
         else:
             try:
-                loaded[info.name] = load_cell(path, info, corner)
+                cell = load_cell(path, info, corner)
             except FieldError as err:
                 raise LibertyError(str(err)) from None
+            check_fresh(path, Path(root) / cell["netlist"])
+            loaded[info.name] = cell
     views = {info.name: read_lef(lef_path(info.name, lef_folders), info.name) for info in infos}
 
     # one template pair for each distinct index pair, numbered in cell order, and one
@@ -555,8 +566,8 @@ def liberty_text(corner, char=CHAR, lef_folders=LEF_FOLDERS, cells=None):
     return "\n".join(out.lines) + "\n"
 
 
-def write(corner, char=CHAR, lef_folders=LEF_FOLDERS, folder=LIB, cells=None):
-    text = liberty_text(corner, char, lef_folders, cells)
+def write(corner, char=CHAR, lef_folders=LEF_FOLDERS, folder=LIB, cells=None, root=ROOT):
+    text = liberty_text(corner, char, lef_folders, cells, root)
     path = Path(folder) / f"{library_name(corner)}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

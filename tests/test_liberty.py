@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import subprocess
 
@@ -22,8 +23,8 @@ def tool(name):
 
 
 @pytest.fixture
-def char(tmp_path):
-    """A private copy of the test cases, free to edit."""
+def char(tmp_path, netlist_root):
+    """A private copy of the test cases, free to edit, beside the netlists they name."""
     folder = tmp_path / "char"
     shutil.copytree(CASES / CORNER, folder / CORNER)
     return folder
@@ -38,7 +39,7 @@ def edit(char, cell, change):
 
 
 def build(char, tmp_path, cells=SMALL):
-    return write(CORNER, char, LEF_FOLDERS, tmp_path / "lib", cells)
+    return write(CORNER, char, LEF_FOLDERS, tmp_path / "lib", cells, tmp_path / "root")
 
 
 # reading by the tools
@@ -128,6 +129,38 @@ def test_garbled_json_fails(char, tmp_path):
     (char / CORNER / "rhc_inv_1.json").write_text('{"cell": "rhc_inv_1", "arcs": [')
     with pytest.raises(LibertyError, match="rhc_inv_1.json: not valid JSON"):
         build(char, tmp_path)
+
+
+# a result against the netlist it names
+NETLIST_NS = 1_700_000_000 * 10**9
+
+
+def dated(char, tmp_path, offset_ns):
+    """Dates the inverter's netlist and its record offset_ns after it; returns (record, netlist)."""
+    record = char / CORNER / "rhc_inv_1.json"
+    netlist = tmp_path / "root" / json.loads(record.read_text())["netlist"]
+    os.utime(netlist, ns=(NETLIST_NS, NETLIST_NS))
+    os.utime(record, ns=(NETLIST_NS + offset_ns, NETLIST_NS + offset_ns))
+    return record, netlist
+
+
+@pytest.mark.parametrize("offset_ns, passes", [(-1_000_000, False), (0, True), (1_000_000, True)])
+def test_result_just_older_than_its_netlist_fails(char, tmp_path, offset_ns, passes):
+    record, netlist = dated(char, tmp_path, offset_ns)
+    if passes:
+        assert "cell (rhc_inv_1)" in build(char, tmp_path).read_text()
+        return
+    with pytest.raises(LibertyError) as found:
+        build(char, tmp_path)
+    assert str(found.value) == f"{record} is older than its netlist {netlist}, so make char must run again"
+
+
+def test_result_whose_netlist_is_missing_fails(char, tmp_path):
+    record, netlist = dated(char, tmp_path, 1_000_000)
+    netlist.unlink()
+    with pytest.raises(LibertyError) as found:
+        build(char, tmp_path)
+    assert str(found.value) == f"{record} names the netlist {netlist}, which is missing"
 
 
 def test_json_that_is_not_an_object_fails(char, tmp_path):

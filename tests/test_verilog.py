@@ -19,9 +19,9 @@ ARC = re.compile(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
 
 
 @pytest.fixture
-def lib(tmp_path):
+def lib(tmp_path, netlist_root):
     cells = {name: library.LIBRARY[name] for name in WITHOUT_ARCS + WITH_ARCS}
-    return write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells)
+    return write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells, netlist_root)
 
 
 @pytest.fixture
@@ -140,9 +140,9 @@ TIMING_CHECK_WARNING = "warning: Timing checks are not supported."
 
 
 @pytest.fixture
-def flip_flop(tmp_path):
+def flip_flop(tmp_path, netlist_root):
     cells = {name: library.LIBRARY[name] for name in WITH_ARCS + ["rhc_detff_1"]}
-    lib = write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells)
+    lib = write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells, netlist_root)
     (model,) = write_all(lib, ROOT / "cells", tmp_path / "verilog", ["rhc_detff_1"])
     return lib, model
 
@@ -238,9 +238,9 @@ GATE_PATH = re.compile(r"\((posedge|negedge) CLK => \(GCLK : EN\)\) = \(([-\d.]+
 
 
 @pytest.fixture
-def clock_gate(tmp_path):
+def clock_gate(tmp_path, netlist_root):
     cells = {name: library.LIBRARY[name] for name in WITH_ARCS + ["rhc_detcg_1"]}
-    lib = write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells)
+    lib = write(CORNER, CASES, [CASES / "lef", ROOT / "lef"], tmp_path / "lib", cells, netlist_root)
     (model,) = write_all(lib, ROOT / "cells", tmp_path / "verilog", ["rhc_detcg_1"])
     return lib, model
 

@@ -80,6 +80,11 @@ and 2053 for rhc_detcg_1 at each corner) in 659 s with 8 workers. The Liberty fi
 from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
 holds the committed copies equal to the rebuilt ones.
 
+`make lib` writes the Liberty from `build/char/CORNER/NAME.json` and refuses a record that is older
+than the netlist it names (its `netlist` field, normally `build/extracted/NAME.spice`) or whose
+netlist is missing. It then stops with one line that names both files, because such a record may
+describe a layout that has since changed. After `make extract`, `make char` must run again.
+
 ## The dual-edge flip-flop rhc_detff_1
 
 rhc_detff_1 is the parallel-latch DETFF of the 180 nm paper (section 2.2), re-sized for the
