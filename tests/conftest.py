@@ -1,3 +1,5 @@
+import json
+import os
 from pathlib import Path
 
 import pytest
@@ -6,6 +8,7 @@ from ratehalfclock import ROOT
 from ratehalfclock.template import load
 
 BUILD = ROOT / "build"
+LIBERTY_RECORDS = ROOT / "tests" / "cases" / "liberty" / "tt_025C_3v30"
 
 # build folders that tests read, by the make target that writes them
 WRITERS = {"block": "block", "proof": "proof"}
@@ -43,3 +46,16 @@ def built():
 @pytest.fixture(scope="session")
 def build_writers():
     return dict(WRITERS)
+
+
+@pytest.fixture
+def netlist_root(tmp_path):
+    """A project root holding every netlist that the Liberty test records name, dated 1970 so that
+    every record is newer than its netlist."""
+    root = tmp_path / "root"
+    for record in LIBERTY_RECORDS.glob("*.json"):
+        netlist = root / json.loads(record.read_text())["netlist"]
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(f"* stands in for {netlist.name}\n")
+        os.utime(netlist, ns=(0, 0))
+    return root

@@ -80,6 +80,11 @@ and 2053 for rhc_detcg_1 at each corner) in 659 s with 8 workers. The Liberty fi
 from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
 holds the committed copies equal to the rebuilt ones.
 
+`make lib` writes the Liberty from `build/char/CORNER/NAME.json` and refuses a record that is older
+than the netlist it names (its `netlist` field, normally `build/extracted/NAME.spice`) or whose
+netlist is missing. It then stops with one line that names both files, because such a record may
+describe a layout that has since changed. After `make extract`, `make char` must run again.
+
 ## The dual-edge flip-flop rhc_detff_1
 
 rhc_detff_1 is the parallel-latch DETFF of the 180 nm paper (section 2.2), re-sized for the
@@ -448,6 +453,23 @@ sign-off.
 
 The committed views in lib/, lef/, cells/ and doc/datasheet.md are rebuilt in CI, and sign-off
 holds them equal to the fresh ones.
+
+Within a run, every tool reads the Liberty that `make lib` has just written to build/lib and never
+the committed copy in lib/, so that all the figures of one run come from one characterisation. The
+folder is named once in the package, as `LIB` in `ratehalfclock/liberty_reader.py`, and the
+flow's platform and signoff/rhc.toml name the same folder. Each tool takes the file of its corner
+(`build/lib/rhc__CORNER.lib`) unless it is given another one on its command line.
+
+| consumer | command | Liberty it reads |
+|---|---|---|
+| Verilog specify blocks | `make verilog` | build/lib/rhc__tt_025C_3v30.lib |
+| datasheet | `make datasheet` | build/lib/rhc__CORNER.lib, both corners |
+| proof block netlist and its flow | `make block` | build/lib/rhc__tt_025C_3v30.lib |
+| setup and hold check | `make constraints` | build/lib/rhc__CORNER.lib, both corners |
+| study | `make study` | build/lib/rhc__CORNER.lib, both corners |
+| OpenSTA dumps, reference and tightest-condition runs, checker | `make proof` | build/lib/rhc__CORNER.lib of the corner run |
+| workload and glitch post scripts | `signoff run` (bench post) | build/lib/rhc__$SIGNOFF_CORNER.lib |
+| sign-off's model checks | `signoff run` | build/lib, as signoff/rhc.toml names it |
 
 ## Sign-off today
 
