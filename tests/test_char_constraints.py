@@ -4,15 +4,17 @@ import pytest
 
 from ratehalfclock import ROOT
 from ratehalfclock.char import constraints
-from ratehalfclock.char.constraints import (CheckError, Sample, agrees, check, crossing, hold_crossing,
-                                            larger_crossing, main, read_entries)
+from ratehalfclock.char.clocked import Outcome, Reference
+from ratehalfclock.char.constraints import (ABOVE_STEPS, BELOW_STEPS, COUNT, STEP_NS, CheckError, Entry, Sample,
+                                            agrees, check, crossing, hold_crossing, larger_crossing, main,
+                                            read_entries, sweep, sweep_steer)
 
 CASES = ROOT / "tests" / "cases" / "constraints"
 SCHEMATIC = ROOT / "cells" / "rhc_detff_1.spice"
 GATE_SCHEMATIC = ROOT / "cells" / "rhc_detcg_1.spice"
 TT = "tt_025C_3v30"
 LIMIT = 0.55
-WORKERS = 4
+WORKERS = 2
 
 
 def library_folder(tmp_path, case):
@@ -61,26 +63,124 @@ def test_agreement_within_one_step(difference, ok):
     assert agrees(0.1 + difference, 0.1) is ok
 
 
-def test_sweep_runs_through_the_table_value():
-    points = constraints.offsets(0.1)
-    assert len(points) == 2 * constraints.SPAN_STEPS + 1
-    assert points[constraints.SPAN_STEPS] == pytest.approx(0.1)
-    assert points[0] > points[-1]
+# the sweep: from two steps above the table down, one sample past the first failure
+VALUE = 0.1
+
+
+def passing_above(threshold, log=None):
+    """A probe that passes at offsets above threshold, as clock-to-Q does."""
+    def run(offset):
+        if log is not None:
+            log.append(offset)
+        return Sample(offset, offset > threshold, 0.5 if offset > threshold else None)
+    return run
+
+
+def test_sweep_stops_one_sample_after_the_first_failure():
+    # first failure one step below the table value
+    offsets = []
+    samples = sweep(VALUE, passing_above(VALUE - 0.001, offsets))
+    assert offsets == pytest.approx([VALUE + STEP_NS * k for k in range(ABOVE_STEPS, -3, -1)])
+    assert [sample.passed for sample in samples] == [True] * (ABOVE_STEPS + 1) + [False, False]
+    assert crossing(samples, LIMIT, "case") == pytest.approx(VALUE - STEP_NS / 2)
+
+
+def test_sweep_that_fails_at_its_first_sample_stops_and_fails():
+    samples = sweep(VALUE, passing_above(VALUE + ABOVE_STEPS * STEP_NS + 0.0001))
+    assert len(samples) == 1
+    with pytest.raises(CheckError, match="fails already at its start"):
+        crossing(samples, LIMIT, "case")
+
+
+def test_sweep_that_passes_its_first_sample_goes_on():
+    samples = sweep(VALUE, passing_above(VALUE + ABOVE_STEPS * STEP_NS - 0.0001))
+    assert [sample.passed for sample in samples] == [True, False, False]
+
+
+def test_sweep_that_never_fails_within_its_count_fails():
+    samples = sweep(VALUE, passing_above(VALUE - BELOW_STEPS * STEP_NS - 0.0001))
+    assert len(samples) == COUNT and all(sample.passed for sample in samples)
+    assert samples[-1].offset == pytest.approx(VALUE - BELOW_STEPS * STEP_NS)
+    with pytest.raises(CheckError, match=f"never crosses within its {COUNT} samples"):
+        crossing(samples, LIMIT, "case")
+
+
+def test_sweep_that_fails_at_its_last_counted_sample_crosses():
+    samples = sweep(VALUE, passing_above(VALUE - BELOW_STEPS * STEP_NS + 0.0001))
+    assert len(samples) == COUNT + 1 and [sample.passed for sample in samples][-3:] == [True, False, False]
+    assert crossing(samples, LIMIT, "case") == pytest.approx(VALUE - (BELOW_STEPS - 0.5) * STEP_NS)
+
+
+def test_sweep_that_passes_again_after_failing_fails():
+    def run(offset):
+        passed = abs(offset - VALUE) > 0.0001
+        return Sample(offset, passed, 0.5 if passed else None)
+
+    samples = sweep(VALUE, run)
+    assert [sample.passed for sample in samples] == [True] * ABOVE_STEPS + [False, True]
+    with pytest.raises(CheckError, match="passes again"):
+        crossing(samples, LIMIT, "case")
+
+
+class CountingBench:
+    """Stands in for a bench: every probe passes above threshold, references are counted."""
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.references = []
+
+    def run_reference(self, session, name, probe):
+        self.references.append((probe.edge, probe.captured, probe.clock_slew))
+        return Reference(0.5, 0.6)
+
+    def run_probe(self, session, name, probe, reference):
+        passed = probe.offset > self.threshold
+        return Outcome(passed, 0.5 if passed else None, "")
+
+
+def test_setup_and_hold_of_one_edge_share_their_reference():
+    # setup_rising rise_constraint and hold_rising fall_constraint both load a 1 at the CLK rise
+    entries = [Entry("setup_rising", "rise_constraint", VALUE, 0.3, 0.3),
+               Entry("hold_rising", "fall_constraint", VALUE, 0.3, 0.3),
+               Entry("hold_rising", "fall_constraint", VALUE, 1.0, 1.0)]
+    bench = CountingBench(VALUE - 0.001)
+    results, probes = sweep_steer(bench, entries)(None)
+    assert bench.references == [("rise", 1, 0.3), ("rise", 1, 1.0)]
+    assert [len(samples) for _, samples in results] == [ABOVE_STEPS + 3] * 3
+    assert probes == 2 + 3 * (ABOVE_STEPS + 3)
+
+
+def test_gate_runs_a_reference_only_where_gclk_toggles():
+    # from GCLK low, EN rising for setup at the CLK rise toggles GCLK, EN falling holds it
+    entries = [Entry("setup_rising", "rise_constraint", VALUE, 0.3, 0.3),
+               Entry("setup_rising", "fall_constraint", VALUE, 0.3, 0.3)]
+    bench = CountingBench(VALUE - 0.001)
+    results, probes = sweep_steer(bench, entries, 0)(None)
+    assert bench.references == [("rise", 1, 0.3)]
+    assert results[0][0] is not None and results[1][0] is None
+    assert probes == 1 + 2 * (ABOVE_STEPS + 3)
 
 
 # reading the Liberty by its labels
-def test_every_table_is_read_at_the_middle_point():
+def test_every_table_is_read_at_three_points():
     entries, problems = read_entries(CASES / "clean.lib", "rhc_detff_1")
     assert problems == []
     assert [(entry.group, entry.table) for entry in entries] == [
-        (group, table) for group in constraints.GROUPS for table in constraints.SENSES]
-    assert {(entry.data_slew, entry.clock_slew) for entry in entries} == {(0.3, 0.3)}
+        (group, table) for group in constraints.GROUPS for table in constraints.SENSES for _ in range(3)]
+    assert [(entry.data_slew, entry.clock_slew) for entry in entries[:3]] == [(0.03, 0.03), (0.3, 0.3), (1, 1)]
+    assert [entry.value for entry in entries[:3]] == [0.0110352, 0.117985, 0.504951]
+
+
+@pytest.mark.parametrize("case", ["descending", "short"])
+def test_table_whose_slews_are_not_three_ascending_ones_fails(case):
+    with pytest.raises(CheckError, match="setup_rising rise_constraint: the indices are not 3 or more ascending"):
+        read_entries(CASES / f"{case}.lib", "rhc_detff_1")
 
 
 def test_removed_group_is_a_problem():
     entries, problems = read_entries(CASES / "removed.lib", "rhc_detff_1")
     assert problems == ["0 hold_falling groups on pin D, expected exactly one"]
-    assert len(entries) == 6
+    assert len(entries) == 18
 
 
 def test_removed_group_fails_the_check(tmp_path):
@@ -142,10 +242,34 @@ def clean(tmp_path_factory):
     return failures, lines
 
 
+def sweeps_and_counts(lines):
+    return ([line for line in lines if not line.endswith(" probes")],
+            [line for line in lines if line.endswith(" probes")])
+
+
 def test_clean_library_agrees_with_its_sweeps(clean):
     failures, lines = clean
+    sweeps, counts = sweeps_and_counts(lines)
     assert failures == []
-    assert len(lines) == 8 and all(line.endswith("ok") for line in lines)
+    assert len(sweeps) == 24 and all(line.endswith("ok") for line in sweeps)
+    # 12 references at most (2 edges, 2 values, 3 CLK slews), and 2 to COUNT + 1 samples a point
+    (probes,) = {int(line.split()[-2]) for line in counts}
+    assert counts[0].startswith("rhc_detff_1") and counts[-1].startswith("total")
+    assert 24 * 2 <= probes <= 12 + 24 * (COUNT + 1)
+
+
+def test_library_with_one_corner_point_wrong_fails_there_alone(tmp_path):
+    # the middle points and the other corners of both tables agree
+    lines = []
+    failures = check(["rhc_detff_1"], [TT], library_folder(tmp_path, "corners"), {"rhc_detff_1": SCHEMATIC},
+                     groups=["setup_falling", "hold_rising"], workers=WORKERS, run_root=tmp_path / "run",
+                     report=lines.append)
+    assert len(failures) == 2, failures
+    assert "setup_falling fall_constraint at D 0.03 ns, CLK 0.03 ns: the sweep fails already at its start" \
+        in failures[0]
+    assert "hold_rising rise_constraint at D 1 ns, CLK 1 ns: the sweep never crosses" in failures[1]
+    sweeps, _ = sweeps_and_counts(lines)
+    assert len(sweeps) == 10 and all(line.endswith("ok") for line in sweeps)
 
 
 def test_library_with_one_edge_setup_swapped_for_the_other_fails(tmp_path):
@@ -205,8 +329,8 @@ def test_gate_sweep_that_crosses_from_no_state_fails():
 
 def test_gate_tables_are_read_on_en():
     entries, problems = read_entries(CASES / "gate_clean.lib", "rhc_detcg_1")
-    assert problems == [] and len(entries) == 8
-    assert {(entry.data_slew, entry.clock_slew) for entry in entries} == {(0.3, 0.3)}
+    assert problems == [] and len(entries) == 24
+    assert {(entry.data_slew, entry.clock_slew) for entry in entries} == {(0.03, 0.03), (0.3, 0.3), (1, 1)}
 
 
 # the sweeps of the gate through ngspice, from both internal states
@@ -226,14 +350,15 @@ def test_gate_library_agrees_with_its_sweeps(gate_clean):
     # setup_rising holds EN rising (GCLK toggles) and EN falling (GCLK holds); hold_rising holds EN
     # falling after the edge (toggles) and EN rising after it (holds, DR24).
     failures, lines = gate_clean
+    sweeps, _ = sweeps_and_counts(lines)
     assert failures == []
-    assert len(lines) == 4 and all(line.endswith(")") and " ok (" in line for line in lines), lines
+    assert len(sweeps) == 12 and all(line.endswith(")") and " ok (" in line for line in sweeps), sweeps
 
 
 def test_gate_library_with_a_must_hold_value_swapped_for_a_must_toggle_one_fails(tmp_path):
     failures = check(["rhc_detcg_1"], [TT], library_folder(tmp_path, "gate_swapped"),
                      {"rhc_detcg_1": GATE_SCHEMATIC}, groups=["setup_rising"], workers=WORKERS,
                      run_root=tmp_path / "run")
-    assert len(failures) == 2, failures
-    assert any("rise_constraint" in line for line in failures)
-    assert any("fall_constraint" in line for line in failures)
+    assert len(failures) == 6, failures
+    assert sum("rise_constraint" in line for line in failures) == 3
+    assert sum("fall_constraint" in line for line in failures) == 3

@@ -1,5 +1,5 @@
-"""Setup and hold of each flip-flop and clock gate against a fixed sweep of the data pin's offset:
-python -m ratehalfclock.char.constraints."""
+"""Setup and hold of each flip-flop and clock gate against a 2 ps sweep of the data pin's offset at three
+points of every table: python -m ratehalfclock.char.constraints."""
 
 import argparse
 import os
@@ -18,10 +18,16 @@ from ratehalfclock.liberty import LIB, LibertyError, library_name, parse, shown,
 EXTRACTED = ROOT / "build" / "extracted"
 RUN_ROOT = ROOT / "build" / "char" / "check"
 
+# The sweep starts ABOVE_STEPS above the table's value and gives up BELOW_STEPS below it. A
+# crossing outside that window is more than one step from the table, so the window holds every
+# verdict of a longer sweep.
 STEP_NS = 0.002
-SPAN_STEPS = 6
+ABOVE_STEPS = 2
+BELOW_STEPS = 2
+COUNT = ABOVE_STEPS + BELOW_STEPS + 1
 
-# Each table is checked at its middle data slew and middle clock slew (0.3 ns and 0.3 ns)
+# Each table is checked where both slews are smallest, in the middle and where both are largest
+POINTS = ("smallest", "middle", "largest")
 GROUPS = {"setup_rising": ("setup", "rise"), "setup_falling": ("setup", "fall"),
           "hold_rising": ("hold", "rise"), "hold_falling": ("hold", "fall")}
 SENSES = {"rise_constraint": "rise", "fall_constraint": "fall"}
@@ -33,12 +39,15 @@ class CheckError(RuntimeError):
 
 @dataclass
 class Entry:
-    """One table of the Liberty at the checked point, in ns."""
+    """One table of the Liberty at one checked point, in ns."""
     group: str
     table: str
     value: float
     data_slew: float
     clock_slew: float
+
+    def label(self, pin):
+        return f"{self.group} {self.table} at {pin} {self.data_slew:g} ns, CLK {self.clock_slew:g} ns"
 
 
 # A clock gate is swept from both internal states (GCLK low and high before the edge)
@@ -55,12 +64,16 @@ class Sample:
     excursion: float = None
 
 
-def middle(values):
-    return values[(len(values) - 1) // 2]
+def point_index(slews, point):
+    return {"smallest": 0, "middle": (len(slews) - 1) // 2, "largest": len(slews) - 1}[point]
+
+
+def ascending(slews):
+    return len(slews) >= len(POINTS) and all(low < high for low, high in zip(slews, slews[1:]))
 
 
 def read_entries(path, cell, groups=GROUPS):
-    """The value of each constraint table of cell at the middle point, found by its labels.
+    """The value of each constraint table of cell at each of POINTS, found by its labels.
 
     Only the groups of the cell's capturing edges are read. Returns (entries, problems): a group or
     table that is missing or doubled is a problem, and so is a group of an edge that captures
@@ -104,14 +117,28 @@ def read_entries(path, cell, groups=GROUPS):
                 data_slews, clock_slews, rows = table_values(tables[0])
             except LibertyError as error:
                 raise CheckError(f"{shown(path)}: {cell} {group}: {error}") from None
-            row, column = (len(data_slews) - 1) // 2, (len(clock_slews) - 1) // 2
-            entries.append(Entry(group, table, rows[row][column], data_slews[row], clock_slews[column]))
+            if not (ascending(data_slews) and ascending(clock_slews)):
+                raise CheckError(f"{shown(path)}: {cell} {group} {table}: the indices are not "
+                                 f"{len(POINTS)} or more ascending slews each")
+            for point in POINTS:
+                row, column = point_index(data_slews, point), point_index(clock_slews, point)
+                entries.append(Entry(group, table, rows[row][column], data_slews[row], clock_slews[column]))
     return entries, problems
 
 
-def offsets(value):
-    """The sweep, from SPAN_STEPS steps above the table's value down to as many below it."""
-    return [value + STEP_NS * (SPAN_STEPS - k) for k in range(2 * SPAN_STEPS + 1)]
+def sweep(value, run):
+    """Samples from run(offset), from ABOVE_STEPS steps above value down in STEP_NS steps.
+
+    Stops at a failing first sample, one sample after the first failing one (so that a sweep
+    that passes again is seen), or after COUNT samples that all pass."""
+    samples = []
+    while True:
+        failing = next((k for k, sample in enumerate(samples) if not sample.passed), None)
+        if failing == 0 or (failing is not None and len(samples) > failing + 1):
+            return samples
+        if failing is None and len(samples) == COUNT:
+            return samples
+        samples.append(run(value + STEP_NS * (ABOVE_STEPS - len(samples))))
 
 
 def crossing(samples, limit, where):
@@ -123,8 +150,8 @@ def crossing(samples, limit, where):
     fell back), the crossing is taken halfway between the two."""
     first_fail = verdicts(samples, where)
     if first_fail is None:
-        raise CheckError(f"{where}: the sweep never crosses: it still passes at "
-                         f"{samples[-1].offset * 1000:.2f} ps")
+        raise CheckError(f"{where}: the sweep never crosses within its {len(samples)} samples: it "
+                         f"still passes at {samples[-1].offset * 1000:.2f} ps")
     good, bad = samples[first_fail - 1], samples[first_fail]
     if bad.delay is None or bad.delay <= limit:
         return (good.offset + bad.offset) / 2
@@ -183,45 +210,43 @@ def agrees(found, table, step=STEP_NS):
     return abs(found - table) <= step
 
 
-def sweep_steer(bench, group, entries):
-    """Sweeps of one timing group (both D senses) in one ngspice session."""
-    test, edge = GROUPS[group]
+def probe_for(entry, start=None):
+    """The probe of entry: a flip-flop's, or a gate's from internal state start."""
+    test, edge = GROUPS[entry.group]
+    captured = captured_value(test, SENSES[entry.table])
+    if start is None:
+        return Probe(test, edge, captured, entry.clock_slew, entry.data_slew)
+    return GateProbe(test, edge, captured, start, entry.clock_slew, entry.data_slew)
+
+
+def sweep_steer(bench, entries, start=None):
+    """Sweeps of every entry of one cell and corner in one ngspice session, for a gate from one
+    internal state. Returns ([(reference, samples) for each entry], probes run)."""
 
     def steer(session):
-        results = {}
-        for number, entry in enumerate(entries):
-            sense = SENSES[entry.table]
-            probe = Probe(test, edge, captured_value(test, sense), entry.clock_slew, entry.data_slew)
-            reference = bench.run_reference(session, f"r{number}", probe)
-            samples = []
-            for step, offset in enumerate(offsets(entry.value)):
-                outcome = bench.run_probe(session, f"p{number}_{step}", replace(probe, offset=offset),
-                                          reference)
-                samples.append(Sample(offset, outcome.passed, outcome.delay))
-            results[entry.table] = (reference, samples)
-        return results
+        references, results = {}, []
+        probes = 0
 
-    return steer
+        def run(probe, reference, offset):
+            nonlocal probes
+            probes += 1
+            outcome = bench.run_probe(session, f"p{probes}", replace(probe, offset=offset), reference)
+            return Sample(offset, outcome.passed, outcome.delay, outcome.excursion)
 
-
-def gate_sweep_steer(bench, group, entries, start):
-    """Sweeps of one timing group (both EN senses) of a clock gate from one internal state."""
-    test, edge = GROUPS[group]
-
-    def steer(session):
-        results = {}
-        for number, entry in enumerate(entries):
-            sense = SENSES[entry.table]
-            probe = GateProbe(test, edge, captured_value(test, sense), start, entry.clock_slew,
-                              entry.data_slew)
-            reference = bench.run_reference(session, f"r{number}", probe) if probe.toggles else None
-            samples = []
-            for step, offset in enumerate(offsets(entry.value)):
-                outcome = bench.run_probe(session, f"p{number}_{step}", replace(probe, offset=offset),
-                                          reference)
-                samples.append(Sample(offset, outcome.passed, outcome.delay, outcome.excursion))
-            results[entry.table] = (reference, samples)
-        return results
+        for entry in entries:
+            probe = probe_for(entry, start)
+            reference = None
+            if start is None or probe.toggles:
+                # A reference depends on the CLK edge, its slew and the captured value alone, so
+                # setup and hold of one edge share theirs.
+                key = (probe.edge, probe.captured, probe.clock_slew)
+                if key not in references:
+                    probes += 1
+                    references[key] = bench.run_reference(session, f"r{probes}", probe)
+                reference = references[key]
+            samples = sweep(entry.value, lambda offset: run(probe, reference, offset))
+            results.append((reference, samples))
+        return results, probes
 
     return steer
 
@@ -246,43 +271,44 @@ def check(cells, corners, liberty_folder=LIB, netlists=None, groups=GROUPS, work
     """Runs every sweep and returns the lines of each failure (none when all agree)."""
     netlists = netlists or {}
     failures = []
-    jobs, plans = [], []
+    long_jobs, jobs, plans = [], [], []
     for name in cells:
         info = library.LIBRARY[name]
         for corner in corners:
             path = Path(liberty_folder) / f"{library_name(corner)}.lib"
             entries, problems = read_entries(path, name, groups)
             failures += [f"{name} {corner}: {problem}" for problem in problems]
+            if not entries:
+                continue
             bench = bench_for(info, corner, netlists.get(name, EXTRACTED / f"{name}.spice"))
             body = bench.body()
-            for group in groups:
-                chosen = [entry for entry in entries if entry.group == group]
-                if not chosen:
-                    continue
-                if info.storage.toggles:
-                    state_jobs = {start: spice.Job(name, corner, f"check_{group}_from{start}", body, [],
-                                                   gate_sweep_steer(bench, group, chosen, start))
-                                  for start in STATES}
-                else:
-                    state_jobs = {None: spice.Job(name, corner, f"check_{group}", body, [],
-                                                  sweep_steer(bench, group, chosen))}
+            if info.storage.toggles:
+                state_jobs = {start: spice.Job(name, corner, f"check_from{start}", body, [],
+                                               sweep_steer(bench, entries, start))
+                              for start in STATES}
+                # The gate's sessions take longest, so they go first and the pool ends with short ones
+                long_jobs += state_jobs.values()
+            else:
+                state_jobs = {None: spice.Job(name, corner, "check", body, [], sweep_steer(bench, entries))}
                 jobs += state_jobs.values()
-                plans.append((name, corner, group, chosen, state_jobs, bench.vdd))
+            plans.append((name, corner, entries, state_jobs, bench.vdd))
+    jobs = long_jobs + jobs
     results = spice.run_all(jobs, workers=workers or os.cpu_count(), run_root=run_root) if jobs else {}
 
-    for name, corner, group, chosen, state_jobs, vdd in plans:
+    counts = {}
+    for name, corner, entries, state_jobs, vdd in plans:
         pin = library.LIBRARY[name].storage.data[0]
-        for entry in chosen:
-            where = f"{name} {corner} {group} {entry.table}"
+        for number, entry in enumerate(entries):
+            where = f"{name} {corner} {entry.label(pin)}"
             try:
                 if None in state_jobs:
-                    reference, samples = results[state_jobs[None].key][entry.table]
+                    reference, samples = results[state_jobs[None].key][0][number]
                     found = crossing(samples, reference.limit, where)
                     states = ""
                 else:
                     crossings = {}
                     for start, job in state_jobs.items():
-                        reference, samples = results[job.key][entry.table]
+                        reference, samples = results[job.key][0][number]
                         crossings[start] = state_crossing(reference, samples, KEEP * vdd,
                                                           f"{where} from GCLK={start}")
                     found = larger_crossing(crossings, where)
@@ -294,13 +320,18 @@ def check(cells, corners, liberty_folder=LIB, netlists=None, groups=GROUPS, work
                 continue
             difference = found - entry.value
             verdict = "ok" if agrees(found, entry.value) else "FAIL"
-            report(f"{name} {corner} {group:13} {entry.table:15} {pin} {entry.data_slew:g} ns, "
+            report(f"{name} {corner} {entry.group:13} {entry.table:15} {pin} {entry.data_slew:g} ns, "
                    f"CLK {entry.clock_slew:g} ns: table {entry.value * 1000:8.2f} ps, "
                    f"sweep {found * 1000:8.2f} ps, difference {difference * 1000:6.2f} ps  {verdict}{states}")
             if verdict != "ok":
                 failures.append(f"{where}: the sweep crosses at {found * 1000:.2f} ps, "
                                 f"{difference * 1000:+.2f} ps from the table's {entry.value * 1000:.2f} ps "
                                 f"(limit {STEP_NS * 1000:g} ps)")
+        counts[(name, corner)] = sum(results[job.key][1] for job in state_jobs.values())
+
+    for (name, corner), probes in counts.items():
+        report(f"{name:16} {corner:14} {probes:5} probes")
+    report(f"{'total':31} {sum(counts.values()):5} probes")
     return failures
 
 
