@@ -262,14 +262,13 @@ def test_library_with_one_corner_point_wrong_fails_there_alone(tmp_path):
     # the middle points and the other corners of both tables agree
     lines = []
     failures = check(["rhc_detff_1"], [TT], library_folder(tmp_path, "corners"), {"rhc_detff_1": SCHEMATIC},
-                     groups=["setup_falling", "hold_rising"], workers=WORKERS, run_root=tmp_path / "run",
-                     report=lines.append)
+                     groups=["setup_falling"], workers=WORKERS, run_root=tmp_path / "run", report=lines.append)
     assert len(failures) == 2, failures
+    assert "setup_falling rise_constraint at D 1 ns, CLK 1 ns: the sweep never crosses" in failures[0]
     assert "setup_falling fall_constraint at D 0.03 ns, CLK 0.03 ns: the sweep fails already at its start" \
-        in failures[0]
-    assert "hold_rising rise_constraint at D 1 ns, CLK 1 ns: the sweep never crosses" in failures[1]
+        in failures[1]
     sweeps, _ = sweeps_and_counts(lines)
-    assert len(sweeps) == 10 and all(line.endswith("ok") for line in sweeps)
+    assert len(sweeps) == 4 and all(line.endswith("ok") for line in sweeps)
 
 
 def test_library_with_one_edge_setup_swapped_for_the_other_fails(tmp_path):

@@ -1,5 +1,5 @@
 /* Test input for tests/test_char_constraints.py: clean.lib with the smallest point of setup_falling
-   fall_constraint 10 ps lower and the largest point of hold_rising rise_constraint 10 ps higher,
+   fall_constraint 10 ps lower and the largest point of setup_falling rise_constraint 10 ps higher,
    by tests/cases/constraints/make_point_cases.py. */
 /* Written by ratehalfclock/liberty.py from build/dev/schem; do not edit. */
 library (rhc__tt_025C_3v30) {
@@ -166,7 +166,7 @@ library (rhc__tt_025C_3v30) {
           index_2 ("0.03, 0.3, 1");
           values ("0.0583984, 0.0175781, -0.0538574", \
             "0.182772, 0.129647, 0.0554443", \
-            "0.477791, 0.422752, 0.380923");
+            "0.477791, 0.422752, 0.390923");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
@@ -184,7 +184,7 @@ library (rhc__tt_025C_3v30) {
           index_2 ("0.03, 0.3, 1");
           values ("0.0476562, 0.0973389, 0.142489", \
             "-0.0911361, -0.061141, -0.0240153", \
-            "-0.371312, -0.397371, -0.450685");
+            "-0.371312, -0.397371, -0.460685");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");

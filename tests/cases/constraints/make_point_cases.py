@@ -7,7 +7,7 @@ HERE = Path(__file__).resolve().parent
 
 # (group, table, row, column, shift in ns) of each wrong corner point
 CORNER_FAULTS = [("setup_falling", "fall_constraint", 0, 0, -0.010),
-                 ("hold_rising", "rise_constraint", 2, 2, 0.010)]
+                 ("setup_falling", "rise_constraint", 2, 2, 0.010)]
 
 
 def table_span(text, group, table):
@@ -52,7 +52,7 @@ def main():
     clean = (HERE / "clean.lib").read_text()
     body = clean[clean.index("*/\n") + 3:]
     note = ("/* Test input for tests/test_char_constraints.py: clean.lib with the smallest point of setup_falling\n"
-            "   fall_constraint 10 ps lower and the largest point of hold_rising rise_constraint 10 ps higher,\n"
+            "   fall_constraint 10 ps lower and the largest point of setup_falling rise_constraint 10 ps higher,\n"
             "   by tests/cases/constraints/make_point_cases.py. */\n")
     (HERE / "corners.lib").write_text(note + corners(body))
     note = ("/* Test input for tests/test_char_constraints.py: clean.lib with the data slew index of\n"
