@@ -6,6 +6,7 @@ import os
 import sys
 import time
 from dataclasses import dataclass, replace
+from functools import partial
 from pathlib import Path
 
 from ratehalfclock import ROOT, library, spice
@@ -244,7 +245,7 @@ def sweep_steer(bench, entries, start=None):
                     probes += 1
                     references[key] = bench.run_reference(session, f"r{probes}", probe)
                 reference = references[key]
-            samples = sweep(entry.value, lambda offset: run(probe, reference, offset))
+            samples = sweep(entry.value, partial(run, probe, reference))
             results.append((reference, samples))
         return results, probes
 
