@@ -19,12 +19,12 @@ from ratehalfclock.liberty import LIB, LibertyError, library_name, parse, shown,
 EXTRACTED = ROOT / "build" / "extracted"
 RUN_ROOT = ROOT / "build" / "char" / "check"
 
-# The sweep starts ABOVE_STEPS above the table's value and gives up BELOW_STEPS below it. A
-# crossing outside that window is more than one step from the table, so the window holds every
-# verdict of a longer sweep.
+# The sweep starts one step above the table's value and gives up one step below it. A crossing
+# outside that window is more than one step from the table and fails either way, so a longer
+# sweep would reach no other verdict.
 STEP_NS = 0.002
-ABOVE_STEPS = 2
-BELOW_STEPS = 2
+ABOVE_STEPS = 1
+BELOW_STEPS = 1
 COUNT = ABOVE_STEPS + BELOW_STEPS + 1
 
 # Each table is checked where both slews are smallest, in the middle and where both are largest
