@@ -143,15 +143,25 @@ falls, so the nmos of the latch that is closing stays on for one inverter delay 
 a falling D.
 
 Sign-off does not simulate the setup and hold of a cell with clocked_on_also, so
-`make constraints` checks them for every flip-flop: at the 300 ps point of each table it sweeps D's offset in 2 ps
-steps, finds where clock-to-Q is pushed out by 10 %, and compares that with the Liberty value
-within one step. A probe passes only if Q also keeps the captured value until the next CLK
-edge. The workload bench (`benches/workload_detff.sp`, the specification's detff_workload row)
-runs the pattern 1111010110010000 twice at 100 Mbit/s with CLK at 50 MHz and counts every bit
-that Q gets wrong at the edge plus the largest T_cq or just before the next edge, and every Q
-crossing outside those windows. Two planted faults guard this: `mux_select_cut` turns the cell
-into a latch open while CLK is high and must fail detff_workload, and `setup_edge_relabel`
-labels the falling-edge setup table as rising and must fail the constraint check of rhc_detff_1.
+`make constraints` checks them for every flip-flop. It reads three points of each table, where
+both slews are smallest (30 ps), in the middle (300 ps) and where both are largest (1 ns). At each
+point it sweeps D's offset down in 2 ps steps, finds where clock-to-Q is pushed out by 10 %, and
+compares that with the Liberty value within one step. A probe passes only if Q also keeps the
+captured value until the next CLK edge. The sweep starts one step above the Liberty value and
+stops one probe after its first failing one, so that a sweep that passes again is still caught.
+A sweep that fails at its first probe, or still passes one step below the Liberty value, fails
+the check, because its crossing is then more than one step away. Each cell and corner runs in
+one ngspice session (the clock gate in one for each internal state), and the check prints its
+probe count per cell and corner. Pinned to two cores (`taskset -c 2,3 make constraints JOBS=2`)
+on the build of commit 4ee22c9, the check of commit d44b755 took 201 s and ran 684 probes, of
+which 108 for rhc_detff_1, 54 for rhc_dff_1 and 180 for rhc_detcg_1 at each corner.
+
+The workload bench (`benches/workload_detff.sp`, the specification's detff_workload row) runs
+the pattern 1111010110010000 twice at 100 Mbit/s with CLK at 50 MHz and counts every bit that Q
+gets wrong at the edge plus the largest T_cq or just before the next edge, and every Q crossing
+outside those windows. Two planted faults guard this: `mux_select_cut` turns the cell into a
+latch open while CLK is high and must fail detff_workload, and `setup_edge_relabel` labels the
+falling-edge setup table as rising and must fail the constraint check of rhc_detff_1.
 
 ## The baseline flip-flop rhc_dff_1
 
