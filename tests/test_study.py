@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import pytest
@@ -91,18 +92,19 @@ def test_missing_liberty_fails_before_any_simulation(monkeypatch, tmp_path):
         study.run(["rhc_detff_1"], [TT], 1, schematic=True, lib_folder=tmp_path, run_root=tmp_path)
 
 
-def test_cell_missing_from_the_liberty_fails_before_any_simulation(monkeypatch, tmp_path):
+@pytest.mark.parametrize("cell", ["rhc_buf_4", "rhc_buf_1"])
+def test_cell_missing_from_the_liberty_fails_before_any_simulation(monkeypatch, tmp_path, cell):
     monkeypatch.setattr(spice, "run_all", lambda *args, **kwargs: pytest.fail("simulated"))
-    text = (CASES / "rhc__tt_025C_3v30.lib").read_text().replace("cell (rhc_buf_4)", "cell (rhc_buf_9)")
+    text = (CASES / "rhc__tt_025C_3v30.lib").read_text().replace(f"cell ({cell})", "cell (rhc_buf_9)")
     (tmp_path / "rhc__tt_025C_3v30.lib").write_text(text)
-    with pytest.raises(StudyError, match="0 cells named rhc_buf_4"):
+    with pytest.raises(StudyError, match=f"0 cells named {cell}"):
         study.run(["rhc_detff_1"], [TT], 1, schematic=True, lib_folder=tmp_path, run_root=tmp_path)
 
 
 # whole runs on the hand-made waveforms, with the simulations left out
-def prepared(monkeypatch, tmp_path, held_0="held_low.txt"):
+def prepared(monkeypatch, tmp_path, held_0="held_low.txt", pattern="pattern.txt"):
     runs = tmp_path / "run"
-    for case, name in (("held_0", held_0), ("held_1", "held.txt"), ("pattern", "pattern.txt")):
+    for case, name in (("held_0", held_0), ("held_1", "held.txt"), ("pattern", pattern)):
         folder = runs / f"rhc_detff_1_{TT}_{case}"
         folder.mkdir(parents=True)
         shutil.copy(CASES / name, folder / "wave.txt")
@@ -125,9 +127,16 @@ def test_failing_check_fails_the_study(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr()
     assert code == 1
     assert "FAIL  rhc_detff_1 tt_025C_3v30 total energy" in out.out
+    assert "pass  rhc_detff_1 tt_025C_3v30 D drive energy" in out.out
     assert "checks failed" in out.err
     assert (tmp_path / "out" / "study.json").exists()
     assert not (tmp_path / "out" / "study.md").exists()
+
+
+def test_doubled_drive_energy_fails_its_check(monkeypatch, tmp_path, capsys):
+    code = study.main(prepared(monkeypatch, tmp_path, pattern="pattern_double_drive.txt"))
+    assert code == 1
+    assert "FAIL  rhc_detff_1 tt_025C_3v30 D drive energy against C V^2 of the D pin" in capsys.readouterr().out
 
 
 def test_report_and_chart_of_a_passing_run(monkeypatch, tmp_path, capsys):
@@ -141,5 +150,11 @@ def test_report_and_chart_of_a_passing_run(monkeypatch, tmp_path, capsys):
     assert "Corners run: tt_025C_3v30 (tt, 3.3 V, 25 C)." in text
     # 10 uA and 16 pulses of 0.2 pC at 3.3 V over 16 copies and 16 bits: 20.6 + 41.3 fJ
     assert "| 1 | rhc_detff_1 | 61.9 | 40.00 |" in text
+    # the drivers give 3.3 V times 3.2 pC over 16 copies and 16 bits, and the total includes it
+    assert "| rhc_detff_1 | tt_025C_3v30 | 61.9 | 41.3 | 66.6 | 57.2 |" in text
+    assert "| rhc_detff_1 | tt_025C_3v30 | 4 / 4 | 41.3 | 12 / 10 | 32.7 | 9.36 | 42 | 0.982 |" in text
+    row = json.loads((tmp_path / "out" / "study.json").read_text())[0]
+    assert row["total_includes_d_drive"] is True
+    assert row["d_drive_energy_fj"] == pytest.approx(41.25)
     chart = (tmp_path / "out" / "clock_energy.svg").read_text()
     assert chart.startswith("<svg") and ">61.9</text>" in chart

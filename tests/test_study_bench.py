@@ -54,6 +54,8 @@ def test_window_is_one_pattern_after_two_bits():
     assert bench.window_ns() == (28.0, 188.0)
     assert bench.stop_ns() == 192.0
     assert bench.expected_rises(DETFF) == bench.expected_rises(DFF) == 4
+    assert bench.expected_data_edges() == {"rise": 4, "fall": 4}
+    assert bench.expected_data_edges("10") == {"rise": 8, "fall": 8}
 
 
 def test_data_source_changes_in_the_middle_of_each_bit():
@@ -91,6 +93,11 @@ def test_pattern_bench_drives_each_d_through_its_own_buffer(circuit):
     assert drivers[1] == "xdrive1 d_ideal d_1 0 0 vdrivers vdrivers rhc_buf_1"
     assert "vdrivers vdrivers 0 {vdd}" in lines
     assert ".temp 100" in lines and ".param vdd=3" in lines
+
+
+def test_only_the_pattern_run_writes_the_drivers_current(circuit):
+    assert bench.DRIVER_CURRENT in circuit.job("tt_025C_3v30", "pattern").points[0].commands[-1].split()
+    assert bench.DRIVER_CURRENT not in circuit.job("tt_025C_3v30", "held_1").points[0].commands[-1].split()
 
 
 def test_job_writes_every_probe(circuit):
@@ -180,6 +187,9 @@ def test_larger_pin_capacitance_of_the_two_levels_in_either_order(first, second)
 def test_pattern_run_energy_slews_and_clock_to_q():
     found = bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0)
     assert bench.per_bit(found["energy_cells"]) == pytest.approx(3.3 * 30e-6 * 160e-9 / 256)
+    # the drivers draw 0.7 pC at each of 4 D rises and 0.1 pC at each of 4 falls
+    assert bench.per_bit(found["energy_drivers"]) == pytest.approx(3.3 * (4 * 0.7e-12 + 4 * 0.1e-12) / 256)
+    assert found["data_edges"] == {"rise": 4, "fall": 4}
     assert found["q_rises"] == 4
     # 16 copies, 4 rises of 21 fF each at 3.3 V
     assert bench.per_bit(bench.load_energy(4, VDD)) == pytest.approx(16 * 4 * 21e-15 * 3.3 ** 2 / 256)
@@ -192,6 +202,17 @@ def test_pattern_run_energy_slews_and_clock_to_q():
 def test_pattern_run_whose_q_misses_the_window_fails():
     with pytest.raises(StudyError, match="misses the pattern"):
         bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 0.5)
+
+
+def test_pattern_run_without_the_drivers_current_fails():
+    with pytest.raises(StudyError, match=r"no column i\(vdrivers\)"):
+        bench.pattern_figures(CASES / "no_drivers.txt", DETFF, VDD, 1.0)
+
+
+def test_pattern_run_whose_d_glitches_between_edges_fails():
+    # a pulse on D between two capturing edges, which the workload count does not see
+    with pytest.raises(StudyError, match="D of copy 0 rises 5 and falls 5 times in the window, the pattern needs 4"):
+        bench.pattern_figures(CASES / "pattern_glitch.txt", DETFF, VDD, 1.0)
 
 
 def test_pattern_run_judged_as_a_single_edge_cell_fails():

@@ -225,3 +225,54 @@ def test_liberty_energy_of_the_single_edge_cell_by_hand(library):
     found = estimate.liberty_bit_energy(library.cell("rhc_dff_1"), library.cell("rhc_buf_4"), PINS, DFF,
                                         {"rise": 0.2}, DATA_SLEW, VDD)
     assert found == pytest.approx(expected)
+
+
+# the D drivers' energy on the pattern
+def test_drive_energy_of_the_dual_edge_cell_by_hand(library):
+    # 4 rises and 4 falls of D in 16 bits, into 12 fF on a rise and 10 fF on a fall
+    pin = 4 * 0.012 * VDD * VDD
+    # rhc_buf_1 at a 60 ps slew, a ninth of the way along the slew index, and 2 fF or 0 into the load index
+    rise = 0.02 + 0.01 / 9 + 0.009 * 0.002 / 0.09
+    fall = 0.015 + 0.01 / 9
+    driver = 4 * rise + 4 * fall + 0.05 * 160 * 1e-6
+    found = estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D", VDD)
+    assert found == pytest.approx({"pin": pin / 16 * 1e-12, "driver": driver / 16 * 1e-12})
+
+
+def test_drive_energy_counts_the_rises_of_the_pattern(library):
+    cell, driver = library.cell("rhc_dff_1"), library.cell("rhc_buf_1")
+    alternating = estimate.hand_drive_energy(cell, driver, "D", VDD, "10")
+    assert alternating["pin"] == pytest.approx(0.011 * VDD * VDD / 2 * 1e-12)
+    assert estimate.hand_drive_energy(cell, driver, "D", VDD, "1111")["pin"] == 0.0
+
+
+@pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
+def test_drive_check_just_inside_and_past_its_window(library, factor, passes):
+    hand = sum(estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D",
+                                          VDD).values())
+    limit = estimate.ENERGY_LIMIT
+    assert estimate.Check("high", hand * limit * factor, hand, limit).passed is passes
+    assert estimate.Check("low", hand / (limit * factor), hand, limit).passed is passes
+
+
+def test_drive_check_catches_a_factor_of_two(library):
+    found = estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D", VDD)
+    hand = found["pin"] + found["driver"]
+    # C V^2 at every D edge instead of at each rise, and a drive energy halved
+    every_edge = 2 * found["pin"] + found["driver"]
+    assert not estimate.Check("every edge", every_edge, hand, estimate.ENERGY_LIMIT).passed
+    assert not estimate.Check("halved", hand / 2, hand, estimate.ENERGY_LIMIT).passed
+
+
+@pytest.mark.parametrize("edits, message", [
+    ((("rise_capacitance : 0.012;", ""),), "pin D: no rise_capacitance"),
+    ((("cell (rhc_buf_1)", "cell (rhc_buf_9)"),), "0 cells named rhc_buf_1"),
+    ((("cell_leakage_power : 0.05;", ""),), "rhc_buf_1: no cell_leakage_power"),
+    ((("related_pin : A;\n        rise_power", "related_pin : B;\n        rise_power"),),
+     "0 internal_power groups from A"),
+    ((("fall_capacitance : 0.01;", "fall_capacitance : 0.0099;"),), "outside the index"),
+])
+def test_garbled_drive_inputs_fail(tmp_path, edits, message):
+    library = lookup.read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT)
+    with pytest.raises(StudyError, match=message):
+        estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D", VDD)

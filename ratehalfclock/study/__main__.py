@@ -71,6 +71,7 @@ def corner_figures(circuit, corner, waveforms, library):
     pins = circuit.pins()
     cell = library.cell(circuit.cell)
     buffer = library.cell(CLOCK_BUFFER)
+    driver = library.cell(DATA_BUFFER)
     probes = circuit.probes()
 
     # clock energy and pin charge, D held
@@ -99,10 +100,13 @@ def corner_figures(circuit, corner, waveforms, library):
         raise StudyError(str(err)) from None
     run = bench.pattern_figures(waveforms["pattern"], clocking, vdd, window)
     load = bench.load_energy(run["q_rises"], vdd)
-    total = bench.per_bit(run["energy_buffer"] + run["energy_cells"] - load)
+    drive = bench.per_bit(run["energy_drivers"])
+    drive_hand = estimate.hand_drive_energy(cell, driver, pins[0], vdd)
+    total = bench.per_bit(run["energy_buffer"] + run["energy_cells"] + run["energy_drivers"] - load)
     clock_slew = {sense: value * 1e9 for sense, value in run["clock_slew"].items()}
     data_slew = {sense: value * 1e9 for sense, value in run["data_slew"].items()}
     liberty_total = estimate.liberty_bit_energy(cell, buffer, pins, clocking, clock_slew, data_slew, vdd)
+    liberty_total += sum(drive_hand.values())
 
     # timing from the Liberty
     timing = lookup.timing(cell, pins, info.storage.edges, clock_slew, data_slew, LOAD_FF / 1000)
@@ -122,6 +126,8 @@ def corner_figures(circuit, corner, waveforms, library):
                                        larger[sense], liberty_pin[sense], PIN_LIMIT)
         checks[f"slew_{sense}"] = Check(f"{circuit.cell} {corner} CLK {sense} slew against the Liberty's "
                                         f"{CLOCK_BUFFER}", clock_slew[sense], liberty_slew[sense], SLEW_LIMIT)
+    checks["drive_energy"] = Check(f"{circuit.cell} {corner} D drive energy against C V^2 of the D pin and "
+                                   f"{DATA_BUFFER}'s own energy", drive, sum(drive_hand.values()), ENERGY_LIMIT)
     checks["total_energy"] = Check(f"{circuit.cell} {corner} total energy against the Liberty's energies",
                                    total, liberty_total, ENERGY_LIMIT)
     measured_tcq = {key: value * 1e9 for key, value in run["clock_to_q"].items()}
@@ -139,6 +145,8 @@ def corner_figures(circuit, corner, waveforms, library):
             "buffer_hand": buffer_hand, "pin_capacitance": pin, "liberty_capacitance": liberty_pin,
             "liberty_slew": liberty_slew,
             "total_energy": total, "load_share": bench.per_bit(load), "liberty_total": liberty_total,
+            "drive_energy": drive, "drive_hand": drive_hand, "data_edges": run["data_edges"],
+            "data_capacitance": {sense: value * 1e-12 for sense, value in cell.capacitance(pins[0]).items()},
             "clock_slew": clock_slew, "data_slew": data_slew, "timing": timing, "measured_tcq": measured_tcq,
             "checks": checks}
 
@@ -149,7 +157,8 @@ def run(cells, corners, workers, schematic=False, lib_folder=lookup.LIB, run_roo
     found_gates = gate_circuits(gates, schematic)
     libraries = {corner: lookup.read_library(lookup.library_path(corner, lib_folder), corner) for corner in corners}
     for corner, library in libraries.items():
-        for cell in [*cells, *gates, CLOCK_BUFFER, *([gate.LOAD_CELL] if gates else [])]:
+        for cell in [*cells, *gates, CLOCK_BUFFER, *([DATA_BUFFER] if cells else []),
+                     *([gate.LOAD_CELL] if gates else [])]:
             library.cell(cell)
 
     jobs = {(cell, corner, case): circuit.job(corner, case)
@@ -235,8 +244,12 @@ def record(results, gate_results=None):
             "pin_capacitance_ff": {str(level): {sense: value * 1e15 for sense, value in pins.items()}
                                    for level, pins in found["pin_capacitance"].items()},
             "liberty_capacitance_ff": {sense: value * 1e15 for sense, value in found["liberty_capacitance"].items()},
-            "total_energy_fj": found["total_energy"] * 1e15, "load_share_fj": found["load_share"] * 1e15,
-            "liberty_total_fj": found["liberty_total"] * 1e15,
+            "total_energy_fj": found["total_energy"] * 1e15, "total_includes_d_drive": True,
+            "load_share_fj": found["load_share"] * 1e15, "liberty_total_fj": found["liberty_total"] * 1e15,
+            "d_drive_energy_fj": found["drive_energy"] * 1e15,
+            "d_drive_hand_fj": {share: value * 1e15 for share, value in found["drive_hand"].items()},
+            "d_edges": found["data_edges"],
+            "d_liberty_capacitance_ff": {sense: value * 1e15 for sense, value in found["data_capacitance"].items()},
             "clock_slew_ns": found["clock_slew"], "data_slew_ns": found["data_slew"], "timing_ns": found["timing"],
             "measured_clock_to_q_ns": {f"{edge} {sense}": value
                                        for (edge, sense), value in found["measured_tcq"].items()},

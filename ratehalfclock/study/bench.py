@@ -37,6 +37,9 @@ CLOCK_PIN, DATA_PIN, OUTPUT_PIN = "clk", "d", "q"
 CLOCK_TREE = "clktree"
 CURRENTS = {"buffer": "i(vbuffer)", "cells": "i(vcells)", "pin": "i(vpin)"}
 
+# supply of the D drivers, which only the pattern run has
+DRIVER_CURRENT = "i(vdrivers)"
+
 
 def bit(k, pattern=PATTERN):
     return int(pattern[k % len(pattern)])
@@ -104,13 +107,18 @@ def stop_ns():
     return FIRST_EDGE_NS + bits_run() * BIT_NS + QUIET_NS
 
 
+def data_change_ns(k):
+    """Middle of D's move to bit k, half a bit before capturing edge k."""
+    return FIRST_EDGE_NS - BIT_NS / 2 + k * BIT_NS
+
+
 def data_source(pattern=PATTERN):
     """D of the pattern, changing in the middle of each bit; before bit 0 it holds the pattern's last bit."""
     level = {0: "0", 1: "{vdd}"}
     points = [f"0 {level[bit(-1, pattern)]}"]
     for k in range(bits_run() + 1):
         if bit(k, pattern) != bit(k - 1, pattern):
-            at = FIRST_EDGE_NS - BIT_NS / 2 + k * BIT_NS - SOURCE_RAMP_NS / 2
+            at = data_change_ns(k) - SOURCE_RAMP_NS / 2
             points += [f"{at:g}n {level[bit(k - 1, pattern)]}", f"{at + SOURCE_RAMP_NS:g}n {level[bit(k, pattern)]}"]
     return f"PWL({' '.join(points)})"
 
@@ -198,6 +206,8 @@ class Circuit:
 
     def job(self, corner, case):
         vectors = [f"v({CLOCK_PIN})", f"v({DATA_PIN})", f"v({OUTPUT_PIN})", *CURRENTS.values()]
+        if case == "pattern":
+            vectors.append(DRIVER_CURRENT)
         vectors += [column for column in self.probes().values() if column not in vectors]
         commands = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVEFORM} {' '.join(vectors)}"]
         held = "D on the pattern" if case == "pattern" else case.replace("_", " D = ")
@@ -307,10 +317,21 @@ def expected_rises(clocking, pattern=PATTERN):
                if start <= at < stop and bit(k - 1, pattern) == 0 and bit(k, pattern) == 1)
 
 
+def expected_data_edges(pattern=PATTERN):
+    """D rises and falls in the window."""
+    start, stop = window_ns()
+    found = {"rise": 0, "fall": 0}
+    for k in range(bits_run() + 1):
+        if start <= data_change_ns(k) < stop and bit(k, pattern) != bit(k - 1, pattern):
+            found["rise" if bit(k, pattern) else "fall"] += 1
+    return found
+
+
 def pattern_figures(path, clocking, vdd, tcq_ns, pattern=PATTERN):
-    """Energies, Q rises and the slews at copy 0's CLK and D pins; Q must repeat the pattern."""
+    """Energies, Q rises and the slews at copy 0's CLK and D pins; Q must repeat the pattern and D
+    must move exactly as the pattern does."""
     wave = load_waveform(path, [f"v({CLOCK_PIN})", f"v({DATA_PIN})", f"v({OUTPUT_PIN})", CURRENTS["buffer"],
-                                CURRENTS["cells"]])
+                                CURRENTS["cells"], DRIVER_CURRENT])
     start, stop = (t * 1e-9 for t in window_ns())
 
     sequence = "".join(str(bit(k, pattern)) for k in range(bits_run()))
@@ -326,9 +347,21 @@ def pattern_figures(path, clocking, vdd, tcq_ns, pattern=PATTERN):
     if found != wanted:
         raise StudyError(f"{shown(path)}: Q of copy 0 rises {found} times in the window, the pattern needs {wanted}")
 
+    # a D that moves more often than the pattern would charge the drive energy with its glitches
+    moved = {"rise": 0, "fall": 0}
+    for t, sense in wave.crossings(f"v({DATA_PIN})", vdd / 2):
+        if start <= t < stop:
+            moved[sense] += 1
+    needed = expected_data_edges(pattern)
+    if moved != needed:
+        raise StudyError(f"{shown(path)}: D of copy 0 rises {moved['rise']} and falls {moved['fall']} times in "
+                         f"the window, the pattern needs {needed['rise']} and {needed['fall']}")
+
     return {
         "energy_buffer": supply_energy(wave, CURRENTS["buffer"], vdd, start, stop),
         "energy_cells": supply_energy(wave, CURRENTS["cells"], vdd, start, stop),
+        "energy_drivers": supply_energy(wave, DRIVER_CURRENT, vdd, start, stop),
+        "data_edges": moved,
         "q_rises": found,
         "clock_to_q": clock_to_q(wave, result.edges, vdd, start, stop, pattern),
         "clock_slew": slews(wave, f"v({CLOCK_PIN})", vdd, start, stop),

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ratehalfclock.char.bench import SLEW_HIGH, SLEW_LOW
 from ratehalfclock.study import StudyError
 from ratehalfclock.study.bench import BIT_NS, CLOCK_BUFFER, COPIES, SOURCE_RAMP_NS, bit
+from ratehalfclock.study.lookup import SENSES
 from ratehalfclock.study.workload import LOAD_FF, PATTERN
 
 # A simulated figure must lie within these factors of its second figure, either way. The energy
@@ -95,3 +96,22 @@ def liberty_bit_energy(cell, buffer, pins, clocking, clock_slew, data_slew, vdd,
     # leakage, nW over ns
     total += cell.leakage_nw() * BIT_NS * len(pattern) * 1e-6
     return total * 1e-12 / len(pattern)
+
+
+def hand_drive_energy(cell, driver, data, vdd, pattern=PATTERN):
+    """D drive energy per bit of one copy on the pattern, in J, as the D pin's share and the driver's.
+
+    The driver's supply gives the D pin its charge only while D rises, so the pin's share is its
+    Liberty rise capacitance times VDD^2 at each rise, which is half of C V^2 at every edge. The
+    driver's share is its Liberty internal energy at each edge of X into the D pin, at the ideal
+    source's slew, and its leakage.
+    """
+    pin = cell.capacitance(data)
+    internal = {sense: driver.output_energy("X", "A", SOURCE_SLEW_NS, pin[sense])[sense] for sense in SENSES}
+    moves = [(bit(k - 1, pattern), bit(k, pattern)) for k in range(len(pattern))]
+    edges = {"rise": moves.count((0, 1)), "fall": moves.count((1, 0))}
+
+    pin_share = edges["rise"] * pin["rise"] * vdd * vdd
+    driver_share = sum(edges[sense] * internal[sense] for sense in SENSES)
+    driver_share += driver.leakage_nw() * BIT_NS * len(pattern) * 1e-6
+    return {"pin": pin_share * 1e-12 / len(pattern), "driver": driver_share * 1e-12 / len(pattern)}

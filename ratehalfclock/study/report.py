@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from html import escape
 
 from ratehalfclock.library import CORNERS, info
-from ratehalfclock.study.bench import COPIES, LOAD_FF, WINDOW_BITS
-from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, TIMING_LIMIT
+from ratehalfclock.study.bench import COPIES, DATA_BUFFER, LOAD_FF, PATTERN, WINDOW_BITS
+from ratehalfclock.study.estimate import ENERGY_LIMIT, PIN_LIMIT, SLEW_LIMIT, SOURCE_SLEW_NS, TIMING_LIMIT
 from ratehalfclock.study.gate import DELTA_LIMIT, ENABLE_NS, GATED_NS, PHASES, UNGATED_NS, cycles
 
 DELTA_NAMES = ("RR", "FF", "RF", "FR")
@@ -172,18 +172,46 @@ def flipflop_sections(results):
         "",
         "### Total energy",
         "",
-        "The same bench runs the pattern 1111010110010000, D of each copy through its own rhc_buf_1. "
-        "Those drivers have a supply of their own, which is not counted. The energy of one whole "
-        "pattern, less the C V^2 of the Q loads at each rise, is divided by the copies and the bits. "
-        "The second figure adds up the Liberty's energies for the same edges: the Q arc where Q moves, "
-        "the CLK pin's otherwise, the D pin's at each D edge, the CLK pin's C V^2, a share of the clock "
-        "buffer's energy and leakage.",
+        f"The same bench runs the pattern {PATTERN}, D of each copy through its own {DATA_BUFFER}. "
+        "The total energy is what the buffer's, the cells' and the D drivers' supplies give over one whole "
+        "pattern, less the C V^2 of the Q loads at each rise, divided by the copies and the bits. It includes "
+        "the D drive energy, which is also shown apart below. The second figure adds up the Liberty's "
+        "energies for the same edges: the Q arc where Q moves, the CLK pin's otherwise, the D pin's at each "
+        "D edge, the CLK pin's C V^2, a share of the clock buffer's energy, leakage, and the hand figure of "
+        "the D drive energy.",
         "",
     ]
-    rows = [[cell, corner, femto(found["total_energy"]), femto(found["load_share"]), femto(found["liberty_total"]),
+    rows = [[cell, corner, femto(found["entry"].clock_energy), femto(found["drive_energy"]),
+             femto(found["total_energy"]), femto(found["load_share"]), femto(found["liberty_total"]),
              ratio(found["checks"]["total_energy"])] for (cell, corner), found in results.items()]
-    lines += table(["cell", "corner", "energy per bit (fJ)", "load C V^2 removed (fJ)", "from the Liberty (fJ)",
-                    "ratio"], rows)
+    lines += table(["cell", "corner", "clock energy per bit (fJ)", "D drive energy per bit (fJ)",
+                    "total energy per bit (fJ)", "load C V^2 removed (fJ)", "from the Liberty (fJ)", "ratio"], rows)
+
+    lines += [
+        "",
+        "### D drive energy",
+        "",
+        f"The {COPIES} D drivers of the pattern run share one supply of their own. The D drive energy is "
+        "what it gives over the same window, divided by the copies and the bits, so it holds the charge of "
+        f"the D pins as well as the drivers' own switching and leakage. The D pin of copy 0 must rise and "
+        "fall exactly as often as the pattern in the window. The hand figure counts the D pin's Liberty rise "
+        "capacitance times VDD^2 at each D rise of the pattern, because the supply gives the pin its charge "
+        "only while D rises, and adds the Liberty's internal energy of "
+        f"{DATA_BUFFER} at each D edge into the pin's rise or fall capacitance at the ideal source's "
+        f"{SOURCE_SLEW_NS * 1000:.0f} ps slew, and its leakage. The ratio must lie within {ENERGY_LIMIT:g} "
+        "either way.",
+        "",
+    ]
+    rows = []
+    for (cell, corner), found in results.items():
+        hand, capacitance = found["drive_hand"], found["data_capacitance"]
+        rows.append([cell, corner, f"{found['data_edges']['rise']} / {found['data_edges']['fall']}",
+                     femto(found["drive_energy"]), f"{femto(capacitance['rise'])} / {femto(capacitance['fall'])}",
+                     femto(hand["pin"]), femto(hand["driver"]), femto(sum(hand.values())),
+                     ratio(found["checks"]["drive_energy"])])
+    lines += table(["cell", "corner", f"D rises / falls in {WINDOW_BITS} bits", "D drive energy per bit (fJ)",
+                    "D pin rise / fall, Liberty (fF)", "D pin C V^2 (fJ)", f"{DATA_BUFFER} internal (fJ)",
+                    "hand figure (fJ)", "ratio"], rows)
 
     lines += [
         "",

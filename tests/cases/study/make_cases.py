@@ -22,17 +22,22 @@ PIN_FALL = 2.5e-15
 BUFFER_CURRENT = 1e-5
 
 # The pattern run: ramps of a known width (the 20-80 % time is 0.6 of it), clock-to-Q of each
-# CLK edge and Q sense, and constant supply currents
+# CLK edge and Q sense, and constant supply currents but the drivers', which draw a triangle of
+# DRIVER_CHARGE at each D edge
 CLOCK_RAMP = {"rise": 0.25 * NS, "fall": 0.2 * NS}
 DATA_RAMP = {"rise": 0.5 * NS, "fall": 0.2 * NS}
 Q_RAMP = 0.2 * NS
 CLOCK_TO_Q = {("rise", 1): 0.5, ("rise", 0): 0.45, ("fall", 1): 0.55, ("fall", 0): 0.4}
 CELLS_CURRENT = 3e-5
+DRIVER_CHARGE = {"rise": 0.7e-12, "fall": 0.1e-12}
+
+# a D pulse between capturing edges 13 and 14, where the pattern holds D at 0
+GLITCH_NS = (146.0, 147.0)
 
 HELD_COLUMNS = ["v(clk)", "v(d)", "v(q)", "i(vbuffer)", "i(vcells)", "i(vpin)", "v(xcell0.clkn)",
                 "v(xcell0.clkp)", "v(xcell0.store_hi)", "v(xcell0.out_hi)", "v(xcell0.store_lo)",
                 "v(xcell0.out_lo)", "v(xcell0.mux)", "v(clktree)", "v(xclock.mid)"]
-PATTERN_COLUMNS = ["v(clk)", "v(d)", "v(q)", "i(vbuffer)", "i(vcells)"]
+PATTERN_COLUMNS = ["v(clk)", "v(d)", "v(q)", "i(vbuffer)", "i(vcells)", "i(vdrivers)"]
 
 
 def bit(k):
@@ -104,14 +109,19 @@ def held_columns(level=1):
     return [(name, signals[name]) for name in HELD_COLUMNS]
 
 
-def pattern_columns():
+def pattern_columns(glitch=False, drive=1.0):
     clock = ramps(0, [(t, 1 - k % 2, CLOCK_RAMP[sense(k)]) for k, t in enumerate(EDGES)])
     half = 5.0 * NS
-    data = ramps(bit(-1), [(t - half, bit(k), DATA_RAMP["rise" if bit(k) else "fall"]) for k, t in enumerate(EDGES)])
+    changes = [(t - half, bit(k), DATA_RAMP["rise" if bit(k) else "fall"]) for k, t in enumerate(EDGES)]
+    if glitch:
+        changes += [(GLITCH_NS[0] * NS, 1, DATA_RAMP["rise"]), (GLITCH_NS[1] * NS, 0, DATA_RAMP["fall"])]
+    data = ramps(bit(-1), changes)
     output = ramps(0, [(t + CLOCK_TO_Q[(sense(k), bit(k))] * NS, bit(k), Q_RAMP)
                        for k, t in enumerate(EDGES[:-1])])
+    moves = [(t - half, "rise" if bit(k) else "fall") for k, t in enumerate(EDGES) if bit(k) != bit(k - 1)]
+    drivers = pulses([at for at, _ in moves], lambda k: -2 * drive * DRIVER_CHARGE[moves[k][1]] / PULSE)
     signals = {"v(clk)": clock, "v(d)": data, "v(q)": output, "i(vbuffer)": constant(-BUFFER_CURRENT),
-               "i(vcells)": constant(-CELLS_CURRENT)}
+               "i(vcells)": constant(-CELLS_CURRENT), "i(vdrivers)": drivers}
     return [(name, signals[name]) for name in PATTERN_COLUMNS]
 
 
@@ -124,6 +134,9 @@ def cases():
         "pattern.txt": table(pattern_columns()),
         "garbled.txt": "".join(lines[:80] + [lines[80].replace("e-", "x-", 1)] + lines[81:]),
         "no_supply.txt": table([(name, points) for name, points in held_columns() if name != "i(vcells)"]),
+        "no_drivers.txt": table([(name, points) for name, points in pattern_columns() if name != "i(vdrivers)"]),
+        "pattern_glitch.txt": table(pattern_columns(glitch=True)),
+        "pattern_double_drive.txt": table(pattern_columns(drive=2.0)),
     }
 
 

@@ -1,4 +1,4 @@
-/* A made-up library for the study's tests: two flip-flops, the clock buffer and a clock gate, with round figures. */
+/* A made-up library for the study's tests: two flip-flops, both buffers and a clock gate, with round figures. */
 library (rhc__tt_025C_3v30) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -45,7 +45,9 @@ library (rhc__tt_025C_3v30) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.01;
+      capacitance : 0.011;
+      rise_capacitance : 0.012;
+      fall_capacitance : 0.01;
       internal_power () {
         when : "!CLK";
         rise_power (scalar) {
@@ -202,7 +204,9 @@ library (rhc__tt_025C_3v30) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.005;
+      capacitance : 0.0105;
+      rise_capacitance : 0.011;
+      fall_capacitance : 0.01;
       internal_power () {
         when : "!CLK";
         rise_power (scalar) {
@@ -303,6 +307,32 @@ library (rhc__tt_025C_3v30) {
           index_1 ("0.03, 0.3");
           index_2 ("0.01, 0.1");
           values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+    }
+  }
+
+  cell (rhc_buf_1) {
+    area : 9.8;
+    cell_leakage_power : 0.05;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0034;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      internal_power () {
+        related_pin : A;
+        rise_power (power_1) {
+          index_1 ("0.03, 0.3");
+          index_2 ("0.01, 0.1");
+          values ("0.02, 0.029", "0.03, 0.039");
+        }
+        fall_power (power_1) {
+          index_1 ("0.03, 0.3");
+          index_2 ("0.01, 0.1");
+          values ("0.015, 0.024", "0.025, 0.034");
         }
       }
     }

@@ -258,9 +258,14 @@ generator alike, and must fail detcg_glitch. A plain latch used as a gate (GCLK 
 equal throughput (100 Mbit/s: a dual-edge cell at a 50 MHz clock, a single-edge one at 100 MHz),
 and writes build/study/study.md with a bar chart of clock energy per bit. Clock energy per bit is
 taken from 16 copies on one rhc_buf_4, so that the buffer is shared as it is in a real tree, and
-is checked against the sum of C V^2 over the switching nets. The committed report,
+is checked against the sum of C V^2 over the switching nets. Total energy per bit is taken on the
+pattern 1111010110010000, with D of each copy driven by its own rhc_buf_1, and it includes the D
+drive energy: what the drivers' supply gives, which the report also shows apart. That figure is
+checked within 1.4 against the D pin's Liberty rise capacitance times VDD^2 at each D rise, plus
+rhc_buf_1's internal energy and leakage from the Liberty. The committed report,
 reports/study.md, is build/study/study.md followed by build/proof/proof.md, both written by
-`.ci/run` on a clean clone of commit c7b81b4. The figures below are the same as in that run.
+`.ci/run` on a clean clone of commit c7b81b4. The figures below are the same as in that run,
+whose total energy per bit still left the D drive energy out.
 
 | corner | cell | clock energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
 |---|---|---|---|---|---|---|
