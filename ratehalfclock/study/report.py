@@ -175,7 +175,8 @@ def flipflop_sections(results):
         f"The same bench runs the pattern {PATTERN}, D of each copy through its own {DATA_BUFFER}. "
         "The total energy is what the buffer's, the cells' and the D drivers' supplies give over one whole "
         "pattern, less the C V^2 of the Q loads at each rise, divided by the copies and the bits. It includes "
-        "the D drive energy, which is also shown apart below. The second figure adds up the Liberty's "
+        "the D drive energy, which is also shown apart below. The clock energy beside them is the mean with "
+        "D held, from the section above. The second figure adds up the Liberty's "
         "energies for the same edges: the Q arc where Q moves, the CLK pin's otherwise, the D pin's at each "
         "D edge, the CLK pin's C V^2, a share of the clock buffer's energy, leakage, and the hand figure of "
         "the D drive energy.",
@@ -193,7 +194,7 @@ def flipflop_sections(results):
         "",
         f"The {COPIES} D drivers of the pattern run share one supply of their own. The D drive energy is "
         "what it gives over the same window, divided by the copies and the bits, so it holds the charge of "
-        f"the D pins as well as the drivers' own switching and leakage. The D pin of copy 0 must rise and "
+        "the D pins as well as the drivers' own switching and leakage. The D pin of copy 0 must rise and "
         "fall exactly as often as the pattern in the window. The hand figure counts the D pin's Liberty rise "
         "capacitance times VDD^2 at each D rise of the pattern, because the supply gives the pin its charge "
         "only while D rises, and adds the Liberty's internal energy of "
@@ -210,7 +211,7 @@ def flipflop_sections(results):
                      femto(hand["pin"]), femto(hand["driver"]), femto(sum(hand.values())),
                      ratio(found["checks"]["drive_energy"])])
     lines += table(["cell", "corner", f"D rises / falls in {WINDOW_BITS} bits", "D drive energy per bit (fJ)",
-                    "D pin rise / fall, Liberty (fF)", "D pin C V^2 (fJ)", f"{DATA_BUFFER} internal (fJ)",
+                    "D pin rise / fall, Liberty (fF)", "D pin C V^2 (fJ)", f"{DATA_BUFFER} own energy (fJ)",
                     "hand figure (fJ)", "ratio"], rows)
 
     lines += [
