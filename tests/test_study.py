@@ -150,11 +150,12 @@ def test_report_and_chart_of_a_passing_run(monkeypatch, tmp_path, capsys):
     assert "Corners run: tt_025C_3v30 (tt, 3.3 V, 25 C)." in text
     # 10 uA and 16 pulses of 0.2 pC at 3.3 V over 16 copies and 16 bits: 20.6 + 41.3 fJ
     assert "| 1 | rhc_detff_1 | 61.9 | 40.00 |" in text
-    # the drivers give 3.3 V times 3.2 pC over 16 copies and 16 bits, and the total includes it
-    assert "| rhc_detff_1 | tt_025C_3v30 | 61.9 | 41.3 | 66.6 | 57.2 |" in text
-    assert "| rhc_detff_1 | tt_025C_3v30 | 4 / 4 | 41.3 | 12 / 10 | 32.7 | 9.36 | 42 | 0.982 |" in text
+    # the drivers give 3.3 V times 6 pC over 16 copies and 16 bits, and the total includes it
+    assert "| rhc_detff_1 | tt_025C_3v30 | 61.9 | 77.3 | 103 | 57.2 |" in text
+    assert "| rhc_detff_1 | tt_025C_3v30 | 4 / 4 | 8 | 77.3 | 12 / 10 | 65.3 | 9.36 | 74.7 | 1.035 |" in text
     row = json.loads((tmp_path / "out" / "study.json").read_text())[0]
     assert row["total_includes_d_drive"] is True
-    assert row["d_drive_energy_fj"] == pytest.approx(41.25)
+    assert row["d_drive_energy_fj"] == pytest.approx(77.34375)
+    assert row["d_writes"] == {"store_hi": 4, "store_lo": 4}
     chart = (tmp_path / "out" / "clock_energy.svg").read_text()
     assert chart.startswith("<svg") and ">61.9</text>" in chart

@@ -1,4 +1,5 @@
 import importlib.util
+from dataclasses import replace
 
 import pytest
 
@@ -15,6 +16,7 @@ DFF = Clocking(("rise",))
 PROBES = {("rhc_detff_1", "CLK"): "v(clk)", ("rhc_detff_1", "D"): "v(d)",
           ("rhc_detff_1", "clkn"): "v(xcell0.clkn)", ("rhc_detff_1", "mux"): "v(xcell0.mux)",
           ("rhc_buf_4", "X"): "v(clktree)", ("rhc_buf_4", "mid"): "v(xclock.mid)"}
+WRITTEN = {("rhc_detff_1", "store_hi"): "v(xcell0.store_hi)", ("rhc_detff_1", "store_lo"): "v(xcell0.store_lo)"}
 
 
 def generator():
@@ -114,6 +116,19 @@ def test_unknown_case_fails(circuit):
         circuit.body("tt_025C_3v30", "held_2")
 
 
+def test_d_writes_both_latches_through_their_transmission_gates(circuit):
+    assert circuit.written() == WRITTEN
+
+
+def test_d_that_reaches_no_node_through_a_channel_writes_its_own_net(circuit):
+    # the transmission gates' channels moved to ground, so D is left on nothing but its port
+    sub = circuit.subcircuits["rhc_detff_1"]
+    grounded = [replace(device, drain="VGND", source="VGND") if "D" in (device.drain, device.source) else device
+                for device in sub.devices]
+    subcircuits = dict(circuit.subcircuits, rhc_detff_1=replace(sub, devices=grounded))
+    assert Circuit(circuit.info, circuit.netlists, subcircuits).written() == {("rhc_detff_1", "D"): "v(d)"}
+
+
 def test_cell_with_a_port_the_bench_does_not_drive_fails(circuit, tmp_path):
     path = tmp_path / "rhc_detff_1.spice"
     path.write_text((ROOT / "cells" / "rhc_detff_1.spice").read_text().replace("D CLK Q VGND", "D CLK Q SE VGND"))
@@ -185,11 +200,12 @@ def test_larger_pin_capacitance_of_the_two_levels_in_either_order(first, second)
 
 
 def test_pattern_run_energy_slews_and_clock_to_q():
-    found = bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0)
+    found = bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0, WRITTEN)
     assert bench.per_bit(found["energy_cells"]) == pytest.approx(3.3 * 30e-6 * 160e-9 / 256)
-    # the drivers draw 0.7 pC at each of 4 D rises and 0.1 pC at each of 4 falls
-    assert bench.per_bit(found["energy_drivers"]) == pytest.approx(3.3 * (4 * 0.7e-12 + 4 * 0.1e-12) / 256)
+    # the drivers draw 0.7 pC at each of 8 writes and 0.1 pC at each of 4 D falls
+    assert bench.per_bit(found["energy_drivers"]) == pytest.approx(3.3 * (8 * 0.7e-12 + 4 * 0.1e-12) / 256)
     assert found["data_edges"] == {"rise": 4, "fall": 4}
+    assert found["writes"] == {("rhc_detff_1", "store_hi"): 4, ("rhc_detff_1", "store_lo"): 4}
     assert found["q_rises"] == 4
     # 16 copies, 4 rises of 21 fF each at 3.3 V
     assert bench.per_bit(bench.load_energy(4, VDD)) == pytest.approx(16 * 4 * 21e-15 * 3.3 ** 2 / 256)
@@ -201,23 +217,23 @@ def test_pattern_run_energy_slews_and_clock_to_q():
 
 def test_pattern_run_whose_q_misses_the_window_fails():
     with pytest.raises(StudyError, match="misses the pattern"):
-        bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 0.5)
+        bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 0.5, WRITTEN)
 
 
 def test_pattern_run_without_the_drivers_current_fails():
     with pytest.raises(StudyError, match=r"no column i\(vdrivers\)"):
-        bench.pattern_figures(CASES / "no_drivers.txt", DETFF, VDD, 1.0)
+        bench.pattern_figures(CASES / "no_drivers.txt", DETFF, VDD, 1.0, WRITTEN)
 
 
 def test_pattern_run_whose_d_glitches_between_edges_fails():
     # a pulse on D between two capturing edges, which the workload count does not see
     with pytest.raises(StudyError, match="D of copy 0 rises 5 and falls 5 times in the window, the pattern needs 4"):
-        bench.pattern_figures(CASES / "pattern_glitch.txt", DETFF, VDD, 1.0)
+        bench.pattern_figures(CASES / "pattern_glitch.txt", DETFF, VDD, 1.0, WRITTEN)
 
 
 def test_pattern_run_judged_as_a_single_edge_cell_fails():
     with pytest.raises(StudyError, match="capturing CLK edges"):
-        bench.pattern_figures(CASES / "pattern.txt", DFF, VDD, 1.0)
+        bench.pattern_figures(CASES / "pattern.txt", DFF, VDD, 1.0, WRITTEN)
 
 
 def test_slews_need_both_senses_in_the_window():

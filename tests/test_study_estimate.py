@@ -52,6 +52,14 @@ def test_net_capacitance_by_hand():
     assert "VPWR" not in caps
 
 
+def test_channel_neighbours_leave_out_gates_and_supplies():
+    sub = netlist.read(CASES / "case.spice", "rhc_case_1")
+    assert sub.channel_neighbours("D") == ["Q"]
+    assert sub.channel_neighbours("Q") == ["D"]
+    assert sub.channel_neighbours("CLK") == []
+    assert sub.channel_neighbours("clkn") == []
+
+
 def test_committed_detff_schematic_has_its_nets():
     sub = netlist.read(ROOT / "cells" / "rhc_detff_1.spice", "rhc_detff_1")
     assert set(sub.inner_nets) == {"clkn", "clkp", "store_hi", "out_hi", "store_lo", "out_lo", "mux"}
@@ -228,40 +236,50 @@ def test_liberty_energy_of_the_single_edge_cell_by_hand(library):
 
 
 # the D drivers' energy on the pattern
+EDGES = {"rise": 4, "fall": 4}
+
+
+def drive(library, writes=8, edges=EDGES, cell="rhc_detff_1"):
+    return estimate.hand_drive_energy(library.cell(cell), library.cell("rhc_buf_1"), "D", VDD, edges, writes, 16)
+
+
 def test_drive_energy_of_the_dual_edge_cell_by_hand(library):
-    # 4 rises and 4 falls of D in 16 bits, into 12 fF on a rise and 10 fF on a fall
-    pin = 4 * 0.012 * VDD * VDD
-    # rhc_buf_1 at a 60 ps slew, a ninth of the way along the slew index, and 2 fF or 0 into the load index
+    # 8 writes of 12 fF over 16 bits: each of the 4 D rises, and again at the next CLK edge
+    pin = 8 * 0.012 * VDD * VDD
+    # rhc_buf_1 at a 60 ps slew, a ninth of the way along the slew index, into 12 fF on a rise
+    # (2 fF into the load index) and 10 fF on a fall
     rise = 0.02 + 0.01 / 9 + 0.009 * 0.002 / 0.09
     fall = 0.015 + 0.01 / 9
     driver = 4 * rise + 4 * fall + 0.05 * 160 * 1e-6
-    found = estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D", VDD)
-    assert found == pytest.approx({"pin": pin / 16 * 1e-12, "driver": driver / 16 * 1e-12})
+    assert drive(library) == pytest.approx({"pin": pin / 16 * 1e-12, "driver": driver / 16 * 1e-12})
 
 
-def test_drive_energy_counts_the_rises_of_the_pattern(library):
-    cell, driver = library.cell("rhc_dff_1"), library.cell("rhc_buf_1")
-    alternating = estimate.hand_drive_energy(cell, driver, "D", VDD, "10")
-    assert alternating["pin"] == pytest.approx(0.011 * VDD * VDD / 2 * 1e-12)
-    assert estimate.hand_drive_energy(cell, driver, "D", VDD, "1111")["pin"] == 0.0
+def test_drive_energy_of_the_single_edge_cell_by_hand(library):
+    # one write for each D rise, into 11 fF
+    found = drive(library, writes=4, cell="rhc_dff_1")
+    assert found["pin"] == pytest.approx(4 * 0.011 * VDD * VDD / 16 * 1e-12)
+
+
+def test_fewer_writes_than_d_rises_fail(library):
+    assert drive(library, writes=4)["pin"] > 0
+    with pytest.raises(StudyError, match="3 writes for 4 D rises"):
+        drive(library, writes=3)
 
 
 @pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
 def test_drive_check_just_inside_and_past_its_window(library, factor, passes):
-    hand = sum(estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D",
-                                          VDD).values())
+    hand = sum(drive(library).values())
     limit = estimate.ENERGY_LIMIT
     assert estimate.Check("high", hand * limit * factor, hand, limit).passed is passes
     assert estimate.Check("low", hand / (limit * factor), hand, limit).passed is passes
 
 
 def test_drive_check_catches_a_factor_of_two(library):
-    found = estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D", VDD)
-    hand = found["pin"] + found["driver"]
-    # C V^2 at every D edge instead of at each rise, and a drive energy halved
-    every_edge = 2 * found["pin"] + found["driver"]
-    assert not estimate.Check("every edge", every_edge, hand, estimate.ENERGY_LIMIT).passed
-    assert not estimate.Check("halved", hand / 2, hand, estimate.ENERGY_LIMIT).passed
+    measured = sum(drive(library).values())
+    # a hand figure without the writes at CLK edges, and a drive energy halved
+    once = sum(drive(library, writes=4).values())
+    assert not estimate.Check("writes at D rises only", measured, once, estimate.ENERGY_LIMIT).passed
+    assert not estimate.Check("halved", measured / 2, measured, estimate.ENERGY_LIMIT).passed
 
 
 @pytest.mark.parametrize("edits, message", [
@@ -273,6 +291,5 @@ def test_drive_check_catches_a_factor_of_two(library):
     ((("fall_capacitance : 0.01;", "fall_capacitance : 0.0099;"),), "outside the index"),
 ])
 def test_garbled_drive_inputs_fail(tmp_path, edits, message):
-    library = lookup.read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT)
     with pytest.raises(StudyError, match=message):
-        estimate.hand_drive_energy(library.cell("rhc_detff_1"), library.cell("rhc_buf_1"), "D", VDD)
+        drive(lookup.read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT))

@@ -98,10 +98,11 @@ def corner_figures(circuit, corner, waveforms, library):
         window = largest_tcq(library.path, circuit.cell, info.storage.edges, LOAD_FF)
     except WorkloadError as err:
         raise StudyError(str(err)) from None
-    run = bench.pattern_figures(waveforms["pattern"], clocking, vdd, window)
+    run = bench.pattern_figures(waveforms["pattern"], clocking, vdd, window, circuit.written())
     load = bench.load_energy(run["q_rises"], vdd)
     drive = bench.per_bit(run["energy_drivers"])
-    drive_hand = estimate.hand_drive_energy(cell, driver, pins[0], vdd)
+    writes = sum(run["writes"].values())
+    drive_hand = estimate.hand_drive_energy(cell, driver, pins[0], vdd, run["data_edges"], writes, bench.WINDOW_BITS)
     total = bench.per_bit(run["energy_buffer"] + run["energy_cells"] + run["energy_drivers"] - load)
     clock_slew = {sense: value * 1e9 for sense, value in run["clock_slew"].items()}
     data_slew = {sense: value * 1e9 for sense, value in run["data_slew"].items()}
@@ -146,6 +147,7 @@ def corner_figures(circuit, corner, waveforms, library):
             "liberty_slew": liberty_slew,
             "total_energy": total, "load_share": bench.per_bit(load), "liberty_total": liberty_total,
             "drive_energy": drive, "drive_hand": drive_hand, "data_edges": run["data_edges"],
+            "writes": run["writes"],
             "data_capacitance": {sense: value * 1e-12 for sense, value in cell.capacitance(pins[0]).items()},
             "clock_slew": clock_slew, "data_slew": data_slew, "timing": timing, "measured_tcq": measured_tcq,
             "checks": checks}
@@ -249,6 +251,7 @@ def record(results, gate_results=None):
             "d_drive_energy_fj": found["drive_energy"] * 1e15,
             "d_drive_hand_fj": {share: value * 1e15 for share, value in found["drive_hand"].items()},
             "d_edges": found["data_edges"],
+            "d_writes": {net: count for (_, net), count in found["writes"].items()},
             "d_liberty_capacitance_ff": {sense: value * 1e15 for sense, value in found["data_capacitance"].items()},
             "clock_slew_ns": found["clock_slew"], "data_slew_ns": found["data_slew"], "timing_ns": found["timing"],
             "measured_clock_to_q_ns": {f"{edge} {sense}": value

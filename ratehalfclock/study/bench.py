@@ -172,6 +172,14 @@ class Circuit:
                 columns[(CLOCK_BUFFER, net)] = f"v(xclock.{net.lower()})"
         return columns
 
+    def written(self):
+        """Probe columns of the nets that D writes through a device channel in copy 0, or of D itself
+        where it writes none. The D driver gives the pin its charge at each of their rises."""
+        data = self.pins()[0]
+        probes = self.probes()
+        nets = self.subcircuits[self.cell].channel_neighbours(data) or [data]
+        return {(self.cell, net): probes[(self.cell, net)] for net in nets}
+
     def body(self, corner, case):
         setting = CORNERS[corner]
         data, clock, output = self.pins()
@@ -327,11 +335,11 @@ def expected_data_edges(pattern=PATTERN):
     return found
 
 
-def pattern_figures(path, clocking, vdd, tcq_ns, pattern=PATTERN):
-    """Energies, Q rises and the slews at copy 0's CLK and D pins; Q must repeat the pattern and D
-    must move exactly as the pattern does."""
+def pattern_figures(path, clocking, vdd, tcq_ns, written, pattern=PATTERN):
+    """Energies, Q rises, the rises of each written net and the slews at copy 0's CLK and D pins; Q
+    must repeat the pattern and D must move exactly as the pattern does."""
     wave = load_waveform(path, [f"v({CLOCK_PIN})", f"v({DATA_PIN})", f"v({OUTPUT_PIN})", CURRENTS["buffer"],
-                                CURRENTS["cells"], DRIVER_CURRENT])
+                                CURRENTS["cells"], DRIVER_CURRENT, *written.values()])
     start, stop = (t * 1e-9 for t in window_ns())
 
     sequence = "".join(str(bit(k, pattern)) for k in range(bits_run()))
@@ -362,6 +370,7 @@ def pattern_figures(path, clocking, vdd, tcq_ns, pattern=PATTERN):
         "energy_cells": supply_energy(wave, CURRENTS["cells"], vdd, start, stop),
         "energy_drivers": supply_energy(wave, DRIVER_CURRENT, vdd, start, stop),
         "data_edges": moved,
+        "writes": {key: rises(wave, column, vdd, start, stop) for key, column in written.items()},
         "q_rises": found,
         "clock_to_q": clock_to_q(wave, result.edges, vdd, start, stop, pattern),
         "clock_slew": slews(wave, f"v({CLOCK_PIN})", vdd, start, stop),

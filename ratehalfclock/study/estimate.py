@@ -98,20 +98,22 @@ def liberty_bit_energy(cell, buffer, pins, clocking, clock_slew, data_slew, vdd,
     return total * 1e-12 / len(pattern)
 
 
-def hand_drive_energy(cell, driver, data, vdd, pattern=PATTERN):
-    """D drive energy per bit of one copy on the pattern, in J, as the D pin's share and the driver's.
+def hand_drive_energy(cell, driver, data, vdd, edges, writes, bits):
+    """D drive energy per bit of one copy, in J, as the D pin's share and the driver's, from the D
+    rises and falls in edges and the number of writes over bits.
 
-    The driver's supply gives the D pin its charge only while D rises, so the pin's share is its
-    Liberty rise capacitance times VDD^2 at each rise, which is half of C V^2 at every edge. The
-    driver's share is its Liberty internal energy at each edge of X into the D pin, at the ideal
-    source's slew, and its leakage.
+    The driver's supply gives the pin its charge only while a node rises, so the pin's share is its
+    Liberty rise capacitance times VDD^2 at each write, a rise of a node that D writes. A latch that
+    opens at a CLK edge with a 0 while D is 1 is written then too. The driver's share is its Liberty
+    internal energy at each D edge into the pin, at the ideal source's slew, and its leakage.
     """
+    if writes < edges["rise"]:
+        raise StudyError(f"{cell.where('pin', data)}: {writes} writes for {edges['rise']} D rises, "
+                         "a D rise must write at least once")
     pin = cell.capacitance(data)
     internal = {sense: driver.output_energy("X", "A", SOURCE_SLEW_NS, pin[sense])[sense] for sense in SENSES}
-    moves = [(bit(k - 1, pattern), bit(k, pattern)) for k in range(len(pattern))]
-    edges = {"rise": moves.count((0, 1)), "fall": moves.count((1, 0))}
 
-    pin_share = edges["rise"] * pin["rise"] * vdd * vdd
+    pin_share = writes * pin["rise"] * vdd * vdd
     driver_share = sum(edges[sense] * internal[sense] for sense in SENSES)
-    driver_share += driver.leakage_nw() * BIT_NS * len(pattern) * 1e-6
-    return {"pin": pin_share * 1e-12 / len(pattern), "driver": driver_share * 1e-12 / len(pattern)}
+    driver_share += driver.leakage_nw() * BIT_NS * bits * 1e-6
+    return {"pin": pin_share * 1e-12 / bits, "driver": driver_share * 1e-12 / bits}

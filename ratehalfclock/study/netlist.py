@@ -89,6 +89,15 @@ class Subcircuit:
     def inner_nets(self):
         return [net for net in self.nets if net not in self.ports]
 
+    def channel_neighbours(self, net):
+        """Nets that net reaches through the channel of one device, the supplies left out."""
+        found = []
+        for device in self.devices:
+            for one, other in ((device.drain, device.source), (device.source, device.drain)):
+                if one == net and other != net and other not in SUPPLIES and other not in found:
+                    found.append(other)
+        return found
+
 
 def number(text, where):
     found = NUMBER.match(text)

@@ -195,24 +195,30 @@ def flipflop_sections(results):
         f"The {COPIES} D drivers of the pattern run share one supply of their own. The D drive energy is "
         "what it gives over the same window, divided by the copies and the bits, so it holds the charge of "
         "the D pins as well as the drivers' own switching and leakage. The D pin of copy 0 must rise and "
-        "fall exactly as often as the pattern in the window. The hand figure counts the D pin's Liberty rise "
-        "capacitance times VDD^2 at each D rise of the pattern, because the supply gives the pin its charge "
-        "only while D rises, and adds the Liberty's internal energy of "
-        f"{DATA_BUFFER} at each D edge into the pin's rise or fall capacitance at the ideal source's "
-        f"{SOURCE_SLEW_NS * 1000:.0f} ps slew, and its leakage. The ratio must lie within {ENERGY_LIMIT:g} "
-        "either way.",
+        "fall exactly as often as the pattern in the window.",
+        "",
+        "The hand figure counts the D pin's Liberty rise capacitance times VDD^2 at each write, and adds "
+        f"the Liberty's internal energy of {DATA_BUFFER} at each D edge into the pin's rise or fall "
+        f"capacitance at the ideal source's {SOURCE_SLEW_NS * 1000:.0f} ps slew, and its leakage. A write is "
+        "a rise of a net that D reaches through a transistor's channel (a latch's storage node), counted on "
+        "copy 0, or a D rise where D reaches no such net. Only rises count, because the supply gives the pin "
+        "no charge while it falls. A latch that opens at a CLK edge while it holds 0 and D is 1 is written "
+        "then, so in rhc_detff_1, whose D feeds both latches, every D rise is followed by a second write at "
+        "the next CLK edge, and the D pin draws its charge twice. The master latch of rhc_dff_1 opens as D "
+        f"moves, so it is written once. The ratio must lie within {ENERGY_LIMIT:g} either way.",
         "",
     ]
     rows = []
     for (cell, corner), found in results.items():
         hand, capacitance = found["drive_hand"], found["data_capacitance"]
         rows.append([cell, corner, f"{found['data_edges']['rise']} / {found['data_edges']['fall']}",
-                     femto(found["drive_energy"]), f"{femto(capacitance['rise'])} / {femto(capacitance['fall'])}",
+                     str(sum(found["writes"].values())), femto(found["drive_energy"]),
+                     f"{femto(capacitance['rise'])} / {femto(capacitance['fall'])}",
                      femto(hand["pin"]), femto(hand["driver"]), femto(sum(hand.values())),
                      ratio(found["checks"]["drive_energy"])])
-    lines += table(["cell", "corner", f"D rises / falls in {WINDOW_BITS} bits", "D drive energy per bit (fJ)",
-                    "D pin rise / fall, Liberty (fF)", "D pin C V^2 (fJ)", f"{DATA_BUFFER} own energy (fJ)",
-                    "hand figure (fJ)", "ratio"], rows)
+    lines += table(["cell", "corner", f"D rises / falls in {WINDOW_BITS} bits", "writes",
+                    "D drive energy per bit (fJ)", "D pin rise / fall, Liberty (fF)", "C V^2 of the writes (fJ)",
+                    f"{DATA_BUFFER} own energy (fJ)", "hand figure (fJ)", "ratio"], rows)
 
     lines += [
         "",

@@ -22,8 +22,8 @@ PIN_FALL = 2.5e-15
 BUFFER_CURRENT = 1e-5
 
 # The pattern run: ramps of a known width (the 20-80 % time is 0.6 of it), clock-to-Q of each
-# CLK edge and Q sense, and constant supply currents but the drivers', which draw a triangle of
-# DRIVER_CHARGE at each D edge
+# CLK edge and Q sense, both latches' storage nodes, and constant supply currents but the
+# drivers', which draw a triangle of DRIVER_CHARGE at each rise of a storage node and each D fall
 CLOCK_RAMP = {"rise": 0.25 * NS, "fall": 0.2 * NS}
 DATA_RAMP = {"rise": 0.5 * NS, "fall": 0.2 * NS}
 Q_RAMP = 0.2 * NS
@@ -33,11 +33,13 @@ DRIVER_CHARGE = {"rise": 0.7e-12, "fall": 0.1e-12}
 
 # a D pulse between capturing edges 13 and 14, where the pattern holds D at 0
 GLITCH_NS = (146.0, 147.0)
+STORE_DELAY = 0.1 * NS
 
 HELD_COLUMNS = ["v(clk)", "v(d)", "v(q)", "i(vbuffer)", "i(vcells)", "i(vpin)", "v(xcell0.clkn)",
                 "v(xcell0.clkp)", "v(xcell0.store_hi)", "v(xcell0.out_hi)", "v(xcell0.store_lo)",
                 "v(xcell0.out_lo)", "v(xcell0.mux)", "v(clktree)", "v(xclock.mid)"]
-PATTERN_COLUMNS = ["v(clk)", "v(d)", "v(q)", "i(vbuffer)", "i(vcells)", "i(vdrivers)"]
+PATTERN_COLUMNS = ["v(clk)", "v(d)", "v(q)", "i(vbuffer)", "i(vcells)", "i(vdrivers)", "v(xcell0.store_hi)",
+                   "v(xcell0.store_lo)"]
 
 
 def bit(k):
@@ -109,19 +111,38 @@ def held_columns(level=1):
     return [(name, signals[name]) for name in HELD_COLUMNS]
 
 
+def latch(open_level, changes):
+    """Changes (time, level) of a storage node that follows D while CLK is at open_level."""
+    events = sorted([(t, "clock", 1 - k % 2) for k, t in enumerate(EDGES)]
+                    + [(t, "data", level) for t, level in changes])
+    clock, data, stored, found = 0, bit(-1), bit(-1), []
+    for at, kind, level in events:
+        clock, data = (level, data) if kind == "clock" else (clock, level)
+        if clock == open_level and data != stored:
+            stored = data
+            found.append((at + STORE_DELAY, stored))
+    return found
+
+
 def pattern_columns(glitch=False, drive=1.0):
     clock = ramps(0, [(t, 1 - k % 2, CLOCK_RAMP[sense(k)]) for k, t in enumerate(EDGES)])
     half = 5.0 * NS
-    changes = [(t - half, bit(k), DATA_RAMP["rise" if bit(k) else "fall"]) for k, t in enumerate(EDGES)]
+    changes = [(t - half, bit(k)) for k, t in enumerate(EDGES)]
     if glitch:
-        changes += [(GLITCH_NS[0] * NS, 1, DATA_RAMP["rise"]), (GLITCH_NS[1] * NS, 0, DATA_RAMP["fall"])]
-    data = ramps(bit(-1), changes)
+        changes += [(GLITCH_NS[0] * NS, 1), (GLITCH_NS[1] * NS, 0)]
+    data = ramps(bit(-1), [(at, level, DATA_RAMP["rise" if level else "fall"]) for at, level in changes])
+    stores = {"hi": latch(1, changes), "lo": latch(0, changes)}
     output = ramps(0, [(t + CLOCK_TO_Q[(sense(k), bit(k))] * NS, bit(k), Q_RAMP)
                        for k, t in enumerate(EDGES[:-1])])
-    moves = [(t - half, "rise" if bit(k) else "fall") for k, t in enumerate(EDGES) if bit(k) != bit(k - 1)]
-    drivers = pulses([at for at, _ in moves], lambda k: -2 * drive * DRIVER_CHARGE[moves[k][1]] / PULSE)
+
+    writes = [(at, "rise") for found in stores.values() for at, level in found if level]
+    falls = [(t - half, "fall") for k, t in enumerate(EDGES) if bit(k - 1) and not bit(k)]
+    draws = sorted(writes + falls)
+    drivers = pulses([at for at, _ in draws], lambda k: -2 * drive * DRIVER_CHARGE[draws[k][1]] / PULSE)
     signals = {"v(clk)": clock, "v(d)": data, "v(q)": output, "i(vbuffer)": constant(-BUFFER_CURRENT),
-               "i(vcells)": constant(-CELLS_CURRENT), "i(vdrivers)": drivers}
+               "i(vcells)": constant(-CELLS_CURRENT), "i(vdrivers)": drivers,
+               "v(xcell0.store_hi)": ramps(bit(-1), [(at, level, Q_RAMP) for at, level in stores["hi"]]),
+               "v(xcell0.store_lo)": ramps(bit(-1), [(at, level, Q_RAMP) for at, level in stores["lo"]])}
     return [(name, signals[name]) for name in PATTERN_COLUMNS]
 
 

@@ -261,8 +261,11 @@ taken from 16 copies on one rhc_buf_4, so that the buffer is shared as it is in 
 is checked against the sum of C V^2 over the switching nets. Total energy per bit is taken on the
 pattern 1111010110010000, with D of each copy driven by its own rhc_buf_1, and it includes the D
 drive energy: what the drivers' supply gives, which the report also shows apart. That figure is
-checked within 1.4 against the D pin's Liberty rise capacitance times VDD^2 at each D rise, plus
-rhc_buf_1's internal energy and leakage from the Liberty. The committed report,
+checked within 1.4 against the D pin's Liberty rise capacitance times VDD^2 at each write, plus
+rhc_buf_1's internal energy and leakage from the Liberty. A write is a rise of a node that D
+reaches through a transistor's channel. In rhc_detff_1 D feeds both latches, and the latch that
+opens at a CLK edge still holds the old bit, so each D rise writes twice: once into the open latch
+and once more at the next CLK edge. The committed report,
 reports/study.md, is build/study/study.md followed by build/proof/proof.md, both written by
 `.ci/run` on a clean clone of commit c7b81b4. The figures below are the same as in that run,
 whose total energy per bit still left the D drive energy out.
