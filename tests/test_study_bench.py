@@ -215,25 +215,21 @@ def test_pattern_run_energy_slews_and_clock_to_q():
                                                  ("fall", "rise"): 0.55e-9, ("fall", "fall"): 0.4e-9})
 
 
-def test_pattern_run_whose_q_misses_the_window_fails():
-    with pytest.raises(StudyError, match="misses the pattern"):
-        bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 0.5, WRITTEN)
-
-
-def test_pattern_run_without_the_drivers_current_fails():
-    with pytest.raises(StudyError, match=r"no column i\(vdrivers\)"):
-        bench.pattern_figures(CASES / "no_drivers.txt", DETFF, VDD, 1.0, WRITTEN)
-
-
-def test_pattern_run_whose_d_glitches_between_edges_fails():
+@pytest.mark.parametrize("name, clocking, window, message", [
+    ("pattern.txt", DETFF, 0.5, "misses the pattern"),
+    ("pattern.txt", DFF, 1.0, "capturing CLK edges"),
+    ("no_drivers.txt", DETFF, 1.0, r"no column i\(vdrivers\)"),
     # a pulse on D between two capturing edges, which the workload count does not see
-    with pytest.raises(StudyError, match="D of copy 0 rises 5 and falls 5 times in the window, the pattern needs 4"):
-        bench.pattern_figures(CASES / "pattern_glitch.txt", DETFF, VDD, 1.0, WRITTEN)
+    ("pattern_glitch.txt", DETFF, 1.0, "D of copy 0 rises 5 and falls 5 times in the window, the pattern needs 4"),
+])
+def test_broken_pattern_run_fails(name, clocking, window, message):
+    with pytest.raises(StudyError, match=message):
+        bench.pattern_figures(CASES / name, clocking, VDD, window, WRITTEN)
 
 
-def test_pattern_run_judged_as_a_single_edge_cell_fails():
-    with pytest.raises(StudyError, match="capturing CLK edges"):
-        bench.pattern_figures(CASES / "pattern.txt", DFF, VDD, 1.0, WRITTEN)
+def test_pattern_run_without_a_written_net_fails():
+    with pytest.raises(StudyError, match=r"no column v\(xcell0.mux\)"):
+        bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0, {("rhc_detff_1", "mux"): "v(xcell0.mux)"})
 
 
 def test_slews_need_both_senses_in_the_window():

@@ -265,10 +265,10 @@ checked within 1.4 against the D pin's Liberty rise capacitance times VDD^2 at e
 rhc_buf_1's internal energy and leakage from the Liberty. A write is a rise of a node that D
 reaches through a transistor's channel. In rhc_detff_1 D feeds both latches, and the latch that
 opens at a CLK edge still holds the old bit, so each D rise writes twice: once into the open latch
-and once more at the next CLK edge. The committed report,
-reports/study.md, is build/study/study.md followed by build/proof/proof.md, both written by
-`.ci/run` on a clean clone of commit c7b81b4. The figures below are the same as in that run,
-whose total energy per bit still left the D drive energy out.
+and once more at the next CLK edge. The committed report, reports/study.md, is
+build/study/study.md followed by build/proof/proof.md, both written by `.ci/run` on a clean clone
+of commit c7b81b4. The figures below are the same as in that run, whose total energy per bit still
+left the D drive energy out.
 
 | corner | cell | clock energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
 |---|---|---|---|---|---|---|
