@@ -1,4 +1,5 @@
 import importlib.util
+from dataclasses import replace
 
 import pytest
 
@@ -15,6 +16,7 @@ DFF = Clocking(("rise",))
 PROBES = {("rhc_detff_1", "CLK"): "v(clk)", ("rhc_detff_1", "D"): "v(d)",
           ("rhc_detff_1", "clkn"): "v(xcell0.clkn)", ("rhc_detff_1", "mux"): "v(xcell0.mux)",
           ("rhc_buf_4", "X"): "v(clktree)", ("rhc_buf_4", "mid"): "v(xclock.mid)"}
+WRITTEN = {("rhc_detff_1", "store_hi"): "v(xcell0.store_hi)", ("rhc_detff_1", "store_lo"): "v(xcell0.store_lo)"}
 
 
 def generator():
@@ -54,6 +56,8 @@ def test_window_is_one_pattern_after_two_bits():
     assert bench.window_ns() == (28.0, 188.0)
     assert bench.stop_ns() == 192.0
     assert bench.expected_rises(DETFF) == bench.expected_rises(DFF) == 4
+    assert bench.expected_data_edges() == {"rise": 4, "fall": 4}
+    assert bench.expected_data_edges("10") == {"rise": 8, "fall": 8}
 
 
 def test_data_source_changes_in_the_middle_of_each_bit():
@@ -93,6 +97,11 @@ def test_pattern_bench_drives_each_d_through_its_own_buffer(circuit):
     assert ".temp 100" in lines and ".param vdd=3" in lines
 
 
+def test_only_the_pattern_run_writes_the_drivers_current(circuit):
+    assert bench.DRIVER_CURRENT in circuit.job("tt_025C_3v30", "pattern").points[0].commands[-1].split()
+    assert bench.DRIVER_CURRENT not in circuit.job("tt_025C_3v30", "held_1").points[0].commands[-1].split()
+
+
 def test_job_writes_every_probe(circuit):
     job = circuit.job("tt_025C_3v30", "held_0")
     assert job.key == "rhc_detff_1_tt_025C_3v30_held_0"
@@ -105,6 +114,19 @@ def test_job_writes_every_probe(circuit):
 def test_unknown_case_fails(circuit):
     with pytest.raises(StudyError, match="unknown case"):
         circuit.body("tt_025C_3v30", "held_2")
+
+
+def test_d_writes_both_latches_through_their_transmission_gates(circuit):
+    assert circuit.written() == WRITTEN
+
+
+def test_d_that_reaches_no_node_through_a_channel_writes_its_own_net(circuit):
+    # the transmission gates' channels moved to ground, so D is left on nothing but its port
+    sub = circuit.subcircuits["rhc_detff_1"]
+    grounded = [replace(device, drain="VGND", source="VGND") if "D" in (device.drain, device.source) else device
+                for device in sub.devices]
+    subcircuits = dict(circuit.subcircuits, rhc_detff_1=replace(sub, devices=grounded))
+    assert Circuit(circuit.info, circuit.netlists, subcircuits).written() == {("rhc_detff_1", "D"): "v(d)"}
 
 
 def test_cell_with_a_port_the_bench_does_not_drive_fails(circuit, tmp_path):
@@ -178,8 +200,12 @@ def test_larger_pin_capacitance_of_the_two_levels_in_either_order(first, second)
 
 
 def test_pattern_run_energy_slews_and_clock_to_q():
-    found = bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0)
+    found = bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0, WRITTEN)
     assert bench.per_bit(found["energy_cells"]) == pytest.approx(3.3 * 30e-6 * 160e-9 / 256)
+    # the drivers draw 0.7 pC at each of 8 writes and 0.1 pC at each of 4 D falls
+    assert bench.per_bit(found["energy_drivers"]) == pytest.approx(3.3 * (8 * 0.7e-12 + 4 * 0.1e-12) / 256)
+    assert found["data_edges"] == {"rise": 4, "fall": 4}
+    assert found["writes"] == {("rhc_detff_1", "store_hi"): 4, ("rhc_detff_1", "store_lo"): 4}
     assert found["q_rises"] == 4
     # 16 copies, 4 rises of 21 fF each at 3.3 V
     assert bench.per_bit(bench.load_energy(4, VDD)) == pytest.approx(16 * 4 * 21e-15 * 3.3 ** 2 / 256)
@@ -189,14 +215,21 @@ def test_pattern_run_energy_slews_and_clock_to_q():
                                                  ("fall", "rise"): 0.55e-9, ("fall", "fall"): 0.4e-9})
 
 
-def test_pattern_run_whose_q_misses_the_window_fails():
-    with pytest.raises(StudyError, match="misses the pattern"):
-        bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 0.5)
+@pytest.mark.parametrize("name, clocking, window, message", [
+    ("pattern.txt", DETFF, 0.5, "misses the pattern"),
+    ("pattern.txt", DFF, 1.0, "capturing CLK edges"),
+    ("no_drivers.txt", DETFF, 1.0, r"no column i\(vdrivers\)"),
+    # a pulse on D between two capturing edges, which the workload count does not see
+    ("pattern_glitch.txt", DETFF, 1.0, "D of copy 0 rises 5 and falls 5 times in the window, the pattern needs 4"),
+])
+def test_broken_pattern_run_fails(name, clocking, window, message):
+    with pytest.raises(StudyError, match=message):
+        bench.pattern_figures(CASES / name, clocking, VDD, window, WRITTEN)
 
 
-def test_pattern_run_judged_as_a_single_edge_cell_fails():
-    with pytest.raises(StudyError, match="capturing CLK edges"):
-        bench.pattern_figures(CASES / "pattern.txt", DFF, VDD, 1.0)
+def test_pattern_run_without_a_written_net_fails():
+    with pytest.raises(StudyError, match=r"no column v\(xcell0.mux\)"):
+        bench.pattern_figures(CASES / "pattern.txt", DETFF, VDD, 1.0, {("rhc_detff_1", "mux"): "v(xcell0.mux)"})
 
 
 def test_slews_need_both_senses_in_the_window():

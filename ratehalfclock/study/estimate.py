@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ratehalfclock.char.bench import SLEW_HIGH, SLEW_LOW
 from ratehalfclock.study import StudyError
 from ratehalfclock.study.bench import BIT_NS, CLOCK_BUFFER, COPIES, SOURCE_RAMP_NS, bit
+from ratehalfclock.study.lookup import SENSES
 from ratehalfclock.study.workload import LOAD_FF, PATTERN
 
 # A simulated figure must lie within these factors of its second figure, either way. The energy
@@ -95,3 +96,24 @@ def liberty_bit_energy(cell, buffer, pins, clocking, clock_slew, data_slew, vdd,
     # leakage, nW over ns
     total += cell.leakage_nw() * BIT_NS * len(pattern) * 1e-6
     return total * 1e-12 / len(pattern)
+
+
+def hand_drive_energy(cell, driver, data, vdd, edges, writes, bits):
+    """D drive energy per bit of one copy, in J, as the D pin's share and the driver's, from the D
+    rises and falls in edges and the number of writes over bits.
+
+    The driver's supply gives the pin its charge only while a node rises, so the pin's share is its
+    Liberty rise capacitance times VDD^2 at each write, a rise of a node that D writes. A latch that
+    opens at a CLK edge with a 0 while D is 1 is written then too. The driver's share is its Liberty
+    internal energy at each D edge into the pin, at the ideal source's slew, and its leakage.
+    """
+    if writes < edges["rise"]:
+        raise StudyError(f"{cell.where('pin', data)}: {writes} writes for {edges['rise']} D rises, "
+                         "a D rise must write at least once")
+    pin = cell.capacitance(data)
+    internal = {sense: driver.output_energy("X", "A", SOURCE_SLEW_NS, pin[sense])[sense] for sense in SENSES}
+
+    pin_share = writes * pin["rise"] * vdd * vdd
+    driver_share = sum(edges[sense] * internal[sense] for sense in SENSES)
+    driver_share += driver.leakage_nw() * BIT_NS * bits * 1e-6
+    return {"pin": pin_share * 1e-12 / bits, "driver": driver_share * 1e-12 / bits}
