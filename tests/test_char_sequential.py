@@ -100,15 +100,26 @@ def test_larger_capacitance_of_nothing_fails():
 
 
 # benches and plans
-def test_plan_has_one_job_for_each_table():
+def test_plan_searches_setup_and_hold_of_each_edge_and_sense_in_one_job():
     found = plan(DETFF, TT, SCHEMATIC)
     tables = [job.table for job in found.jobs]
-    assert tables[:8] == [f"{test}_{edge}_{sense}" for test in ("setup", "hold") for edge in EDGES
-                          for sense in EDGES]
-    assert tables[8:] == ["CLK_rise_Q_rise", "CLK_rise_Q_fall", "CLK_fall_Q_rise", "CLK_fall_Q_fall",
+    assert tables[:4] == [f"constraints_{edge}_{sense}" for edge in EDGES for sense in EDGES]
+    assert tables[4:] == ["CLK_rise_Q_rise", "CLK_rise_Q_fall", "CLK_fall_Q_rise", "CLK_fall_Q_fall",
                           "pins", "leakage"]
-    assert all(job.steer for job in found.jobs[:8]) and not any(job.steer for job in found.jobs[8:])
-    assert [len(job.points) for job in found.jobs[8:]] == [25, 25, 25, 25, 8, 8]
+    assert all(job.steer for job in found.jobs[:4]) and not any(job.steer for job in found.jobs[4:])
+    assert [len(job.points) for job in found.jobs[4:]] == [25, 25, 25, 25, 8, 8]
+    assert all(job.after == () for job in found.jobs)
+
+
+def test_tables_at_a_later_corner_come_after_the_lead_corner():
+    board = sequential.Board([TT, "ss_100C_3v00"])
+    found = plan(DETFF, "ss_100C_3v00", SCHEMATIC, board)
+    assert [job.after for job in found.jobs[:2]] == [("rhc_detff_1_tt_025C_3v30_constraints_rise_rise",),
+                                                     ("rhc_detff_1_tt_025C_3v30_constraints_rise_fall",)]
+    assert all(job.after == () for job in found.jobs[4:])
+    with pytest.raises(CharError, match="the lead corner's table is not found yet"):
+        board.lead_of("rhc_detff_1", "ss_100C_3v00", "constraints_rise_rise")
+    assert board.lead_of("rhc_detff_1", TT, "constraints_rise_rise") is None
 
 
 def test_leakage_states_name_data_clock_and_stored_value():

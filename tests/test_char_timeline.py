@@ -6,7 +6,7 @@ from ratehalfclock import ROOT
 from ratehalfclock.char.bench import WORKLOAD_LOAD
 from ratehalfclock.char.clocked import FIGURES, SLOWEST_DATA
 from ratehalfclock.char.gatebench import PROBE_LOAD
-from ratehalfclock.liberty import parse, table_values
+from ratehalfclock.liberty_reader import parse, table_values
 
 LOADS = {"rhc_detcg_1": PROBE_LOAD}
 SLACK = 0.2

@@ -292,5 +292,5 @@ def test_drive_check_catches_a_factor_of_two(library):
     ((("fall_capacitance : 0.01;", "fall_capacitance : 0.0099;"),), "outside the index"),
 ])
 def test_garbled_drive_inputs_fail(tmp_path, edits, message):
-    with pytest.raises(StudyError, match=message):
-        drive(lookup.read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT))
+    with pytest.raises((StudyError, LibertyError), match=message):
+        drive(read_library(copy(tmp_path, "rhc__tt_025C_3v30.lib", *edits), TT))
