@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Optional
 
-from ratehalfclock import ROOT
+from ratehalfclock import ROOT, usable_cores
 
 RUN_ROOT = ROOT / "build" / "char" / "run"
 DECK = "deck.sp"
@@ -467,4 +467,4 @@ def run_all(jobs, workers=None, run_root=RUN_ROOT, ngspice="ngspice", finished=N
     yet started. finished(Finished) is called as each job ends. Returns {job.key: result}."""
     if not jobs:
         return {}
-    return Pool(jobs, workers or os.cpu_count() or 1, run_root, ngspice, finished).run()
+    return Pool(jobs, workers or usable_cores(), run_root, ngspice, finished).run()

@@ -3,7 +3,9 @@ import json
 import pytest
 
 from ratehalfclock import ROOT, spice
-from ratehalfclock.char import Plan, assemble, bench, logic, plan, tables, write
+import ratehalfclock.char as char_package
+from ratehalfclock.char import Plan, assemble, bench, characterise, logic, plan, tables, write
+from ratehalfclock.char import __main__ as char_main
 from ratehalfclock.char.bench import Bench, BenchError, grid, window
 from ratehalfclock.char.tables import CharError
 from ratehalfclock.library import CellInfo
@@ -312,3 +314,41 @@ def test_plan_counts_its_runs():
     assert isinstance(found, Plan)
     assert [job.table for job in found.jobs] == ["A_Y_rise", "A_Y_fall", "pins", "leakage"]
     assert found.runs == 54
+
+
+# the characteriser's run
+TIES = [CellInfo(name, "tie", (), {pin: function}) for name, pin, function in
+        (("rhc_tiehi_1", "HI", "1"), ("rhc_tielo_1", "LO", "0"))]
+
+
+def test_missing_netlist_fails_before_anything_runs(tmp_path):
+    with pytest.raises(CharError, match=r"case_inv_1: no extracted netlist .*absent\.spice \(make extract writes it\)"):
+        characterise([INVERTER], [TT], workers=1, run_root=tmp_path / "run", out_root=tmp_path,
+                     netlists={"case_inv_1": tmp_path / "absent.spice"})
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("corners, message", [(["nokit"], "unknown corners"), ([], "no corner")])
+def test_unknown_or_no_corner_fails(tmp_path, corners, message):
+    with pytest.raises(CharError, match=message):
+        characterise([INVERTER], corners, workers=1, run_root=tmp_path / "run", out_root=tmp_path,
+                     netlists={"case_inv_1": CASES / "case_inv_1.spice"})
+
+
+def test_char_command_names_the_missing_netlist_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(char_package, "EXTRACTED", tmp_path)
+    assert char_main.main(["--cells", "rhc_inv_1", "--corners", TT, "-j", "1"]) == 1
+    error = capsys.readouterr().err.strip()
+    assert error.count("\n") == 0 and "rhc_inv_1: no extracted netlist" in error and "make extract" in error
+
+
+def test_each_cell_and_corner_is_reported_as_it_ends(tmp_path):
+    lines = []
+    counts = characterise(TIES, [TT], workers=2, run_root=tmp_path / "run", out_root=tmp_path,
+                          netlists={info.name: ROOT / "cells" / f"{info.name}.spice" for info in TIES},
+                          report=lines.append)
+    assert counts == {("rhc_tiehi_1", TT): 1, ("rhc_tielo_1", TT): 1}
+    assert sorted(line.split()[0] for line in lines[:2]) == ["rhc_tiehi_1", "rhc_tielo_1"]
+    assert all(line.split()[1:4] == [TT, "1", "runs"] and line.endswith("s in ngspice") for line in lines[:2])
+    assert lines[2].split()[:3] == ["total", "2", "runs,"] and lines[2].endswith("2 ngspice sessions")
+    assert sorted(path.name for path in (tmp_path / TT).iterdir()) == ["rhc_tiehi_1.json", "rhc_tielo_1.json"]

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from ratehalfclock import ROOT
+from ratehalfclock import ROOT, usable_cores
 
 BLOCK = ROOT / "build" / "block"
 CONFIG = ROOT / "ratehalfclock" / "block" / "config.mk"
@@ -68,7 +68,7 @@ def run_flow(target, jobs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("target", nargs="?", default="finish")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("-j", "--jobs", type=int, default=usable_cores())
     args = parser.parse_args(argv)
     # the flow's own time stamps do not see platform changes, so it starts afresh
     for folder in ("results", "logs", "objects", "reports"):

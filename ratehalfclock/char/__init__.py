@@ -1,11 +1,10 @@
 """Characterisation of combinational, tie and clocked cells into build/char/CORNER/NAME.json."""
 
 import json
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from ratehalfclock import ROOT, spice
+from ratehalfclock import ROOT, shown, spice, usable_cores
 from ratehalfclock.char import gate, logic, sequential, tables
 from ratehalfclock.char.bench import NOMINAL_LOAD, NOMINAL_SLEW, Bench, grid
 from ratehalfclock.library import CORNERS
@@ -14,14 +13,6 @@ CHAR_ROOT = ROOT / "build" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
 KINDS = ("combinational", "tie", "flipflop")
 NO_LOGIC = ("tap", "fill")
-
-
-def display(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 @dataclass
@@ -108,7 +99,7 @@ def assemble(plan, results):
     setting = CORNERS[plan.corner]
     record = {
         "cell": info.name, "corner": plan.corner, "process": setting["process"],
-        "vdd": setting["vdd"], "temp": setting["temp"], "netlist": display(bench.netlist),
+        "vdd": setting["vdd"], "temp": setting["temp"], "netlist": shown(bench.netlist),
         "runs": plan.runs,
     }
     if info.kind == "flipflop":
@@ -210,7 +201,7 @@ def characterise(cells, corners, workers=None, run_root=spice.RUN_ROOT, out_root
     for info in cells:
         netlist = Path(netlists.get(info.name, EXTRACTED / f"{info.name}.spice"))
         if not netlist.is_file():
-            raise tables.CharError(f"{info.name}: no extracted netlist {display(netlist)} (make extract writes it)")
+            raise tables.CharError(f"{info.name}: no extracted netlist {shown(netlist)} (make extract writes it)")
         for corner in corners:
             stale = Path(out_root) / corner / f"{info.name}.json"
             stale.unlink(missing_ok=True)
@@ -234,7 +225,7 @@ def characterise(cells, corners, workers=None, run_root=spice.RUN_ROOT, out_root
 
     # Searches first and the heaviest of them first, so that the pool ends with short jobs
     jobs = sorted((job for item in plans for job in item.jobs), key=lambda job: (job.steer is None, -job.weight))
-    pool = spice.Pool(jobs, workers or os.cpu_count(), run_root, "ngspice", finished)
+    pool = spice.Pool(jobs, workers or usable_cores(), run_root, "ngspice", finished)
     pool.run()
     report(f"{'total':31} {sum(counts.values()):5} runs, {pool.sessions} ngspice sessions")
     return counts

@@ -1,11 +1,10 @@
 """python -m ratehalfclock.char [--cells ...] [--corners ...] [-j N]"""
 
 import argparse
-import os
 import sys
 import time
 
-from ratehalfclock import spice
+from ratehalfclock import spice, usable_cores
 from ratehalfclock.char import KINDS, NO_LOGIC, bench, characterise, logic, tables
 from ratehalfclock.library import CORNERS, LIBRARY, drawn
 
@@ -16,7 +15,7 @@ def main(argv=None):
         description="Characterises every cell with an extracted netlist into build/char/CORNER/NAME.json.")
     parser.add_argument("--cells", nargs="+", help="cells (default: every cell with an extracted netlist)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners (default: all)")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice workers")
+    parser.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="ngspice workers")
     args = parser.parse_args(argv)
 
     unknown = [name for name in args.cells or [] if name not in LIBRARY]

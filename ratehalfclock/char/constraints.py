@@ -2,14 +2,13 @@
 points of every table: python -m ratehalfclock.char.constraints."""
 
 import argparse
-import os
 import sys
 import time
 from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
 
-from ratehalfclock import ROOT, library, shown, spice
+from ratehalfclock import ROOT, library, shown, spice, usable_cores
 from ratehalfclock.char.bench import BenchError
 from ratehalfclock.char.clocked import KEEP, ClockedBench, Probe, captured_value
 from ratehalfclock.char.gatebench import GateBench, GateProbe
@@ -294,7 +293,7 @@ def check(cells, corners, liberty_folder=LIB, netlists=None, groups=GROUPS, work
                 jobs += state_jobs.values()
             plans.append((name, corner, entries, state_jobs, bench.vdd))
     jobs = long_jobs + jobs
-    results = spice.run_all(jobs, workers=workers or os.cpu_count(), run_root=run_root) if jobs else {}
+    results = spice.run_all(jobs, workers=workers or usable_cores(), run_root=run_root) if jobs else {}
 
     counts = {}
     for name, corner, entries, state_jobs, vdd in plans:
@@ -346,7 +345,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(library.CORNERS))
     parser.add_argument("--liberty", type=Path, default=LIB, help="folder of the Liberty files")
     parser.add_argument("--netlist", type=Path, help="netlist of the one cell given (default: its extraction)")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice workers")
+    parser.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="ngspice workers")
     args = parser.parse_args(argv)
 
     cells = args.cells or flipflops()

@@ -9,7 +9,7 @@ from ratehalfclock.char.bench import NOMINAL_SLEW, SETTLED
 from ratehalfclock.char.clocked import KEEP, TESTS, captured_value
 from ratehalfclock.char.gatebench import PROBE_LOAD, GateBench, GateProbe
 from ratehalfclock.char.sequential import (CONSTRAINT_SLEWS, PIN_SLEW, TIMING_TYPES, References, Seed, clocked_arcs,
-                                           constraint_table, edge_jobs, leakage_states, search_table, state_seed,
+                                           edge_jobs, leakage_states, pair_table, search_table, state_seed,
                                            when_state, worst_capacitance)
 from ratehalfclock.library import CORNERS, EDGES
 
@@ -64,10 +64,6 @@ def plan_jobs(info, corner, netlist, board):
         leakage.append(bench.static(f"s{number}", when_state(bench, data, clock, stored), clock, data, stored))
     jobs.append(job("leakage", leakage))
     return bench, jobs
-
-
-def pair_table(edge, sense):
-    return f"constraints_{edge}_{sense}"
 
 
 def constraint_steer(bench, edge, sense, slews, references, board):
@@ -228,5 +224,6 @@ def assemble(plan, results, record):
         if abs(values["prep"] - vdd * stored) > tables.TIE_MARGIN * vdd:
             raise tables.CharError(f"{leakage.where(item.name)}: {bench.output} is at {values['prep']:.4g} V "
                                    "at the return edge: the prep edge did not set it")
-    record["leakage"] = leakage_states(plan, results)
+    states = [(item.about, item.name, item.context["stored"]) for item in leakage.points]
+    record["leakage"] = leakage_states(plan, results, states, "leakage", ".v", "isupply")
     return record

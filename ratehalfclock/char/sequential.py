@@ -53,10 +53,6 @@ def edge_table(edge, sense, clock="CLK", output="Q"):
     return f"{clock}_{edge}_{output}_{sense}"
 
 
-def constraint_table(test, edge, sense):
-    return f"{test}_{edge}_{sense}"
-
-
 def plan_jobs(info, corner, netlist, board):
     """The bench and jobs of a flip-flop at one corner; board carries tables between corners."""
     setting = CORNERS[corner]
@@ -69,13 +65,12 @@ def plan_jobs(info, corner, netlist, board):
 
     jobs = []
     references = References(bench)
-    for test in TESTS:
-        for edge in storage.edges:
-            for sense in EDGES:
-                table = constraint_table(test, edge, sense)
-                jobs.append(replace(job(table, [], constraint_steer(bench, test, edge, sense, CONSTRAINT_SLEWS,
-                                                                  references, board)),
-                                    after=board.after(info.name, corner, table)))
+    for edge in storage.edges:
+        for sense in EDGES:
+            table = pair_table(edge, sense)
+            jobs.append(replace(job(table, [], constraint_steer(bench, edge, sense, CONSTRAINT_SLEWS, references,
+                                                              board)),
+                                weight=len(TESTS), after=board.after(info.name, corner, table)))
 
     jobs += edge_jobs(info, bench, job)
 
@@ -89,11 +84,6 @@ def plan_jobs(info, corner, netlist, board):
             about = f"{bench.data} {edge} with {bench.clock}={level}, slew {PIN_SLEW} ns"
             pins.append(bench.data_edge_held(f"data_{edge}_{level}", about, edge, level, PIN_SLEW))
     jobs.append(job("pins", pins))
-
-    leakage = []
-    for number, (data, clock, stored) in enumerate(itertools.product((0, 1), repeat=3)):
-        leakage.append(bench.static(f"s{number}", when_state(bench, data, clock, stored), clock, data, stored))
-    jobs.append(job("leakage", leakage))
     return bench, jobs
 
 
@@ -120,19 +110,36 @@ def when_state(bench, data, clock, stored):
     return " & ".join(pin if level else f"!{pin}" for pin, level in words)
 
 
-def constraint_steer(bench, test, edge, sense, slews, references, board):
-    """The search of one constraint table, run point by point in one ngspice session, from the
-    same table at the lead corner where this is not the lead corner."""
-    captured = captured_value(test, sense)
-    table = constraint_table(test, edge, sense)
+def pair_table(edge, sense):
+    return f"constraints_{edge}_{sense}"
+
+
+def constraint_steer(bench, edge, sense, slews, references, board):
+    """The setup and hold tables of one CLK edge and D sense, point by point in one session, each
+    from the same table at the lead corner where this is not the lead corner.
+
+    At the lead corner the hold table's first point starts from minus the setup there plus
+    WINDOW: with D moving the same way, the least setup and the least hold of one edge span a
+    short window (35 to 143 ps at the fastest slews in the flip-flops of 4ee22c9)."""
+    table = pair_table(edge, sense)
 
     def steer(session):
         lead = board.lead_of(bench.cell, bench.corner, table)
-        found = search_table(session, bench, slews, FIRST_BRACKET[test], "D",
-                             lambda clock_slew, data_slew: Probe(test, edge, captured, clock_slew, data_slew),
-                             references, lead=lead)
-        board.post(bench.cell, bench.corner, table, found)
-        return found[0]
+        found, delays = {}, {}
+        for test in TESTS:
+            captured = captured_value(test, sense)
+            seed = None
+            if lead is None and test != TESTS[0]:
+                setup = found[TESTS[0]][(0, 0)]["value"]
+                seed = Seed(found[TESTS[0]], None, (WINDOW - setup, WINDOW_WIDTH))
+            mine = None if lead is None else (lead[0][test], lead[1][test])
+            found[test], delays[test] = search_table(
+                session, bench, slews, FIRST_BRACKET[test], "D",
+                lambda clock_slew, data_slew, test=test, captured=captured: Probe(test, edge, captured, clock_slew,
+                                                                                  data_slew),
+                references, seed=seed, tag=test[0], lead=mine)
+        board.post(bench.cell, bench.corner, table, (found, delays))
+        return found
 
     return steer
 
@@ -296,8 +303,9 @@ def search_grid(slews, first, sign, delays, probe_at, where, seed=None):
 @dataclass(frozen=True)
 class Seed:
     """A table found before that a search starts from: its points, the factor by which a step
-    between two of its points maps onto this table, the (guess, width) of the first point (None: no
-    guess for it), and the share of each step that a guess's width spans either side."""
+    between two of its points maps onto this table (None: it guesses the first point alone), the
+    (guess, width) of the first point (None: no guess for it), and the share of each step that a
+    guess's width spans either side."""
     found: dict
     step: float
     start: tuple = None
@@ -310,6 +318,8 @@ def seed_guess(seed, values, point, previous, delays):
     reference delay's move either side, because the two tables' span moves with the CLK slew."""
     if previous is None:
         return seed.start
+    if seed.step is None:
+        return None
     moved = seed.step * (seed.found[point]["value"] - seed.found[previous]["value"])
     width = GUESS_WIDTH + seed.spread * abs(moved)
     if seed.step < 0 and point[1] != previous[1]:
@@ -366,12 +376,17 @@ class Board:
 # branch that EN takes, 15 to 31 ps at tt in the gate of 4ee22c9.
 SEED_WIDTH = 0.02
 
+# The span of the least setup and hold of one edge and D sense at the fastest slews, and the width
+# either side of it where the hold's search starts
+WINDOW = 0.09
+WINDOW_WIDTH = 0.06
+
 # The first point of a table seeded from the lead corner: the tables of 4ee22c9 at ss lie within
 # 31 ps of those at tt scaled by their delay ratio. A later point's bracket spans CORNER_SPREAD of
 # the lead's step either side.
 CORNER_WIDTH = 0.02
 CORNER_SHARE = 0.2
-CORNER_SPREAD = 0.2
+CORNER_SPREAD = 0.12
 
 
 def runs(job):
@@ -438,8 +453,7 @@ def assemble(plan, results, record):
                      "timing_type": TIMING_TYPES[(test, edge)],
                      "index_data_slew": list(CONSTRAINT_SLEWS), "index_clock_slew": list(CONSTRAINT_SLEWS)}
             for sense in EDGES:
-                job = plan.job(constraint_table(test, edge, sense))
-                found = results[job.key]
+                found = results[plan.job(pair_table(edge, sense)).key][test]
                 size = len(CONSTRAINT_SLEWS)
                 entry[f"{sense}_constraint"] = [[tables.tidy(found[(row, column)]["value"])
                                                  for column in range(size)] for row in range(size)]
@@ -447,8 +461,23 @@ def assemble(plan, results, record):
                                            for row in range(size)]
             record["constraints"].append(entry)
 
-    record["leakage"] = leakage_states(plan, results)
+    record["leakage"] = leakage_states(plan, results, pin_states(plan))
     return record
+
+
+def pin_states(plan):
+    """The static state at the end of each pin run, [(when, point name, stored)], in the order of
+    the leakage states: a CLK edge with D held leaves the stored bit equal to D, and a D edge with
+    CLK held leaves it at the old D."""
+    bench = plan.bench
+    states = []
+    for data, clock, stored in itertools.product((0, 1), repeat=3):
+        if stored == data:
+            name = f"clock_{'rise' if clock else 'fall'}_{data}"
+        else:
+            name = f"data_{'rise' if data else 'fall'}_{clock}"
+        states.append((when_state(bench, data, clock, stored), name, stored))
+    return states
 
 
 def clocked_arcs(plan, results, check=None):
@@ -484,24 +513,26 @@ def clocked_arcs(plan, results, check=None):
     return arcs
 
 
-def leakage_states(plan, results):
-    """Leakage of each static state; the output must sit at the stored value, the current steady."""
+def leakage_states(plan, results, states, job_name="pins", level=".v1", late="isupply1"):
+    """Leakage of each static state, states being [(when, point name, stored)] in the named job:
+    the output must sit at the stored value and the supply current be steady over the last ns.
+    The output's name and level, and late, name the output level and the supply current at the
+    end of the run."""
     bench = plan.bench
     vdd = bench.vdd
-    job = plan.job("leakage")
-    states = []
-    for point in job.points:
-        found = results[job.key][point.name]
-        where = job.where(point.name)
-        stored = point.context["stored"]
-        level = found[f"{bench.output}.v"]
-        if abs(level - vdd * stored) > tables.TIE_MARGIN * vdd:
-            raise tables.CharError(f"{where}: {bench.output} sits at {level:.4g} V, not at the stored "
+    job = plan.job(job_name)
+    found = []
+    for when, name, stored in states:
+        values = results[job.key][name]
+        where = job.where(name)
+        output = values[bench.output + level]
+        if abs(output - vdd * stored) > tables.TIE_MARGIN * vdd:
+            raise tables.CharError(f"{where}: {bench.output} sits at {output:.4g} V, not at the stored "
                                    f"{'high' if stored else 'low'}")
-        early, late = -found["isupply_early"], -found["isupply"]
-        if abs(late - early) > LEAK_STEADY * abs(late) + LEAK_FLOOR_A:
+        early, current = -values["isupply_early"], -values[late]
+        if abs(current - early) > LEAK_STEADY * abs(current) + LEAK_FLOOR_A:
             raise tables.CharError(f"{where}: the supply current still moves from {early:.4g} A to "
-                                   f"{late:.4g} A over the last ns")
-        power = tables.leakage(where, found, vdd)
-        states.append({"when": point.about, "power": tables.tidy(power)})
-    return states
+                                   f"{current:.4g} A over the last ns")
+        power = tables.leakage(where, {"isupply": -current}, vdd)
+        found.append({"when": when, "power": tables.tidy(power)})
+    return found

@@ -63,22 +63,52 @@ Delays are taken at 50 % of VDD and slews from 20 % to 80 %, with a straight inp
 loads of 1 to 100 fF times the drive, so the 21 fF workload load lies inside every table. Pin
 capacitance is the charge into the pin over the swing. Internal energy is the energy drawn from
 VPWR over an output edge, less leakage and less the load's C V^2 on the rising edge. Leakage is
-given for each input state. Each worker keeps one ngspice process per cell, corner and table and
-loops over the points with `alterparam` and `reset`, with one thread per ngspice.
+given for each input state. A flip-flop's eight states (D, CLK and the stored bit) are read at the
+end of its pin runs, each of which leaves the cell settled in one of them for over 5 ns.
 
 A flip-flop gets clock-to-Q tables for each CLK edge over CLK slew and Q load, and 3 x 3 setup
-and hold tables for each CLK edge and D sense over D slew and CLK slew (0.03, 0.3 and 1 ns). Setup
-and hold are found by bisection on a 10 % push-out of clock-to-Q, to 0.5 ps or at most 16 probes,
-and a probe passes only if Q also keeps the captured value until the next CLK edge. Its CLK pin
-carries the energy of each CLK edge with D held at 0 and at 1. These searches drive one ngspice
-process per table step by step through a pipe.
+and hold tables for each CLK edge and D sense over D slew and CLK slew (0.03, 0.3 and 1 ns). Its
+CLK pin carries the energy of each CLK edge with D held at 0 and at 1. A setup or hold probe is
+one transient. It passes when clock-to-Q is pushed out by no more than 10 % against a settled run
+of the same CLK edge and slew, and Q keeps the captured value until the next CLK edge. Each table
+point is found to 0.5 ps.
 
-The char stage of `.ci/run` on a clean clone of commit ed0dda5 ran 7786 simulations (54 per
-inverter or buffer and corner, 1 per tie cell and corner, 1076 for rhc_detff_1, 546 for rhc_dff_1
-and 2053 for rhc_detcg_1 at each corner) in 659 s with 8 workers. The Liberty files are `lib/rhc__tt_025C_3v30.lib` and
-`lib/rhc__ss_100C_3v00.lib`, and the specify delays of the Verilog models in `cells/` are taken
-from the typical one (middle slew, the load nearest 21 fF). CI rebuilds all of these, and sign-off
-holds the committed copies equal to the rebuilt ones.
+### How the searches run
+
+ngspice loads the sky130 models in 5 to 10 s, so we load them once per circuit and worker. A pool
+of workers (`-j`, default the cores of the machine) shares out the jobs, and each worker keeps one
+ngspice in pipe mode on one cell and corner for as long as jobs of that circuit are left. Every
+point sets its stimulus with `alterparam` and `reset`. Each worker has its own run folder
+(`build/char/run/workerN`), and every ngspice runs one thread.
+
+A search starts each point from a guess and brackets it, then narrows the bracket with secant
+and inverse quadratic steps on the probe's score, bisecting wherever a step would leave the
+bracket or two steps fail to halve the least score. The score is 1/L - 1/p for a push-out p
+against the limit L, which is nearly straight in the offset, or the excursion from the held level
+for a gate probe where GCLK must hold. The guesses come from the points found before:
+
+| point | guess |
+|---|---|
+| first point of a table (both slews fastest) | none: the table's whole first bracket, at most 16 probes |
+| a move in data slew | the step the column before took between the same rows, else the last step scaled by the ramps |
+| a move in CLK slew | the step the row before took, else the move of the settled run's clock-to-Q |
+| the hold table of an edge and D sense | its first point from minus the setup there plus a 90 ps window |
+| a gate's second internal state | the first state's value at the same point, moved as it moves |
+| a gate's table where GCLK must hold | minus the table where it must toggle, moved as their sum moves |
+| any table at ss_100C_3v00 | the same table at tt_025C_3v30, its first point scaled by the delay ratio |
+
+Every point but the first takes at most 10 probes, and a search that has no 0.5 ps bracket by
+then fails the run. So do a bracket whose ends still agree at 1 ns from the guess, and a probe
+whose transitions do not fit its timeline. A table at ss waits for the same table at tt, which
+the pool runs first.
+
+Each probe ends just after what its judgement needs. The timeline of a clocked cell comes from
+its own figures at the corner (the output's 90 % time and the largest setup and hold, stated in
+`ratehalfclock/char/clocked.py` and held to the committed Liberty by a test): the settled D move
+comes after the previous edge's largest hold, the tested edge a setup and 0.5 ns later, and the
+judged window ends once Q has had its pushed-out 90 % time after the edge and after D's last move.
+The settled runs that judge the probes are shared by every table of the cell and corner, so
+none is run twice.
 
 `make lib` writes the Liberty from `build/char/CORNER/NAME.json` and refuses a record that is older
 than the netlist it names (its `netlist` field, normally `build/extracted/NAME.spice`) or whose
