@@ -104,9 +104,10 @@ def test_plan_searches_setup_and_hold_of_each_edge_and_sense_in_one_job():
     found = plan(DETFF, TT, SCHEMATIC)
     tables = [job.table for job in found.jobs]
     assert tables[:4] == [f"constraints_{edge}_{sense}" for edge in EDGES for sense in EDGES]
-    assert tables[4:] == ["CLK_rise_Q_rise", "CLK_rise_Q_fall", "CLK_fall_Q_rise", "CLK_fall_Q_fall", "pins"]
+    assert tables[4:] == ["CLK_rise_Q_rise", "CLK_rise_Q_fall", "CLK_fall_Q_rise", "CLK_fall_Q_fall",
+                          "pins", "leakage"]
     assert all(job.steer for job in found.jobs[:4]) and not any(job.steer for job in found.jobs[4:])
-    assert [len(job.points) for job in found.jobs[4:]] == [25, 25, 25, 25, 8]
+    assert [len(job.points) for job in found.jobs[4:]] == [25, 25, 25, 25, 8, 8]
     assert all(job.after == () for job in found.jobs)
 
 
@@ -121,14 +122,9 @@ def test_tables_at_a_later_corner_come_after_the_lead_corner():
     assert board.lead_of("rhc_detff_1", TT, "constraints_rise_rise") is None
 
 
-def test_leakage_states_are_read_at_the_end_of_the_pin_runs():
-    found = plan(DETFF, TT, SCHEMATIC)
-    states = sequential.pin_states(found)
-    assert [when for when, _, _ in states][:3] == ["!D & !CLK & !Q", "!D & !CLK & Q", "!D & CLK & !Q"]
-    assert [name for _, name, _ in states] == ["clock_fall_0", "data_fall_0", "clock_rise_0", "data_fall_1",
-                                              "data_rise_0", "clock_fall_1", "data_rise_1", "clock_rise_1"]
-    pins = {point.name: point for point in found.job("pins").points}
-    assert all("isupply_early" in pins[name].results for _, name, _ in states)
+def test_leakage_states_name_data_clock_and_stored_value():
+    leakage = plan(DETFF, TT, SCHEMATIC).job("leakage")
+    assert [point.about for point in leakage.points][:3] == ["!D & !CLK & !Q", "!D & !CLK & Q", "!D & CLK & !Q"]
 
 
 @pytest.mark.parametrize("name, message", [("garbled_detff_1.spice", "are not the pins"),
@@ -139,9 +135,9 @@ def test_garbled_extracted_netlist_fails_the_characteriser(name, message):
 
 
 def test_netlist_that_ngspice_cannot_read_fails_naming_the_job(tmp_path):
-    pins = plan(DETFF, TT, CASES / "devices_detff_1.spice").job("pins")
-    with pytest.raises(spice.SpiceError, match="rhc_detff_1 tt_025C_3v30 pins"):
-        spice.run(pins, tmp_path)
+    leakage = plan(DETFF, TT, CASES / "devices_detff_1.spice").job("leakage")
+    with pytest.raises(spice.SpiceError, match="rhc_detff_1 tt_025C_3v30 leakage"):
+        spice.run(leakage, tmp_path)
 
 
 def test_clocked_bench_refuses_a_next_state_it_cannot_load():

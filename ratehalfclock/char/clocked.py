@@ -52,7 +52,11 @@ NEVER = 1000.0
 # stops with its time step too small.
 DATA_AFTER = 0.1
 
-# Static states settle this long after the last edge before the supply current is read
+# Static states keep the timeline they were first characterised on: D moves at LEAK_MOVE_AT and
+# the supply current is read LEAK_SETTLE_NS later. With the move 0.6 ns earlier, rhc_dff_1's
+# current was still moving by more than 5 % over the last ns, and a pin run's end, 6 ns after its
+# last edge, was further still from steady (by nA in rhc_detff_1).
+LEAK_MOVE_AT = 1.7
 LEAK_SETTLE_NS = 5.0
 
 TESTS = ("setup", "hold")
@@ -286,8 +290,8 @@ class ClockedBench:
         data = {"levels": (level, level, level), "times": (NEVER - 10, NEVER)}
         params = self.params(name, self.tested_clock(edge), data, slew, PREP_SLEW, WORKLOAD_LOAD, stop)
         state = {self.output: level}
-        return self.held_point(self.window_point(name, about, params, self.tested_at, stop, state, state,
-                                                 WORKLOAD_LOAD, edge, charge=self.clock))
+        return self.window_point(name, about, params, self.tested_at, stop, state, state, WORKLOAD_LOAD,
+                                 edge, charge=self.clock)
 
     def data_edge_held(self, name, about, edge, clock_level, slew):
         """D makes one edge with its ramp starting DATA_AFTER past the tested time; the last CLK
@@ -297,18 +301,23 @@ class ClockedBench:
         data = {"levels": (old, 1 - old, 1 - old), "times": (self.tested_at + DATA_AFTER + ramp(slew) / 2, NEVER)}
         params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, slew, WORKLOAD_LOAD, stop)
         state = {self.output: old}
-        return self.held_point(self.window_point(name, about, params, self.tested_at, stop, state, state,
-                                                 WORKLOAD_LOAD, edge, charge=self.data))
+        return self.window_point(name, about, params, self.tested_at, stop, state, state, WORKLOAD_LOAD,
+                                 edge, charge=self.data)
 
-    def held_point(self, point):
-        """A pin run also ends in a static state, settled LEAK_SETTLE_NS after its last move: the
-        supply current 1 ns before the end is read too, to show that it is steady."""
-        start, stop = point.context["window"]
-        if stop - start < LEAK_SETTLE_NS + DATA_AFTER + ramp(PREP_SLEW):
-            raise BenchError(f"{self.cell}: a pin run of {stop - start:.4g} ns leaves no settled state")
-        point.commands.append(f"meas tran {point.name}_isupply_early FIND i(vpwr) AT={stop - 1:.9g}n")
-        point.results["isupply_early"] = f"{point.name}_isupply_early"
-        return point
+    # static states
+    def static(self, name, about, clock_level, data_level, stored):
+        """The last capturing edge loads stored, CLK then sits at clock_level and D moves to data_level."""
+        stop = LEAK_MOVE_AT + LEAK_SETTLE_NS
+        data = {"levels": (stored, data_level, data_level), "times": (LEAK_MOVE_AT, NEVER)}
+        params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, PREP_SLEW, WORKLOAD_LOAD, stop)
+        out = node(self.output)
+        commands = [f"meas tran {name}_isupply FIND i(vpwr) AT={stop:.9g}n",
+                    f"meas tran {name}_isupply_early FIND i(vpwr) AT={stop - 1:.9g}n",
+                    f"meas tran {name}_{out}_v FIND v({out}) AT={stop:.9g}n"]
+        results = {"isupply": f"{name}_isupply", "isupply_early": f"{name}_isupply_early",
+                   f"{self.output}.v": f"{name}_{out}_v"}
+        context = {"stored": stored}
+        return spice.Point(name, about, params, self.analysis(stop), commands, results, context)
 
     # constraint probes
     def probe_point(self, name, probe, reference=None):

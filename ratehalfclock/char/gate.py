@@ -224,6 +224,5 @@ def assemble(plan, results, record):
         if abs(values["prep"] - vdd * stored) > tables.TIE_MARGIN * vdd:
             raise tables.CharError(f"{leakage.where(item.name)}: {bench.output} is at {values['prep']:.4g} V "
                                    "at the return edge: the prep edge did not set it")
-    states = [(item.about, item.name, item.context["stored"]) for item in leakage.points]
-    record["leakage"] = leakage_states(plan, results, states, "leakage", ".v", "isupply")
+    record["leakage"] = leakage_states(plan, results)
     return record

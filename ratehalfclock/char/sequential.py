@@ -84,6 +84,11 @@ def plan_jobs(info, corner, netlist, board):
             about = f"{bench.data} {edge} with {bench.clock}={level}, slew {PIN_SLEW} ns"
             pins.append(bench.data_edge_held(f"data_{edge}_{level}", about, edge, level, PIN_SLEW))
     jobs.append(job("pins", pins))
+
+    leakage = []
+    for number, (data, clock, stored) in enumerate(itertools.product((0, 1), repeat=3)):
+        leakage.append(bench.static(f"s{number}", when_state(bench, data, clock, stored), clock, data, stored))
+    jobs.append(job("leakage", leakage))
     return bench, jobs
 
 
@@ -461,23 +466,8 @@ def assemble(plan, results, record):
                                            for row in range(size)]
             record["constraints"].append(entry)
 
-    record["leakage"] = leakage_states(plan, results, pin_states(plan))
+    record["leakage"] = leakage_states(plan, results)
     return record
-
-
-def pin_states(plan):
-    """The static state at the end of each pin run, [(when, point name, stored)], in the order of
-    the leakage states: a CLK edge with D held leaves the stored bit equal to D, and a D edge with
-    CLK held leaves it at the old D."""
-    bench = plan.bench
-    states = []
-    for data, clock, stored in itertools.product((0, 1), repeat=3):
-        if stored == data:
-            name = f"clock_{'rise' if clock else 'fall'}_{data}"
-        else:
-            name = f"data_{'rise' if data else 'fall'}_{clock}"
-        states.append((when_state(bench, data, clock, stored), name, stored))
-    return states
 
 
 def clocked_arcs(plan, results, check=None):
@@ -513,26 +503,24 @@ def clocked_arcs(plan, results, check=None):
     return arcs
 
 
-def leakage_states(plan, results, states, job_name="pins", level=".v1", late="isupply1"):
-    """Leakage of each static state, states being [(when, point name, stored)] in the named job:
-    the output must sit at the stored value and the supply current be steady over the last ns.
-    The output's name and level, and late, name the output level and the supply current at the
-    end of the run."""
+def leakage_states(plan, results):
+    """Leakage of each static state; the output must sit at the stored value, the current steady."""
     bench = plan.bench
     vdd = bench.vdd
-    job = plan.job(job_name)
-    found = []
-    for when, name, stored in states:
-        values = results[job.key][name]
-        where = job.where(name)
-        output = values[bench.output + level]
-        if abs(output - vdd * stored) > tables.TIE_MARGIN * vdd:
-            raise tables.CharError(f"{where}: {bench.output} sits at {output:.4g} V, not at the stored "
+    job = plan.job("leakage")
+    states = []
+    for point in job.points:
+        found = results[job.key][point.name]
+        where = job.where(point.name)
+        stored = point.context["stored"]
+        level = found[f"{bench.output}.v"]
+        if abs(level - vdd * stored) > tables.TIE_MARGIN * vdd:
+            raise tables.CharError(f"{where}: {bench.output} sits at {level:.4g} V, not at the stored "
                                    f"{'high' if stored else 'low'}")
-        early, current = -values["isupply_early"], -values[late]
-        if abs(current - early) > LEAK_STEADY * abs(current) + LEAK_FLOOR_A:
+        early, late = -found["isupply_early"], -found["isupply"]
+        if abs(late - early) > LEAK_STEADY * abs(late) + LEAK_FLOOR_A:
             raise tables.CharError(f"{where}: the supply current still moves from {early:.4g} A to "
-                                   f"{current:.4g} A over the last ns")
-        power = tables.leakage(where, {"isupply": -current}, vdd)
-        found.append({"when": when, "power": tables.tidy(power)})
-    return found
+                                   f"{late:.4g} A over the last ns")
+        power = tables.leakage(where, found, vdd)
+        states.append({"when": point.about, "power": tables.tidy(power)})
+    return states

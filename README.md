@@ -63,8 +63,7 @@ Delays are taken at 50 % of VDD and slews from 20 % to 80 %, with a straight inp
 loads of 1 to 100 fF times the drive, so the 21 fF workload load lies inside every table. Pin
 capacitance is the charge into the pin over the swing. Internal energy is the energy drawn from
 VPWR over an output edge, less leakage and less the load's C V^2 on the rising edge. Leakage is
-given for each input state. A flip-flop's eight states (D, CLK and the stored bit) are read at the
-end of its pin runs, each of which leaves the cell settled in one of them for over 5 ns.
+given for each input state.
 
 A flip-flop gets clock-to-Q tables for each CLK edge over CLK slew and Q load, and 3 x 3 setup
 and hold tables for each CLK edge and D sense over D slew and CLK slew (0.03, 0.3 and 1 ns). Its
