@@ -151,15 +151,14 @@ def test_first_rise_from_power_up_must_rise(before, after, message):
 
 
 # benches and plans
-def test_plan_searches_every_table_from_both_states_in_one_job():
+def test_plan_searches_setup_and_hold_from_both_states_in_one_job_for_each_edge_and_sense():
     found = plan(GATE, TT, SCHEMATIC)
     tables = [job.table for job in found.jobs]
-    assert tables[:8] == [f"{test}_{edge}_{sense}" for test in ("setup", "hold") for edge in EDGES
-                          for sense in EDGES]
-    assert tables[8:] == ["CLK_rise_GCLK_rise", "CLK_rise_GCLK_fall", "CLK_fall_GCLK_rise", "CLK_fall_GCLK_fall",
+    assert tables[:4] == [f"constraints_{edge}_{sense}" for edge in EDGES for sense in EDGES]
+    assert tables[4:] == ["CLK_rise_GCLK_rise", "CLK_rise_GCLK_fall", "CLK_fall_GCLK_rise", "CLK_fall_GCLK_fall",
                           "pins", "leakage"]
-    assert all(job.steer for job in found.jobs[:8]) and not any(job.steer for job in found.jobs[8:])
-    assert [len(job.points) for job in found.jobs[8:]] == [25, 25, 25, 25, 17, 8]
+    assert all(job.steer for job in found.jobs[:4]) and not any(job.steer for job in found.jobs[4:])
+    assert [len(job.points) for job in found.jobs[4:]] == [25, 25, 25, 25, 17, 8]
 
 
 def test_edge_tables_load_gclk_as_a_domain():
