@@ -240,6 +240,7 @@ class Session:
 
     def __enter__(self):
         exe, folder, env = run_folder(self.job, self.run_root, self.ngspice, self.folder)
+        self.home = folder.resolve()
         if self.job.steer is not None:
             self.job.points = []
         (folder / DECK).write_text("\n".join([f"* {self.job.label}", *self.body, ".end", ""]))
@@ -319,11 +320,20 @@ class Session:
 
     def run_job(self, job):
         """Runs a job of this session's circuit: a steered one through its steer, a fixed one
-        point by point. Returns what the job found."""
+        point by point. Returns what the job found. Files that the job's commands write land in
+        run_root/job.key, as a batch run's would."""
         if list(job.body) != self.body:
             raise SpiceError(f"{job.label}: its circuit is not the one this session loaded "
                              f"({self.job.label})")
         self.job = job
+        folder = (Path(self.run_root) / job.key).resolve()
+        if folder != self.home:
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            for line in self.exchange([f"cd {folder}"], None):
+                if TROUBLE.search(line):
+                    raise SpiceError(f"{job.where(None)}: ngspice says {line!r}")
         if job.steer is not None:
             job.points = []
             return job.steer(self)

@@ -162,7 +162,7 @@ def test_pool_loads_each_circuit_once_per_worker_and_keeps_one_folder_each(tmp_p
     found = pool.run()
     assert sorted(found) == sorted(job.key for job in jobs)
     assert pool.sessions == 2
-    assert sorted(folder.name for folder in tmp_path.iterdir()) == ["worker0", "worker1"]
+    assert sorted(folder.name for folder in tmp_path.iterdir()) == sorted(["worker0", "worker1", *(job.key for job in jobs)])
     assert sorted(done.job.table for done in finished) == ["t0", "t1", "t2", "t3"]
     assert all(done.runs == 2 and done.seconds > 0 for done in finished)
 
@@ -268,3 +268,12 @@ def test_session_whose_ngspice_hangs_fails(tmp_path):
         with spice.Session(rc_session_job(), tmp_path / "run",
                            ngspice=fake_ngspice(tmp_path, "exec sleep 30"), timeout=1):
             pass
+
+
+def test_files_that_a_job_writes_land_in_its_own_folder(tmp_path):
+    jobs = [rc_job(5, name) for name in ("a", "b")]
+    for job in jobs:
+        job.points[-1].commands.append(f"wrdata wave_{job.table}.txt v(b)")
+    spice.Pool(jobs, 1, tmp_path, "ngspice").run()
+    for job in jobs:
+        assert [path.name for path in (tmp_path / job.key).iterdir()] == [f"wave_{job.table}.txt"]
