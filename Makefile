@@ -86,8 +86,10 @@ proof: $(INSTALLED)
 	done
 	$(PYTHON) -m ratehalfclock.proof.report --corners $(PROOF_CORNERS) --duties $(PROOF_DUTIES)
 
+# one xdist worker per core of the affinity mask, and each file on one worker so that its
+# simulating fixtures run once
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff:
 	signoff run $(CONFIG)

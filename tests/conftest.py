@@ -18,6 +18,23 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "magic: runs Magic in batch (needs magic on PATH and PDK_ROOT)")
 
 
+# CI pins the run with taskset, so the count comes from the affinity mask and not from cpu_count
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_xdist_auto_num_workers(config):
+    return cores()
+
+
+def spice_workers():
+    """ngspice workers for one simulating fixture: two at most, and no more than this test process's
+    share of the cores, because every xdist worker may be simulating at the same time."""
+    share = cores() // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    return max(1, min(2, share))
+
+
 @pytest.fixture(scope="session")
 def template():
     return load()

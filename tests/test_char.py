@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from conftest import spice_workers
 from ratehalfclock import ROOT, spice
 from ratehalfclock.char import Plan, assemble, bench, logic, plan, tables, write
 from ratehalfclock.char.bench import Bench, BenchError, grid, window
@@ -223,7 +224,7 @@ def characterised(tmp_path_factory):
                           ROOT / "cells" / f"{name}.spice"))
     second = second_job(netlist)
     jobs = [job for item in plans for job in item.jobs] + [second]
-    results = spice.run_all(jobs, workers=4, run_root=out / "run")
+    results = spice.run_all(jobs, workers=spice_workers(), run_root=out / "run")
     records = {item.info.name: json.loads(write(assemble(item, results), out).read_text())
                for item in plans}
     return records, results[second.key]

@@ -2,6 +2,7 @@ import shutil
 
 import pytest
 
+from conftest import spice_workers
 from ratehalfclock import ROOT
 from ratehalfclock.char import constraints
 from ratehalfclock.char.clocked import Outcome, Reference
@@ -14,7 +15,7 @@ SCHEMATIC = ROOT / "cells" / "rhc_detff_1.spice"
 GATE_SCHEMATIC = ROOT / "cells" / "rhc_detcg_1.spice"
 TT = "tt_025C_3v30"
 LIMIT = 0.55
-WORKERS = 2
+WORKERS = spice_workers()
 
 
 def library_folder(tmp_path, case):

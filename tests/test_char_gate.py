@@ -3,6 +3,7 @@ from dataclasses import replace
 
 import pytest
 
+from conftest import spice_workers
 from ratehalfclock import ROOT, spice
 from ratehalfclock.char import gate, gatebench, plan, search, sequential
 from ratehalfclock.char.bench import SETTLED, BenchError
@@ -19,7 +20,7 @@ LATE_BRANCH = CASES / "detcg_late_branch.spice"
 TT = "tt_025C_3v30"
 SS = "ss_100C_3v00"
 VDD = 3.3
-WORKERS = 4
+WORKERS = spice_workers()
 
 
 def bench(netlist=SCHEMATIC, corner=TT, info=GATE):

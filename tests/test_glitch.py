@@ -2,6 +2,7 @@ import importlib.util
 
 import pytest
 
+from conftest import spice_workers
 from ratehalfclock import ROOT, spice
 from ratehalfclock.char.bench import OPTIONS
 from ratehalfclock.liberty_reader import CONSTRAINT_TYPES
@@ -435,7 +436,7 @@ def simulated(tmp_path_factory):
         tran = next(command for command in commands if command.startswith("tran "))
         rest = [command for command in commands if not command.startswith("tran ")]
         jobs.append(spice.Job(name, TT, "glitch", body, [spice.Point("run", name, {}, tran, rest, {})]))
-    spice.run_all(jobs, workers=2, run_root=root)
+    spice.run_all(jobs, workers=spice_workers(), run_root=root)
     return {job.cell: read_waveform(root / job.key / glitch.DATA, glitch.COLUMNS) for job in jobs}
 
 

@@ -1,5 +1,6 @@
 import pytest
 
+from conftest import spice_workers
 from ratehalfclock import ROOT, spice
 from ratehalfclock.study import mux_choice, workload
 from ratehalfclock.study.mux_choice import BITS, StudyError, circuit, figures, measures
@@ -167,7 +168,7 @@ def test_q_that_never_moves_on_one_edge_fails():
 @pytest.fixture(scope="module")
 def studied(tmp_path_factory):
     root = tmp_path_factory.mktemp("mux")
-    return root, mux_choice.run([SS], workers=2, run_root=root)
+    return root, mux_choice.run([SS], workers=spice_workers(), run_root=root)
 
 
 @pytest.mark.parametrize("variant", mux_choice.VARIANTS, ids=lambda variant: variant.cell)
