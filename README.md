@@ -457,6 +457,14 @@ On a fresh clone of commit a7768f3, before the flip-flops, the gate and the late
 Liberty, Verilog models and datasheet over the committed ones, and `make signoff` runs the
 sign-off.
 
+`make test` runs pytest with pytest-xdist, one worker for each core that the process may use. The
+count is read from the affinity mask, so a run under `taskset -c 2,3` gets two workers whatever the
+machine has. Each test file stays on one worker, so that the simulations of its module fixtures run
+once. A fixture that runs ngspice gives it at most two workers, and never more than its own
+worker's share of the cores. Pinned to two cores with `taskset -c 2,3`, `make test` took 157 s on
+commit 52de27b, and the serial `pytest -q tests` of its parent cdb4bd9 took 243 s. Both runs
+had the same 8 failed tests and 3 errors, which commit cdb4bd9 already had.
+
 ## Results
 
 | view | where |
