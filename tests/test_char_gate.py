@@ -283,7 +283,7 @@ def test_hold_with_gclk_holding_lies_near_minus_the_setup_with_it_toggling(four)
 
 def test_bracket_whose_ends_both_pass_fails(four):
     message = four["en_falls_holds"][4]
-    assert message and "both ends of the bracket" in message and message.endswith("pass")
+    assert message and "both ends of the bracket" in message and " ns pass, " in message
 
 
 # both internal states (DR20)
@@ -359,12 +359,12 @@ def test_prep_sets_gclk_under_the_heaviest_load_and_slowest_slew(tmp_path):
 
 
 def test_prep_pulse_that_is_too_short_fails(tmp_path):
-    # With 0.3 ns gaps GCLK never reaches the prepared level: the run fails, either at the
-    # delay measure (no GCLK crossing to time) or at the prep check.
+    # With 0.7 ns gaps (EN's own ramps need 0.5 ns of them) GCLK never reaches the prepared level:
+    # the run fails, either at the delay measure (no GCLK crossing to time) or at the prep check.
     slow = bench(corner=SS)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(gatebench, "GAP_MARGIN", 0.3 - (1 + PUSH_OUT) * slow.figures.full)
-        short = slow.clocked_edge("short", "CLK rise, GCLK fall, 30 ps, 3 fF, 0.3 ns gaps", "rise", 0, 0.03,
+        patch.setattr(gatebench, "GAP_MARGIN", 0.7 - (1 + PUSH_OUT) * slow.figures.full)
+        short = slow.clocked_edge("short", "CLK rise, GCLK fall, 30 ps, 3 fF, 0.7 ns gaps", "rise", 0, 0.03,
                                   0.003, 0.03)
     with pytest.raises((spice.SpiceError, CharError), match="out of interval|the prep edges did not set it"):
         slow.check_prep("short", slow_run(tmp_path, "short", short), 1, SETTLED)

@@ -191,10 +191,11 @@ def test_pass_mux_current_is_its_output_stage(studied):
     assert 0.8 < row["output_stage_ua"] / row["static_ua"] <= 1.02
 
 
-def test_run_folder_holds_one_deck_per_cell(studied):
+def test_run_folder_holds_a_folder_per_cell_and_one_per_worker(studied):
     root, _ = studied
-    assert sorted(path.name for path in root.iterdir()) == [
-        f"rhc_detff_1_{SS}_mux_choice", f"rhc_detff_passmux_{SS}_mux_choice"]
-    deck = (root / f"rhc_detff_passmux_{SS}_mux_choice" / spice.DECK).read_text()
-    assert "xdut d clk q 0 0 vpwr_dut vpwr_dut rhc_detff_passmux" in deck
-    assert "set num_threads=1" in deck
+    names = sorted(path.name for path in root.iterdir())
+    jobs = [f"rhc_detff_1_{SS}_mux_choice", f"rhc_detff_passmux_{SS}_mux_choice"]
+    assert [name for name in names if not name.startswith("worker")] == jobs
+    decks = [path.read_text() for path in root.glob(f"worker*/session*/{spice.DECK}")]
+    assert sum("xdut d clk q 0 0 vpwr_dut vpwr_dut rhc_detff_passmux" in deck for deck in decks) == 1
+    assert all("set num_threads=1" in path.read_text() for path in root.glob("worker*/session*/.spiceinit"))

@@ -143,9 +143,9 @@ def search(probe, guess, width, where, outer, resolution=RESOLUTION_NS, max_prob
         toward = -1 if passing else 1
         if known.offset <= low_end or known.offset >= high_end:
             verdict = "pass" if passing else "fail"
-            raise SearchError(f"{where}: both ends of the bracket {samples[0].offset:.6g} to "
-                              f"{known.offset:.6g} ns {verdict}, and it may not widen past "
-                              f"{low_end:.6g} to {high_end:.6g} ns")
+            offsets = [sample.offset for sample in samples]
+            raise SearchError(f"{where}: both ends of the bracket {min(offsets):.6g} to {max(offsets):.6g} ns "
+                              f"{verdict}, and it may not widen past {low_end:.6g} to {high_end:.6g} ns")
         root = estimate(low_end, high_end, samples)
         ahead = None if root is None else (root - known.offset) * toward
         if ahead is not None and 0 < ahead <= REACH_STEPS * step and tries < TRIES:
