@@ -73,14 +73,14 @@ def record(name):
     return json.loads((CASES / f"{name}.json").read_text())
 
 
-def replay_table(case, seed=None):
+def replay_table(case, seed=None, widths=(0.0, float("inf"))):
     """search_grid over a recorded table, and the recorded points by (row, column)."""
     points = {(point["row"], point["column"]): point for point in case["points"]}
     first = (gate if case["cell"] == "rhc_detcg_1" else sequential).FIRST_BRACKET[case["test"]]
     sign = 1 if case["test"] == "setup" else -1
     found = sequential.search_grid(SLEWS, first, sign, case["delays"],
                                    lambda row, column: replay(points[(row, column)], case["vdd"]),
-                                   lambda row, column: f"{case['table']} {row}{column}", seed)
+                                   lambda row, column: f"{case['table']} {row}{column}", seed, widths)
     return found, points
 
 
@@ -105,7 +105,8 @@ def test_replayed_gate_tables_land_within_1_ps_of_the_old_bisection():
     # The table where GCLK must toggle goes first, and seeds the one where it must hold.
     toggles, holds = record("detcg_setup_rise_rise_from1_tt"), record("detcg_hold_rise_rise_from1_tt")
     first, first_points = replay_table(toggles)
-    second, second_points = replay_table(holds, sequential.Seed(first, -1.0))
+    second, second_points = replay_table(holds, sequential.Seed(first, -1.0),
+                                         (sequential.BISECTED_WIDTH, sequential.BISECTED_CEILING))
     assert not within_a_ps(first, first_points) and not within_a_ps(second, second_points)
     old = sum(len(point["probes"]) for case in (toggles, holds) for point in case["points"])
     assert probes(first) + probes(second) < old
@@ -220,10 +221,19 @@ def test_guess_of_a_clock_slew_move_follows_the_reference_delay():
     assert width == pytest.approx(sequential.GUESS_WIDTH + sequential.CLOCK_SPREAD * 0.1)
 
 
+def test_guess_of_a_clock_slew_move_takes_the_rows_share_of_the_move_before():
+    # (0, 0) to (0, 1) moved by -0.05 ns over a delay move of 0.1 ns, a share of -0.5
+    values = {(0, 0): 0.10, (0, 1): 0.05}
+    centre, width = sequential.guess(values, (0, 2), (0, 1), SLEWS, 1, [0.8, 0.9, 1.1])
+    assert centre == pytest.approx(0.05 - 0.5 * 0.2)
+    assert width == pytest.approx(sequential.GUESS_WIDTH + sequential.CLOCK_SPREAD * 0.1)
+
+
 def test_guess_of_a_data_slew_move_takes_the_column_before():
     values = {(0, 0): 0.1, (1, 0): 0.25, (2, 0): 0.5, (2, 1): 0.4}
-    centre, _ = sequential.guess(values, (1, 1), (2, 1), SLEWS, 1, [0, 0, 0])
+    centre, width = sequential.guess(values, (1, 1), (2, 1), SLEWS, 1, [0, 0, 0])
     assert centre == pytest.approx(0.4 + 0.25 - 0.5)
+    assert width == pytest.approx(sequential.GUESS_WIDTH + sequential.PARALLEL_SPREAD * 0.25)
 
 
 def test_guess_of_the_first_data_slew_move_scales_the_one_before():
@@ -259,6 +269,6 @@ def test_probe_on_time_that_falls_back_has_no_score():
     assert sample.score is None and not sample.passed
 
 
-def test_held_level_sample_scores_its_excursion():
+def test_held_level_sample_has_no_score():
     sample = sequential.sample_of(Outcome(True, None, "", 0.2), 0.1, None, 3.3)
-    assert sample.score == pytest.approx(0.2 - 0.33)
+    assert sample.passed and sample.score is None

@@ -9,8 +9,8 @@ from ratehalfclock.char.bench import NOMINAL_SLEW, SETTLED
 from ratehalfclock.char.clocked import KEEP, TESTS, captured_value
 from ratehalfclock.char.gatebench import PROBE_LOAD, GateBench, GateProbe
 from ratehalfclock.char.sequential import (CONSTRAINT_SLEWS, PIN_SLEW, TIMING_TYPES, References, Seed, clocked_arcs,
-                                           edge_jobs, leakage_states, pair_table, search_table, state_seed,
-                                           when_state, worst_capacitance)
+                                           edge_jobs, leakage_states, pair_table, search_table, when_state,
+                                           worst_capacitance)
 from ratehalfclock.library import CORNERS, EDGES
 
 # Both internal states: GCLK low and GCLK high before the tested edge
@@ -70,13 +70,14 @@ def constraint_steer(bench, edge, sense, slews, references, board):
     """The setup and hold tables of one CLK edge and EN sense, each from both internal states,
     point by point in one session.
 
-    At a corner after the lead one, every table starts from the same table at the lead corner. At
-    the lead corner the table where GCLK must toggle goes first, because its probes are scored and
-    its search is cheap. The other one, where GCLK must hold, starts each point from minus the
-    first one's value there, moved by the sum of the two at the point before: with EN moving the
-    same way, the least setup that toggles GCLK and the least hold that keeps it sit a nearly fixed
-    span apart (540 to 566 ps over the EN rising tables of 4ee22c9 at tt). A second state starts
-    each point from the first state's value there."""
+    The table where GCLK must toggle goes first, because its probes are scored and its search is
+    cheap; at a corner after the lead one it starts from the same table at the lead corner. The
+    other one, where GCLK must hold, starts each point after the first from minus the first one's
+    value there, moved by the sum of the two at the point before: with EN moving the same way, the
+    least setup that toggles GCLK and the least hold that keeps it sit a nearly fixed span apart
+    (540 to 566 ps over the EN rising tables of 4ee22c9 at tt). Its first point starts from the
+    lead corner where there is one. The two internal states are searched apart, because their
+    tables lie up to 500 ps apart."""
     tests = sorted(TESTS, key=lambda test: not captured_value(test, sense))
     table = pair_table(edge, sense)
 
@@ -86,11 +87,7 @@ def constraint_steer(bench, edge, sense, slews, references, board):
         for test in tests:
             required = captured_value(test, sense)
             for start in STATES:
-                seed = None
-                if lead is None and start != STATES[0]:
-                    seed = state_seed(found[(test, STATES[0])])
-                elif lead is None and test != tests[0]:
-                    seed = Seed(found[(tests[0], STATES[0])], -1.0)
+                seed = Seed(found[(tests[0], start)], -1.0) if test != tests[0] else None
 
                 def make_probe(clock_slew, data_slew, test=test, required=required, start=start):
                     return GateProbe(test, edge, required, start, clock_slew, data_slew)

@@ -12,6 +12,11 @@ MAX_PROBES = 10
 # bracket last, on the side of the stale end, so that it usually closes the bracket.
 CLOSE = 0.95
 
+# A widening step goes half the bracket's width and this much more past its end, EVEN_STEPS times,
+# and then doubles each time. Steps of one size keep a bisection after them short.
+WIDEN = 0.006
+EVEN_STEPS = 2
+
 # How far an extrapolation may carry a widening step, in steps, and how many extrapolations in
 # a row may leave the verdict unchanged before a doubling step is taken instead
 REACH_STEPS = 4
@@ -108,8 +113,8 @@ def search(probe, guess, width, where, outer, resolution=RESOLUTION_NS, max_prob
     bracket of guess - width to guess + width. probe returns a Sample.
 
     While both ends agree the bracket is widened towards the other verdict: past an extrapolation
-    of the scores where that lies within REACH_STEPS steps, else by a step that doubles each time;
-    never past outer (low, high). Where it reaches outer with both ends still agreeing, the search
+    of the scores where that lies within REACH_STEPS steps, else by a step (see EVEN_STEPS); never
+    past outer (low, high). Where it reaches outer with both ends still agreeing, the search
     fails. Every probe counts, and the search
     fails rather than run more than max_probes."""
     low_end, high_end = outer
@@ -136,8 +141,8 @@ def search(probe, guess, width, where, outer, resolution=RESOLUTION_NS, max_prob
     passing = None if not second.passed else (second if not first.passed else first)
 
     # widen
-    step = 4 * width
-    tries = 0
+    step = width + WIDEN
+    tries = steps = 0
     while failing is None or passing is None:
         known = passing or failing
         toward = -1 if passing else 1
@@ -153,7 +158,8 @@ def search(probe, guess, width, where, outer, resolution=RESOLUTION_NS, max_prob
             tries += 1
         else:
             offset = known.offset + toward * step
-            step *= 2
+            steps += 1
+            step *= 2 if steps >= EVEN_STEPS else 1
             tries = 0
         sample = run(min(high_end, max(low_end, offset)))
         if sample.passed:
@@ -168,9 +174,14 @@ def search(probe, guess, width, where, outer, resolution=RESOLUTION_NS, max_prob
         fresh = samples[-1]
         root = None if stalls >= STALLS else estimate(failing.offset, passing.offset, samples)
         inside = resolution * 1e-3
+        # An estimate within a resolution of an end without a score only repeats the step that
+        # found that end.
+        if root is not None and any(end.score is None and abs(root - end.offset) < resolution
+                                    for end in (failing, passing)):
+            root = None
         if root is None:
             offset = (failing.offset + passing.offset) / 2
-        elif fresh in (failing, passing) and abs(root - fresh.offset) < resolution:
+        elif fresh in (failing, passing) and fresh.score is not None and abs(root - fresh.offset) < resolution:
             offset = fresh.offset - CLOSE * resolution if fresh.passed else fresh.offset + CLOSE * resolution
         else:
             offset = root

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 
 from ratehalfclock import spice
 from ratehalfclock.char import search, tables
-from ratehalfclock.char.bench import DELAY_AT, INDEX_SLEW, NOMINAL_SLEW, grid
+from ratehalfclock.char.bench import INDEX_SLEW, NOMINAL_SLEW, grid
 from ratehalfclock.char.clocked import KEEP, TESTS, ClockedBench, Probe, captured_value, ramp
 from ratehalfclock.library import CORNERS, EDGES
 
@@ -21,6 +21,19 @@ CONSTRAINT_SLEWS = (INDEX_SLEW[0], INDEX_SLEW[2], INDEX_SLEW[3])
 FIRST_BRACKET = {"setup": (-0.3, 0.7), "hold": (-0.3, 0.7)}
 FIRST_PROBES = 16
 GUESS_WIDTH = 0.003
+
+# The span of a gate's setup where GCLK must toggle and its hold where GCLK must hold moved by up
+# to 37 ps (tt) and 59 ps (ss) from one point to the next in the tables of 4ee22c9. A guess from
+# it spans SPAN_SPREAD of the reference delay's move either side.
+SPAN_SPREAD = 0.2
+
+# A search without scores (a gate probe where GCLK must hold) bisects, so its bracket starts at
+# least BISECTED_WIDTH and at most BISECTED_CEILING either side: within that a guess takes nine
+# probes at most, and one off by up to 70 ps one widening more.
+BISECTED_WIDTH = 0.016
+BISECTED_CEILING = 0.032
+
+PARALLEL_SPREAD = 0.05
 
 # A move in CLK slew follows the reference delay only roughly (the gate's setup moved by 0.28 to
 # 0.97 of it in the tables of 4ee22c9), so its bracket spans CLOCK_SPREAD of that move either side.
@@ -200,18 +213,23 @@ def guess(found, point, previous, slews, sign, delays):
 
     A move in data slew (row) takes the step that the column before took between the same rows,
     or the last step of this column scaled by the change in ramp, or a share of the change in
-    ramp. A move in CLK slew (column) takes the change in the reference clock-to-output delay,
-    because the internal clock moves with it: setup falls and hold grows by as much. sign is +1
-    for setup and -1 for hold."""
+    ramp. A move in CLK slew (column) takes the step that the row before took, or follows the
+    change in the reference clock-to-output delay, because the internal clock moves with it: by
+    the share this row took over the CLK move before it where that is known, else setup falls and
+    hold grows by as much. sign is +1 for setup and -1 for hold."""
     (row, column), (last_row, last_column) = point, previous
     value = found[previous]
     if column != last_column:
         if row > 0 and (row - 1, column) in found and (row - 1, last_column) in found:
-            return value + found[(row - 1, column)] - found[(row - 1, last_column)], GUESS_WIDTH
-        moved = delays[column] - delays[last_column]
-        return value - sign * moved, GUESS_WIDTH + CLOCK_SPREAD * abs(moved)
+            return parallel(value, found[(row - 1, column)] - found[(row - 1, last_column)])
+        share = -sign
+        before = 2 * last_column - column
+        if 0 <= before < len(slews) and (row, before) in found and delays[last_column] != delays[before]:
+            share = (value - found[(row, before)]) / (delays[last_column] - delays[before])
+        moved = share * (delays[column] - delays[last_column])
+        return value + moved, GUESS_WIDTH + CLOCK_SPREAD * abs(moved)
     if column > 0:
-        return value + found[(row, column - 1)] - found[(last_row, column - 1)], GUESS_WIDTH
+        return parallel(value, found[(row, column - 1)] - found[(last_row, column - 1)])
     change = (ramp(slews[row]) - ramp(slews[last_row])) / 2
     before = [other for other in range(len(slews)) if (other, column) in found and other != last_row]
     if before:
@@ -222,20 +240,23 @@ def guess(found, point, previous, slews, sign, delays):
     return value + sign * DATA_SHARE * change, GUESS_WIDTH + DATA_SPREAD * abs(change)
 
 
-def sample_of(outcome, offset, reference, vdd):
-    """A search sample from a probe's outcome: by the excursion from the held level where GCLK
-    must hold, by push-out where a reference judges the probe.
+def parallel(value, step):
+    """The guess of a move that the row or column before took: its bracket spans PARALLEL_SPREAD
+    of that step either side, because the corner point of a table bends away from it (by up to
+    80 ps in the tables of 4ee22c9)."""
+    return value + step, GUESS_WIDTH + PARALLEL_SPREAD * abs(step)
 
-    An excursion tells how near the constraint a probe lies only from HELD_FLOOR of the limit up to
-    50 % of VDD: GCLK stays flat until a few ps from it, and past 50 % it has toggled. Outside that
-    range the probe has no score, and the search bisects.
+
+def sample_of(outcome, offset, reference, vdd):
+    """A search sample from a probe's outcome, scored by push-out where a reference judges the
+    probe. A gate probe where GCLK must hold has no score: GCLK stays flat until a ps or two from
+    the constraint and has toggled past it, so its searches bisect.
 
     Push-out p grows about as 1/(offset - x0) near the constraint, so the score is 1/L - 1/p, with
     L the push-out at the limit: it is then nearly straight in the offset, which the secant steps
     want. A p at or below PUSH_FLOOR of L tells nothing and has no score."""
     if reference is None:
-        telling = HELD_FLOOR * KEEP * vdd <= outcome.excursion <= DELAY_AT * vdd
-        return search.Sample(offset, outcome.passed, outcome.excursion - KEEP * vdd if telling else None)
+        return search.Sample(offset, outcome.passed, None)
     if outcome.delay is None or (not outcome.passed and outcome.delay <= reference.limit):
         return search.Sample(offset, outcome.passed, None)
     allowed = reference.limit - reference.delay
@@ -246,18 +267,20 @@ def sample_of(outcome, offset, reference, vdd):
 
 
 PUSH_FLOOR = 0.01
-HELD_FLOOR = 0.5
 
 
 def search_table(session, bench, slews, first, pin, make_probe, references, needs_reference=lambda probe: True,
                  seed=None, tag="", lead=None):
     """Searches every point of one table, each probe that needs one judged against the settled
     run of its CLK slew; see search_grid. lead is the same table at the lead corner, which seeds
-    this one where no other seed is given. Returns the points and the reference delays."""
+    this one where no other seed is given, and guesses the first point of a seed that has none.
+    Returns the points and the reference delays."""
     sign = 1 if make_probe(slews[0], slews[0]).test == "setup" else -1
     delays = [references.get(session, make_probe(slew, slews[0])).delay for slew in slews]
     if seed is None and lead is not None:
         seed = corner_seed(lead, delays)
+    elif seed is not None and seed.start is None and lead is not None:
+        seed = replace(seed, start=corner_seed(lead, delays).start)
 
     def probe_at(row, column):
         probe = make_probe(slews[column], slews[row])
@@ -274,17 +297,20 @@ def search_table(session, bench, slews, first, pin, make_probe, references, need
     def where(row, column):
         return f"{session.job.label}, {pin} slew {slews[row]} ns, CLK slew {slews[column]} ns"
 
-    return search_grid(slews, first, sign, delays, probe_at, where, seed), delays
+    scored = needs_reference(make_probe(slews[0], slews[0]))
+    widths = (GUESS_WIDTH, float("inf")) if scored else (BISECTED_WIDTH, BISECTED_CEILING)
+    return search_grid(slews, first, sign, delays, probe_at, where, seed, widths), delays
 
 
-def search_grid(slews, first, sign, delays, probe_at, where, seed=None):
+def search_grid(slews, first, sign, delays, probe_at, where, seed=None, widths=(0.0, float("inf"))):
     """Searches every point of a table over slews (data slew by row, CLK slew by column) in
     column-snake order; returns {(row, column): {"value", "steps"}}.
 
     The first point starts from the whole first bracket, and every other point from its guess;
     where seed (a table found before, see seed_guess) is given, from the seed's guess. sign is
     +1 for setup and -1 for hold, delays the reference clock-to-output delay of each CLK slew, and
-    probe_at(row, column) the probe of a point (offset in, search.Sample out)."""
+    probe_at(row, column) the probe of a point (offset in, search.Sample out). A guess's bracket
+    spans from widths[0] to widths[1] either side."""
     found, values = {}, {}
     order = column_snake(len(slews))
     for index, point in enumerate(order):
@@ -299,6 +325,8 @@ def search_grid(slews, first, sign, delays, probe_at, where, seed=None):
         else:
             centre, width = guess(values, point, order[index - 1], slews, sign, delays)
             outer = (centre - REACH, centre + REACH)
+        if index > 0 or seeded is not None:
+            width = min(max(width, widths[0]), widths[1])
         result = search.search(probe_at(*point), centre, width, where(*point), outer, max_probes=limit)
         found[point] = {"value": result.value, "steps": result.steps}
         values[point] = result.value
@@ -319,7 +347,7 @@ class Seed:
 
 def seed_guess(seed, values, point, previous, delays):
     """(guess, width) from a seed: the value at the point before, moved by the seed's step between
-    the two points. Where the seed's step is negative, a move in CLK slew spans CLOCK_SPREAD of the
+    the two points. Where the seed's step is negative, a move in CLK slew spans SPAN_SPREAD of the
     reference delay's move either side, because the two tables' span moves with the CLK slew."""
     if previous is None:
         return seed.start
@@ -328,13 +356,8 @@ def seed_guess(seed, values, point, previous, delays):
     moved = seed.step * (seed.found[point]["value"] - seed.found[previous]["value"])
     width = GUESS_WIDTH + seed.spread * abs(moved)
     if seed.step < 0 and point[1] != previous[1]:
-        width += CLOCK_SPREAD * abs(delays[point[1]] - delays[previous[1]])
+        width += SPAN_SPREAD * abs(delays[point[1]] - delays[previous[1]])
     return values[previous] + moved, width
-
-
-def state_seed(found):
-    """A table from another internal state of the gate: the two differ by the xor branch."""
-    return Seed(found, 1.0, (found[(0, 0)]["value"], SEED_WIDTH))
 
 
 def corner_seed(lead, delays):
@@ -376,10 +399,6 @@ class Board:
                 raise tables.CharError(f"{cell} {corner} {table}: the lead corner's table is not found "
                                        "yet") from None
 
-
-# The first point of a table seeded from another internal state: the two differ by the xor
-# branch that EN takes, 15 to 31 ps at tt in the gate of 4ee22c9.
-SEED_WIDTH = 0.02
 
 # The span of the least setup and hold of one edge and D sense at the fastest slews, and the width
 # either side of it where the hold's search starts

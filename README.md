@@ -75,7 +75,7 @@ point is found to 0.5 ps.
 ### How the searches run
 
 ngspice loads the sky130 models in 5 to 10 s, so we load them once per circuit and worker. A pool
-of workers (`-j`, default the cores of the machine) shares out the jobs, and each worker keeps one
+of workers (`-j`, default the cores that the process may use) shares out the jobs, and each worker keeps one
 ngspice in pipe mode on one cell and corner for as long as jobs of that circuit are left. Every
 point sets its stimulus with `alterparam` and `reset`. Each worker has its own run folder
 (`build/char/run/workerN`), and every ngspice runs one thread.
@@ -90,14 +90,15 @@ for a gate probe where GCLK must hold. The guesses come from the points found be
 |---|---|
 | first point of a table (both slews fastest) | none: the table's whole first bracket, at most 16 probes |
 | a move in data slew | the step the column before took between the same rows, else the last step scaled by the ramps |
-| a move in CLK slew | the step the row before took, else the move of the settled run's clock-to-Q |
+| a move in CLK slew | the step the row before took, else the move of the settled run's clock-to-Q, scaled by this row's share of the CLK move before |
 | the hold table of an edge and D sense | its first point from minus the setup there plus a 90 ps window |
-| a gate's second internal state | the first state's value at the same point, moved as it moves |
 | a gate's table where GCLK must hold | minus the table where it must toggle, moved as their sum moves |
-| any table at ss_100C_3v00 | the same table at tt_025C_3v30, its first point scaled by the delay ratio |
+| any other table at ss_100C_3v00 | the same table at tt_025C_3v30, its first point scaled by the delay ratio |
 
-Every point but the first takes at most 10 probes, and a search that has no 0.5 ps bracket by
-then fails the run. So do a bracket whose ends still agree at 1 ns from the guess, and a probe
+Each guess brackets the point with a width that follows how far off that kind of guess has been,
+and a gate probe where GCLK must hold, which has no score and is bisected, starts from at least
+16 ps either side. Every point but the first takes at most 10 probes, and a search that has no
+0.5 ps bracket by then fails the run. So do a bracket whose ends still agree at 1 ns from the guess, and a probe
 whose transitions do not fit its timeline. A table at ss waits for the same table at tt, which
 the pool runs first.
 
