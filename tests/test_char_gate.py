@@ -76,6 +76,20 @@ def test_gap_grows_with_a_load_past_a_domain():
     assert heavy.gap - domain.gap == pytest.approx(150 * (0.3 - PROBE_LOAD) / 3)
 
 
+def test_steady_timeline_settles_the_load_before_the_tested_edge():
+    line = Timeline(0.3, 0.3, "rhc_detcg_1", FIGURES, steady=True)
+    assert line.gap == pytest.approx(gatebench.STEADY_GAP_NS + 150 * 0.3 / 3)
+    assert line.tested_at - line.settled_at == pytest.approx(gatebench.STEADY_LEAD)
+    assert line.tested_at > Timeline(0.3, 0.3, "rhc_detcg_1", FIGURES).tested_at
+
+
+def test_probe_where_gclk_must_hold_watches_it_longer():
+    holds, toggles = (bench().probe_timeline(GateProbe("setup", "rise", required, 0, 0.3, 0.3, 0.5))
+                      for required in (0, 1))
+    assert holds.next_at - holds.edge_at >= gatebench.HELD_WATCH
+    assert toggles.next_at - toggles.edge_at < gatebench.HELD_WATCH
+
+
 def test_next_edge_waits_for_en_moving_after_the_edge():
     early, late = (Timeline(PROBE_LOAD, 0.3, "rhc_detcg_1", FIGURES, moved) for moved in (-0.2, 0.4))
     assert late.next_at - early.next_at == pytest.approx(0.4)
@@ -359,12 +373,12 @@ def test_prep_sets_gclk_under_the_heaviest_load_and_slowest_slew(tmp_path):
 
 
 def test_prep_pulse_that_is_too_short_fails(tmp_path):
-    # With 0.7 ns gaps (EN's own ramps need 0.5 ns of them) GCLK never reaches the prepared level:
-    # the run fails, either at the delay measure (no GCLK crossing to time) or at the prep check.
+    # With 0.3 ns gaps GCLK never reaches the prepared level: the run fails, either at the
+    # delay measure (no GCLK crossing to time) or at the prep check.
     slow = bench(corner=SS)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(gatebench, "GAP_MARGIN", 0.7 - (1 + PUSH_OUT) * slow.figures.full)
-        short = slow.clocked_edge("short", "CLK rise, GCLK fall, 30 ps, 3 fF, 0.7 ns gaps", "rise", 0, 0.03,
+        patch.setattr(gatebench, "STEADY_GAP_NS", 0.3 - 150 * 0.003 / 3)
+        short = slow.clocked_edge("short", "CLK rise, GCLK fall, 30 ps, 3 fF, 0.3 ns gaps", "rise", 0, 0.03,
                                   0.003, 0.03)
     with pytest.raises((spice.SpiceError, CharError), match="out of interval|the prep edges did not set it"):
         slow.check_prep("short", slow_run(tmp_path, "short", short), 1, SETTLED)

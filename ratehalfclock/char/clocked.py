@@ -52,11 +52,13 @@ NEVER = 1000.0
 # stops with its time step too small.
 DATA_AFTER = 0.1
 
-# Static states keep the timeline they were first characterised on: D moves at LEAK_MOVE_AT and
-# the supply current is read LEAK_SETTLE_NS later. With the move 0.6 ns earlier, rhc_dff_1's
+# Static states keep the timeline they were first characterised on: D moves at LEAK_MOVE_AT, the
+# CLK source's unused corner lies at LEAK_CLOCK_AT, and the supply current is read LEAK_SETTLE_NS
+# later. The pA currents move by several % with the time steps that those corners set. With the move 0.6 ns earlier, rhc_dff_1's
 # current was still moving by more than 5 % over the last ns, and a pin run's end, 6 ns after its
 # last edge, was further still from steady (by nA in rhc_detff_1).
 LEAK_MOVE_AT = 1.7
+LEAK_CLOCK_AT = 4.4
 LEAK_SETTLE_NS = 5.0
 
 TESTS = ("setup", "hold")
@@ -309,7 +311,8 @@ class ClockedBench:
         """The last capturing edge loads stored, CLK then sits at clock_level and D moves to data_level."""
         stop = LEAK_MOVE_AT + LEAK_SETTLE_NS
         data = {"levels": (stored, data_level, data_level), "times": (LEAK_MOVE_AT, NEVER)}
-        params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, PREP_SLEW, WORKLOAD_LOAD, stop)
+        params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, PREP_SLEW, WORKLOAD_LOAD, stop,
+                             LEAK_CLOCK_AT)
         out = node(self.output)
         commands = [f"meas tran {name}_isupply FIND i(vpwr) AT={stop:.9g}n",
                     f"meas tran {name}_isupply_early FIND i(vpwr) AT={stop - 1:.9g}n",

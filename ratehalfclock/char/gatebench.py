@@ -22,11 +22,29 @@ PREP_AT = 0.2
 PREP_SLEW = 0.03
 GAP_MARGIN = 0.5
 
+# The edge tables, pins and static states run on a steady timeline instead: gaps of STEADY_GAP_NS
+# plus the load's settling, and EN settled STEADY_LEAD before the tested edge, each move at the
+# point's own slew. With the probes' short gaps the gate's rising energy at 0.3 pF fell by up to
+# 4 % at ss, because GCLK's load had not settled when the window opened.
+STEADY_GAP_NS = 2.0
+STEADY_LEAD = 4.0
+
+# EN's settled move takes the xor and the open latch a long time to settle through the gate's long
+# keepers: 2.9 ns after it at ss, a probe where GCLK must hold still passed 3 ps earlier than with
+# 1 ns more, and no later than that. So the tested edge comes at least EN_SETTLE past the settled
+# move's ramps and the largest setup.
+EN_SETTLE = 1.0
+
+# Near a constraint where it must hold, GCLK can toggle late: at ss one did so between 2.5 and 3 ns
+# after the edge, which moved a table point by 2.9 ps. Such a probe watches GCLK for at least
+# HELD_WATCH after the edge.
+HELD_WATCH = 3.0
+
 # EN's first two moves take SETTLED_SLEW, and only the tested one the table's slew. The settled
 # move comes MARGIN after the return edge's largest hold, and the tested CLK edge once that move
 # lies the largest setup and SETTLED_MARGIN behind it, once the tested move at the largest setup
-# or the least hold and the slowest slew (1 ns) clears the settled move, and once it clears the
-# return edge's hold. The next CLK edge comes once GCLK has had its
+# or the least hold and the slowest slew (1 ns) clears the settled move by EN_SETTLE, and once
+# it clears the return edge's hold. The next CLK edge comes once GCLK has had its
 # pushed-out 90 % time after the tested edge and after EN's last move, and KEEP_SPAN more; a
 # probe judges GCLK until then and ends there.
 
@@ -59,6 +77,8 @@ class Timeline:
     cell: str
     figures: Figures
     moved: float = -1.0
+    steady: bool = False
+    watch: float = 0.0
 
     @property
     def settle(self):
@@ -67,6 +87,8 @@ class Timeline:
 
     @property
     def gap(self):
+        if self.steady:
+            return STEADY_GAP_NS + SETTLE_NS_PER_PF * self.load / drive(self.cell)
         heavier = max(0.0, self.load - PROBE_LOAD)
         return (1 + PUSH_OUT) * self.figures.full + GAP_MARGIN + SETTLE_NS_PER_PF * heavier / drive(self.cell)
 
@@ -81,15 +103,19 @@ class Timeline:
 
     @property
     def settled_at(self):
+        if self.steady:
+            return self.return_at + ramp(PREP_SLEW) + self.gap / 2
         return self.return_at + ramp(PREP_SLEW) + self.figures.hold + ramp(SETTLED_SLEW) / 2 + MARGIN
 
     @property
     def tested_at(self):
+        if self.steady:
+            return self.settled_at + STEADY_LEAD
         line = self.figures
         free = self.return_at + ramp(PREP_SLEW) + line.hold
         ramps = (ramp(SETTLED_SLEW) + ramp(SLOWEST_DATA)) / 2
         return max(self.settled_at + line.setup + SETTLED_MARGIN,
-                   self.settled_at + ramps + max(line.setup, -line.least_hold) + MARGIN,
+                   self.settled_at + ramps + max(line.setup, -line.least_hold) + EN_SETTLE,
                    free + line.setup + ramp(SLOWEST_DATA) / 2 + MARGIN)
 
     @property
@@ -99,7 +125,7 @@ class Timeline:
     @property
     def next_at(self):
         settled = self.edge_at + max(0.0, self.moved) + (1 + PUSH_OUT) * self.figures.full + KEEP_SPAN
-        return max(settled, self.tested_at + ramp(self.clock_slew) + MARGIN)
+        return max(settled, self.tested_at + ramp(self.clock_slew) + MARGIN, self.edge_at + self.watch)
 
     @property
     def stop(self):
@@ -202,14 +228,15 @@ class GateBench:
         drive(self.cell)
         self.figures = figures(self.cell, corner)
 
-    def timeline(self, load, clock_slew, moved=-1.0):
-        return Timeline(load, clock_slew, self.cell, self.figures, moved)
+    def timeline(self, load, clock_slew, moved=-1.0, steady=False, watch=0.0):
+        return Timeline(load, clock_slew, self.cell, self.figures, moved, steady, watch)
 
     def probe_timeline(self, probe):
         """A probe's timeline: EN's tested move, offset before (setup) or after (hold) the edge,
         ends half its ramp later."""
         moved = {"hold": probe.offset, "setup": -probe.offset}.get(probe.test, -1.0) + ramp(probe.data_slew) / 2
-        return self.timeline(probe.load, probe.clock_slew, moved if probe.test != "settled" else -1.0)
+        watch = 0.0 if probe.toggles else HELD_WATCH
+        return self.timeline(probe.load, probe.clock_slew, moved if probe.test != "settled" else -1.0, watch=watch)
 
     # deck
     def body(self, models=True):
@@ -245,7 +272,8 @@ class GateBench:
         """Parameters for one run: CLK levels, EN levels and EN's three 50 % times (ns), checking
         that every EN ramp lies between the CLK edges it must miss. The first two moves take
         SETTLED_SLEW, the third data_slew."""
-        fixed, half = ramp(SETTLED_SLEW) / 2, ramp(data_slew) / 2
+        fixed_slew = data_slew if timeline.steady else SETTLED_SLEW
+        fixed, half = ramp(fixed_slew) / 2, ramp(data_slew) / 2
         first, second, third = times
         prep_done = PREP_AT + ramp(PREP_SLEW)
         if not (prep_done < first - fixed and first + fixed < timeline.return_at
@@ -259,7 +287,8 @@ class GateBench:
         values |= {f"ch_t{k + 1}": time * 1e-9 for k, time in enumerate(times)}
         values |= {"ch_back": timeline.return_at * 1e-9, "ch_at": timeline.tested_at * 1e-9,
                    "ch_next": timeline.next_at * 1e-9, "ch_cramp": ramp(timeline.clock_slew) * 1e-9,
-                   "ch_dramp": ramp(data_slew) * 1e-9, "ch_cload": timeline.load * 1e-12}
+                   "ch_dramp": ramp(data_slew) * 1e-9, "ch_fixed": ramp(fixed_slew) * 1e-9,
+                   "ch_cload": timeline.load * 1e-12}
         return values
 
     def prep_measures(self, name, timeline):
@@ -281,7 +310,7 @@ class GateBench:
         """The tested CLK edge toggles GCLK to captured with EN settled at 1; GCLK starts at the
         other level. No next edge: the window runs as the combinational bench's does."""
         start = 1 - captured
-        timeline = self.timeline(load, clock_slew)
+        timeline = self.timeline(load, clock_slew, steady=True)
         stop = timeline.tested_at + ramp(clock_slew) + timeline.settle
         clock = clock_levels(edge)[:4] + (clock_levels(edge)[3],)
         enable = enable_levels(start, (1, 1))
@@ -297,7 +326,7 @@ class GateBench:
 
     def first_rise(self, name, clock_slew, load, data_slew):
         """From the power-up state, the first CLK edge is a rise with EN at 1 throughout."""
-        timeline = self.timeline(load, clock_slew)
+        timeline = self.timeline(load, clock_slew, steady=True)
         stop = timeline.tested_at + ramp(clock_slew) + timeline.settle
         clock = (0, 0, 0, 1, 1)
         enable = (1, 1, 1, 1)
@@ -330,7 +359,7 @@ class GateBench:
     def clock_edge_held(self, name, about, edge, enable, start, slew, load=PROBE_LOAD):
         """A CLK edge with EN held at enable from the settled time; GCLK starts at start and toggles
         only where enable is 1."""
-        timeline = self.timeline(load, slew)
+        timeline = self.timeline(load, slew, steady=True)
         stop = timeline.tested_at + ramp(slew) + timeline.settle
         clock = clock_levels(edge)[:4] + (clock_levels(edge)[3],)
         times = (timeline.enable_free, timeline.settled_at, NEVER)
@@ -348,7 +377,7 @@ class GateBench:
     def data_edge_held(self, name, about, edge, clock_level, start, slew, load=PROBE_LOAD):
         """EN makes one edge, its ramp starting DATA_AFTER past the tested time, with CLK held."""
         old = 0 if edge == "rise" else 1
-        timeline = self.timeline(load, PREP_SLEW)
+        timeline = self.timeline(load, PREP_SLEW, steady=True)
         moved = timeline.tested_at + DATA_AFTER + ramp(slew) / 2
         stop = timeline.tested_at + DATA_AFTER + ramp(slew) + timeline.settle
         times = (timeline.enable_free, timeline.settled_at, moved)
@@ -370,7 +399,7 @@ class GateBench:
         The supply current is averaged over each of the last two ns: in this cell it rings by
         several 100 pA from one time step to the next. Both windows lie past the CLK source's
         unused corner at tested_at, where ngspice gives a spurious current for one step."""
-        timeline = self.timeline(PROBE_LOAD, PREP_SLEW)
+        timeline = self.timeline(PROBE_LOAD, PREP_SLEW, steady=True)
         moved = timeline.settled_at
         stop = moved + GATE_LEAK_SETTLE_NS + 1.5
         times = (timeline.enable_free, moved, NEVER)
