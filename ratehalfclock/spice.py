@@ -22,7 +22,9 @@ DONE = "DONE"
 SETTINGS = ("set num_threads=1", "set rndseed=1")
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", *SETTINGS)
 
-# A guard against a hung process only. The work in a deck is bounded by its point count.
+# A guard against a hung process only. The work in a deck is bounded by its point count, and a
+# session gives each point the guard of a one-point deck, because the study's points run for
+# minutes.
 TIMEOUT_BASE_S = 300
 TIMEOUT_PER_POINT_S = 30
 
@@ -229,7 +231,7 @@ class Session:
         self.run_root = run_root
         self.ngspice = ngspice
         self.timeout = timeout
-        self.per_point = per_point or TIMEOUT_PER_POINT_S
+        self.per_point = per_point or TIMEOUT_BASE_S + TIMEOUT_PER_POINT_S
         self.folder = folder
         self.runs = 0
         self.syncs = 0
