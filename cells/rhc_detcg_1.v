@@ -26,10 +26,10 @@ module rhc_detcg_1 (
     specify
         (posedge CLK => (GCLK : EN)) = (0.854705, 0.7648);
         (negedge CLK => (GCLK : EN)) = (0.803631, 0.854936);
-        $setup(EN, posedge CLK, 0.856331);
-        $setup(EN, negedge CLK, 0.875708);
-        $hold(posedge CLK, EN, -0.153402);
-        $hold(negedge CLK, EN, 0.0417399);
+        $setup(EN, posedge CLK, 0.856735);
+        $setup(EN, negedge CLK, 0.875758);
+        $hold(posedge CLK, EN, -0.153575);
+        $hold(negedge CLK, EN, 0.0422009);
     endspecify
     // end of written specify
 endmodule

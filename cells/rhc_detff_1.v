@@ -18,10 +18,10 @@ module rhc_detff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.831096, 0.722311);
         (negedge CLK => (Q +: D)) = (0.792859, 0.811416);
-        $setup(D, posedge CLK, 0.0665283);
-        $setup(D, negedge CLK, 0.10061);
-        $hold(posedge CLK, D, 0.103092);
-        $hold(negedge CLK, D, 0.257031);
+        $setup(D, posedge CLK, 0.0666549);
+        $setup(D, negedge CLK, 0.100897);
+        $hold(posedge CLK, D, 0.102946);
+        $hold(negedge CLK, D, 0.257188);
     endspecify
     // end of written specify
 endmodule

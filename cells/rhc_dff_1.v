@@ -17,8 +17,8 @@ module rhc_dff_1 (
     // specify: written by ratehalfclock/verilog.py from the Liberty file
     specify
         (posedge CLK => (Q +: D)) = (0.781833, 1.19943);
-        $setup(D, posedge CLK, 0.0981038);
-        $hold(posedge CLK, D, 0.0214274);
+        $setup(D, posedge CLK, 0.0980861);
+        $hold(posedge CLK, D, 0.0211715);
     endspecify
     // end of written specify
 endmodule

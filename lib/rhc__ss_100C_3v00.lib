@@ -634,7 +634,7 @@ library (rhc__ss_100C_3v00) {
   }
 
   cell (rhc_detff_1) {
-    /* build/extracted/rhc_detff_1.spice, 1076 simulator runs */
+    /* build/extracted/rhc_detff_1.spice, 524 simulator runs */
     area : 46.8864;
     cell_leakage_power : 0.529357;
     leakage_power () {
@@ -723,16 +723,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.116406, -0.191602, -0.334782", \
-            "0.00113607, -0.0729655, -0.213932", \
-            "0.381816, 0.32084, 0.214183");
+          values ("-0.116196, -0.191501, -0.334986", \
+            "0.0010984, -0.0729429, -0.214101", \
+            "0.381863, 0.320768, 0.214389");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0334961, -0.0250488, -0.115658", \
-            "0.129691, 0.0686849, -0.0130697", \
-            "0.413268, 0.348434, 0.299883");
+          values ("0.0335237, -0.0249994, -0.115723", \
+            "0.1296, 0.0685734, -0.0131715", \
+            "0.413643, 0.348852, 0.300255");
         }
       }
       timing () {
@@ -741,16 +741,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0950195, 0.0359375, -0.0825033", \
-            "0.204834, 0.134814, 0.0147135", \
-            "0.570052, 0.492376, 0.376979");
+          values ("0.0954222, 0.0361381, -0.0826013", \
+            "0.204694, 0.134727, 0.0150341", \
+            "0.570326, 0.492369, 0.376988");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.214551, -0.310156, -0.531885", \
-            "-0.124954, -0.220833, -0.438965", \
-            "0.186146, 0.0946419, -0.118232");
+          values ("-0.214759, -0.309868, -0.531949", \
+            "-0.124677, -0.220565, -0.439056", \
+            "0.186106, 0.0946386, -0.118113");
         }
       }
       timing () {
@@ -759,16 +759,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.241992, 0.315576, 0.466178", \
-            "0.142546, 0.21613, 0.360368", \
-            "-0.203809, -0.146904, -0.0463835");
+          values ("0.241965, 0.315868, 0.466008", \
+            "0.142303, 0.216491, 0.360714", \
+            "-0.203425, -0.146548, -0.046363");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0251953, 0.089917, 0.174032", \
-            "-0.0627035, -0.0061849, 0.0674154", \
-            "-0.294328, -0.254762, -0.254486");
+          values ("0.0249569, 0.0899797, 0.174226", \
+            "-0.0622912, -0.00621687, 0.0674327", \
+            "-0.294031, -0.254825, -0.254631");
         }
       }
       timing () {
@@ -777,16 +777,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.0138672, 0.0489746, 0.157829", \
-            "-0.107108, -0.0445394, 0.0571208", \
-            "-0.443257, -0.385884, -0.307466");
+          values ("-0.0135177, 0.0494039, 0.1577", \
+            "-0.106893, -0.0441038, 0.0572116", \
+            "-0.443294, -0.385627, -0.307655");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.352344, 0.439624, 0.658569", \
-            "0.268709, 0.35599, 0.569678", \
-            "0.0878011, 0.168245, 0.338216");
+          values ("0.352186, 0.439593, 0.658548", \
+            "0.26889, 0.355965, 0.569498", \
+            "0.0880616, 0.168257, 0.338679");
         }
       }
     }
@@ -830,9 +830,9 @@ library (rhc__ss_100C_3v00) {
         cell_rise (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.828287, 0.920484, 1.09848, 1.4867, 2.3924", \
-            "0.84714, 0.939331, 1.11733, 1.50555, 2.41125", \
-            "0.905403, 0.997584, 1.1756, 1.56382, 2.46951", \
+          values ("0.828288, 0.920485, 1.09848, 1.4867, 2.3924", \
+            "0.847141, 0.939332, 1.11733, 1.50555, 2.41125", \
+            "0.905404, 0.997584, 1.1756, 1.56382, 2.46951", \
             "1.0834, 1.17553, 1.35364, 1.74186, 2.64746", \
             "1.33559, 1.42686, 1.60438, 1.99237, 2.89776");
         }
@@ -871,16 +871,16 @@ library (rhc__ss_100C_3v00) {
         cell_rise (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.737777, 0.831385, 1.01278, 1.40394, 2.30966", \
-            "0.759853, 0.853448, 1.03485, 1.426, 2.33173", \
-            "0.827809, 0.921405, 1.10279, 1.49394, 2.39968", \
+          values ("0.737768, 0.831376, 1.01277, 1.40393, 2.30965", \
+            "0.759846, 0.853441, 1.03484, 1.42599, 2.33171", \
+            "0.827806, 0.921402, 1.10279, 1.49394, 2.39967", \
             "1.05866, 1.15213, 1.33333, 1.72433, 2.63019", \
             "1.49566, 1.59095, 1.77449, 2.16727, 3.07369");
         }
         cell_fall (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.807255, 0.892561, 1.04854, 1.35488, 2.00999", \
+          values ("0.807255, 0.892561, 1.04854, 1.35488, 2.00998", \
             "0.829186, 0.914459, 1.07044, 1.37679, 2.03189", \
             "0.897665, 0.982983, 1.13897, 1.44531, 2.10041", \
             "1.12266, 1.20789, 1.36371, 1.66987, 2.32494", \
@@ -889,9 +889,9 @@ library (rhc__ss_100C_3v00) {
         rise_transition (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.113652, 0.206962, 0.412316, 0.937466, 2.24363", \
+          values ("0.113651, 0.206962, 0.412316, 0.937466, 2.24363", \
             "0.113747, 0.206993, 0.412281, 0.937474, 2.24363", \
-            "0.113695, 0.207021, 0.412292, 0.937481, 2.24363", \
+            "0.113696, 0.207021, 0.412292, 0.937481, 2.24363", \
             "0.114432, 0.207582, 0.412812, 0.937635, 2.24366", \
             "0.123085, 0.216345, 0.420659, 0.942065, 2.24477");
         }
@@ -910,27 +910,27 @@ library (rhc__ss_100C_3v00) {
         rise_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.158151, 0.157137, 0.156832, 0.157127, 0.157431", \
-            "0.157575, 0.156562, 0.156257, 0.156553, 0.156862", \
-            "0.157292, 0.156278, 0.155974, 0.156269, 0.15658", \
-            "0.164815, 0.163775, 0.163424, 0.163687, 0.164006", \
-            "0.200731, 0.199466, 0.198857, 0.198927, 0.1992");
+          values ("0.158158, 0.157085, 0.156778, 0.157033, 0.157237", \
+            "0.157581, 0.156517, 0.156201, 0.156455, 0.15667", \
+            "0.157297, 0.156231, 0.155915, 0.156169, 0.156384", \
+            "0.164819, 0.163717, 0.163355, 0.163575, 0.163799", \
+            "0.200735, 0.199373, 0.198753, 0.198779, 0.198958");
         }
         fall_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.231015, 0.229414, 0.228965, 0.229074, 0.229233", \
-            "0.230434, 0.228833, 0.228379, 0.228492, 0.228657", \
-            "0.230163, 0.228558, 0.228109, 0.228218, 0.228388", \
-            "0.239061, 0.237399, 0.236886, 0.236988, 0.237181", \
-            "0.278214, 0.276247, 0.275445, 0.275414, 0.275604");
+          values ("0.231118, 0.229414, 0.228971, 0.229072, 0.229247", \
+            "0.230529, 0.228841, 0.228386, 0.22849, 0.228674", \
+            "0.230271, 0.228569, 0.228113, 0.228217, 0.228405", \
+            "0.239204, 0.237413, 0.236893, 0.236986, 0.237198", \
+            "0.278454, 0.27627, 0.275456, 0.275412, 0.275624");
         }
       }
     }
   }
 
   cell (rhc_dff_1) {
-    /* build/extracted/rhc_dff_1.spice, 546 simulator runs */
+    /* build/extracted/rhc_dff_1.spice, 271 simulator runs */
     area : 41.0256;
     cell_leakage_power : 0.458349;
     leakage_power () {
@@ -1018,16 +1018,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.00361328, -0.065918, -0.174772", \
-            "0.115697, 0.0539388, -0.0485514", \
-            "0.491738, 0.433262, 0.366742");
+          values ("-0.00330973, -0.0660024, -0.17507", \
+            "0.11597, 0.0539678, -0.0483511", \
+            "0.492113, 0.433476, 0.367135");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0525391, 0.0090332, -0.0398275", \
-            "0.150457, 0.100936, 0.0592692", \
-            "0.426922, 0.374393, 0.362609");
+          values ("0.0522258, 0.00890155, -0.0398566", \
+            "0.150322, 0.100786, 0.0595138", \
+            "0.42719, 0.374686, 0.36253");
         }
       }
       timing () {
@@ -1036,16 +1036,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.147266, 0.219238, 0.319124", \
-            "0.0403141, 0.110099, 0.204451", \
-            "-0.30202, -0.258485, -0.215044");
+          values ("0.147378, 0.219591, 0.31912", \
+            "0.0405979, 0.110142, 0.204528", \
+            "-0.302269, -0.258271, -0.215217");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.00664062, 0.0579346, 0.106177", \
-            "-0.0810335, -0.0354818, 0.00224609", \
-            "-0.286372, -0.269531, -0.310384");
+          values ("0.00669226, 0.0577226, 0.106596", \
+            "-0.0810654, -0.0353813, 0.00217068", \
+            "-0.28613, -0.269488, -0.310107");
         }
       }
     }
@@ -1089,8 +1089,8 @@ library (rhc__ss_100C_3v00) {
         cell_rise (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.739892, 0.849911, 1.03908, 1.42198, 2.32414", \
-            "0.758351, 0.86837, 1.05754, 1.44044, 2.3426", \
+          values ("0.73989, 0.84991, 1.03908, 1.42198, 2.32414", \
+            "0.75835, 0.868369, 1.05754, 1.44044, 2.3426", \
             "0.816414, 0.92645, 1.11564, 1.49854, 2.40069", \
             "0.964292, 1.07437, 1.26362, 1.64644, 2.54855", \
             "1.15711, 1.26702, 1.45619, 1.83887, 2.74091");
@@ -1107,7 +1107,7 @@ library (rhc__ss_100C_3v00) {
         rise_transition (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.146369, 0.241754, 0.423877, 0.92736, 2.23495", \
+          values ("0.146369, 0.241754, 0.423877, 0.927361, 2.23495", \
             "0.146369, 0.241755, 0.423874, 0.927361, 2.23495", \
             "0.146347, 0.241758, 0.423882, 0.927367, 2.23495", \
             "0.1465, 0.241777, 0.423986, 0.927384, 2.23494", \
@@ -1128,27 +1128,27 @@ library (rhc__ss_100C_3v00) {
         rise_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.174354, 0.17156, 0.169754, 0.168951, 0.168477", \
-            "0.173569, 0.170775, 0.16897, 0.168164, 0.16782", \
-            "0.173496, 0.170704, 0.168902, 0.168095, 0.167785", \
-            "0.182617, 0.179822, 0.178011, 0.177176, 0.176867", \
-            "0.219649, 0.216846, 0.214992, 0.214088, 0.21375");
+          values ("0.174411, 0.171327, 0.169703, 0.168672, 0.168296", \
+            "0.173629, 0.17067, 0.168918, 0.168017, 0.16764", \
+            "0.173563, 0.170632, 0.168847, 0.167983, 0.167603", \
+            "0.182704, 0.179748, 0.177944, 0.177065, 0.176673", \
+            "0.219795, 0.216733, 0.214894, 0.21395, 0.213526");
         }
         fall_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.298727, 0.288887, 0.279136, 0.270887, 0.265355", \
-            "0.297991, 0.288148, 0.278395, 0.270146, 0.264743", \
-            "0.297916, 0.288069, 0.27832, 0.270071, 0.264705", \
-            "0.309333, 0.299489, 0.289733, 0.281477, 0.276128", \
-            "0.3561, 0.346258, 0.336427, 0.328009, 0.322538");
+          values ("0.298599, 0.288705, 0.279187, 0.270789, 0.265525", \
+            "0.297859, 0.288095, 0.278447, 0.270179, 0.264915", \
+            "0.297771, 0.288053, 0.278373, 0.270143, 0.26488", \
+            "0.309144, 0.299486, 0.289801, 0.281573, 0.276314", \
+            "0.355775, 0.34626, 0.336525, 0.328139, 0.322759");
         }
       }
     }
   }
 
   cell (rhc_detcg_1) {
-    /* build/extracted/rhc_detcg_1.spice, 2053 simulator runs */
+    /* build/extracted/rhc_detcg_1.spice, 1113 simulator runs */
     area : 72.2832;
     cell_leakage_power : 1.02372;
     leakage_power () {
@@ -1211,9 +1211,9 @@ library (rhc__ss_100C_3v00) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0091743;
-      rise_capacitance : 0.00917323;
-      fall_capacitance : 0.00917537;
+      capacitance : 0.00917434;
+      rise_capacitance : 0.00917327;
+      fall_capacitance : 0.0091754;
       internal_power () {
         when : "!CLK";
         rise_power (scalar) {
@@ -1238,16 +1238,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("1.23413, 1.1584, 1.05387", \
-            "1.31201, 1.23628, 1.13175", \
-            "1.51024, 1.43423, 1.32777");
+          values ("1.23432, 1.15836, 1.05371", \
+            "1.31203, 1.23618, 1.1319", \
+            "1.51042, 1.43422, 1.32822");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.395142, 0.332568, 0.265462", \
-            "0.485332, 0.422485, 0.347909", \
-            "0.766932, 0.696375, 0.572694");
+          values ("0.394777, 0.332663, 0.265661", \
+            "0.485474, 0.422536, 0.347741", \
+            "0.766714, 0.69639, 0.572764");
         }
       }
       timing () {
@@ -1256,16 +1256,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("1.34363, 1.24937, 1.07619", \
-            "1.42177, 1.32751, 1.15461", \
-            "1.62649, 1.53223, 1.36016");
+          values ("1.34351, 1.24939, 1.0761", \
+            "1.42191, 1.32751, 1.15461", \
+            "1.62677, 1.53257, 1.35995");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.506836, 0.439697, 0.350326", \
-            "0.602443, 0.534757, 0.445662", \
-            "0.893442, 0.820288, 0.716528");
+          values ("0.506984, 0.439596, 0.35035", \
+            "0.602748, 0.534773, 0.446001", \
+            "0.893529, 0.820406, 0.716686");
         }
       }
       timing () {
@@ -1274,16 +1274,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.483765, -0.425757, -0.366382", \
-            "-0.553298, -0.494743, -0.436475", \
-            "-0.756162, -0.692139, -0.624186");
+          values ("-0.483818, -0.425641, -0.366302", \
+            "-0.552906, -0.49462, -0.436259", \
+            "-0.756346, -0.69224, -0.624321");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.0772705, -0.0450439, 0.0811279", \
-            "-0.163491, -0.115405, 0.0107666", \
-            "-0.490054, -0.417358, -0.244702");
+          values ("-0.0774413, -0.0446932, 0.0812825", \
+            "-0.163111, -0.115165, 0.0109362", \
+            "-0.48966, -0.417027, -0.244919");
         }
       }
       timing () {
@@ -1292,16 +1292,16 @@ library (rhc__ss_100C_3v00) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.305786, -0.201318, 0.0256673", \
-            "-0.376234, -0.27286, -0.0331462", \
-            "-0.604456, -0.507918, -0.259351");
+          values ("-0.305705, -0.2011, 0.0258746", \
+            "-0.376098, -0.272678, -0.0331118", \
+            "-0.604426, -0.507918, -0.259319");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0959473, 0.172485, 0.392358", \
-            "-0.0469987, 0.0546956, 0.298364", \
-            "-0.278623, -0.192241, 0.0381462");
+          values ("0.0961688, 0.172617, 0.392306", \
+            "-0.0472261, 0.0551669, 0.298568", \
+            "-0.278158, -0.191987, 0.0384106");
         }
       }
     }
@@ -1310,16 +1310,16 @@ library (rhc__ss_100C_3v00) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
-      capacitance : 0.00262341;
-      rise_capacitance : 0.0026288;
-      fall_capacitance : 0.00261801;
+      capacitance : 0.00262339;
+      rise_capacitance : 0.00262939;
+      fall_capacitance : 0.00261739;
       internal_power () {
         when : "!EN";
         rise_power (scalar) {
-          values ("0.0942394");
+          values ("0.0942395");
         }
         fall_power (scalar) {
-          values ("0.124493");
+          values ("0.124491");
         }
       }
     }
@@ -1357,17 +1357,17 @@ library (rhc__ss_100C_3v00) {
           values ("0.20174, 0.295547, 0.505445, 1.02086, 2.31175", \
             "0.201719, 0.295538, 0.505444, 1.02086, 2.31175", \
             "0.201743, 0.295461, 0.505477, 1.02084, 2.31175", \
-            "0.201568, 0.295344, 0.505113, 1.02058, 2.31167", \
-            "0.200781, 0.294776, 0.504183, 1.01978, 2.31144");
+            "0.201568, 0.295344, 0.505113, 1.02057, 2.31167", \
+            "0.200781, 0.294776, 0.504183, 1.01978, 2.31143");
         }
         fall_transition (delay_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
           values ("0.203222, 0.269868, 0.418964, 0.759332, 1.57679", \
-            "0.203207, 0.269865, 0.41896, 0.75933, 1.57679", \
+            "0.203207, 0.269865, 0.41896, 0.75933, 1.5768", \
             "0.203227, 0.269805, 0.418916, 0.759317, 1.57679", \
             "0.203399, 0.270081, 0.419106, 0.759297, 1.57676", \
-            "0.207447, 0.273652, 0.421774, 0.760752, 1.57728");
+            "0.207447, 0.273652, 0.421774, 0.760752, 1.57729");
         }
       }
       timing () {
@@ -1404,11 +1404,11 @@ library (rhc__ss_100C_3v00) {
         fall_transition (delay_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.212773, 0.280495, 0.428969, 0.765558, 1.57872", \
-            "0.212752, 0.280513, 0.428991, 0.765558, 1.57871", \
+          values ("0.212773, 0.280495, 0.428969, 0.765558, 1.57871", \
+            "0.212752, 0.280513, 0.428991, 0.765558, 1.57872", \
             "0.21275, 0.280529, 0.428972, 0.765549, 1.57872", \
             "0.212138, 0.279882, 0.42841, 0.76524, 1.57861", \
-            "0.210772, 0.277858, 0.426354, 0.763883, 1.57805");
+            "0.210772, 0.277858, 0.426354, 0.763882, 1.57804");
         }
       }
       internal_power () {
@@ -1416,20 +1416,20 @@ library (rhc__ss_100C_3v00) {
         rise_power (power_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.37282, 0.380072, 0.39938, 0.45279, 0.514007", \
-            "0.372368, 0.379606, 0.398904, 0.452322, 0.513522", \
-            "0.372285, 0.37946, 0.398717, 0.45209, 0.513354", \
-            "0.379409, 0.387301, 0.406785, 0.460577, 0.522067", \
-            "0.40956, 0.421893, 0.443079, 0.496464, 0.562488");
+          values ("0.372839, 0.380092, 0.399362, 0.452789, 0.514001", \
+            "0.372375, 0.379629, 0.398891, 0.452329, 0.513531", \
+            "0.372274, 0.379461, 0.398717, 0.452091, 0.513344", \
+            "0.37941, 0.387297, 0.406785, 0.460577, 0.522064", \
+            "0.40956, 0.421893, 0.443079, 0.496462, 0.562487");
         }
         fall_power (power_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.454809, 0.492427, 0.514706, 0.530355, 0.557192", \
-            "0.455743, 0.492295, 0.514239, 0.529896, 0.556804", \
-            "0.458691, 0.492811, 0.514092, 0.529745, 0.556617", \
-            "0.472499, 0.501428, 0.521564, 0.537282, 0.564218", \
-            "0.513444, 0.538833, 0.556688, 0.571851, 0.598772");
+          values ("0.454809, 0.492426, 0.514719, 0.530358, 0.557208", \
+            "0.455751, 0.492291, 0.514241, 0.529886, 0.556717", \
+            "0.45869, 0.492811, 0.514083, 0.52976, 0.556661", \
+            "0.472502, 0.501426, 0.521564, 0.537283, 0.564214", \
+            "0.513444, 0.538835, 0.556688, 0.571849, 0.598772");
         }
       }
     }

@@ -634,7 +634,7 @@ library (rhc__tt_025C_3v30) {
   }
 
   cell (rhc_detff_1) {
-    /* build/extracted/rhc_detff_1.spice, 1076 simulator runs */
+    /* build/extracted/rhc_detff_1.spice, 566 simulator runs */
     area : 46.8864;
     cell_leakage_power : 0.182514;
     leakage_power () {
@@ -723,16 +723,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.0695312, -0.131836, -0.218734", \
-            "0.0607275, 0.00471191, -0.0772054", \
-            "0.410174, 0.377674, 0.359673");
+          values ("-0.0693904, -0.131752, -0.218821", \
+            "0.0606369, 0.00475175, -0.0773466", \
+            "0.410163, 0.377752, 0.359518");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0129883, -0.0342773, -0.0837565", \
-            "0.11188, 0.0665283, 0.0319906", \
-            "0.354019, 0.30894, 0.322824");
+          values ("0.0131715, -0.0340492, -0.0837677", \
+            "0.111659, 0.0666549, 0.0319237", \
+            "0.35404, 0.309036, 0.323007");
         }
       }
       timing () {
@@ -741,16 +741,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0544922, -0.00539551, -0.128475", \
-            "0.169795, 0.10061, -0.0199788", \
-            "0.493883, 0.422511, 0.325441");
+          values ("0.0548386, -0.00535597, -0.128193", \
+            "0.169842, 0.100897, -0.0201399", \
+            "0.494183, 0.422494, 0.325259");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.153027, -0.249438, -0.451994", \
-            "-0.0598861, -0.155477, -0.356925", \
-            "0.227712, 0.136496, -0.0563753");
+          values ("-0.15296, -0.249365, -0.452163", \
+            "-0.0600813, -0.155164, -0.356965", \
+            "0.228065, 0.136646, -0.056088");
         }
       }
       timing () {
@@ -759,16 +759,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.160449, 0.225977, 0.322461", \
-            "0.0383854, 0.103092, 0.195703", \
-            "-0.297145, -0.272633, -0.245046");
+          values ("0.16041, 0.225904, 0.32273", \
+            "0.0383497, 0.102946, 0.19597", \
+            "-0.297174, -0.272437, -0.245014");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0217773, 0.0728027, 0.118571", \
-            "-0.0715609, -0.0317464, -0.00147298", \
-            "-0.267931, -0.254093, -0.303231");
+          values ("0.0215602, 0.0730414, 0.118681", \
+            "-0.0712759, -0.0315073, -0.00151461", \
+            "-0.267984, -0.254211, -0.303039");
         }
       }
       timing () {
@@ -777,16 +777,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0115234, 0.0786621, 0.196175", \
-            "-0.0871891, -0.0260661, 0.0820394", \
-            "-0.370457, -0.331756, -0.274839");
+          values ("0.0114914, 0.0786118, 0.19603", \
+            "-0.0869416, -0.0258208, 0.0820352", \
+            "-0.370374, -0.331881, -0.274668");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.247852, 0.335937, 0.538802", \
-            "0.167852, 0.257031, 0.449105", \
-            "0.0364225, 0.108376, 0.247048");
+          values ("0.247874, 0.335864, 0.538864", \
+            "0.168231, 0.257188, 0.449441", \
+            "0.0362345, 0.108419, 0.24694");
         }
       }
     }
@@ -830,7 +830,7 @@ library (rhc__tt_025C_3v30) {
         cell_rise (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.571607, 0.634992, 0.761363, 1.04418, 1.71013", \
+          values ("0.571607, 0.634992, 0.761363, 1.04418, 1.71012", \
             "0.588521, 0.651893, 0.778258, 1.06108, 1.72702", \
             "0.641312, 0.704709, 0.831096, 1.11391, 1.77984", \
             "0.764219, 0.82737, 0.953655, 1.23643, 1.90227", \
@@ -839,7 +839,7 @@ library (rhc__tt_025C_3v30) {
         cell_fall (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.485263, 0.544191, 0.653734, 0.873076, 1.34625", \
+          values ("0.485263, 0.544191, 0.653734, 0.873076, 1.34624", \
             "0.502139, 0.561063, 0.670596, 0.889932, 1.3631", \
             "0.553994, 0.612858, 0.722311, 0.941618, 1.41479", \
             "0.679031, 0.738, 0.847523, 1.0673, 1.54067", \
@@ -848,7 +848,7 @@ library (rhc__tt_025C_3v30) {
         rise_transition (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.0767225, 0.142369, 0.291282, 0.676219, 1.6302", \
+          values ("0.0767224, 0.142369, 0.291282, 0.676219, 1.6302", \
             "0.076757, 0.142413, 0.291297, 0.676227, 1.6302", \
             "0.0768989, 0.14231, 0.291337, 0.676233, 1.63019", \
             "0.0763203, 0.141828, 0.29101, 0.67617, 1.63019", \
@@ -871,7 +871,7 @@ library (rhc__tt_025C_3v30) {
         cell_rise (delay_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.50962, 0.573912, 0.702757, 0.987793, 1.65376", \
+          values ("0.509619, 0.573911, 0.702757, 0.987793, 1.65376", \
             "0.531222, 0.595524, 0.72437, 1.0094, 1.67537", \
             "0.599735, 0.664037, 0.792859, 1.07788, 1.74387", \
             "0.816543, 0.880974, 1.00994, 1.29486, 1.96088", \
@@ -890,7 +890,7 @@ library (rhc__tt_025C_3v30) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ("0.075909, 0.142648, 0.292764, 0.677712, 1.63062", \
-            "0.0758074, 0.142574, 0.292803, 0.67771, 1.63062", \
+            "0.0758073, 0.142574, 0.292803, 0.67771, 1.63062", \
             "0.0759875, 0.142613, 0.292801, 0.677705, 1.63062", \
             "0.0779781, 0.144484, 0.294362, 0.678273, 1.63069", \
             "0.0857984, 0.151622, 0.300698, 0.682285, 1.63171");
@@ -910,27 +910,27 @@ library (rhc__tt_025C_3v30) {
         rise_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.194049, 0.192695, 0.192213, 0.192576, 0.193138", \
-            "0.193379, 0.192032, 0.191547, 0.191912, 0.192479", \
-            "0.194771, 0.19342, 0.192939, 0.193299, 0.19387", \
-            "0.21617, 0.214692, 0.214056, 0.2143, 0.214859", \
-            "0.296007, 0.294157, 0.29306, 0.29291, 0.293314");
+          values ("0.194093, 0.192671, 0.19217, 0.192493, 0.192995", \
+            "0.193422, 0.192007, 0.191504, 0.191837, 0.192335", \
+            "0.194818, 0.193394, 0.192891, 0.193222, 0.193723", \
+            "0.216232, 0.214657, 0.214001, 0.214217, 0.214703", \
+            "0.296117, 0.294101, 0.29298, 0.292799, 0.293131");
         }
         fall_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.281898, 0.279502, 0.278639, 0.278531, 0.278526", \
-            "0.281231, 0.278836, 0.277971, 0.277863, 0.277863", \
-            "0.282826, 0.280436, 0.279563, 0.279466, 0.279474", \
-            "0.306481, 0.303936, 0.302903, 0.30276, 0.302793", \
-            "0.391566, 0.388493, 0.38694, 0.386498, 0.386468");
+          values ("0.28189, 0.279524, 0.278668, 0.278562, 0.278615", \
+            "0.281224, 0.278855, 0.277999, 0.277903, 0.277952", \
+            "0.282817, 0.280458, 0.279598, 0.279508, 0.279566", \
+            "0.306476, 0.303961, 0.302945, 0.30281, 0.302891", \
+            "0.391544, 0.388534, 0.386995, 0.386562, 0.386582");
         }
       }
     }
   }
 
   cell (rhc_dff_1) {
-    /* build/extracted/rhc_dff_1.spice, 546 simulator runs */
+    /* build/extracted/rhc_dff_1.spice, 295 simulator runs */
     area : 41.0256;
     cell_leakage_power : 0.144349;
     leakage_power () {
@@ -1018,16 +1018,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0046875, -0.0431152, -0.0987793", \
-            "0.130688, 0.0897217, 0.0465088", \
-            "0.469621, 0.438224, 0.456991");
+          values ("0.00472447, -0.0429752, -0.0987543", \
+            "0.131099, 0.0899331, 0.0466784", \
+            "0.469381, 0.438172, 0.457057");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0305664, 0.000488281, -0.0159017", \
-            "0.131463, 0.0981038, 0.0955485", \
-            "0.365871, 0.334425, 0.373927");
+          values ("0.030919, 0.000388183, -0.0155958", \
+            "0.131474, 0.0980861, 0.0955667", \
+            "0.365812, 0.334422, 0.373733");
         }
       }
       timing () {
@@ -1036,16 +1036,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0969727, 0.155249, 0.204419", \
-            "-0.0291927, 0.0214274, 0.0642334", \
-            "-0.3539, -0.349217, -0.375308");
+          values ("0.0970712, 0.155217, 0.204339", \
+            "-0.0290913, 0.0211715, 0.0642439", \
+            "-0.353715, -0.34896, -0.375501");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.00615234, 0.0416016, 0.061084", \
-            "-0.0853125, -0.0602539, -0.056543", \
-            "-0.261582, -0.271797, -0.347773");
+          values ("0.00634549, 0.0416523, 0.0608371", \
+            "-0.0853786, -0.0602438, -0.0565269", \
+            "-0.261421, -0.271606, -0.347301");
         }
       }
     }
@@ -1128,27 +1128,27 @@ library (rhc__tt_025C_3v30) {
         rise_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.211938, 0.208311, 0.205895, 0.204704, 0.203973", \
-            "0.211123, 0.207503, 0.20509, 0.2039, 0.203324", \
-            "0.213566, 0.209943, 0.207535, 0.206339, 0.205799", \
-            "0.236009, 0.232378, 0.229956, 0.22871, 0.228163", \
-            "0.31513, 0.311499, 0.309019, 0.307675, 0.307071");
+          values ("0.211796, 0.208234, 0.205779, 0.204277, 0.20379", \
+            "0.211142, 0.20742, 0.204969, 0.203626, 0.202983", \
+            "0.213638, 0.209839, 0.207406, 0.206104, 0.205408", \
+            "0.23612, 0.232245, 0.2298, 0.228465, 0.227729", \
+            "0.315347, 0.311283, 0.308789, 0.307362, 0.30656");
         }
         fall_power (power_1) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
-          values ("0.400499, 0.387066, 0.373029, 0.360374, 0.351337", \
-            "0.399719, 0.386291, 0.372251, 0.359594, 0.350715", \
-            "0.402444, 0.389015, 0.374979, 0.362323, 0.35349", \
-            "0.430689, 0.417258, 0.403206, 0.390494, 0.381621", \
-            "0.531639, 0.518164, 0.503957, 0.490819, 0.481523");
+          values ("0.400404, 0.387124, 0.373084, 0.360231, 0.35172", \
+            "0.399784, 0.386336, 0.372303, 0.359607, 0.35094", \
+            "0.402563, 0.389054, 0.375031, 0.362385, 0.353678", \
+            "0.430875, 0.417307, 0.403272, 0.390583, 0.381804", \
+            "0.531965, 0.518246, 0.50405, 0.490945, 0.481732");
         }
       }
     }
   }
 
   cell (rhc_detcg_1) {
-    /* build/extracted/rhc_detcg_1.spice, 2053 simulator runs */
+    /* build/extracted/rhc_detcg_1.spice, 1203 simulator runs */
     area : 72.2832;
     cell_leakage_power : 0.32682;
     leakage_power () {
@@ -1211,13 +1211,13 @@ library (rhc__tt_025C_3v30) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0092728;
-      rise_capacitance : 0.00927539;
-      fall_capacitance : 0.00927021;
+      capacitance : 0.00927265;
+      rise_capacitance : 0.00927524;
+      fall_capacitance : 0.00927006;
       internal_power () {
         when : "!CLK";
         rise_power (scalar) {
-          values ("0.179851");
+          values ("0.179853");
         }
         fall_power (scalar) {
           values ("0.258908");
@@ -1226,10 +1226,10 @@ library (rhc__tt_025C_3v30) {
       internal_power () {
         when : "CLK";
         rise_power (scalar) {
-          values ("0.184996");
+          values ("0.184997");
         }
         fall_power (scalar) {
-          values ("0.254367");
+          values ("0.254366");
         }
       }
       timing () {
@@ -1238,16 +1238,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.841553, 0.786499, 0.774129", \
-            "0.911385, 0.856331, 0.843685", \
-            "1.09569, 1.04009, 1.02357");
+          values ("0.84136, 0.786634, 0.774109", \
+            "0.911203, 0.856735, 0.843555", \
+            "1.09559, 1.04052, 1.02378");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.29187, 0.236816, 0.18619", \
-            "0.395955, 0.340902, 0.269173", \
-            "0.69716, 0.646755, 0.574652");
+          values ("0.29187, 0.236929, 0.186423", \
+            "0.396107, 0.341072, 0.269492", \
+            "0.697141, 0.646818, 0.574582");
         }
       }
       timing () {
@@ -1256,16 +1256,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.896118, 0.80481, 0.658846", \
-            "0.967017, 0.875708, 0.729744", \
-            "1.15999, 1.06868, 0.925203");
+          values ("0.89581, 0.804905, 0.659046", \
+            "0.966896, 0.875758, 0.729928", \
+            "1.15974, 1.06884, 0.925056");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.321899, 0.261475, 0.165918", \
-            "0.424544, 0.362752, 0.266089", \
-            "0.705339, 0.636437, 0.530643");
+          values ("0.321899, 0.261654, 0.165893", \
+            "0.424817, 0.362572, 0.265996", \
+            "0.705532, 0.636436, 0.530947");
         }
       }
       timing () {
@@ -1274,16 +1274,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.298828, -0.257202, -0.23772", \
-            "-0.367077, -0.32299, -0.303784", \
-            "-0.534688, -0.483218, -0.458478");
+          values ("-0.298828, -0.256844, -0.237523", \
+            "-0.36671, -0.323105, -0.303755", \
+            "-0.534759, -0.483183, -0.458355");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.0959473, -0.0637207, 0.0203939", \
-            "-0.20887, -0.153402, -0.0515788", \
-            "-0.513156, -0.466042, -0.346605");
+          values ("-0.0958712, -0.0639322, 0.0206977", \
+            "-0.209109, -0.153575, -0.0520208", \
+            "-0.513017, -0.465862, -0.346174");
         }
       }
       timing () {
@@ -1292,16 +1292,16 @@ library (rhc__tt_025C_3v30) {
         rise_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("-0.169922, -0.0718994, 0.135913", \
-            "-0.245322, -0.146753, 0.0768311", \
-            "-0.443239, -0.347951, -0.113853");
+          values ("-0.169922, -0.071691, 0.136169", \
+            "-0.245342, -0.14683, 0.0770511", \
+            "-0.443304, -0.347646, -0.113699");
         }
         fall_constraint (constraint_1) {
           index_1 ("0.03, 0.3, 1");
           index_2 ("0.03, 0.3, 1");
-          values ("0.0838623, 0.160132, 0.3698", \
-            "-0.0525765, 0.0417399, 0.268286", \
-            "-0.25173, -0.165617, 0.0426676");
+          values ("0.0838533, 0.16004, 0.369992", \
+            "-0.0528891, 0.0422009, 0.268223", \
+            "-0.25167, -0.165351, 0.0430281");
         }
       }
     }
@@ -1310,9 +1310,9 @@ library (rhc__tt_025C_3v30) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
-      capacitance : 0.00267465;
-      rise_capacitance : 0.00268449;
-      fall_capacitance : 0.00266481;
+      capacitance : 0.00267483;
+      rise_capacitance : 0.00268477;
+      fall_capacitance : 0.0026649;
       internal_power () {
         when : "!EN";
         rise_power (scalar) {
@@ -1356,17 +1356,17 @@ library (rhc__tt_025C_3v30) {
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
           values ("0.136867, 0.203671, 0.355837, 0.73346, 1.67794", \
             "0.136837, 0.20368, 0.355877, 0.73347, 1.67794", \
-            "0.136655, 0.203681, 0.355885, 0.733462, 1.67794", \
-            "0.136434, 0.203468, 0.355567, 0.733178, 1.67785", \
-            "0.136156, 0.203117, 0.355132, 0.732669, 1.67764");
+            "0.136655, 0.203681, 0.355885, 0.733462, 1.67793", \
+            "0.136434, 0.203468, 0.355567, 0.733178, 1.67786", \
+            "0.136156, 0.203117, 0.355132, 0.732669, 1.67765");
         }
         fall_transition (delay_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.140799, 0.187368, 0.291261, 0.530186, 1.10589", \
-            "0.140726, 0.187436, 0.291253, 0.530169, 1.10589", \
+          values ("0.140799, 0.187368, 0.291261, 0.530186, 1.10588", \
+            "0.140726, 0.187436, 0.291253, 0.530169, 1.10588", \
             "0.140673, 0.187498, 0.29121, 0.530147, 1.10587", \
-            "0.141535, 0.188096, 0.29171, 0.530288, 1.1059", \
+            "0.141535, 0.188096, 0.29171, 0.530288, 1.10591", \
             "0.145883, 0.192103, 0.294687, 0.532113, 1.10655");
         }
       }
@@ -1396,17 +1396,17 @@ library (rhc__tt_025C_3v30) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
           values ("0.133514, 0.200611, 0.352855, 0.730983, 1.67647", \
-            "0.133515, 0.200635, 0.352864, 0.730994, 1.67646", \
+            "0.133515, 0.200635, 0.352864, 0.730994, 1.67647", \
             "0.133576, 0.200584, 0.352925, 0.731036, 1.67648", \
-            "0.13465, 0.201655, 0.353904, 0.731579, 1.67659", \
+            "0.13465, 0.201655, 0.353904, 0.73157, 1.67658", \
             "0.139528, 0.205879, 0.357641, 0.733779, 1.67695");
         }
         fall_transition (delay_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.14703, 0.195214, 0.298861, 0.534828, 1.10729", \
-            "0.146875, 0.195208, 0.298827, 0.534784, 1.1073", \
-            "0.146984, 0.195121, 0.298869, 0.534832, 1.10731", \
+          values ("0.14703, 0.195214, 0.298861, 0.534828, 1.1073", \
+            "0.146875, 0.195208, 0.298827, 0.534784, 1.10729", \
+            "0.146984, 0.195121, 0.298869, 0.534832, 1.1073", \
             "0.146252, 0.19426, 0.297973, 0.53432, 1.10712", \
             "0.146683, 0.19349, 0.296415, 0.533166, 1.10668");
         }
@@ -1416,20 +1416,20 @@ library (rhc__tt_025C_3v30) {
         rise_power (power_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.452505, 0.466398, 0.492283, 0.560379, 0.64941", \
-            "0.451962, 0.465855, 0.491728, 0.559818, 0.64886", \
-            "0.453489, 0.467303, 0.49315, 0.561117, 0.650296", \
-            "0.46996, 0.486362, 0.515204, 0.583959, 0.674757", \
+          values ("0.452533, 0.466413, 0.492295, 0.560385, 0.649401", \
+            "0.451985, 0.465863, 0.491738, 0.559831, 0.648859", \
+            "0.453472, 0.467307, 0.49315, 0.561119, 0.650276", \
+            "0.469966, 0.486363, 0.515205, 0.583957, 0.674757", \
             "0.53947, 0.552654, 0.593267, 0.660933, 0.762984");
         }
         fall_power (power_3) {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.003, 0.015, 0.045, 0.12, 0.3");
-          values ("0.589601, 0.625795, 0.647064, 0.664795, 0.700729", \
-            "0.589036, 0.625213, 0.646514, 0.664249, 0.700184", \
-            "0.590125, 0.62635, 0.64795, 0.665744, 0.701673", \
-            "0.611223, 0.647074, 0.66863, 0.686377, 0.722314", \
-            "0.695121, 0.72884, 0.746965, 0.763395, 0.798955");
+          values ("0.589602, 0.625795, 0.647062, 0.664791, 0.70073", \
+            "0.589037, 0.625219, 0.64651, 0.664249, 0.700171", \
+            "0.590114, 0.626351, 0.647949, 0.665741, 0.701701", \
+            "0.611221, 0.647074, 0.668631, 0.686379, 0.722316", \
+            "0.695123, 0.728851, 0.746965, 0.763395, 0.798955");
         }
       }
     }

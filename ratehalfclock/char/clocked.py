@@ -59,6 +59,10 @@ DATA_AFTER = 0.1
 # last edge, was further still from steady (by nA in rhc_detff_1).
 LEAK_MOVE_AT = 1.7
 LEAK_CLOCK_AT = 4.4
+
+# The pin runs keep it too: their CLK or D edge comes at STEADY_AT, after every node has settled
+# from the prep edges. On the probes' timeline rhc_dff_1's CLK pin drew 1.5 % more at ss.
+STEADY_AT = 4.4
 LEAK_SETTLE_NS = 5.0
 
 TESTS = ("setup", "hold")
@@ -288,23 +292,25 @@ class ClockedBench:
 
     # pins: CLK with D held, D with CLK held
     def clock_edge_held(self, name, about, edge, level, slew):
-        stop = self.tested_at + ramp(slew) + self.settle(WORKLOAD_LOAD)
+        at = STEADY_AT
+        stop = at + ramp(slew) + self.settle(WORKLOAD_LOAD)
         data = {"levels": (level, level, level), "times": (NEVER - 10, NEVER)}
-        params = self.params(name, self.tested_clock(edge), data, slew, PREP_SLEW, WORKLOAD_LOAD, stop)
+        params = self.params(name, self.tested_clock(edge), data, slew, PREP_SLEW, WORKLOAD_LOAD, stop, at)
         state = {self.output: level}
-        return self.window_point(name, about, params, self.tested_at, stop, state, state, WORKLOAD_LOAD,
-                                 edge, charge=self.clock)
+        return self.window_point(name, about, params, at, stop, state, state, WORKLOAD_LOAD, edge,
+                                 charge=self.clock)
 
     def data_edge_held(self, name, about, edge, clock_level, slew):
-        """D makes one edge with its ramp starting DATA_AFTER past the tested time; the last CLK
+        """D makes one edge with its ramp starting DATA_AFTER past the steady time; the last CLK
         edge loaded the old D."""
+        at = STEADY_AT
         old = 0 if edge == "rise" else 1
-        stop = self.tested_at + DATA_AFTER + ramp(slew) + self.settle(WORKLOAD_LOAD)
-        data = {"levels": (old, 1 - old, 1 - old), "times": (self.tested_at + DATA_AFTER + ramp(slew) / 2, NEVER)}
-        params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, slew, WORKLOAD_LOAD, stop)
+        stop = at + DATA_AFTER + ramp(slew) + self.settle(WORKLOAD_LOAD)
+        data = {"levels": (old, 1 - old, 1 - old), "times": (at + DATA_AFTER + ramp(slew) / 2, NEVER)}
+        params = self.params(name, self.held_clock(clock_level), data, PREP_SLEW, slew, WORKLOAD_LOAD, stop, at)
         state = {self.output: old}
-        return self.window_point(name, about, params, self.tested_at, stop, state, state, WORKLOAD_LOAD,
-                                 edge, charge=self.data)
+        return self.window_point(name, about, params, at, stop, state, state, WORKLOAD_LOAD, edge,
+                                 charge=self.data)
 
     # static states
     def static(self, name, about, clock_level, data_level, stored):

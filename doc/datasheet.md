@@ -34,7 +34,7 @@ Process tt, 3.3 V, 25 C.
 | rhc_detff_1 | CLK rise | 899 | 775 | 5 | 67 | 103 | -32 |
 | rhc_detff_1 | CLK fall | 861 | 864 | 101 | -155 | -26 | 257 |
 | rhc_dff_1 | CLK rise | 849 | 1250 | 90 | 98 | 21 | -60 |
-| rhc_detcg_1 | CLK rise | 882 | 789 | 856 | 341 | -323 | -153 |
+| rhc_detcg_1 | CLK rise | 882 | 789 | 857 | 341 | -323 | -154 |
 | rhc_detcg_1 | CLK fall | 831 | 879 | 876 | 363 | -147 | 42 |
 
 ## ss_100C_3v00
@@ -61,7 +61,7 @@ Process ss, 3 V, 100 C.
 | cell | edge | clock to output, rise (ps) | clock to output, fall (ps) | setup, data rise (ps) | setup, data fall (ps) | hold, data rise (ps) | hold, data fall (ps) |
 |---|---|---|---|---|---|---|---|
 | rhc_detff_1 | CLK rise | 1269 | 1097 | -73 | 69 | 216 | -6 |
-| rhc_detff_1 | CLK fall | 1197 | 1212 | 135 | -221 | -45 | 356 |
+| rhc_detff_1 | CLK fall | 1197 | 1212 | 135 | -221 | -44 | 356 |
 | rhc_dff_1 | CLK rise | 1208 | 1721 | 54 | 101 | 110 | -35 |
-| rhc_detcg_1 | CLK rise | 1251 | 1120 | 1236 | 422 | -495 | -115 |
+| rhc_detcg_1 | CLK rise | 1251 | 1120 | 1236 | 423 | -495 | -115 |
 | rhc_detcg_1 | CLK fall | 1155 | 1243 | 1328 | 535 | -273 | 55 |
