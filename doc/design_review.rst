@@ -455,7 +455,11 @@ serious and m for minor.
      - One session per cell and corner (or per worker), with alterparam
        choosing the stimulus. Model loads are counted in the budget.
      - .ci/run on two cores, with its stage table in the README.
-     - In progress: characterisation sessions and the two-core budget.
+     - Covered: each worker keeps one ngspice session for each cell and corner
+       while jobs of it are left, and the settled runs are shared between
+       tables, so the char stage of the two-core CI run of commit 6620328
+       loaded the models 32 times (62 a corner before) and took 1077 s
+       against the budget's 1500 s.
    * - DR29
      - S
      - The temperature sweep, written as ``at`` on the workload, glitch and
@@ -501,7 +505,9 @@ serious and m for minor.
      - Both lines are set from a run pinned to two cores, and any shortfall
        is taken from characterisation.
      - The stage table of the two-core CI run.
-     - In progress: characterisation sessions and the two-core budget.
+     - Covered: the constraint check took 167 s and sign-off 396 s in
+       the two-core CI run of commit 6620328 (budget 240 s and 600 s), and
+       the whole run 2233 s against the specification's 3600 s.
 
 A row is covered when its covering check exists today and passes in CI, in
 ``signoff run signoff/rhc.toml``, ``make constraints``, ``make study``,
@@ -510,5 +516,4 @@ inverter and buffer cells, rhc_detff_1, rhc_dff_1, rhc_detcg_1 and the routed
 block with its two gated domains. Every other row is not built yet, or open,
 and names the part it waits for. For DR14 to DR18 the status also gives the
 rule that part must follow when it is built. A row moves to covered when the
-missing part lands together with its covering test. DR28 and DR32 are in
-progress with the work on characterisation sessions and the two-core budget.
+missing part lands together with its covering test.

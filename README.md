@@ -75,10 +75,11 @@ point is found to 0.5 ps.
 ### How the searches run
 
 ngspice loads the sky130 models in 5 to 10 s, so we load them once per circuit and worker. A pool
-of workers (`-j`, default the cores that the process may use) shares out the jobs, and each worker keeps one
-ngspice in pipe mode on one cell and corner for as long as jobs of that circuit are left. Every
-point sets its stimulus with `alterparam` and `reset`. Each worker has its own run folder
-(`build/char/run/workerN`), and every ngspice runs one thread.
+of workers (`-j`, default the cores that the process may use) shares out the jobs, and each worker
+keeps one ngspice in pipe mode on one cell and corner for as long as jobs of that circuit are
+left. Every point sets its stimulus with `alterparam` and `reset`. Each worker has its own run
+folder (`build/char/run/workerN`), and every ngspice runs one thread. Files that a job writes (the
+study's waveforms, for example) land in a folder of the job's own beside them.
 
 A search starts each point from a guess and brackets it, then narrows the bracket with secant
 and inverse quadratic steps on the probe's score, bisecting wherever a step would leave the
@@ -96,11 +97,11 @@ for a gate probe where GCLK must hold. The guesses come from the points found be
 | any other table at ss_100C_3v00 | the same table at tt_025C_3v30, its first point scaled by the delay ratio |
 
 Each guess brackets the point with a width that follows how far off that kind of guess has been,
-and a gate probe where GCLK must hold, which has no score and is bisected, starts from at least
-16 ps either side. Every point but the first takes at most 10 probes, and a search that has no
-0.5 ps bracket by then fails the run. So do a bracket whose ends still agree at 1 ns from the guess, and a probe
-whose transitions do not fit its timeline. A table at ss waits for the same table at tt, which
-the pool runs first.
+and a gate probe where GCLK must hold, which has no score and is bisected, starts from at least 16
+ps either side. Every point but the first takes at most 10 probes, and a search that has no 0.5 ps
+bracket by then fails the run. So do a bracket whose ends still agree at 1 ns from the guess, and
+a probe whose transitions do not fit its timeline. A table at ss waits for the same table at tt,
+which the pool runs first.
 
 Each probe ends just after what its judgement needs. The timeline of a clocked cell comes from
 its own figures at the corner (the output's 90 % time and the largest setup and hold, stated in
@@ -108,7 +109,28 @@ its own figures at the corner (the output's 90 % time and the largest setup and 
 comes after the previous edge's largest hold, the tested edge a setup and 0.5 ns later, and the
 judged window ends once Q has had its pushed-out 90 % time after the edge and after D's last move.
 The settled runs that judge the probes are shared by every table of the cell and corner, so
-none is run twice.
+none is run twice. The edge tables, pins and static states of a cell run on a longer, steady
+timeline, because their energies and currents need every node settled before the window opens.
+
+The char stage of the two-core CI run on a clean clone of commit 6620328 ran these transients:
+
+| cell | tt_025C_3v30 | ss_100C_3v00 | at commit 4ee22c9, each corner |
+|---|---|---|---|
+| each inverter or buffer | 54 | 54 | 54 |
+| each tie cell | 1 | 1 | 1 |
+| rhc_detff_1 | 566 | 524 | 1076 |
+| rhc_dff_1 | 295 | 271 | 546 |
+| rhc_detcg_1 | 1203 | 1113 | 2053 |
+| all cells | 2282 | 2126 | 3893 |
+
+It loaded the models 32 times in all with 2 workers, where the run of commit 4ee22c9 loaded them
+once for every table, 62 times a corner. rhc_detff_1 stays above the 500 transients per corner
+that the two-core budget plans for a flip-flop, and signoff/pending says so: at tt, the lead
+corner, each table's first point starts from the whole first bracket and every other point from a
+guess made from its own table alone. Every constraint table lies within 0.47 ps of the bisection's
+at commit 4ee22c9, every delay, slew and energy within 0.25 %, every pin capacitance and pin
+energy within 0.03 %, and every leakage state unchanged (compared between the characterisation of
+a fresh clone of commit 6620328 and that of 4ee22c9, both on this machine).
 
 `make lib` writes the Liberty from `build/char/CORNER/NAME.json` and refuses a record that is older
 than the netlist it names (its `netlist` field, normally `build/extracted/NAME.spice`) or whose
@@ -187,9 +209,9 @@ stops one probe after its first failing one, so that a sweep that passes again i
 A sweep that fails at its first probe, or still passes one step below the Liberty value, fails
 the check, because its crossing is then more than one step away. Each cell and corner runs in
 one ngspice session (the clock gate in one for each internal state), and the check prints its
-probe count per cell and corner. Pinned to two cores (`taskset -c 2,3 make constraints JOBS=2`)
-on the build of commit 4ee22c9, the check of commit d44b755 took 201 s and ran 684 probes, of
-which 108 for rhc_detff_1, 54 for rhc_dff_1 and 180 for rhc_detcg_1 at each corner.
+probe count per cell and corner. In the two-core CI run of commit 6620328 it took 167 s and ran
+683 probes: 108 for rhc_detff_1 at tt and 107 at ss, 54 for rhc_dff_1 and 180 for rhc_detcg_1 at
+each corner.
 
 The workload bench (`benches/workload_detff.sp`, the specification's detff_workload row) runs
 the pattern 1111010110010000 twice at 100 Mbit/s with CLK at 50 MHz and counts every bit that Q
@@ -312,24 +334,24 @@ reaches through a transistor's channel. In rhc_detff_1 D feeds both latches, and
 opens at a CLK edge still holds the old bit, so each D rise writes twice: once into the open latch
 and once more at the next CLK edge. The committed report, reports/study.md, is
 build/study/study.md followed by build/proof/proof.md, both written by `.ci/run` on a clean clone
-of commit c7b81b4. The figures below are the same as in that run, whose total energy per bit still
-left the D drive energy out.
+of commit 6620328. The figures below are the same as in that run.
 
-| corner | cell | clock energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
-|---|---|---|---|---|---|---|
-| tt_025C_3v30 | rhc_detff_1 | 152 | 236 | 2.81 | 46.89 | 873 |
-| tt_025C_3v30 | rhc_dff_1 | 218 | 350 | 2.82 | 41.03 | 1228 |
-| ss_100C_3v00 | rhc_detff_1 | 125 | 192 | 2.76 | 46.89 | 1262 |
-| ss_100C_3v00 | rhc_dff_1 | 178 | 279 | 2.77 | 41.03 | 1718 |
+| corner | cell | clock energy per bit (fJ) | D drive energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_3v30 | rhc_detff_1 | 152 | 112 | 348 | 2.81 | 46.89 | 873 |
+| tt_025C_3v30 | rhc_dff_1 | 218 | 66 | 416 | 2.82 | 41.03 | 1228 |
+| ss_100C_3v00 | rhc_detff_1 | 125 | 86 | 278 | 2.76 | 46.89 | 1262 |
+| ss_100C_3v00 | rhc_dff_1 | 178 | 51.8 | 331 | 2.77 | 41.03 | 1718 |
 
-At both corners rhc_detff_1 needs 30 % less clock energy per bit than rhc_dff_1, and a third
-less energy per bit in all, for 14 % more area. It is also the faster of the two, because the
-DFF's Q falls only after the slave's transmission gate has passed a rising level.
+At both corners rhc_detff_1 needs 30 % less clock energy per bit than rhc_dff_1, and 16 % less
+energy per bit in all with the D drive counted, for 14 % more area. Its D drive energy is about 70
+% higher, because each D rise writes both of its latches. It is also the faster of the two,
+because the DFF's Q falls only after the slave's transmission gate has passed a rising level.
 
 For the clock gate, `make study` runs rhc_detcg_1 on rhc_buf_4's clock into 16 rhc_detff_1 clock
 pins at both corners, and reports the four Δ, their spread, the gate's energy per CLK cycle gated and un-gated, and the
 un-gating latency with EN raised in the middle of each CLK phase. The figures are those of
-reports/study.md, written by the study stage of the CI run on a clean clone of commit c7b81b4.
+reports/study.md, written by the study stage of the CI run on a clean clone of commit 6620328.
 
 | corner | Δ_RR (ps) | Δ_FF (ps) | Δ_RF (ps) | Δ_FR (ps) | spread (ps) | gated energy per cycle (fJ) | un-gated, mode F / C (fJ) | latency, EN in CLK-high / CLK-low (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -428,17 +450,17 @@ cross-gate pairs, and without the distortion every pair's OpenSTA slack in this 
 gain over the tightest run from the Liberty, and the test holds the measured gain to that
 prediction within 2 ps, never below -2 ps.
 
-The figures below come from `make proof` in the CI run on a clean clone of commit c7b81b4, as
+The figures below come from `make proof` in the CI run on a clean clone of commit 6620328, as
 reports/study.md gives them in full. The block has 19 register pairs of rhc_detff_1: 17 on one
 gate and two across (a_bit5 to b_bit0 and b_bit7 to a_bit6). The enable registers' paths into the
 gates' EN pins are not among them.
 
 | corner | duty | worst difference from OpenSTA, setup / hold (ps) | worst gain error (ps) | least setup gain (ps) | checker slack at the 50 % / 90 % point (ps) | tightest run's (ps) |
 |---|---|---|---|---|---|---|
-| tt_025C_3v30 | 40 % | 0.01 / 0.01 | 0.05 | 311.5 | 6901 / 7172 | 6566 / 6836 |
+| tt_025C_3v30 | 40 % | 0.01 / 0.01 | 0.06 | 311.5 | 6901 / 7172 | 6566 / 6836 |
 | tt_025C_3v30 | 50 % | 0.01 / 0.01 | 0.06 | 52.9 | 8665 / 8936 | 8566 / 8836 |
 | tt_025C_3v30 | 60 % | 0.01 / 0.01 | 0.06 | 52.9 | 6665 / 6936 | 6566 / 6836 |
-| ss_100C_3v00 | 40 % | 0.01 / 0.01 | 0.14 | 429.7 | 6442 / 6799 | 5956 / 6313 |
+| ss_100C_3v00 | 40 % | 0.01 / 0.01 | 0.14 | 429.8 | 6442 / 6799 | 5956 / 6313 |
 | ss_100C_3v00 | 50 % | 0.01 / 0.01 | 0.14 | 70.5 | 8104 / 8461 | 7956 / 8313 |
 | ss_100C_3v00 | 60 % | 0.01 / 0.01 | 0.14 | 70.5 | 6104 / 6461 | 5956 / 6313 |
 
@@ -447,7 +469,7 @@ Every pair agrees with OpenSTA well inside 2 ps. The clock tree delays the CLK f
 than W. At 40 % duty the high phase binds, and the tightest run, which charges the distortion
 as uncertainty, gives away 311 to 337 ps per pair at tt. At 60 % the low phase binds, the
 distortion works against it, and the gain shrinks to 53 to 100 ps. In that run the checker took
-0.17 s and the four reference runs 0.95 s at tt and 50 %, both with Python's start-up.
+0.23 s and the four reference runs 0.81 s at tt and 50 %, both with Python's start-up.
 
 ## Before you start
 
@@ -480,20 +502,48 @@ them one by one. The tests of the proof read what `make block` and `make proof` 
 and a test whose input is missing fails with one line that names the target to run. `make proof`
 fails when a register pair misses the 2 ps bar, after writing its report with the pairs listed.
 
-On a fresh clone of commit a7768f3, before the flip-flops, the gate and the later stages existed,
-`make all` took 157 s with an empty HOME and 8 cores, venv included, and `make test` then took
-35 s. No fresh-clone time of today's `make all` has been measured. Its longest stage is `make char`
-(659 s with 8 workers in the CI run of commit ed0dda5, above). `make views` copies the rebuilt LEF,
-Liberty, Verilog models and datasheet over the committed ones, and `make signoff` runs the
-sign-off.
+On a fresh clone of commit 6620328 with an empty HOME and six cores (`taskset -c 2-7`), `make all`
+took 639 s, venv included, and `make test` then took 148 s (1195 passed, 1 expected failure).
+`make views` copies the rebuilt LEF, Liberty, Verilog models and datasheet over the committed
+ones, and `make signoff` runs the sign-off.
 
 `make test` runs pytest with pytest-xdist, one worker for each core that the process may use. The
-count is read from the affinity mask, so a run under `taskset -c 2,3` gets two workers whatever the
+count is read from the affinity mask, so a run under `taskset -c 0,1` gets two workers whatever the
 machine has. Each test file stays on one worker, so that the simulations of its module fixtures run
 once. A fixture that runs ngspice gives it at most two workers, and never more than its own
-worker's share of the cores. Pinned to two cores with `taskset -c 2,3`, `make test` took 157 s on
-commit 52de27b, and the serial `pytest -q tests` of its parent cdb4bd9 took 243 s. Both runs
-had the same 8 failed tests and 3 errors, which commit cdb4bd9 already had.
+worker's share of the cores.
+
+## CI and its time
+
+`.ci/run` installs what it needs, runs the stages of `make all` one by one, then `make test` and
+`signoff run signoff/rhc.toml`, and prints each stage's time and the characteriser's transient
+count for each cell and corner. The specification gives CI 60 minutes on a machine that may have
+only two cores, and the plan (architecture, section 11) splits them as in the budget column. The
+other columns are `.ci/run` on clean clones with an empty HOME, pinned to two cores (`taskset -c
+0,1 env JOBS=2 CI=true HOME=$(mktemp -d) bash .ci/run`) or free to use all eight.
+
+| stage | budget, two cores (s) | 4ee22c9, two cores (s) | 6620328, two cores (s) | 6620328, eight cores (s) |
+|---|---|---|---|---|
+| install | 120, with cells, extract and views | 21 | 15 | 20 |
+| cells |  | 5 | 3 | 2 |
+| extract |  | 16 | 13 | 6 |
+| char | 1500 | 2537 | 1077 | 289 |
+| views |  | 1 | 1 | 1 |
+| constraints | 240 | 313 | 167 | 50 |
+| study | 300 | 297 | 290 | 74 |
+| block | 240, with proof | 62 | 66 | 49 |
+| proof |  | 15 | 15 | 11 |
+| test | 300 | 351 | 190 | 87 |
+| signoff | 600 | 447 | 396 | 134 |
+| in all | 3300 | 4065 | 2233 | 723 |
+
+Both two-core runs were made on the same machine, the first on commit 4ee22c9 before the
+characteriser's sessions, searches and timelines changed. On two cores the run now takes 2233 s
+(37.2 min) against the specification's 60 minutes and the plan's 55, and every stage keeps inside
+its line of the budget. The char stage ran 4408 transients (7786 before) with 32 model loads, and
+`make test` ran 1195 tests and one expected failure. On eight cores the run takes 723 s (12.1
+min). Sign-off ended SIGNOFF OPEN in both runs, with only the specification's rows for the cells
+of the second ring open.
 
 ## Results
 

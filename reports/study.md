@@ -1,6 +1,6 @@
 # Flip-flop and clock gate study
 
-Every flip-flop and clock gate below was simulated with ngspice on the extracted netlists (build/extracted/NAME.spice). The report was written by `python -m ratehalfclock.study -j 8` on commit c7b81b4.
+Every flip-flop and clock gate below was simulated with ngspice on the extracted netlists (build/extracted/NAME.spice). The report was written by `python -m ratehalfclock.study -j 2` on commit 6620328.
 
 Corners run: tt_025C_3v30 (tt, 3.3 V, 25 C), ss_100C_3v00 (ss, 3 V, 100 C).
 
@@ -50,14 +50,27 @@ D of every copy is held by one source. The clock energy is what the buffer's sup
 
 ### Total energy
 
-The same bench runs the pattern 1111010110010000, D of each copy through its own rhc_buf_1. Those drivers have a supply of their own, which is not counted. The energy of one whole pattern, less the C V^2 of the Q loads at each rise, is divided by the copies and the bits. The second figure adds up the Liberty's energies for the same edges: the Q arc where Q moves, the CLK pin's otherwise, the D pin's at each D edge, the CLK pin's C V^2, a share of the clock buffer's energy and leakage.
+The same bench runs the pattern 1111010110010000, D of each copy through its own rhc_buf_1. The total energy is what the buffer's, the cells' and the D drivers' supplies give over one whole pattern, less the C V^2 of the Q loads at each rise, divided by the copies and the bits. It includes the D drive energy, which is also shown apart below. The clock energy beside them is the mean with D held, from the section above. The second figure adds up the Liberty's energies for the same edges: the Q arc where Q moves, the CLK pin's otherwise, the D pin's at each D edge, the CLK pin's C V^2, a share of the clock buffer's energy, leakage, and the hand figure of the D drive energy.
 
-| cell | corner | energy per bit (fJ) | load C V^2 removed (fJ) | from the Liberty (fJ) | ratio |
-|---|---|---|---|---|---|
-| rhc_detff_1 | tt_025C_3v30 | 236 | 57.2 | 224 | 1.057 |
-| rhc_detff_1 | ss_100C_3v00 | 192 | 47.3 | 183 | 1.047 |
-| rhc_dff_1 | tt_025C_3v30 | 350 | 57.2 | 334 | 1.048 |
-| rhc_dff_1 | ss_100C_3v00 | 279 | 47.3 | 268 | 1.042 |
+| cell | corner | clock energy per bit (fJ) | D drive energy per bit (fJ) | total energy per bit (fJ) | load C V^2 removed (fJ) | from the Liberty (fJ) | ratio |
+|---|---|---|---|---|---|---|---|
+| rhc_detff_1 | tt_025C_3v30 | 152 | 112 | 348 | 57.2 | 309 | 1.125 |
+| rhc_detff_1 | ss_100C_3v00 | 125 | 86 | 278 | 47.3 | 252 | 1.102 |
+| rhc_dff_1 | tt_025C_3v30 | 218 | 66 | 416 | 57.2 | 386 | 1.079 |
+| rhc_dff_1 | ss_100C_3v00 | 178 | 51.8 | 331 | 47.3 | 309 | 1.070 |
+
+### D drive energy
+
+The 16 D drivers of the pattern run share one supply of their own. The D drive energy is what it gives over the same window, divided by the copies and the bits, so it holds the charge of the D pins as well as the drivers' own switching and leakage. The D pin of copy 0 must rise and fall exactly as often as the pattern in the window.
+
+The hand figure counts the D pin's Liberty rise capacitance times VDD^2 at each write, and adds the Liberty's internal energy of rhc_buf_1 at each D edge into the pin's rise or fall capacitance at the ideal source's 60 ps slew, and its leakage. A write is a rise of a net that D reaches through a transistor's channel (a latch's storage node), counted on copy 0, or a D rise where D reaches no such net. Only rises count, because the supply gives the pin no charge while it falls. A latch that opens at a CLK edge while it holds 0 and D is 1 is written then, so in rhc_detff_1, whose D feeds both latches, every D rise is followed by a second write at the next CLK edge, and the D pin draws its charge twice. The master latch of rhc_dff_1 opens as D moves, so it is written once. The ratio must lie within 1.4 either way.
+
+| cell | corner | D rises / falls in 16 bits | writes | D drive energy per bit (fJ) | D pin rise / fall, Liberty (fF) | C V^2 of the writes (fJ) | rhc_buf_1 own energy (fJ) | hand figure (fJ) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| rhc_detff_1 | tt_025C_3v30 | 4 / 4 | 8 | 112 | 12 / 9.06 | 65.3 | 20.4 | 85.6 | 1.305 |
+| rhc_detff_1 | ss_100C_3v00 | 4 / 4 | 8 | 86 | 11.5 / 9.06 | 51.9 | 17 | 68.9 | 1.248 |
+| rhc_dff_1 | tt_025C_3v30 | 4 / 4 | 4 | 66 | 11.4 / 8.41 | 31.1 | 20.3 | 51.4 | 1.282 |
+| rhc_dff_1 | ss_100C_3v00 | 4 / 4 | 4 | 51.8 | 11 / 8.42 | 24.7 | 17 | 41.7 | 1.243 |
 
 ### Timing
 
@@ -69,8 +82,8 @@ Clock-to-Q, setup and hold are read from the Liberty of each corner and interpol
 | rhc_detff_1 | tt_025C_3v30 | fall | 166 | 162 | 392 / 94 | 815 | 833 | 818 | 841 | 177 | -179 | -95 | 273 |
 | rhc_detff_1 | ss_100C_3v00 | rise | 277 | 288 | 437 / 131 | 1262 | 1313 | 1090 | 1130 | 10 | 15 | 139 | 49 |
 | rhc_detff_1 | ss_100C_3v00 | fall | 230 | 227 | 437 / 131 | 1173 | 1201 | 1189 | 1227 | 223 | -252 | -127 | 386 |
-| rhc_dff_1 | tt_025C_3v30 | rise | 213 | 211 | 47 / 42 | 827 | 843 | 1228 | 1239 | -20 | 15 | 128 | 26 |
-| rhc_dff_1 | ss_100C_3v00 | rise | 290 | 288 | 71 / 62 | 1205 | 1234 | 1718 | 1746 | -45 | 21 | 200 | 45 |
+| rhc_dff_1 | tt_025C_3v30 | rise | 213 | 211 | 47 / 42 | 827 | 843 | 1228 | 1239 | -19 | 15 | 128 | 26 |
+| rhc_dff_1 | ss_100C_3v00 | rise | 290 | 288 | 71 / 62 | 1205 | 1234 | 1718 | 1746 | -46 | 21 | 200 | 45 |
 
 ## Clock gates
 
@@ -126,7 +139,7 @@ The energy is what the gate's own supply gives per CLK cycle, over 2 cycles whil
 
 ## The dual-edge checker against OpenSTA
 
-This part was written by `make proof` on commit c7b81b4.
+This part was written by `make proof` on commit 6620328.
 
 The checker times every register pair of the routed block from two OpenSTA dumps (every gate in mode F, every gate in mode C) and the Liberty. The reference is OpenSTA itself, once for each mode combination of the two gates with generated clocks on their outputs, and a pair's reference slack is the least over those runs. They must agree within 2 ps. The tightest-condition run is one conventional OpenSTA run with a single-edge view of the library, a clock period of the shorter CLK phase, and the gates' Δ spread and the clock tree's duty distortion as uncertainty. A pair's gain is its reference slack less its tightest-run slack, and the checker predicts it within the same bar.
 
@@ -134,10 +147,10 @@ Corners run: tt_025C_3v30, ss_100C_3v00. Duties run: 40%, 50%, 60%.
 
 | corner | duty | pairs | worst setup difference (ps) | worst hold difference (ps) | worst gain error (ps) | least setup gain (ps) | pairs that miss |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | 40% | 19 | 0.01 | 0.01 | 0.05 | 311.5 | 0 |
+| tt_025C_3v30 | 40% | 19 | 0.01 | 0.01 | 0.06 | 311.5 | 0 |
 | tt_025C_3v30 | 50% | 19 | 0.01 | 0.01 | 0.06 | 52.9 | 0 |
 | tt_025C_3v30 | 60% | 19 | 0.01 | 0.01 | 0.06 | 52.9 | 0 |
-| ss_100C_3v00 | 40% | 19 | 0.01 | 0.01 | 0.14 | 429.7 | 0 |
+| ss_100C_3v00 | 40% | 19 | 0.01 | 0.01 | 0.14 | 429.8 | 0 |
 | ss_100C_3v00 | 50% | 19 | 0.01 | 0.01 | 0.14 | 70.5 | 0 |
 | ss_100C_3v00 | 60% | 19 | 0.01 | 0.01 | 0.14 | 70.5 | 0 |
 
@@ -145,11 +158,11 @@ The 50 % and 90 % points of the cumulative setup slack histogram over the regist
 
 | corner | duty | pairs | checker 50 % | tightest 50 % | checker 90 % | tightest 90 % | largest same-gate gain |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | 40% | 19 | 6901.1 | 6565.9 | 7172.2 | 6835.7 | 336.6 |
-| tt_025C_3v30 | 50% | 19 | 8664.8 | 8565.9 | 8935.9 | 8835.7 | 100.4 |
-| tt_025C_3v30 | 60% | 19 | 6664.8 | 6565.9 | 6935.9 | 6835.7 | 100.4 |
-| ss_100C_3v00 | 40% | 19 | 6442.0 | 5955.7 | 6798.9 | 6313.3 | 486.4 |
-| ss_100C_3v00 | 50% | 19 | 8103.8 | 7955.7 | 8460.7 | 8313.3 | 148.1 |
-| ss_100C_3v00 | 60% | 19 | 6103.8 | 5955.7 | 6460.7 | 6313.3 | 148.1 |
+| tt_025C_3v30 | 40% | 19 | 6900.9 | 6565.7 | 7172.0 | 6835.5 | 336.6 |
+| tt_025C_3v30 | 50% | 19 | 8664.7 | 8565.7 | 8935.7 | 8835.5 | 100.4 |
+| tt_025C_3v30 | 60% | 19 | 6664.7 | 6565.7 | 6935.7 | 6835.5 | 100.4 |
+| ss_100C_3v00 | 40% | 19 | 6442.1 | 5955.8 | 6798.9 | 6313.2 | 486.4 |
+| ss_100C_3v00 | 50% | 19 | 8103.9 | 7955.8 | 8460.7 | 8313.2 | 148.1 |
+| ss_100C_3v00 | 60% | 19 | 6103.9 | 5955.8 | 6460.7 | 6313.2 | 148.1 |
 
-The checker took 0.17 s and the OpenSTA reference 0.95 s on the block (tt_025C_3v30, duty 50%), a ratio of 5.55. Both times include starting Python and reading the inputs.
+The checker took 0.23 s and the OpenSTA reference 0.81 s on the block (tt_025C_3v30, duty 50%), a ratio of 3.49. Both times include starting Python and reading the inputs.
