@@ -49,8 +49,9 @@ xff13 0 gclk q13 0 0 vpwr vpwr rhc_detff_1
 xff14 0 gclk q14 0 0 vpwr vpwr rhc_detff_1
 xff15 0 gclk q15 0 0 vpwr vpwr rhc_detff_1
 
-* power-up: the gate's latch that is opaque while CLK is low holds 0 (GCLK starts low), and so
-* does each flip-flop's (Q starts low)
+* start state, a convention of simulation (the cells have no reset and no defined power-up level):
+* the gate's latch that is opaque while CLK is low holds 0 (GCLK starts low), and so does each
+* flip-flop's (Q starts low)
 .ic v(xdut.store_hi)=0 v(xff0.store_hi)=0 v(xff1.store_hi)=0 v(xff2.store_hi)=0 v(xff3.store_hi)=0
 + v(xff4.store_hi)=0 v(xff5.store_hi)=0 v(xff6.store_hi)=0 v(xff7.store_hi)=0 v(xff8.store_hi)=0
 + v(xff9.store_hi)=0 v(xff10.store_hi)=0 v(xff11.store_hi)=0 v(xff12.store_hi)=0

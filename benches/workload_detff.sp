@@ -16,7 +16,8 @@ xdbuf d_ideal d 0 0 vpwr vpwr rhc_buf_1
 xdut d clk q 0 0 vpwr_dut vpwr_dut rhc_detff_1
 cload q 0 21f
 
-* power-up state, with the latch that is opaque while CLK is low holding 0 (Q starts low)
+* start state, a convention of simulation (the cell has no reset and no defined power-up level),
+* with the latch that is opaque while CLK is low holding 0 (Q starts low)
 .ic v(xdut.store_hi)=0
 
 .control

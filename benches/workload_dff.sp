@@ -19,7 +19,8 @@ xdbuf d_ideal d 0 0 vpwr vpwr rhc_buf_1
 xdut d clk q 0 0 vpwr_dut vpwr_dut rhc_dff_1
 cload q 0 21f
 
-* power-up state, with the slave that is opaque while CLK is low holding 1 (Q starts low)
+* start state, a convention of simulation (the cell has no reset and no defined power-up level),
+* with the slave that is opaque while CLK is low holding 1 (Q starts low)
 .ic v(xdut.store_s)={vdd}
 
 .control

@@ -14,7 +14,8 @@ module rhc_detcg_1 (
 );
     reg IQ;
 
-    // power-up state: store_hi low, so GCLK starts low and the first CLK rise makes it rise
+    // no reset, and the power-up level is not defined: simulation starts IQ (GCLK) at 0, as
+    // sign-off's start and every bench's .ic do, so the first CLK rise with EN at 1 makes it rise
     initial IQ = 1'b0;
 
     always @(posedge CLK or negedge CLK)

@@ -153,10 +153,11 @@ serious and m for minor.
        the direction of GCLK after the first CLK rise.
      - Covered for rhc_detcg_1: ``start = {store_hi = "0"}`` in
        signoff/rhc.toml, ``initial IQ = 1'b0`` in its Verilog model and
-       ``.ic v(xdut.store_hi)=0`` in every bench, all from one power-up entry
-       of the cell table. Sign-off's ``logic`` passes the cell, and the
+       ``.ic v(xdut.store_hi)=0`` in every bench, all from one start entry
+       of the cell table, a convention of simulation: the cell's power-up
+       level is not defined. Sign-off's ``logic`` passes the cell, and the
        characteriser's test finds GCLK rising at the first CLK rise and
-       fails the other power-up state. rhc_detcgw_1 is not built yet.
+       fails the other start state. rhc_detcgw_1 is not built yet.
    * - DR9
      - S
      - With the first gain rule (more slack on every path at 40 % duty), a

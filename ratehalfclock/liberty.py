@@ -352,8 +352,9 @@ def write_cell(out, info, cell, area, supplies, templates):
         out.add(f'next_state : "{storage.next_state}";')
         out.close()
         if storage.power_up is not None:
-            out.add(f"/* no reset: at power-up {storage.power_up.node} is {storage.power_up.level}, "
-                    f"so {library.STATE} is {storage.power_up.state} */")
+            out.add(f"/* no reset, power-up level not defined: simulation starts "
+                    f"{storage.power_up.node} at {storage.power_up.level}, "
+                    f"so {library.STATE} at {storage.power_up.state} */")
 
     # supplies
     for name in supplies:

@@ -20,9 +20,9 @@ STATE_INVERTED = "IQN"
 
 @dataclass(frozen=True)
 class PowerUp:
-    """The state of a cell without reset at power-up, set on the storage node that drives the
-    output while CLK is low. Sign-off's start, the Verilog model's initial value and the .ic of
-    every bench of our own all come from here."""
+    """The state in which simulation starts a cell without reset (its real power-up level is not
+    defined), set on the storage node that drives the output while CLK is low. Sign-off's start,
+    the Verilog model's initial value and the .ic of every bench of our own all come from here."""
     node: str
     level: int
 
@@ -32,7 +32,7 @@ class PowerUp:
 
     @property
     def state(self):
-        """IQ at power-up: the node is closed while CLK is low and the output follows it."""
+        """IQ at the start: the node is closed while CLK is low and the output follows it."""
         return self.level
 
     def ic(self, vdd, instance="xdut"):

@@ -49,7 +49,7 @@ def test_toggle_gate_inverts_at_every_enabled_edge():
 def test_wait_gate_takes_the_new_clk_level_at_every_enabled_edge():
     # held high through the fall, it waits out nothing: the next enabled edge is a fall
     assert expected_levels("wait", EDGES, 0) == [1, 1, 1, 0, 1]
-    # held low from power-up against a rising CLK: it stays low until an enabled edge
+    # held low from the start state against a rising CLK: it stays low until an enabled edge
     assert expected_levels("wait", [Edge(0, "rise", 0), Edge(1, "fall", 1), Edge(2, "rise", 1)], 0) == [0, 0, 1]
 
 

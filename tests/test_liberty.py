@@ -404,7 +404,7 @@ def test_clock_gate_toggles_on_both_clock_edges(char, tmp_path):
     assert cell.one("pin", "GCLK").attributes["function"] == "IQ"
     assert cell.one("pin", "CLK").attributes["clock"] == "true"
     text = build(char, tmp_path, GATED).read_text()
-    assert "/* no reset: at power-up store_hi is 0, so IQ is 0 */" in text
+    assert "/* no reset, power-up level not defined: simulation starts store_hi at 0, so IQ at 0 */" in text
 
 
 def test_clock_gate_arcs_hold_the_four_edge_delays(char, tmp_path):

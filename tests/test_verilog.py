@@ -268,7 +268,7 @@ def test_gate_model_starts_from_the_power_up_state():
 
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_icarus_runs_the_gate_in_both_modes(clock_gate, tmp_path, defines):
-    # Un-gated from power-up GCLK follows CLK; one gated edge puts it on the complement.
+    # Un-gated from the start state GCLK follows CLK; one gated edge puts it on the complement.
     _, model = clock_gate
     bench = tmp_path / "bench.v"
     bench.write_text("""`timescale 1ns / 1ps

@@ -18,7 +18,7 @@ from ratehalfclock.study.netlist import SUPPLIES
 # only and may let the first CLK edge after un-gating pass, so its runs need checks of their own.
 GATES = ("rhc_detcg_1",)
 
-# CLK edges at 10 ns + 10 ns * k, rises at even k. EN is low from power-up through the gated
+# CLK edges at 10 ns + 10 ns * k, rises at even k. EN is low from the start through the gated
 # window and rises in the middle of the CLK-high phase at 75 ns or of the CLK-low phase at 85 ns.
 # The un-gated window opens a cycle after that. Each window opens QUIET_NS before a CLK rise.
 PERIOD_NS = 20.0
@@ -33,7 +33,7 @@ STOP_NS = UNGATED_NS[1] + QUIET_NS
 # energy 14 % high against runs at 10 ps (rhc_detcg_1 at tt); at 0.05 ns they lie within 3 ps and 0.5 %.
 STEP_NS = 0.05
 
-# From power-up GCLK is low, so its first edge is a rise. Un-gated in the CLK-high phase the first
+# Each run starts GCLK low (the .ic of the start state), so its first edge is a rise. Un-gated in the CLK-high phase the first
 # CLK edge is a fall and GCLK follows the complement of CLK (mode C); in the CLK-low phase it is a
 # rise and GCLK follows CLK (mode F).
 PHASES = ("high", "low")

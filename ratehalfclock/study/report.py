@@ -261,8 +261,9 @@ def gate_sections(gate_results):
         "## Clock gates",
         "",
         f"Each gate drives the CLK pins of {COPIES} rhc_detff_1 (D held at 0) from GCLK, with CLK at 50 MHz "
-        "through rhc_buf_4 from an ideal source and EN through rhc_buf_1. EN is low from power-up, so GCLK "
-        f"holds low, and rises in the middle of a CLK phase ({ENABLE_NS['high']:g} ns in the CLK-high phase, "
+        "through rhc_buf_4 from an ideal source and EN through rhc_buf_1. Each run starts GCLK low (the gate "
+        "has no defined power-up level), and EN is low from the start, so GCLK holds low until EN rises "
+        f"in the middle of a CLK phase ({ENABLE_NS['high']:g} ns in the CLK-high phase, "
         f"{ENABLE_NS['low']:g} ns in the CLK-low phase, one run each). Raised in the CLK-high phase, the next CLK "
         "edge is a fall, GCLK rises with it and from then on follows the complement of CLK (mode C, which gives "
         "Δ_RF and Δ_FR). Raised in the CLK-low phase, GCLK follows CLK (mode F, Δ_RR and Δ_FF). Each Δ is the "

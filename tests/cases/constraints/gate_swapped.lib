@@ -96,7 +96,7 @@ library (rhc__tt_025C_3v30) {
       clocked_on_also : "!CLK";
       next_state : "(EN ^ IQ)";
     }
-    /* no reset: at power-up store_hi is 0, so IQ is 0 */
+    /* no reset, power-up level not defined: simulation starts store_hi at 0, so IQ at 0 */
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;

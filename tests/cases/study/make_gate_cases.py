@@ -72,7 +72,7 @@ def table(signals, stop_ns=STOP_NS):
 
 
 def gclk_edges(phase):
-    """A toggle gate from power-up low: after EN rises, every CLK edge toggles GCLK."""
+    """A toggle gate started low: after EN rises, every CLK edge toggles GCLK."""
     found, level = [], 0
     for k, at in enumerate(EDGES):
         if at > ENABLE_NS[phase]:

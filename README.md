@@ -245,8 +245,8 @@ fall is a capturing edge. rhc_detcg_1 holds GCLK at whatever level it has while 
 toggles it at every CLK edge while EN is 1. It is an internal DETFF whose next state is
 EN xor GCLK: the two latches and the mux of rhc_detff_1, with a transmission-gate xor in front
 (a mux of GCLK and its inverse on EN and its inverse) and a three-finger output inverter to drive
-a domain's clock pins. Un-gated in the CLK-low phase, GCLK then follows CLK (mode F). Un-gated in
-the CLK-high phase, it follows the complement of CLK (mode C).
+a domain's clock pins. Un-gated while CLK is at GCLK's held level, GCLK then follows CLK (mode F).
+Un-gated while CLK is at the other level, it follows the complement of CLK (mode C).
 
 | port | direction | function |
 |---|---|---|
@@ -264,13 +264,14 @@ the CLK-high phase, it follows the complement of CLK (mode C).
 | mux transmission gates (2) | 0.42/0.5 | 0.84/0.5 |
 | output inverter, three fingers | 0.62/0.5 | 1.0/0.5 |
 
-The next state reaches a latch through two transmission gates in series, so the keepers are twice
-as long as in rhc_detff_1, so that the weaker series path still overwrites them. The gate has no
-reset. At power-up the latch that is closed while CLK is low
-(store_hi) holds 0, so GCLK starts low and the first CLK rise with EN at 1 makes it rise. This one
-entry of the cell table becomes sign-off's `start = {store_hi = "0"}`, the Verilog model's
-`initial` value and the `.ic` line of every bench. The cell is 37 sites wide (17.76 um, 72.28 um2),
-drawn by the same sequential generator as rhc_detff_1 (`ratehalfclock/cells/detcg.py`).
+The next state reaches a latch through two transmission gates in series, so the keepers are twice as
+long as in rhc_detff_1, so that the weaker series path still overwrites them. The gate has no reset,
+and its power-up level is not defined (GCLK often comes up high). Sign-off's `start = {store_hi =
+"0"}`, the Verilog model's `initial` value and the `.ic` line of every bench start GCLK low as a
+convention of simulation, all from one entry of the cell table: the latch that is closed while CLK
+is low (store_hi) starts at 0, so the first CLK rise with EN at 1 makes GCLK rise. The cell is 37
+sites wide (17.76 um, 72.28 um2), drawn by the same sequential generator as rhc_detff_1
+(`ratehalfclock/cells/detcg.py`).
 
 ### Liberty
 
@@ -321,20 +322,20 @@ generator alike, and must fail detcg_glitch. A plain latch used as a gate (GCLK 
 
 ## The study
 
-`make study` runs every flip-flop and clock gate of the library on its extracted netlist at both corners, at
-equal throughput (100 Mbit/s: a dual-edge cell at a 50 MHz clock, a single-edge one at 100 MHz),
-and writes build/study/study.md with a bar chart of clock energy per bit. Clock energy per bit is
-taken from 16 copies on one rhc_buf_4, so that the buffer is shared as it is in a real tree, and
-is checked against the sum of C V^2 over the switching nets. Total energy per bit is taken on the
-pattern 1111010110010000, with D of each copy driven by its own rhc_buf_1, and it includes the D
-drive energy: what the drivers' supply gives, which the report also shows apart. That figure is
-checked within 1.4 against the D pin's Liberty rise capacitance times VDD^2 at each write, plus
-rhc_buf_1's internal energy and leakage from the Liberty. A write is a rise of a node that D
-reaches through a transistor's channel. In rhc_detff_1 D feeds both latches, and the latch that
-opens at a CLK edge still holds the old bit, so each D rise writes twice: once into the open latch
-and once more at the next CLK edge. The committed report, reports/study.md, is
-build/study/study.md followed by build/proof/proof.md, both written by `.ci/run` on a clean clone
-of commit 6620328. The figures below are the same as in that run.
+`make study` runs every flip-flop and clock gate of the library on its extracted netlist at both
+corners, at equal throughput (100 Mbit/s: a dual-edge cell at a 50 MHz clock, a single-edge one at
+100 MHz), and writes build/study/study.md with a bar chart of clock energy per bit. Clock energy per
+bit is taken from 16 copies on one rhc_buf_4, so that the buffer is shared as it is in a real tree,
+and is checked against the sum of C V^2 over the switching nets. Total energy per bit is taken on
+the pattern 1111010110010000, with D of each copy driven by its own rhc_buf_1, less the C V^2 of the
+21 fF Q loads, and it includes the D drive energy: what the drivers' supply gives, which the report
+also shows apart. That figure is checked within 1.4 against the D pin's Liberty rise capacitance
+times VDD^2 at each write, plus rhc_buf_1's internal energy and leakage from the Liberty. A write is
+a rise of a node that D reaches through a transistor's channel. In rhc_detff_1 D feeds both latches,
+and the latch that opens at a CLK edge still holds the old bit, so each D rise writes twice: once
+into the open latch and once more at the next CLK edge. The committed report, reports/study.md, is
+build/study/study.md followed by build/proof/proof.md, both written by `.ci/run` on a clean clone of
+commit 6620328. The figures below are the same as in that run.
 
 | corner | cell | clock energy per bit (fJ) | D drive energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
 |---|---|---|---|---|---|---|---|
@@ -344,14 +345,16 @@ of commit 6620328. The figures below are the same as in that run.
 | ss_100C_3v00 | rhc_dff_1 | 178 | 51.8 | 331 | 2.77 | 41.03 | 1718 |
 
 At both corners rhc_detff_1 needs 30 % less clock energy per bit than rhc_dff_1, and 16 % less
-energy per bit in all with the D drive counted, for 14 % more area. Its D drive energy is about 70
-% higher, because each D rise writes both of its latches. It is also the faster of the two,
-because the DFF's Q falls only after the slave's transmission gate has passed a rising level.
+energy per bit with the D drive counted and the Q loads left out, for 14 % more area. Its D drive
+energy is about 70 % higher, because each D rise writes both of its latches. It is also the faster
+of the two, because the DFF's Q falls only after the slave's transmission gate has passed a rising
+level.
 
 For the clock gate, `make study` runs rhc_detcg_1 on rhc_buf_4's clock into 16 rhc_detff_1 clock
-pins at both corners, and reports the four Δ, their spread, the gate's energy per CLK cycle gated and un-gated, and the
-un-gating latency with EN raised in the middle of each CLK phase. The figures are those of
-reports/study.md, written by the study stage of the CI run on a clean clone of commit 6620328.
+pins at both corners, and reports the four Δ, their spread, the gate's energy per CLK cycle gated
+and un-gated, and the un-gating latency with EN raised in the middle of each CLK phase, all with
+GCLK held low. The figures are those of reports/study.md, written by the study stage of the CI run
+on a clean clone of commit 6620328.
 
 | corner | Δ_RR (ps) | Δ_FF (ps) | Δ_RF (ps) | Δ_FR (ps) | spread (ps) | gated energy per cycle (fJ) | un-gated, mode F / C (fJ) | latency, EN in CLK-high / CLK-low (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -394,15 +397,16 @@ case (the enable nets were first called en_a and en_b, beside the ports EN_A and
 The flow's SDC defines CLK on its port at 50 MHz, and the clock tree builder inserts `rhc_buf_4`
 buffers below the netlist's own on clk_tree. Each GCLK net is driven by the netlist's own
 `rhc_buf_4`, and the flow sees the domain registers as unclocked. We also ran the flow to the end
-with a generated clock on each gate output (`-edges {1 2 3}`, which is mode F) on the same
-netlist. The tree builder then built a tree of three `rhc_buf_4` under each GCLK buffer without a
-crash. We kept the plain SDC all the same, because a generated clock fixes one mode for the whole
-flow, while a gate runs in mode F or C according to the CLK phase in which EN rises. The builder
-crashed (signal 11) where a buffered clock net also reached an output port, so nothing but clock
-pins hangs on clk_tree. The buffered clock net is not called clk either, for the same case reason
-as above. The platform's DONT_USE_CELLS lists `rhc_detff_1` and `rhc_detcg_1`, because Yosys reads
-clocked_on_also as a rising-edge flop and would map ordinary flip-flops onto them. The flow's fmax
-figure is not quoted, because OpenSTA's report_clock_min_period ignores half-cycle paths.
+with a generated clock on each gate output (`-edges {1 2 3}`, which is mode F) on the same netlist.
+The tree builder then built a tree of three `rhc_buf_4` under each GCLK buffer without a crash. We
+kept the plain SDC all the same, because a generated clock fixes one mode for the whole flow, while
+a gate runs in mode F or C according to the CLK phase in which EN rises and the level at which GCLK
+was held. The builder crashed (signal 11) where a buffered clock net also reached an output port, so
+nothing but clock pins hangs on clk_tree. The buffered clock net is not called clk either, for the
+same case reason as above. The platform's DONT_USE_CELLS lists `rhc_detff_1` and `rhc_detcg_1`,
+because Yosys reads clocked_on_also as a rising-edge flop and would map ordinary flip-flops onto
+them. The flow's fmax figure is not quoted, because OpenSTA's report_clock_min_period ignores
+half-cycle paths.
 
 | figure | value |
 |---|---|
@@ -418,11 +422,12 @@ the CI run on a clean clone of commit ed0dda5, and `make block` also writes a pi
 ## The dual-edge checker and the proof
 
 A dual-edge register launches and captures at both CLK edges, and behind rhc_detcg_1 its clock
-follows CLK (mode F) or the complement of CLK (mode C), depending on the CLK phase in which the
-gate was last un-gated. Each gate edge then has its own delay: E1 (GCLK rise at CLK rise,
-Δ_RR) and E2 (fall at CLK fall, Δ_FF) in mode F, and E3 (fall at CLK rise, Δ_RF) and E4 (rise at
-CLK fall, Δ_FR) in mode C. Data launched at one edge must arrive before the next, so a pair of
-registers i and j on gates g and h must meet, for every mode of each gate and both launching edges,
+follows CLK (mode F) or the complement of CLK (mode C), depending on the CLK phase in which the gate
+was last un-gated and the level at which GCLK was held. Each gate edge then has its own delay: E1
+(GCLK rise at CLK rise, Δ_RR) and E2 (fall at CLK fall, Δ_FF) in mode F, and E3 (fall at CLK rise,
+Δ_RF) and E4 (rise at CLK fall, Δ_FR) in mode C. Data launched at one edge must arrive before the
+next, so a pair of registers i and j on gates g and h must meet, for every mode of each gate and
+both launching edges,
 
     T_cq(i) + D_ij + T_su(j) <= d(E_p, E_q) + L_j - L_i
 
