@@ -335,7 +335,8 @@ a rise of a node that D reaches through a transistor's channel. In rhc_detff_1 D
 and the latch that opens at a CLK edge still holds the old bit, so each D rise writes twice: once
 into the open latch and once more at the next CLK edge. The committed report, reports/study.md, is
 build/study/study.md followed by build/proof/proof.md, both written by `.ci/run` on a clean clone of
-commit 6620328. The figures below are the same as in that run.
+commit e34b38e (eight cores). The figures below are the same as in that run, and as in the two-core
+run of commit 6620328.
 
 | corner | cell | clock energy per bit (fJ) | D drive energy per bit (fJ) | total energy per bit (fJ) | CLK pin capacitance (fF) | area (um2) | worst clock-to-Q (ps) |
 |---|---|---|---|---|---|---|---|
@@ -354,7 +355,7 @@ For the clock gate, `make study` runs rhc_detcg_1 on rhc_buf_4's clock into 16 r
 pins at both corners, and reports the four Δ, their spread, the gate's energy per CLK cycle gated
 and un-gated, and the un-gating latency with EN raised in the middle of each CLK phase, all with
 GCLK held low. The figures are those of reports/study.md, written by the study stage of the CI run
-on a clean clone of commit 6620328.
+on a clean clone of commit e34b38e.
 
 | corner | Δ_RR (ps) | Δ_FF (ps) | Δ_RF (ps) | Δ_FR (ps) | spread (ps) | gated energy per cycle (fJ) | un-gated, mode F / C (fJ) | latency, EN in CLK-high / CLK-low (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -455,7 +456,7 @@ cross-gate pairs, and without the distortion every pair's OpenSTA slack in this 
 gain over the tightest run from the Liberty, and the test holds the measured gain to that
 prediction within 2 ps, never below -2 ps.
 
-The figures below come from `make proof` in the CI run on a clean clone of commit 6620328, as
+The figures below come from `make proof` in the CI run on a clean clone of commit e34b38e, as
 reports/study.md gives them in full. The block has 19 register pairs of rhc_detff_1: 17 on one
 gate and two across (a_bit5 to b_bit0 and b_bit7 to a_bit6). The enable registers' paths into the
 gates' EN pins are not among them.
@@ -473,8 +474,8 @@ Every pair agrees with OpenSTA well inside 2 ps. The clock tree delays the CLK f
 (tt) more than the rise at the gates, so the CLK-high phase at the registers is that much longer
 than W. At 40 % duty the high phase binds, and the tightest run, which charges the distortion
 as uncertainty, gives away 311 to 337 ps per pair at tt. At 60 % the low phase binds, the
-distortion works against it, and the gain shrinks to 53 to 100 ps. In that run the checker took
-0.23 s and the four reference runs 0.81 s at tt and 50 %, both with Python's start-up.
+distortion works against it, and the gain shrinks to 53 to 100 ps. In that run (eight cores) the
+checker took 0.15 s and the four reference runs 0.74 s at tt and 50 %, both with Python's start-up.
 
 ## Before you start
 

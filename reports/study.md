@@ -1,6 +1,6 @@
 # Flip-flop and clock gate study
 
-Every flip-flop and clock gate below was simulated with ngspice on the extracted netlists (build/extracted/NAME.spice). The report was written by `python -m ratehalfclock.study -j 2` on commit 6620328.
+Every flip-flop and clock gate below was simulated with ngspice on the extracted netlists (build/extracted/NAME.spice). The report was written by `python -m ratehalfclock.study -j 8` on commit e34b38e.
 
 Corners run: tt_025C_3v30 (tt, 3.3 V, 25 C), ss_100C_3v00 (ss, 3 V, 100 C).
 
@@ -87,7 +87,7 @@ Clock-to-Q, setup and hold are read from the Liberty of each corner and interpol
 
 ## Clock gates
 
-Each gate drives the CLK pins of 16 rhc_detff_1 (D held at 0) from GCLK, with CLK at 50 MHz through rhc_buf_4 from an ideal source and EN through rhc_buf_1. EN is low from power-up, so GCLK holds low, and rises in the middle of a CLK phase (75 ns in the CLK-high phase, 85 ns in the CLK-low phase, one run each). Raised in the CLK-high phase, the next CLK edge is a fall, GCLK rises with it and from then on follows the complement of CLK (mode C, which gives Δ_RF and Δ_FR). Raised in the CLK-low phase, GCLK follows CLK (mode F, Δ_RR and Δ_FF). Each Δ is the mean over 4 cycles from the 50 % crossing of CLK at the gate's pin to that of GCLK, and the spread is the largest Δ less the smallest. The un-gating latency runs from EN's 50 % crossing at the gate's pin to GCLK's first.
+Each gate drives the CLK pins of 16 rhc_detff_1 (D held at 0) from GCLK, with CLK at 50 MHz through rhc_buf_4 from an ideal source and EN through rhc_buf_1. Each run starts GCLK low (the gate has no defined power-up level), and EN is low from the start, so GCLK holds low until EN rises in the middle of a CLK phase (75 ns in the CLK-high phase, 85 ns in the CLK-low phase, one run each). Raised in the CLK-high phase, the next CLK edge is a fall, GCLK rises with it and from then on follows the complement of CLK (mode C, which gives Δ_RF and Δ_FR). Raised in the CLK-low phase, GCLK follows CLK (mode F, Δ_RR and Δ_FF). Each Δ is the mean over 4 cycles from the 50 % crossing of CLK at the gate's pin to that of GCLK, and the spread is the largest Δ less the smallest. The un-gating latency runs from EN's 50 % crossing at the gate's pin to GCLK's first.
 
 The gates are ranked by Δ spread, then by un-gated energy per CLK cycle (the mean of both modes), area and the longer un-gating latency of the two phases. The wait gate rhc_detcgw_1 will join this table once it is drawn. It follows CLK only, so it will have Δ_RR and Δ_FF but no Δ_RF or Δ_FR.
 
@@ -139,7 +139,7 @@ The energy is what the gate's own supply gives per CLK cycle, over 2 cycles whil
 
 ## The dual-edge checker against OpenSTA
 
-This part was written by `make proof` on commit 6620328.
+This part was written by `make proof` on commit e34b38e.
 
 The checker times every register pair of the routed block from two OpenSTA dumps (every gate in mode F, every gate in mode C) and the Liberty. The reference is OpenSTA itself, once for each mode combination of the two gates with generated clocks on their outputs, and a pair's reference slack is the least over those runs. They must agree within 2 ps. The tightest-condition run is one conventional OpenSTA run with a single-edge view of the library, a clock period of the shorter CLK phase, and the gates' Δ spread and the clock tree's duty distortion as uncertainty. A pair's gain is its reference slack less its tightest-run slack, and the checker predicts it within the same bar.
 
@@ -165,4 +165,4 @@ The 50 % and 90 % points of the cumulative setup slack histogram over the regist
 | ss_100C_3v00 | 50% | 19 | 8103.9 | 7955.8 | 8460.7 | 8313.2 | 148.1 |
 | ss_100C_3v00 | 60% | 19 | 6103.9 | 5955.8 | 6460.7 | 6313.2 | 148.1 |
 
-The checker took 0.23 s and the OpenSTA reference 0.81 s on the block (tt_025C_3v30, duty 50%), a ratio of 3.49. Both times include starting Python and reading the inputs.
+The checker took 0.15 s and the OpenSTA reference 0.74 s on the block (tt_025C_3v30, duty 50%), a ratio of 4.82. Both times include starting Python and reading the inputs.
