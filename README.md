@@ -266,9 +266,9 @@ Un-gated while CLK is at the other level, it follows the complement of CLK (mode
 
 The next state reaches a latch through two transmission gates in series, so the keepers are twice as
 long as in rhc_detff_1, so that the weaker series path still overwrites them. The gate has no reset,
-and its power-up level is not defined (GCLK often comes up high). Sign-off's `start = {store_hi =
-"0"}`, the Verilog model's `initial` value and the `.ic` line of every bench start GCLK low as a
-convention of simulation, all from one entry of the cell table: the latch that is closed while CLK
+and its power-up level is not defined (GCLK often comes up high). Sign-off's
+`start = {store_hi = "0"}`, the Verilog model's `initial` value and the `.ic` line of every bench
+start GCLK low as a convention of simulation, all from one entry of the cell table: the latch that is closed while CLK
 is low (store_hi) starts at 0, so the first CLK rise with EN at 1 makes GCLK rise. The cell is 37
 sites wide (17.76 um, 72.28 um2), drawn by the same sequential generator as rhc_detff_1
 (`ratehalfclock/cells/detcg.py`).
